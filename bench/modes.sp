@@ -1,0 +1,49 @@
+DIEM modes: power-down, wake-up, input timing and short low time
+* =============================================================
+* modes.sp  whole-macro mode changes
+* =============================================================
+.include $ROOT/spice/diem_array.spice
+.include $ROOT/spice/diem.spice
+.include $ROOT/bench/modes.stim
+.include $ROOT/bench/checkerboard_inverse.ic
+
+* supply
+vdd_drv   vdd_drv   0 {vdd}
+vdd_macro vdd_macro 0 {vdd}
+vss       vss       0 0
+
+.include $ROOT/bench/harness.spice
+
+.control
+set num_threads=1
+save clk pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ xdut.clk_g xdut.pre_n xdut.en_wl xdut.sae xdut.wen
++ xdut.wl0 xdut.wl1 xdut.wl2 xdut.wl3 xdut.wl4 xdut.wl5 xdut.wl6 xdut.wl7
++ xdut.bl0 xdut.bl1 xdut.bl2 xdut.bl3 xdut.bl4 xdut.bl5 xdut.bl6 xdut.bl7
++ xdut.blb0 xdut.blb1 xdut.blb2 xdut.blb3 xdut.blb4 xdut.blb5 xdut.blb6 xdut.blb7
++ xdut.sa0 xdut.sa1 xdut.sa2 xdut.sa3 xdut.sa4 xdut.sa5 xdut.sa6 xdut.sa7
++ xdut.addr_q0 xdut.addr_q1 xdut.addr_q2 xdut.xcontrol.we_q
++ xdut.din_q0 xdut.din_q1 xdut.din_q2 xdut.din_q3 xdut.din_q4 xdut.din_q5 xdut.din_q6 xdut.din_q7
++ xdut.xarray.xr0c0.q xdut.xarray.xr0c1.q xdut.xarray.xr0c2.q xdut.xarray.xr0c3.q
++ xdut.xarray.xr0c4.q xdut.xarray.xr0c5.q xdut.xarray.xr0c6.q xdut.xarray.xr0c7.q
++ xdut.xarray.xr1c0.q xdut.xarray.xr1c1.q xdut.xarray.xr1c2.q xdut.xarray.xr1c3.q
++ xdut.xarray.xr1c4.q xdut.xarray.xr1c5.q xdut.xarray.xr1c6.q xdut.xarray.xr1c7.q
++ xdut.xarray.xr2c0.q xdut.xarray.xr2c1.q xdut.xarray.xr2c2.q xdut.xarray.xr2c3.q
++ xdut.xarray.xr2c4.q xdut.xarray.xr2c5.q xdut.xarray.xr2c6.q xdut.xarray.xr2c7.q
++ xdut.xarray.xr3c0.q xdut.xarray.xr3c1.q xdut.xarray.xr3c2.q xdut.xarray.xr3c3.q
++ xdut.xarray.xr3c4.q xdut.xarray.xr3c5.q xdut.xarray.xr3c6.q xdut.xarray.xr3c7.q
++ xdut.xarray.xr4c0.q xdut.xarray.xr4c1.q xdut.xarray.xr4c2.q xdut.xarray.xr4c3.q
++ xdut.xarray.xr4c4.q xdut.xarray.xr4c5.q xdut.xarray.xr4c6.q xdut.xarray.xr4c7.q
++ xdut.xarray.xr5c0.q xdut.xarray.xr5c1.q xdut.xarray.xr5c2.q xdut.xarray.xr5c3.q
++ xdut.xarray.xr5c4.q xdut.xarray.xr5c5.q xdut.xarray.xr5c6.q xdut.xarray.xr5c7.q
++ xdut.xarray.xr6c0.q xdut.xarray.xr6c1.q xdut.xarray.xr6c2.q xdut.xarray.xr6c3.q
++ xdut.xarray.xr6c4.q xdut.xarray.xr6c5.q xdut.xarray.xr6c6.q xdut.xarray.xr6c7.q
++ xdut.xarray.xr7c0.q xdut.xarray.xr7c1.q xdut.xarray.xr7c2.q xdut.xarray.xr7c3.q
++ xdut.xarray.xr7c4.q xdut.xarray.xr7c5.q xdut.xarray.xr7c6.q xdut.xarray.xr7c7.q
+run
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata modes.dat all
+.endc
+.end

@@ -1,0 +1,49 @@
+DIEM standby: supply current with power-down asserted
+* =============================================================
+* standby.sp  power-down current, clock stopped low
+* =============================================================
+.include $ROOT/spice/diem_array.spice
+.include $ROOT/spice/diem.spice
+.include $ROOT/bench/checkerboard.ic
+
+* supply
+vdd_drv   vdd_drv   0 {vdd}
+vdd_macro vdd_macro 0 {vdd}
+vss       vss       0 0
+
+* static inputs
+v_clk   clk_in   0 0
+v_cs    cs_in    0 {vdd}
+v_pd    pd_in    0 {vdd}
+v_we    we_in    0 0
+v_addr0 addr0_in 0 0
+v_addr1 addr1_in 0 0
+v_addr2 addr2_in 0 0
+v_din0  din0_in  0 0
+v_din1  din1_in  0 {vdd}
+v_din2  din2_in  0 0
+v_din3  din3_in  0 {vdd}
+v_din4  din4_in  0 0
+v_din5  din5_in  0 {vdd}
+v_din6  din6_in  0 0
+v_din7  din7_in  0 {vdd}
+
+.include $ROOT/bench/harness.spice
+
+* The operating point already holds the floating bitlines at their
+* leakage balance, so a short transient is settled.
+.tran 1n 1u
+
+.control
+set num_threads=1
+save vdd_macro#branch
+run
+meas tran supply avg i(vdd_macro) from=200n to=1u
+if length(supply) = 0
+  echo "error: no supply current"
+  quit 1
+end
+let standby_na = abs(supply) * 1e9
+echo "standby_na = $&standby_na"
+.endc
+.end

@@ -1,0 +1,288 @@
+# =============================================================
+# macro.py  figures of the whole-macro benches
+# =============================================================
+import os
+import sys
+
+from diem.schedule import BITS, WORDS, end_of, read_schedule
+from diem.waves import BenchError, crossings, first_crossing, read_table, signal, value_at
+
+PMOS_THRESHOLD = 0.4
+SAMPLE_BEFORE_EDGE = 0.3e-9
+ACCESS = ("W", "R")
+
+
+def bit(word, index):
+    return (word >> index) & 1
+
+
+def cycle_end(cycles, index, settings):
+    if index + 1 < len(cycles):
+        return cycles[index + 1].edge
+    return end_of(cycles, settings)
+
+
+def expected_words(cycles):
+    """The word each read must return; None where it was never written."""
+    memory = [None] * WORDS
+    words = []
+    for cycle in cycles:
+        if cycle.op == "W":
+            memory[cycle.address] = cycle.data
+        words.append(memory[cycle.address] if cycle.op == "R" else None)
+    return words
+
+
+# -------------------------------------------------------------
+# Function
+# -------------------------------------------------------------
+def read_errors(table, settings, cycles, half):
+    time, _ = table
+    words = expected_words(cycles)
+    dout = [signal(table, f"dout{i}") for i in range(BITS)]
+    errors = 0
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "R":
+            continue
+        if words[index] is None:
+            raise BenchError(f"cycle {index} reads a word never written")
+        when = cycle_end(cycles, index, settings) - SAMPLE_BEFORE_EDGE
+        wrong = [i for i in range(BITS) if (value_at(time, dout[i], when) > half) != bit(words[index], i)]
+        if wrong:
+            print(f"cycle {index}: read of word {cycle.address} wrong in bits {wrong}", file=sys.stderr)
+        errors += len(wrong)
+    return errors
+
+
+def flipped_cells(table, settings, cycles, half):
+    """Cells that differ from the last word written, checked after every run of reads."""
+    time, _ = table
+    memory = [None] * WORDS
+    wrong = set()
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "W":
+            memory[cycle.address] = cycle.data
+        last_read = cycle.op == "R" and (index + 1 == len(cycles) or cycles[index + 1].op != "R")
+        if not last_read:
+            continue
+        when = cycle_end(cycles, index, settings) - SAMPLE_BEFORE_EDGE
+        for row in range(WORDS):
+            if memory[row] is None:
+                continue
+            for column in range(BITS):
+                node = signal(table, f"xdut.xarray.xr{row}c{column}.q")
+                if (value_at(time, node, when) > half) != bit(memory[row], column):
+                    wrong.add((row, column))
+    if wrong:
+        print(f"cells wrong after reads: {sorted(wrong)}", file=sys.stderr)
+    return len(wrong)
+
+
+def dout_glitches(table, settings, cycles, half):
+    """dout crossings beyond the one a read with new data asks for."""
+    time, _ = table
+    words = expected_words(cycles)
+    reads = [index for index, cycle in enumerate(cycles) if cycle.op == "R"]
+    if not reads:
+        raise BenchError("the schedule has no read")
+    dout = [signal(table, f"dout{i}") for i in range(BITS)]
+    glitches = 0
+    previous = None
+    for index in range(reads[0], len(cycles)):
+        stop = cycle_end(cycles, index, settings)
+        reading = cycles[index].op == "R"
+        for i in range(BITS):
+            moves = len(crossings(time, dout[i], half, cycles[index].edge, stop))
+            if reading and previous is None:
+                allowed = 1
+            elif reading:
+                allowed = int(bit(words[index], i) != bit(previous, i))
+            else:
+                allowed = 0
+            glitches += max(0, moves - allowed)
+        if reading:
+            previous = words[index]
+    return glitches
+
+
+# -------------------------------------------------------------
+# Read path
+# -------------------------------------------------------------
+def access(table, settings, cycles, half):
+    """Slowest clk-to-dout of reads whose data differs from the previous read."""
+    time, _ = table
+    words = expected_words(cycles)
+    clk = signal(table, "clk")
+    dout = [signal(table, f"dout{i}") for i in range(BITS)]
+    slowest = None
+    previous = None
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "R":
+            continue
+        word = words[index]
+        stop = cycle_end(cycles, index, settings)
+        if previous is not None and word != previous:
+            clock = first_crossing(time, clk, half, cycle.edge - 1e-9, cycle.edge + 1e-9, +1)
+            if clock is None:
+                raise BenchError(f"no clk edge in cycle {index}")
+            for i in range(BITS):
+                if bit(word, i) == bit(previous, i):
+                    continue
+                direction = +1 if bit(word, i) else -1
+                edge = first_crossing(time, dout[i], half, clock, stop, direction)
+                delay = edge - clock if edge is not None else stop - clock
+                if slowest is None or delay > slowest[0]:
+                    slowest = (delay, index, i, clock, stop)
+        previous = word
+    if slowest is None:
+        raise BenchError("no read changes dout")
+
+    delay, index, column, clock, stop = slowest
+    result = {"access_ns": delay * 1e9}
+    stages = [("clk_g", "xdut.clk_g", +1), ("wl", f"xdut.wl{cycles[index].address}", +1),
+              ("sae", "xdut.sae", +1), ("sr", f"xdut.sa{column}", 0)]
+    for label, name, direction in stages:
+        edge = first_crossing(time, signal(table, name), half, clock, stop, direction)
+        if edge is not None:
+            result[f"stage_{label}_ns"] = (edge - clock) * 1e9
+    return result
+
+
+def split(table, settings, cycles, half):
+    """Smallest bitline split at sae, signed so that a wrong-way split is negative."""
+    time, _ = table
+    words = expected_words(cycles)
+    sae = signal(table, "xdut.sae")
+    smallest = None
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "R":
+            continue
+        fire = first_crossing(time, sae, half, cycle.edge, cycle_end(cycles, index, settings), +1)
+        if fire is None:
+            raise BenchError(f"sae never rose in read cycle {index}")
+        for i in range(BITS):
+            difference = (value_at(time, signal(table, f"xdut.bl{i}"), fire)
+                          - value_at(time, signal(table, f"xdut.blb{i}"), fire))
+            signed = difference if bit(words[index], i) else -difference
+            smallest = signed if smallest is None else min(smallest, signed)
+    if smallest is None:
+        raise BenchError("the schedule has no read")
+    return smallest * 1e3
+
+
+# -------------------------------------------------------------
+# Timing of the access pulse
+# -------------------------------------------------------------
+def word_lines(table):
+    return [signal(table, f"xdut.wl{row}") for row in range(WORDS)]
+
+
+def precharge_overlap(table, vdd):
+    """Time in which the precharge conducts while a word line is above half vdd."""
+    time, _ = table
+    pre_n = signal(table, "xdut.pre_n")
+    lines = word_lines(table)
+    overlap = 0.0
+    for j in range(len(time) - 1):
+        if pre_n[j] < vdd - PMOS_THRESHOLD and max(line[j] for line in lines) > vdd / 2:
+            overlap += time[j + 1] - time[j]
+    return overlap * 1e9
+
+
+def en_wl_margin(table, cycles, vdd):
+    """en_wl rise less the last register edge or precharge turn-off before it."""
+    time, _ = table
+    half = vdd / 2
+    en_wl = signal(table, "xdut.en_wl")
+    pre_n = signal(table, "xdut.pre_n")
+    registers = ([f"xdut.addr_q{i}" for i in range(3)] + [f"xdut.din_q{i}" for i in range(BITS)]
+                 + ["xdut.xcontrol.we_q"])
+    margin = None
+    for index, cycle in enumerate(cycles):
+        if cycle.op not in ACCESS:
+            continue
+        window = (cycle.edge, cycle.edge + cycle.high)
+        enable = first_crossing(time, en_wl, half, *window, +1)
+        if enable is None:
+            raise BenchError(f"en_wl never rose in cycle {index}")
+        ready = []
+        for name in registers:
+            ready += crossings(time, signal(table, name), half, *window)
+        ready += crossings(time, pre_n, vdd - PMOS_THRESHOLD, *window, +1)
+        if ready:
+            slack = enable - max(ready)
+            margin = slack if margin is None else min(margin, slack)
+    if margin is None:
+        raise BenchError("no register or precharge edge to time en_wl against")
+    return margin * 1e9
+
+
+def late_active(table, settings, cycles, half):
+    """Time a word line, sae or wen is up later than act_limit_ns after an edge."""
+    time, _ = table
+    if "act_limit_ns" not in settings:
+        raise BenchError("the schedule has no act_limit_ns")
+    limit = settings["act_limit_ns"] * 1e-9
+    nets = word_lines(table) + [signal(table, "xdut.sae"), signal(table, "xdut.wen")]
+    active = 0.0
+    for index, cycle in enumerate(cycles):
+        start, stop = cycle.edge + limit, cycle_end(cycles, index, settings)
+        for j in range(len(time) - 1):
+            if start <= time[j] < stop and max(net[j] for net in nets) > half:
+                active += time[j + 1] - time[j]
+    return active * 1e9
+
+
+# -------------------------------------------------------------
+# Benches
+# -------------------------------------------------------------
+def macro_rw(table, settings, cycles, vdd):
+    half = vdd / 2
+    result = {"read_errors": read_errors(table, settings, cycles, half),
+              "flipped_cells": flipped_cells(table, settings, cycles, half)}
+    result.update(access(table, settings, cycles, half))
+    result["split_mv"] = split(table, settings, cycles, half)
+    result["dout_glitches"] = dout_glitches(table, settings, cycles, half)
+    result["precharge_overlap_ns"] = precharge_overlap(table, vdd)
+    result["en_wl_margin_ns"] = en_wl_margin(table, cycles, vdd)
+    return result
+
+
+def modes(table, settings, cycles, vdd):
+    half = vdd / 2
+    return {"modes_read_errors": read_errors(table, settings, cycles, half),
+            "modes_flipped_cells": flipped_cells(table, settings, cycles, half),
+            "modes_dout_glitches": dout_glitches(table, settings, cycles, half),
+            "late_active_ns": late_active(table, settings, cycles, half),
+            "modes_precharge_overlap_ns": precharge_overlap(table, vdd)}
+
+
+BENCHES = {"macro_rw": macro_rw, "modes": modes}
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        print("usage: python3 -m diem.macro SCHEDULE", file=sys.stderr)
+        return 2
+    schedule = arguments[0]
+    name = os.path.splitext(os.path.basename(schedule))[0]
+    try:
+        if name not in BENCHES:
+            raise BenchError(f"no bench {name}")
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            raise BenchError("SIGNOFF_VDD is not set")
+        table = read_table(os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{name}.dat"))
+        settings, cycles = read_schedule(schedule)
+        result = BENCHES[name](table, settings, cycles, vdd)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

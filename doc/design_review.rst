@@ -1,0 +1,135 @@
+.. =============================================================
+.. design_review.rst  findings of the plan reviews and their fixes
+.. =============================================================
+
+DIEM design review
+==================
+
+1 Findings
+----------
+
+The plan was reviewed twice before design work, by reading and by hand
+calculation, with no simulation. Every finding below gives the failing case,
+its severity, the fix now in the design and the bench and row that cover it.
+Rows named in lower case are rows of signoff/diem.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The read qualifier came from a latch that reopens while the delay
+       chain is still high, so sae fired on a write's bitlines. The output
+       latch closed on the same edge that reset the amplifiers.
+     - high
+     - rd_q comes from a flip-flop and is stable all cycle. sae and wen lie
+       inside act. An SR stage of two kit nand2 cells holds each amplifier's
+       result through its reset, and the output latch is transparent for
+       the whole read cycle, so it never closes on a moving input.
+     - macro_rw: function, dout_glitches, at every corner
+   * - DR2
+     - Input latches closed by the late clk_g let a new address through, so
+       a write went to the wrong word.
+     - high
+     - Edge-triggered kit flip-flops capture addr, din and we. en_wl rises a
+       chain delay after clk_g, later than the flip-flops' clock-to-Q and
+       the decoder's address inverters. Setup and hold are in the datasheet.
+     - macro_rw: en_wl_margin. modes: cycles with inputs changing at the
+       setup and hold times, modes_read_errors and modes_flipped_cells
+   * - DR3
+     - macro_rw at 640 ns and 11 runs did not fit the 30-minute run.
+     - high
+     - macro_rw runs 32 cycles of 12 ns. Only read_access adds the two ss
+       temperatures. Planted faults aim at single-cell benches.
+     - CPU and wall times recorded in the README
+   * - DR4
+     - With the bitlines at vdd the input pair has little gain, so latch
+       mismatch reaches the input almost whole.
+     - high
+     - Every pair of the amplifier is sized from the kit's mismatch
+       formula. The design target is 12 mV against the 15 mV limit.
+     - sa_offset: sa_offset_sigma, 100 samples at ss
+   * - DR5
+     - The read-access budget left out the real loads of clk_g, sae and the
+       output latch.
+     - medium
+     - dlclkp_4 and kit buffers on pre_n, en_wl, wen and sae, each sized at
+       its load.
+     - macro_rw: read_access at ss, -40 C and 85 C, with the stage
+       crossings printed beside it
+   * - DR6
+     - The precharge was still on while the word line rose.
+     - medium
+     - en_wl waits for the chain's first tap, after pre_n is high.
+       pre_n = act | act_late | pd keeps the precharge off until the word
+       line has fallen.
+     - macro_rw: precharge_overlap and en_wl_margin. modes:
+       modes_precharge_overlap and the wake-up read
+   * - DR7
+     - With pd rising during an access and the clock parked high, the word
+       line, sae and wen stayed on.
+     - medium
+     - act = clk_g & !done ends by itself.
+     - modes: late_active, with the clock parked high for 1 us
+   * - DR8
+     - The clock gate's own clock pin costs about 0.8 uA at 50 MHz, so a
+       standby row with the clock running would fail.
+     - medium
+     - The standby row is taken with the clock stopped low. The current
+       with the clock running is reported against frequency.
+     - standby: standby_current. The clocked figure is not built yet and
+       is on the pending list
+   * - DR9
+     - A word line held for the whole high phase swings one bitline of
+       every column fully in a read.
+     - medium
+     - act ends a fixed chain delay after sae, so a read swings the
+       bitlines by a few hundred millivolts.
+     - supply_current: supply_current, with the bitline and pre_n charge
+       printed beside it
+   * - DR10
+     - Minimum cell devices have a Vth sigma near 55 mV, so the read SNM
+       mean alone does not assure its mismatch row.
+     - medium
+     - The cell's areas are set from the mismatch rows and from leakage
+       after the ratios are fixed.
+     - snm: read_snm_mc_mean and read_snm_mc_spread, 100 samples at tt
+   * - R1
+     - The 12 input flip-flops were clocked by clk in power-down, while the
+       standby row stops the clock and cannot show it.
+     - medium
+     - The flip-flops are clocked by clk_g, so only the clock gate sees the
+       clock in power-down. The macro's hold time grows by the clock-gate
+       delay and is checked in the modes bench.
+     - modes: hold-time cycles. The clocked power-down current is on the
+       pending list with DR8
+   * - R2
+     - act could end before an amplifier with a 4-sigma offset had
+       resolved, and the output latch kept the old bit.
+     - medium
+     - The output latch no longer closes at the end of act. The amplifier
+       must still resolve a 50 mV input before sae falls, and that margin
+       is a row.
+     - sa_resolve: resolve_margin, at every corner
+   * - R3
+     - A clock low time shorter than the chain delay left done high, so the
+       next access started late and sae fired before the word line.
+     - medium
+     - The chain's tracking stages reset together through strong pull-ups,
+       so it is ready well within the bitline restore. The minimum low time
+       in the datasheet covers both.
+     - delay_chain: reset_ns. modes: reads and writes at the minimum low
+       time
+   * - R4
+     - wen followed act and pulsed with the stale we_q at the start of a
+       read after a write.
+     - medium
+     - wen = en_wl & we_q, so it waits for the flip-flops. The en_wl margin
+       includes we_q and din_q.
+     - macro_rw: the read of word 0 after the write of word 7 with every
+       bit different, and en_wl_margin

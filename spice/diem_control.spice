@@ -1,0 +1,81 @@
+* =============================================================
+* diem_control.spice  clock gate, input registers and access timing
+* =============================================================
+.subckt diem_control clk cs pd we addr0 addr1 addr2
++ din0 din1 din2 din3 din4 din5 din6 din7
++ tap_wl tap_sae done sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
++ clk_g pre_n en_wl wen sae addr_q0 addr_q1 addr_q2
++ din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vss
+
+* -------------------------------------------------------------
+* Clock gate
+* -------------------------------------------------------------
+* pd and cs are sampled by the gate's latch while clk is low, so clk_g
+* stays low from the first rising edge with pd high.
+xgate_en  pd cs vss vss vdd vdd gate_en       sky130_fd_sc_hd__and2b_1
+xclkgate  clk gate_en vss vss vdd vdd clk_g   sky130_fd_sc_hd__dlclkp_4
+
+* -------------------------------------------------------------
+* Input registers
+* -------------------------------------------------------------
+* Clocked by clk_g so that nothing toggles in power-down. The macro's
+* hold time therefore includes the clock-gate delay.
+xff_a0  clk_g addr0 vss vss vdd vdd addr_q0  sky130_fd_sc_hd__dfxtp_1
+xff_a1  clk_g addr1 vss vss vdd vdd addr_q1  sky130_fd_sc_hd__dfxtp_1
+xff_a2  clk_g addr2 vss vss vdd vdd addr_q2  sky130_fd_sc_hd__dfxtp_1
+xff_d0  clk_g din0  vss vss vdd vdd din_q0   sky130_fd_sc_hd__dfxtp_1
+xff_d1  clk_g din1  vss vss vdd vdd din_q1   sky130_fd_sc_hd__dfxtp_1
+xff_d2  clk_g din2  vss vss vdd vdd din_q2   sky130_fd_sc_hd__dfxtp_1
+xff_d3  clk_g din3  vss vss vdd vdd din_q3   sky130_fd_sc_hd__dfxtp_1
+xff_d4  clk_g din4  vss vss vdd vdd din_q4   sky130_fd_sc_hd__dfxtp_1
+xff_d5  clk_g din5  vss vss vdd vdd din_q5   sky130_fd_sc_hd__dfxtp_1
+xff_d6  clk_g din6  vss vss vdd vdd din_q6   sky130_fd_sc_hd__dfxtp_1
+xff_d7  clk_g din7  vss vss vdd vdd din_q7   sky130_fd_sc_hd__dfxtp_1
+xff_we  clk_g we    vss vss vdd vdd we_q     sky130_fd_sc_hd__dfxtp_1
+xrd     we_q        vss vss vdd vdd rd_q     sky130_fd_sc_hd__inv_2
+
+* -------------------------------------------------------------
+* Access pulse
+* -------------------------------------------------------------
+* act = clk_g & !done ends by itself, so a clock parked high leaves
+* no word line, write driver or amplifier on.
+xact      done clk_g vss vss vdd vdd act         sky130_fd_sc_hd__and2b_2
+xact_late act        vss vss vdd vdd act_late    sky130_fd_sc_hd__dlygate4sd1_1
+
+* -------------------------------------------------------------
+* Precharge
+* -------------------------------------------------------------
+xpre_or   act act_late pd vss vss vdd vdd pre_raw  sky130_fd_sc_hd__or3_1
+xpre_buf  pre_raw           vss vss vdd vdd pre_n  sky130_fd_sc_hd__buf_4
+
+* -------------------------------------------------------------
+* Word-line enable and write enable
+* -------------------------------------------------------------
+* wen follows en_wl, not act, so it waits for we_q and din_q to settle.
+xwl_and   act tap_wl   vss vss vdd vdd wl_raw   sky130_fd_sc_hd__and2_1
+xwl_buf   wl_raw       vss vss vdd vdd en_wl    sky130_fd_sc_hd__buf_2
+xwen_and  en_wl we_q   vss vss vdd vdd wen_raw  sky130_fd_sc_hd__and2_1
+xwen_buf  wen_raw      vss vss vdd vdd wen      sky130_fd_sc_hd__buf_4
+
+* -------------------------------------------------------------
+* Sense enable
+* -------------------------------------------------------------
+xsae_and  we_q act tap_sae vss vss vdd vdd sae_raw  sky130_fd_sc_hd__and3b_1
+xsae_buf  sae_raw          vss vss vdd vdd sae      sky130_fd_sc_hd__buf_8
+
+* -------------------------------------------------------------
+* Output latches
+* -------------------------------------------------------------
+* Transparent for the whole of a read cycle. The SR stage in each
+* amplifier changes only when it resolves, so the latch never closes on
+* a moving input. It holds through writes and power-down.
+xq0  sa0 rd_q vss vss vdd vdd dout0  sky130_fd_sc_hd__dlxtp_1
+xq1  sa1 rd_q vss vss vdd vdd dout1  sky130_fd_sc_hd__dlxtp_1
+xq2  sa2 rd_q vss vss vdd vdd dout2  sky130_fd_sc_hd__dlxtp_1
+xq3  sa3 rd_q vss vss vdd vdd dout3  sky130_fd_sc_hd__dlxtp_1
+xq4  sa4 rd_q vss vss vdd vdd dout4  sky130_fd_sc_hd__dlxtp_1
+xq5  sa5 rd_q vss vss vdd vdd dout5  sky130_fd_sc_hd__dlxtp_1
+xq6  sa6 rd_q vss vss vdd vdd dout6  sky130_fd_sc_hd__dlxtp_1
+xq7  sa7 rd_q vss vss vdd vdd dout7  sky130_fd_sc_hd__dlxtp_1
+.ends diem_control

@@ -1,0 +1,54 @@
+* =============================================================
+* diem_sense_amp.spice  Latch sense amplifier with SR hold
+* =============================================================
+.subckt diem_sense_amp sae bl blb dout vdd vss
+
+* ------------------------------------------------------------
+* Amplifier
+* ------------------------------------------------------------
+
+* tail switch
+* 2/0.15 is stronger than the input pair, so the pair sets the current
+xtail  tail sae  vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair
+* The pair sets most of the offset. An area of 1 um2 gives 4.5 mV per
+* device by the kit's mismatch formula, and L=0.25 resolves faster than
+* 2/0.5 for the same area and the same bitline load.
+xinl   xl   bl   tail vss sky130_fd_pr__nfet_01v8 w=4    l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinr   xr   blb  tail vss sky130_fd_pr__nfet_01v8 w=4    l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* latch pairs
+* With the inputs near vdd the pair has little gain before the latch fires,
+* so the latch offset reaches the input almost whole. Each pair keeps an
+* area of 0.5 um2 (7 mV N, 8 mV P per device) at L=0.25, which regenerates
+* about four times faster than 1/0.5 and keeps the outputs off mid-rail.
+xlnl   outl outr xl   vss sky130_fd_pr__nfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlnr   outr outl xr   vss sky130_fd_pr__nfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlpl   outl outr vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlpr   outr outl vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reset and equaliser
+* 0.42/0.15 restores every node within 0.5 ns at ss and keeps the sae load
+* low. The equaliser makes the reset symmetric, so the last result leaves
+* no offset behind.
+xrol   outl sae  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xror   outr sae  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xreq   outl sae  outr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrxl   xl   sae  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrxr   xr   sae  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------
+* SR hold stage
+* ------------------------------------------------------------
+
+* Buffers isolate the latch from the SR stage. Without them the NAND that
+* switches kicks its input through the gate capacitance and biases the
+* amplifier toward the last result by up to 80 mV.
+xbufs  outl vss vss vdd vdd setn   sky130_fd_sc_hd__buf_1
+xbufr  outr vss vss vdd vdd resetn sky130_fd_sc_hd__buf_1
+
+xsrs   setn   doutb vss vss vdd vdd dout  sky130_fd_sc_hd__nand2_1
+xsrr   resetn dout  vss vss vdd vdd doutb sky130_fd_sc_hd__nand2_1
+
+.ends diem_sense_amp

@@ -1,0 +1,255 @@
+# =============================================================
+# test_macro.py  whole-macro bench figures on made-up waveforms
+# =============================================================
+import os
+
+import pytest
+
+from diem import macro
+from diem.schedule import read_schedule
+from diem.waves import BenchError, crossings, read_table
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.8
+NS = 1e-9
+STEP = 0.01 * NS
+RAMP = 0.02 * NS
+
+
+def ramp(time, start, low, high):
+    """low before start, high after start plus RAMP, linear between."""
+    if time <= start:
+        return low
+    if time >= start + RAMP:
+        return high
+    return low + (high - low) * (time - start) / RAMP
+
+
+def pulse(time, start, stop, low=0.0, high=VDD):
+    return ramp(time, start, low, high) if time < stop else ramp(time, stop, high, low)
+
+
+class Macro:
+    """Waveforms of a well-behaved macro running tests/cases/short.sched."""
+
+    def __init__(self, split_r0=0.2, split_r1=0.15, pre_n_fall=3.5, late_addr=0.4):
+        self.settings, self.cycles = read_schedule(os.path.join(CASES, "short.sched"))
+        self.split = {2: split_r0, 3: split_r1}
+        self.pre_n_fall = pre_n_fall * NS
+        self.late_addr = late_addr * NS
+        self.dout_delay = {2: 2.0 * NS, 3: 2.5 * NS}
+
+    def table(self):
+        count = int(57.9 * NS / STEP)
+        time = [index * STEP for index in range(count + 1)]
+        names = (["clk", "xdut.clk_g", "xdut.sae", "xdut.pre_n", "xdut.en_wl", "xdut.wen",
+                  "xdut.xcontrol.we_q"]
+                 + [f"dout{i}" for i in range(8)] + [f"xdut.sa{i}" for i in range(8)]
+                 + [f"xdut.bl{i}" for i in range(8)] + [f"xdut.blb{i}" for i in range(8)]
+                 + [f"xdut.wl{r}" for r in range(8)] + [f"xdut.addr_q{i}" for i in range(3)]
+                 + [f"xdut.din_q{i}" for i in range(8)]
+                 + [f"xdut.xarray.xr{r}c{c}.q" for r in range(8) for c in range(8)])
+        columns = {name: [self.value(name, t) for t in time] for name in names}
+        return time, columns
+
+    def active(self, t):
+        for index, cycle in enumerate(self.cycles):
+            if cycle.edge <= t < cycle.edge + 12 * NS:
+                return index, cycle
+        return None, None
+
+    def value(self, name, t):
+        index, cycle = self.active(t)
+        words = {0: 0xA5, 1: 0x5A}
+        if name == "clk":
+            return sum(pulse(t, c.edge, c.edge + c.high) for c in self.cycles)
+        if name == "xdut.clk_g":
+            return sum(pulse(t, c.edge + 0.2 * NS, c.edge + c.high) for c in self.cycles)
+        if cycle is None:
+            if name.startswith(("xdut.bl", "xdut.pre_n")):
+                return VDD
+            return 0.0
+        edge = cycle.edge
+        if name == "xdut.pre_n":
+            return pulse(t, edge + 0.2 * NS, edge + self.pre_n_fall)
+        if name == "xdut.en_wl":
+            return pulse(t, edge + 0.8 * NS, edge + 3.0 * NS)
+        if name == "xdut.wen":
+            return pulse(t, edge + 0.8 * NS, edge + 3.0 * NS) if cycle.op == "W" else 0.0
+        if name == "xdut.sae":
+            return pulse(t, edge + 1.5 * NS, edge + 3.0 * NS) if cycle.op == "R" else 0.0
+        if name.startswith("xdut.wl"):
+            row = int(name[-1])
+            return pulse(t, edge + 1.0 * NS, edge + 3.0 * NS) if row == cycle.address else 0.0
+        if name == "xdut.xcontrol.we_q":
+            return VDD if index < 2 else ramp(t, edge + 0.3 * NS, VDD, 0.0) if index == 2 else 0.0
+        if name.startswith("xdut.addr_q"):
+            bit = int(name[-1])
+            previous = self.cycles[index - 1].address if index else 0
+            return ramp(t, edge + self.late_addr, VDD * ((previous >> bit) & 1),
+                        VDD * ((cycle.address >> bit) & 1))
+        if name.startswith("xdut.din_q"):
+            return 0.0
+        if name.startswith(("xdut.bl", "xdut.blb")):
+            column = int(name[-1])
+            if cycle.op != "R":
+                return VDD
+            stored = (words[cycle.address] >> column) & 1
+            low_side = "xdut.blb" if stored else "xdut.bl"
+            if name[:-1] != low_side:
+                return VDD
+            drop = self.split[index] / (1.5 * NS)
+            return VDD - drop * max(0.0, t - edge)
+        if name.startswith(("dout", "xdut.sa")):
+            column = int(name[-1])
+            level = 0.0
+            for number, c in enumerate(self.cycles):
+                if c.op == "R" and t >= c.edge + self.dout_delay[number]:
+                    level = VDD * ((words[c.address] >> column) & 1)
+            return level
+        if name.startswith("xdut.xarray"):
+            row, column = int(name[14]), int(name[16])
+            return VDD * ((words[row] >> column) & 1) if row in words else 0.0
+        raise KeyError(name)
+
+
+# -------------------------------------------------------------
+# Crossings and tables
+# -------------------------------------------------------------
+def test_crossing_of_a_ramp():
+    time = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 2.0, 2.0, 0.0]
+    assert crossings(time, values, 0.5) == pytest.approx([0.25, 2.75])
+    assert crossings(time, values, 0.5, direction=+1) == pytest.approx([0.25])
+    assert crossings(time, values, 0.5, direction=-1) == pytest.approx([2.75])
+    assert crossings(time, values, 1.0, start=1.0) == pytest.approx([2.5])
+
+
+def test_table_reads_and_drops_repeated_scale(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(a) time b\n 0 0 0 1\n 1e-9 1.8 1e-9 0\n")
+    time, columns = read_table(str(path))
+    assert time == [0.0, 1e-9]
+    assert sorted(columns) == ["a", "b"]
+    assert columns["a"] == [0.0, 1.8]
+
+
+@pytest.mark.parametrize("text", [
+    " time a\n 0 0\n 1e-9\n",
+    " time a\n 0 0\n 1e-9 zero\n",
+    " time a\n 0 0\n",
+    "",
+])
+def test_bad_tables_fail(tmp_path, text):
+    path = tmp_path / "run.dat"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        read_table(str(path))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(BenchError):
+        read_table(str(tmp_path / "none.dat"))
+
+
+# -------------------------------------------------------------
+# Schedules
+# -------------------------------------------------------------
+def test_schedule_times(tmp_path):
+    path = tmp_path / "timed.sched"
+    path.write_text("period_ns 12\nhigh_ns 6\nfirst_edge_ns 10\nsetup_ns 3\nedge_ps 100\n"
+                    "W 1 0f high=100\nR 1 low=4 wake=5\nR 2 hold=1\nP pd=2\n")
+    _, cycles = read_schedule(str(path))
+    assert [round(c.edge / NS, 6) for c in cycles] == [10, 114, 126, 138]
+    assert cycles[0].high == pytest.approx(100 * NS)
+    assert cycles[1].pd_fall == pytest.approx(109 * NS)
+    assert cycles[2].change == pytest.approx(115 * NS)
+    assert cycles[1].change == pytest.approx(111 * NS)
+    assert cycles[3].pd_rise == pytest.approx(140 * NS)
+    assert cycles[0].data == 0x0F
+
+
+@pytest.mark.parametrize("line", ["W 1", "W 9 00", "R x", "W 1 100", "R 1 slow=2", "X 1"])
+def test_bad_schedule_lines_fail(tmp_path, line):
+    path = tmp_path / "bad.sched"
+    path.write_text(f"period_ns 12\nhigh_ns 6\nfirst_edge_ns 10\nsetup_ns 3\nedge_ps 100\n{line}\n")
+    with pytest.raises(BenchError):
+        read_schedule(str(path))
+
+
+def test_schedule_without_settings_fails(tmp_path):
+    path = tmp_path / "bare.sched"
+    path.write_text("W 1 00\n")
+    with pytest.raises(BenchError):
+        read_schedule(str(path))
+
+
+# -------------------------------------------------------------
+# Figures
+# -------------------------------------------------------------
+@pytest.fixture(scope="module")
+def clean():
+    bench = Macro()
+    return macro.macro_rw(bench.table(), bench.settings, bench.cycles, VDD)
+
+
+def test_clean_macro(clean):
+    assert clean["read_errors"] == 0
+    assert clean["flipped_cells"] == 0
+    assert clean["dout_glitches"] == 0
+    assert clean["precharge_overlap_ns"] == 0
+
+
+def test_access_is_the_slower_read(clean):
+    # clk crosses half vdd RAMP/2 after the edge; the second read is slower
+    assert clean["access_ns"] == pytest.approx(2.5 - 0.01, abs=0.015)
+    assert clean["stage_sae_ns"] == pytest.approx(1.5, abs=0.015)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.15), (0.15, 0.2)])
+def test_split_takes_the_smaller_in_either_order(first, second):
+    bench = Macro(split_r0=first, split_r1=second)
+    result = macro.split(bench.table(), bench.settings, bench.cycles, VDD / 2)
+    assert result == pytest.approx(150, abs=3)
+
+
+def test_wrong_way_split_is_negative():
+    bench = Macro(split_r1=-0.1)
+    result = macro.split(bench.table(), bench.settings, bench.cycles, VDD / 2)
+    assert result == pytest.approx(-100, abs=3)
+
+
+def test_en_wl_margin():
+    bench = Macro()
+    assert macro.en_wl_margin(bench.table(), bench.cycles, VDD) == pytest.approx(0.4, abs=0.015)
+    late = Macro(late_addr=1.1)
+    assert macro.en_wl_margin(late.table(), late.cycles, VDD) == pytest.approx(-0.3, abs=0.015)
+
+
+def test_precharge_overlap_counts_each_cycle():
+    bench = Macro(pre_n_fall=2.5)
+    # word line above half from about 1.0 to 3.0 ns, precharge on from 2.5 ns
+    assert macro.precharge_overlap(bench.table(), VDD) == pytest.approx(4 * 0.5, abs=0.1)
+
+
+def test_wrong_data_counts_bits():
+    bench = Macro()
+    time, columns = bench.table()
+    columns["dout3"] = [VDD - value for value in columns["dout3"]]
+    errors = macro.read_errors((time, columns), bench.settings, bench.cycles, VDD / 2)
+    assert errors == 2
+
+
+def test_flipped_cell_is_found():
+    bench = Macro()
+    time, columns = bench.table()
+    columns["xdut.xarray.xr1c4.q"] = [VDD - value for value in columns["xdut.xarray.xr1c4.q"]]
+    assert macro.flipped_cells((time, columns), bench.settings, bench.cycles, VDD / 2) == 1
+
+
+def test_missing_waveform_fails():
+    bench = Macro()
+    time, columns = bench.table()
+    del columns["xdut.sae"]
+    with pytest.raises(BenchError):
+        macro.macro_rw((time, columns), bench.settings, bench.cycles, VDD)
