@@ -6,7 +6,7 @@ SCHEDULES := macro_rw modes supply_current
 GENERATED := spice/diem_array.spice spice/diem.spice bench/checkerboard.ic \
              bench/checkerboard_inverse.ic $(SCHEDULES:%=bench/%.stim)
 
-.PHONY: all generated check-generated pytest signoff test crossings clean
+.PHONY: all generated check-generated pytest signoff test clean
 
 all: generated
 	signoff sim $(CONFIG) macro_rw --corner tt
