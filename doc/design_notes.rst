@@ -61,6 +61,55 @@ Each note gives a failure met while designing, its cause and its fix.
    it shares charge with its discharged line, and the measure caught the dip.
    The search starts at the address edge, and the inverter was enlarged.
 
+2.4 dout moves twice in the first read after power-up
+   In the modes bench at tt and in macro_rw at ff, dout went first to the
+   SR stage's power-up state, when rd_q opened the output latch, and then
+   to the data when sae fired. The SR stage and the output latch settle
+   independently at power-up, and the SR stage changes only in a read. The
+   latch is now opened by rd_q and done, after the SR stage has resolved,
+   and closes when the chain resets, so dout moves at most once in a read.
+   The access grows by the done section of the chain.
+
+2.5 Supply current over its limit at tt
+   supply_current read 87.7 uA against 80 uA. A copy of the deck with a
+   zero-volt source in each block's supply, run at tt and not committed,
+   split it as delay chain 17.3, precharge (bitline restore) 13.9, input
+   flip-flops 13.5, amplifiers 12.4, decoder 7.1, pre_n buffer 5.5, clock
+   gate 4.3, sae buffer 4.3, output latches 3.7, and less than 2 uA each
+   for the rest. The split at sae was over 1 V at every corner, so the
+   sense section of the chain waited far longer than the 110 mV budget
+   needs.
+
+   Attempt 1 took the sense section from five tracking stages to three
+   and closes the word line when the sense tap fires in a read. The
+   current fell to 86.0 uA, but the split at sf fell to 91 mV, below its
+   110 mV row. The bitlines still swing almost fully in a read, because a
+   cell discharges 20 fF at 3 to 5 V/ns and the word line takes 0.2 to
+   0.3 ns to close. The section now has four stages (split 900 mV at sf),
+   and with the output latch opened at done (note 2.4) the current is
+   87.8 uA. The chain alone draws 15 uA, half of it in recharging its
+   tracking nodes. Still open. The next steps are a word-line close ahead
+   of sae and a second clock gate for the data flip-flops, which need not
+   be clocked in a read.
+
+2.6 Power-down current with the clock running at ff
+   With pd high and the clock at 50 MHz the macro drew 1109 nA at ff,
+   85 C, against 711 nA with the clock stopped. The clock gate's own clock
+   inverters switch with every edge even while its enable is low. A lone
+   dlclkp draws 0.40 uA at 50 MHz at ff, whichever drive strength. Gating
+   the clock ahead of the cell with pd would cut act short when pd rises
+   during an access, which the modes bench covers. Not fixed yet. The
+   leakage share is the other lever.
+
+2.7 Address flip-flop output pulled below half supply at sf
+   en_wl_margin read -0.17 ns at sf. The flip-flop output drove the true
+   rail's transmission gate directly, and when en_wl opened the gate onto
+   the discharged line, addr_q fell from 1.62 to 0.79 V. The dip crossed
+   half supply after en_wl and counted as a late register edge. The true
+   rail is now driven by a second inverter, so the flip-flop sees one
+   inverter's gate (5.3 fF in place of 21 fF). The margin at sf is now
+   0.32 ns.
+
 3 Testbenches
 -------------
 
@@ -73,3 +122,9 @@ Each note gives a failure met while designing, its cause and its fix.
    ``set wr_singlescale`` still writes a second scale column for vectors of
    subcircuit nodes. The table reader drops every repeated scale after
    checking that it equals the first.
+
+3.3 A print step that set the largest step
+   The first standby_clocked deck took 5 minutes for 5.2 us, because
+   ngspice takes the print step of .tran as its largest step when it is
+   below a fiftieth of the run. The step is now a hundredth of the clock
+   period, and the 1 MHz run takes 34 s.

@@ -29,8 +29,9 @@ Rows named in lower case are rows of signoff/diem.toml.
      - high
      - rd_q comes from a flip-flop and is stable all cycle. sae and wen lie
        inside act. An SR stage of two kit nand2 cells holds each amplifier's
-       result through its reset, and the output latch is transparent for
-       the whole read cycle, so it never closes on a moving input.
+       result through its reset. The output latch opens at done, after
+       the SR stage has resolved, and closes when the chain resets, so it
+       never sees a moving input.
      - macro_rw: function, dout_glitches, at every corner
    * - DR2
      - Input latches closed by the late clk_g let a new address through, so
@@ -82,14 +83,15 @@ Rows named in lower case are rows of signoff/diem.toml.
      - medium
      - The standby row is taken with the clock stopped low. The current
        with the clock running is reported against frequency.
-     - standby: standby_current. The clocked figure is not built yet and
-       is on the pending list
+     - standby: standby_current. standby_clocked: standby_clocked and
+       standby_clock_gated at 1 MHz and 50 MHz, every corner
    * - DR9
      - A word line held for the whole high phase swings one bitline of
        every column fully in a read.
      - medium
-     - act ends a fixed chain delay after sae, so a read swings the
-       bitlines by a few hundred millivolts.
+     - The word line closes when the sense tap fires in a read. A cell
+       still discharges its bitline almost fully before the word line is
+       down, so supply_current is open (design notes 2.5).
      - supply_current: supply_current, with the bitline and pre_n charge
        printed beside it
    * - DR10
@@ -106,15 +108,15 @@ Rows named in lower case are rows of signoff/diem.toml.
      - The flip-flops are clocked by clk_g, so only the clock gate sees the
        clock in power-down. The macro's hold time grows by the clock-gate
        delay and is checked in the modes bench.
-     - modes: hold-time cycles. The clocked power-down current is on the
-       pending list with DR8
+     - modes: hold-time cycles. standby_clocked: standby_clocked and
+       standby_clock_gated, with the clock running at 1 MHz and 50 MHz
    * - R2
      - act could end before an amplifier with a 4-sigma offset had
        resolved, and the output latch kept the old bit.
      - medium
-     - The output latch no longer closes at the end of act. The amplifier
-       must still resolve a 50 mV input before sae falls, and that margin
-       is a row.
+     - The output latch opens at done and closes when the chain resets on
+       the falling clock, never during a resolve. The amplifier must
+       resolve a 50 mV input before done, and that margin is a row.
      - sa_resolve: resolve_margin, at every corner
    * - R3
      - A clock low time shorter than the chain delay left done high, so the

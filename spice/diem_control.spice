@@ -52,8 +52,12 @@ xpre_buf  pre_raw           vss vss vdd vdd pre_n  sky130_fd_sc_hd__buf_4
 * -------------------------------------------------------------
 * Word-line enable and write enable
 * -------------------------------------------------------------
-* wen follows en_wl, not act, so it waits for we_q and din_q to settle.
-xwl_and   act tap_wl   vss vss vdd vdd wl_raw   sky130_fd_sc_hd__and2_1
+* In a read the word line closes when the sense tap fires, so the bitlines
+* swing little more than the split the amplifiers need. A write keeps it
+* until act ends. wen follows en_wl, not act, so it waits for we_q and
+* din_q to settle.
+xwl_cut   rd_q tap_sae vss vss vdd vdd wl_cut   sky130_fd_sc_hd__and2_1
+xwl_and   wl_cut act tap_wl vss vss vdd vdd wl_raw sky130_fd_sc_hd__and3b_1
 xwl_buf   wl_raw       vss vss vdd vdd en_wl    sky130_fd_sc_hd__buf_2
 xwen_and  en_wl we_q   vss vss vdd vdd wen_raw  sky130_fd_sc_hd__and2_1
 xwen_buf  wen_raw      vss vss vdd vdd wen      sky130_fd_sc_hd__buf_4
@@ -67,15 +71,17 @@ xsae_buf  sae_raw          vss vss vdd vdd sae      sky130_fd_sc_hd__buf_8
 * -------------------------------------------------------------
 * Output latches
 * -------------------------------------------------------------
-* Transparent for the whole of a read cycle. The SR stage in each
-* amplifier changes only when it resolves, so the latch never closes on
-* a moving input. It holds through writes and power-down.
-xq0  sa0 rd_q vss vss vdd vdd dout0  sky130_fd_sc_hd__dlxtp_1
-xq1  sa1 rd_q vss vss vdd vdd dout1  sky130_fd_sc_hd__dlxtp_1
-xq2  sa2 rd_q vss vss vdd vdd dout2  sky130_fd_sc_hd__dlxtp_1
-xq3  sa3 rd_q vss vss vdd vdd dout3  sky130_fd_sc_hd__dlxtp_1
-xq4  sa4 rd_q vss vss vdd vdd dout4  sky130_fd_sc_hd__dlxtp_1
-xq5  sa5 rd_q vss vss vdd vdd dout5  sky130_fd_sc_hd__dlxtp_1
-xq6  sa6 rd_q vss vss vdd vdd dout6  sky130_fd_sc_hd__dlxtp_1
-xq7  sa7 rd_q vss vss vdd vdd dout7  sky130_fd_sc_hd__dlxtp_1
+* Open from done, which the chain raises after the amplifiers and the SR
+* stage have resolved, until the chain resets on the falling clock. The SR
+* stage is still in that window, so dout moves once in a read, and never to
+* the SR stage's power-up state.
+xq_and    rd_q done vss vss vdd vdd q_open  sky130_fd_sc_hd__and2_2
+xq0  sa0 q_open vss vss vdd vdd dout0  sky130_fd_sc_hd__dlxtp_1
+xq1  sa1 q_open vss vss vdd vdd dout1  sky130_fd_sc_hd__dlxtp_1
+xq2  sa2 q_open vss vss vdd vdd dout2  sky130_fd_sc_hd__dlxtp_1
+xq3  sa3 q_open vss vss vdd vdd dout3  sky130_fd_sc_hd__dlxtp_1
+xq4  sa4 q_open vss vss vdd vdd dout4  sky130_fd_sc_hd__dlxtp_1
+xq5  sa5 q_open vss vss vdd vdd dout5  sky130_fd_sc_hd__dlxtp_1
+xq6  sa6 q_open vss vss vdd vdd dout6  sky130_fd_sc_hd__dlxtp_1
+xq7  sa7 q_open vss vss vdd vdd dout7  sky130_fd_sc_hd__dlxtp_1
 .ends diem_control

@@ -11,28 +11,37 @@
 .subckt diem_decoder addr0 addr1 addr2 en_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vdd vss
 
 * address inverters
+* The true rail is buffered as well: a flop output driving its gate and
+* gated line directly dipped below half supply at sf when en_wl opened the
+* gate onto the discharged line.
 xaddr_n0     addr0_b   addr0     vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ charges a gated line and four row gates
 xaddr_p0     addr0_b   addr0     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ long for standby leakage, twice n
+xaddr_tn0    addr0_t   addr0_b   vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ true rail, as strong as the complement
+xaddr_tp0    addr0_t   addr0_b   vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ long for standby leakage, twice n
 xaddr_n1     addr1_b   addr1     vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ charges a gated line and four row gates
 xaddr_p1     addr1_b   addr1     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ long for standby leakage, twice n
+xaddr_tn1    addr1_t   addr1_b   vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ true rail, as strong as the complement
+xaddr_tp1    addr1_t   addr1_b   vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ long for standby leakage, twice n
 xaddr_n2     addr2_b   addr2     vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ charges a gated line and four row gates
 xaddr_p2     addr2_b   addr2     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ long for standby leakage, twice n
+xaddr_tn2    addr2_t   addr2_b   vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ true rail, as strong as the complement
+xaddr_tp2    addr2_t   addr2_b   vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ long for standby leakage, twice n
 
 * enable inverter
 xen_n        en_wl_b   en_wl     vss       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ drives 6 gate pull-ups and 6 clamps
 xen_p        en_wl_b   en_wl     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, so minimum length
 
 * enable gates
-xgate_n0     gated0    en_wl     addr0     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the rising edge before en_wl_b falls
-xgate_p0     gated0    en_wl_b   addr0     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ long, off with a high address in standby
+xgate_n0     gated0    en_wl     addr0_t   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the rising edge before en_wl_b falls
+xgate_p0     gated0    en_wl_b   addr0_t   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ long, off with a high address in standby
 xgate_n0_b   gated0_b  en_wl     addr0_b   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the rising edge before en_wl_b falls
 xgate_p0_b   gated0_b  en_wl_b   addr0_b   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ long, off with a high address in standby
-xgate_n1     gated1    en_wl     addr1     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the rising edge before en_wl_b falls
-xgate_p1     gated1    en_wl_b   addr1     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ long, off with a high address in standby
+xgate_n1     gated1    en_wl     addr1_t   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the rising edge before en_wl_b falls
+xgate_p1     gated1    en_wl_b   addr1_t   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ long, off with a high address in standby
 xgate_n1_b   gated1_b  en_wl     addr1_b   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the rising edge before en_wl_b falls
 xgate_p1_b   gated1_b  en_wl_b   addr1_b   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ long, off with a high address in standby
-xgate_n2     gated2    en_wl     addr2     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the rising edge before en_wl_b falls
-xgate_p2     gated2    en_wl_b   addr2     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ long, off with a high address in standby
+xgate_n2     gated2    en_wl     addr2_t   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the rising edge before en_wl_b falls
+xgate_p2     gated2    en_wl_b   addr2_t   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ long, off with a high address in standby
 xgate_n2_b   gated2_b  en_wl     addr2_b   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the rising edge before en_wl_b falls
 xgate_p2_b   gated2_b  en_wl_b   addr2_b   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ long, off with a high address in standby
 

@@ -12,7 +12,7 @@
 * 0.84/1.26 keeps the load on in near that of one kit inverter
 xinbufn     in_n     in       vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xinbufp     in_n     in       vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1
-* 2/3 drives the 16 stack feet and reset gates in about 50 ps at ss
+* 2/3 drives the 15 stack feet and reset gates in about 50 ps at ss
 xrunn       run      in_n     vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrunp       run      in_n     vdd      vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
@@ -76,7 +76,9 @@ xinvp5      tap_wl   track5   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 
 * A MOS capacitor on each tracking node makes the N-stack discharge the
 * larger part of the delay, so tap_sae follows the cell current that sets
-* the bitline split.
+* the bitline split. Four stages are set at sf, where the word line rises
+* slowest against the chain. Three gave 91 mV there against the 110 mV
+* budget, and five gave over 1 V at every corner.
 
 * stage 6
 xaccess6    track6   tap_wl   stack6   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -112,17 +114,8 @@ xpulldown9  stack9   run      vss      vss  sky130_fd_pr__nfet_01v8 w=0.63 l=0.1
 xreset9     track9   run      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xhold9      track9   stage8   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xload9      vss      track9   vss      vss  sky130_fd_pr__nfet_01v8 w=0.6  l=1    ad=0.17 as=0.17 pd=1.78 ps=1.78
-xinvn9      stage9   track9   vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xinvp9      stage9   track9   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* stage 10
-xaccess10   track10  stage9   stack10  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpulldown10 stack10  run      vss      vss  sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
-xreset10    track10  run      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xhold10     track10  stage9   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xload10     vss      track10  vss      vss  sky130_fd_pr__nfet_01v8 w=0.6  l=1    ad=0.17 as=0.17 pd=1.78 ps=1.78
-xinvn10     tap_sae  track10  vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xinvp10     tap_sae  track10  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinvn9      tap_sae  track9   vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinvp9      tap_sae  track9   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------
 * Done section, P-weighted
@@ -133,17 +126,17 @@ xinvp10     tap_sae  track10  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 * stage switch through PMOS too. Note that the kit's sf corner has fast
 * NMOS and slow PMOS, and without this stage done runs ahead of dout there.
 
-* stage 11
+* stage 10
 * 0.84/0.15 pair, strong so the stack is a small share of the delay
-xaccess11   track11  tap_sae  stack11  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpulldown11 stack11  run      vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xreset11    track11  run      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xhold11     track11  tap_sae  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xaccess10   track10  tap_sae  stack10  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpulldown10 stack10  run      vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xreset10    track10  run      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhold10     track10  tap_sae  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 0.6/1 MOS capacitor sets the stage delay
-xload11     vss      stage11  vss      vss  sky130_fd_pr__nfet_01v8 w=0.6  l=1    ad=0.17 as=0.17 pd=1.78 ps=1.78
-xinvn11     stage11  track11  vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xload10     vss      stage10  vss      vss  sky130_fd_pr__nfet_01v8 w=0.6  l=1    ad=0.17 as=0.17 pd=1.78 ps=1.78
+xinvn10     stage10  track10  vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * 0.42/0.15 weak pull-up carries the delay
-xinvp11     stage11  track11  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvp10     stage10  track10  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------
 * Done section, cell-tracking
@@ -151,12 +144,21 @@ xinvp11     stage11  track11  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.1
 
 * Five tracking stages cover the amplifier and the output-latch setup.
 
+* stage 11
+xaccess11   track11  stage10  stack11  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpulldown11 stack11  run      vss      vss  sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
+xreset11    track11  run      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhold11     track11  stage10  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.5/1 MOS capacitor sets the stage delay
+xload11     vss      track11  vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=1    ad=0.14 as=0.14 pd=1.58 ps=1.58
+xinvn11     stage11  track11  vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinvp11     stage11  track11  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
 * stage 12
 xaccess12   track12  stage11  stack12  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpulldown12 stack12  run      vss      vss  sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
 xreset12    track12  run      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xhold12     track12  stage11  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 0.5/1 MOS capacitor sets the stage delay
 xload12     vss      track12  vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=1    ad=0.14 as=0.14 pd=1.58 ps=1.58
 xinvn12     stage12  track12  vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xinvp12     stage12  track12  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -185,16 +187,7 @@ xpulldown15 stack15  run      vss      vss  sky130_fd_pr__nfet_01v8 w=0.63 l=0.1
 xreset15    track15  run      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xhold15     track15  stage14  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xload15     vss      track15  vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=1    ad=0.14 as=0.14 pd=1.58 ps=1.58
-xinvn15     stage15  track15  vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xinvp15     stage15  track15  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* stage 16
-xaccess16   track16  stage15  stack16  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpulldown16 stack16  run      vss      vss  sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
-xreset16    track16  run      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xhold16     track16  stage15  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xload16     vss      track16  vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=1    ad=0.14 as=0.14 pd=1.58 ps=1.58
-xinvn16     done     track16  vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xinvp16     done     track16  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinvn15     done     track15  vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinvp15     done     track15  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 .ends diem_delay_chain
