@@ -93,8 +93,8 @@ Each note gives a failure met while designing, its cause and its fix.
    be clocked in a read.
 
 2.6 Power-down current with the clock running at ff
-   With pd high and the clock at 50 MHz the macro drew 1109 nA at ff,
-   85 C, against 711 nA with the clock stopped. The clock gate's own clock
+   With pd high and the clock at 50 MHz the macro drew 1072 nA at ff,
+   85 C, against 675 nA with the clock stopped. The clock gate's own clock
    inverters switch with every edge even while its enable is low. A lone
    dlclkp draws 0.40 uA at 50 MHz at ff, whichever drive strength. Gating
    the clock ahead of the cell with pd would cut act short when pd rises
