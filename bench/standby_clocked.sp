@@ -3,8 +3,8 @@ DIEM standby_clocked: supply current with power-down asserted and the clock runn
 * standby_clocked.sp  power-down current, clock running at {fclk}
 * =============================================================
 * The clock keeps running while pd is high. The clock gate's latch holds
-* its enable low, so only the gate's own clock pin and the leakage of the
-* macro draw from vdd_macro. The charge of the clock pin's input
+* its enable low, so only the gate's internal clock inverters and the
+* leakage of the macro draw from vdd_macro. The charge of the clock pin's input
 * capacitance comes from the kit buffer on vdd_drv, outside the macro.
 .include $ROOT/spice/diem_array.spice
 .include $ROOT/spice/diem.spice

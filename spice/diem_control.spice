@@ -52,10 +52,9 @@ xpre_buf  pre_raw           vss vss vdd vdd pre_n  sky130_fd_sc_hd__buf_4
 * -------------------------------------------------------------
 * Word-line enable and write enable
 * -------------------------------------------------------------
-* In a read the word line closes when the sense tap fires, so the bitlines
-* swing little more than the split the amplifiers need. A write keeps it
-* until act ends. wen follows en_wl, not act, so it waits for we_q and
-* din_q to settle.
+* In a read the word line closes when the sense tap fires, which shortens
+* the time a cell is read. A write keeps it until act ends. wen follows
+* en_wl, not act, so it waits for we_q and din_q to settle.
 xwl_cut   rd_q tap_sae vss vss vdd vdd wl_cut   sky130_fd_sc_hd__and2_1
 xwl_and   wl_cut act tap_wl vss vss vdd vdd wl_raw sky130_fd_sc_hd__and3b_1
 xwl_buf   wl_raw       vss vss vdd vdd en_wl    sky130_fd_sc_hd__buf_2
@@ -73,8 +72,8 @@ xsae_buf  sae_raw          vss vss vdd vdd sae      sky130_fd_sc_hd__buf_8
 * -------------------------------------------------------------
 * Open from done, which the chain raises after the amplifiers and the SR
 * stage have resolved, until the chain resets on the falling clock. The SR
-* stage is still in that window, so dout moves once in a read, and never to
-* the SR stage's power-up state.
+* stage does not move in that window, so dout moves at most once in a read
+* and never shows the SR stage's power-up state.
 xq_and    rd_q done vss vss vdd vdd q_open  sky130_fd_sc_hd__and2_2
 xq0  sa0 q_open vss vss vdd vdd dout0  sky130_fd_sc_hd__dlxtp_1
 xq1  sa1 q_open vss vss vdd vdd dout1  sky130_fd_sc_hd__dlxtp_1
