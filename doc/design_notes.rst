@@ -87,8 +87,8 @@ Each note gives a failure met while designing, its cause and its fix.
    cell discharges 20 fF at 3 to 5 V/ns and the word line takes 0.2 to
    0.3 ns to close. The section now has four stages (split 900 mV at sf),
    and with the output latch opened at done (note 2.4) the current is
-   87.8 uA. The chain alone draws 15 uA, half of it in recharging its
-   tracking nodes. Still open. The next steps are a word-line close ahead
+   87.8 uA. With three sense stages the chain alone drew 15.3 uA, half
+   of it in recharging its tracking nodes. Still open. The next steps are a word-line close ahead
    of sae and a second clock gate for the data flip-flops, which need not
    be clocked in a read.
 
@@ -108,7 +108,7 @@ Each note gives a failure met while designing, its cause and its fix.
    half supply after en_wl and counted as a late register edge. The true
    rail is now driven by a second inverter, so the flip-flop sees one
    inverter's gate (5.3 fF in place of 21 fF). The margin at sf is now
-   0.32 ns.
+   0.34 ns.
 
 3 Testbenches
 -------------
