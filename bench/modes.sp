@@ -7,6 +7,12 @@ DIEM modes: power-down, wake-up, input timing and short low time
 .include $ROOT/bench/modes.stim
 .include $ROOT/bench/checkerboard_inverse.ic
 
+* A largest step of 1 ns (max_step_ps in modes.sched) at the default
+* trtol of 7 let the word-line and pre_n edges pass in one step: access
+* was 200 ps slow at tt and a false precharge overlap of 0.12 ns appeared.
+* trtol=1 holds the step at the edges.
+.option trtol=1
+
 * supply
 vdd_drv   vdd_drv   0 {vdd}
 vdd_macro vdd_macro 0 {vdd}

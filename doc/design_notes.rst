@@ -128,3 +128,18 @@ Each note gives a failure met while designing, its cause and its fix.
    ngspice takes the print step of .tran as its largest step when it is
    below a fiftieth of the run. The step is now a hundredth of the clock
    period, and the 1 MHz run takes 34 s.
+
+3.4 The modes bench stopped at its time limit
+   The CI run of 2026-12-25 ended in SIGNOFF FAIL, because signoff stopped
+   all five modes runs at the bench's 40-minute limit. On that machine, an
+   AMD EPYC at 2.0 GHz, a modes run at a 20 ps step takes 48 to 49
+   minutes, against about 20 minutes on the machine of the earlier runs.
+   The 20 ps print step was the largest step over all 1236 ns, 1 us of
+   which has the clock parked. A 1 ns largest step alone put the access
+   200 ps late at tt and gave a false precharge overlap of 0.12 ns at tt
+   and 0.28 ns at ff. At the default trtol of 7, word line and pre_n ran
+   as straight lines over 60 to 80 ps across their edges, so ngspice had
+   taken those edges in long steps. A 1 ns largest step with
+   trtol=1 gave the same rows as the 20 ps step at tt, ff and sf, the
+   access within 22 ps and the split within 10 mV, and a run takes 9 to
+   14 minutes.

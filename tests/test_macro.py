@@ -6,7 +6,7 @@ import os
 import pytest
 
 from diem import macro
-from diem.schedule import read_schedule
+from diem.schedule import read_schedule, stimulus
 from diem.waves import BenchError, crossings, read_table
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -173,6 +173,23 @@ def test_schedule_times(tmp_path):
 def test_bad_schedule_lines_fail(tmp_path, line):
     path = tmp_path / "bad.sched"
     path.write_text(f"period_ns 12\nhigh_ns 6\nfirst_edge_ns 10\nsetup_ns 3\nedge_ps 100\n{line}\n")
+    with pytest.raises(BenchError):
+        read_schedule(str(path))
+
+
+def test_stimulus_sets_the_largest_step_only_when_asked(tmp_path):
+    settings = "period_ns 12\nhigh_ns 6\nfirst_edge_ns 10\nsetup_ns 3\nedge_ps 100\n"
+    plain, stepped = tmp_path / "plain.sched", tmp_path / "stepped.sched"
+    plain.write_text(settings + "W 1 0f\nR 1\n")
+    stepped.write_text(settings + "max_step_ps 1000\nW 1 0f\nR 1\n")
+    assert stimulus(*read_schedule(str(plain)), "plain").splitlines()[-1] == ".tran 20p 34.000n"
+    assert stimulus(*read_schedule(str(stepped)), "stepped").splitlines()[-1] == ".tran 20p 34.000n 0 1000p"
+
+
+@pytest.mark.parametrize("value", ["0", "-20"])
+def test_step_that_is_not_positive_fails(tmp_path, value):
+    path = tmp_path / "step.sched"
+    path.write_text(f"period_ns 12\nhigh_ns 6\nfirst_edge_ns 10\nsetup_ns 3\nedge_ps 100\nmax_step_ps {value}\nR 1\n")
     with pytest.raises(BenchError):
         read_schedule(str(path))
 
