@@ -138,13 +138,19 @@ The whole `signoff run signoff/diem.toml` took 38 min of wall time and 248 min
 of CPU time on 8 cores, when the modes bench ran at a 20 ps step and took
 about 20 minutes a corner.
 
-On an AMD EPYC at 2.0 GHz the CI run of 2026-12-25 took 78 min and failed:
-the modes runs took over 40 minutes each at the 20 ps step and signoff
-stopped them at the bench's limit. A modes run at that step takes 48 to 49
-minutes there. The modes bench now runs at a largest step of 1 ns with
-trtol=1, which gave the same rows as the 20 ps step at tt, ff and sf and
-takes 9 to 14 minutes a corner (design notes 3.4). The macro_rw runs, at
-34 to 37 minutes each, then set the wall time, over the 30 minutes that CI
-aims at and within its 120-minute limit. The same step on a copy of
-macro_rw took 15 to 16 minutes at ss but moved the access by up to 37 ps
-and the split by 29 mV, so macro_rw keeps the 20 ps step.
+On an AMD EPYC at 2.0 GHz the CI run of 2026-12-25 on d77f9f4 took 78 min
+and failed: the modes runs took over 40 minutes each at the 20 ps step and
+signoff stopped them at the bench's limit. A modes run at that step took 48
+to 49 minutes there, and a macro_rw run 34 to 37 minutes. The modes bench
+now runs at a largest step of 1 ns with trtol=1, which gave the same rows as
+the 20 ps step at tt, ff and sf and took 9 to 14 minutes a corner on that
+machine (design notes 3.4). The same step on a copy of macro_rw took 15 to
+16 minutes at ss but moved the access by up to 37 ps and the split by 29 mV,
+so macro_rw keeps the 20 ps step, and its limit in signoff/diem.toml is 60
+minutes.
+
+The next CI run of 2026-12-25, on 8c8e58a on a clean clone, ran on an AMD
+EPYC at 2.4 GHz. It took 17 min 52 s of wall time and 135 min of CPU time
+(user and system), and ended SIGNOFF OPEN. There the seven macro_rw runs
+took 10 to 11.5 minutes each, side by side, and the five modes runs 3.7 to
+4.4 minutes each.
