@@ -8,7 +8,8 @@ DIEM modes: power-down, wake-up, input timing and short low time
 .include $ROOT/bench/checkerboard_inverse.ic
 
 * A largest step of 1 ns (max_step_ps in modes.sched) at the default
-* trtol of 7 let the word-line and pre_n edges pass in one step: access
+* trtol of 7 let ngspice take the word-line and pre_n edges in long
+* steps, so they ran as straight lines over 60 to 80 ps: access
 * was 200 ps slow at tt and a false precharge overlap of 0.12 ns appeared.
 * trtol=1 holds the step at the edges.
 .option trtol=1

@@ -61,7 +61,7 @@ def read_schedule(path):
             raise BenchError(f"{path}: no {key}")
     if not lines:
         raise BenchError(f"{path}: no cycles")
-    if settings.get("max_step_ps", 1) <= 0:
+    if "max_step_ps" in settings and settings["max_step_ps"] <= 0:
         raise BenchError(f"{path}: max_step_ps must be above 0")
 
     ns = 1e-9
@@ -152,10 +152,8 @@ def stimulus(settings, cycles, name):
     # The print step of 20 ps is also ngspice's largest time step unless the
     # schedule sets max_step_ps, which a long quiet stretch needs.
     span = f"{end_of(cycles, settings) * 1e9:.3f}n"
-    if "max_step_ps" in settings:
-        lines.append(f".tran 20p {span} 0 {settings['max_step_ps']:g}p")
-    else:
-        lines.append(f".tran 20p {span}")
+    step = f" 0 {settings['max_step_ps']:g}p" if "max_step_ps" in settings else ""
+    lines.append(f".tran 20p {span}{step}")
     return "\n".join(lines) + "\n"
 
 

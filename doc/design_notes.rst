@@ -141,5 +141,6 @@ Each note gives a failure met while designing, its cause and its fix.
    as straight lines over 60 to 80 ps across their edges, so ngspice had
    taken those edges in long steps. A 1 ns largest step with
    trtol=1 gave the same rows as the 20 ps step at tt, ff and sf, the
-   access within 22 ps and the split within 10 mV, and a run takes 9 to
-   14 minutes.
+   access within 22 ps and the split within 10 mV. A run took 9 to 14
+   minutes on that machine and 3.7 to 4.4 minutes in the next CI run, on
+   an AMD EPYC at 2.4 GHz.

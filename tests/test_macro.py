@@ -10,6 +10,8 @@ from diem.schedule import read_schedule, stimulus
 from diem.waves import BenchError, crossings, read_table
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+# The settings that every schedule needs, for the schedule cases below.
+HEADER = "period_ns 12\nhigh_ns 6\nfirst_edge_ns 10\nsetup_ns 3\nedge_ps 100\n"
 VDD = 1.8
 NS = 1e-9
 STEP = 0.01 * NS
@@ -157,8 +159,7 @@ def test_missing_table_fails(tmp_path):
 # -------------------------------------------------------------
 def test_schedule_times(tmp_path):
     path = tmp_path / "timed.sched"
-    path.write_text("period_ns 12\nhigh_ns 6\nfirst_edge_ns 10\nsetup_ns 3\nedge_ps 100\n"
-                    "W 1 0f high=100\nR 1 low=4 wake=5\nR 2 hold=1\nP pd=2\n")
+    path.write_text(HEADER + "W 1 0f high=100\nR 1 low=4 wake=5\nR 2 hold=1\nP pd=2\n")
     _, cycles = read_schedule(str(path))
     assert [round(c.edge / NS, 6) for c in cycles] == [10, 114, 126, 138]
     assert cycles[0].high == pytest.approx(100 * NS)
@@ -172,16 +173,15 @@ def test_schedule_times(tmp_path):
 @pytest.mark.parametrize("line", ["W 1", "W 9 00", "R x", "W 1 100", "R 1 slow=2", "X 1"])
 def test_bad_schedule_lines_fail(tmp_path, line):
     path = tmp_path / "bad.sched"
-    path.write_text(f"period_ns 12\nhigh_ns 6\nfirst_edge_ns 10\nsetup_ns 3\nedge_ps 100\n{line}\n")
+    path.write_text(f"{HEADER}{line}\n")
     with pytest.raises(BenchError):
         read_schedule(str(path))
 
 
 def test_stimulus_sets_the_largest_step_only_when_asked(tmp_path):
-    settings = "period_ns 12\nhigh_ns 6\nfirst_edge_ns 10\nsetup_ns 3\nedge_ps 100\n"
     plain, stepped = tmp_path / "plain.sched", tmp_path / "stepped.sched"
-    plain.write_text(settings + "W 1 0f\nR 1\n")
-    stepped.write_text(settings + "max_step_ps 1000\nW 1 0f\nR 1\n")
+    plain.write_text(HEADER + "W 1 0f\nR 1\n")
+    stepped.write_text(HEADER + "max_step_ps 1000\nW 1 0f\nR 1\n")
     assert stimulus(*read_schedule(str(plain)), "plain").splitlines()[-1] == ".tran 20p 34.000n"
     assert stimulus(*read_schedule(str(stepped)), "stepped").splitlines()[-1] == ".tran 20p 34.000n 0 1000p"
 
@@ -189,7 +189,7 @@ def test_stimulus_sets_the_largest_step_only_when_asked(tmp_path):
 @pytest.mark.parametrize("value", ["0", "-20"])
 def test_step_that_is_not_positive_fails(tmp_path, value):
     path = tmp_path / "step.sched"
-    path.write_text(f"period_ns 12\nhigh_ns 6\nfirst_edge_ns 10\nsetup_ns 3\nedge_ps 100\nmax_step_ps {value}\nR 1\n")
+    path.write_text(f"{HEADER}max_step_ps {value}\nR 1\n")
     with pytest.raises(BenchError):
         read_schedule(str(path))
 
