@@ -28,8 +28,9 @@ across process, supply and temperature.
 ## 1 Results
 
 The table below gives the worst figure of each row over the corners that the
-row names, from `signoff run signoff/diem.toml` on the design as committed
-(report in build/signoff/diem/report.json). Every figure is from the schematic, with
+row names, from `signoff run signoff/diem.toml` in the CI run of 2026-12-25
+on a clean clone of e70f088 (report in build/signoff/diem/report.json). The
+commits since change only this text. Every figure is from the schematic, with
 hand-written blocks, kit standard cells and estimated wire loads. Nothing is
 drawn or extracted yet. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C),
 ff (1.98 V, 85 C), sf (1.62 V, -40 C) and fs (1.62 V, 85 C). In the kit's
