@@ -90,14 +90,14 @@ xidle_low vss vss vss vss
 + vdd_low vss diem_decoder
 
 * checkerboard in the cells
-.ic v(xarray.xr0c0.q)=0 v(xarray.xr0c1.qb)=0 v(xarray.xr0c2.q)=0 v(xarray.xr0c3.qb)=0 v(xarray.xr0c4.q)=0 v(xarray.xr0c5.qb)=0 v(xarray.xr0c6.q)=0 v(xarray.xr0c7.qb)=0
-+ v(xarray.xr1c0.qb)=0 v(xarray.xr1c1.q)=0 v(xarray.xr1c2.qb)=0 v(xarray.xr1c3.q)=0 v(xarray.xr1c4.qb)=0 v(xarray.xr1c5.q)=0 v(xarray.xr1c6.qb)=0 v(xarray.xr1c7.q)=0
-+ v(xarray.xr2c0.q)=0 v(xarray.xr2c1.qb)=0 v(xarray.xr2c2.q)=0 v(xarray.xr2c3.qb)=0 v(xarray.xr2c4.q)=0 v(xarray.xr2c5.qb)=0 v(xarray.xr2c6.q)=0 v(xarray.xr2c7.qb)=0
-+ v(xarray.xr3c0.qb)=0 v(xarray.xr3c1.q)=0 v(xarray.xr3c2.qb)=0 v(xarray.xr3c3.q)=0 v(xarray.xr3c4.qb)=0 v(xarray.xr3c5.q)=0 v(xarray.xr3c6.qb)=0 v(xarray.xr3c7.q)=0
-+ v(xarray.xr4c0.q)=0 v(xarray.xr4c1.qb)=0 v(xarray.xr4c2.q)=0 v(xarray.xr4c3.qb)=0 v(xarray.xr4c4.q)=0 v(xarray.xr4c5.qb)=0 v(xarray.xr4c6.q)=0 v(xarray.xr4c7.qb)=0
-+ v(xarray.xr5c0.qb)=0 v(xarray.xr5c1.q)=0 v(xarray.xr5c2.qb)=0 v(xarray.xr5c3.q)=0 v(xarray.xr5c4.qb)=0 v(xarray.xr5c5.q)=0 v(xarray.xr5c6.qb)=0 v(xarray.xr5c7.q)=0
-+ v(xarray.xr6c0.q)=0 v(xarray.xr6c1.qb)=0 v(xarray.xr6c2.q)=0 v(xarray.xr6c3.qb)=0 v(xarray.xr6c4.q)=0 v(xarray.xr6c5.qb)=0 v(xarray.xr6c6.q)=0 v(xarray.xr6c7.qb)=0
-+ v(xarray.xr7c0.qb)=0 v(xarray.xr7c1.q)=0 v(xarray.xr7c2.qb)=0 v(xarray.xr7c3.q)=0 v(xarray.xr7c4.qb)=0 v(xarray.xr7c5.q)=0 v(xarray.xr7c6.qb)=0 v(xarray.xr7c7.q)=0
+.ic v(xarray.xr0c0_q)=0 v(xarray.xr0c1_qb)=0 v(xarray.xr0c2_q)=0 v(xarray.xr0c3_qb)=0 v(xarray.xr0c4_q)=0 v(xarray.xr0c5_qb)=0 v(xarray.xr0c6_q)=0 v(xarray.xr0c7_qb)=0
++ v(xarray.xr1c0_qb)=0 v(xarray.xr1c1_q)=0 v(xarray.xr1c2_qb)=0 v(xarray.xr1c3_q)=0 v(xarray.xr1c4_qb)=0 v(xarray.xr1c5_q)=0 v(xarray.xr1c6_qb)=0 v(xarray.xr1c7_q)=0
++ v(xarray.xr2c0_q)=0 v(xarray.xr2c1_qb)=0 v(xarray.xr2c2_q)=0 v(xarray.xr2c3_qb)=0 v(xarray.xr2c4_q)=0 v(xarray.xr2c5_qb)=0 v(xarray.xr2c6_q)=0 v(xarray.xr2c7_qb)=0
++ v(xarray.xr3c0_qb)=0 v(xarray.xr3c1_q)=0 v(xarray.xr3c2_qb)=0 v(xarray.xr3c3_q)=0 v(xarray.xr3c4_qb)=0 v(xarray.xr3c5_q)=0 v(xarray.xr3c6_qb)=0 v(xarray.xr3c7_q)=0
++ v(xarray.xr4c0_q)=0 v(xarray.xr4c1_qb)=0 v(xarray.xr4c2_q)=0 v(xarray.xr4c3_qb)=0 v(xarray.xr4c4_q)=0 v(xarray.xr4c5_qb)=0 v(xarray.xr4c6_q)=0 v(xarray.xr4c7_qb)=0
++ v(xarray.xr5c0_qb)=0 v(xarray.xr5c1_q)=0 v(xarray.xr5c2_qb)=0 v(xarray.xr5c3_q)=0 v(xarray.xr5c4_qb)=0 v(xarray.xr5c5_q)=0 v(xarray.xr5c6_qb)=0 v(xarray.xr5c7_q)=0
++ v(xarray.xr6c0_q)=0 v(xarray.xr6c1_qb)=0 v(xarray.xr6c2_q)=0 v(xarray.xr6c3_qb)=0 v(xarray.xr6c4_q)=0 v(xarray.xr6c5_qb)=0 v(xarray.xr6c6_q)=0 v(xarray.xr6c7_qb)=0
++ v(xarray.xr7c0_qb)=0 v(xarray.xr7c1_q)=0 v(xarray.xr7c2_qb)=0 v(xarray.xr7c3_q)=0 v(xarray.xr7c4_qb)=0 v(xarray.xr7c5_q)=0 v(xarray.xr7c6_qb)=0 v(xarray.xr7c7_q)=0
 
 * -------------------------------------------------------------
 * Measures

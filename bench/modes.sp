@@ -31,22 +31,22 @@ save clk pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + xdut.sa0 xdut.sa1 xdut.sa2 xdut.sa3 xdut.sa4 xdut.sa5 xdut.sa6 xdut.sa7
 + xdut.addr_q0 xdut.addr_q1 xdut.addr_q2 xdut.xcontrol.we_q
 + xdut.din_q0 xdut.din_q1 xdut.din_q2 xdut.din_q3 xdut.din_q4 xdut.din_q5 xdut.din_q6 xdut.din_q7
-+ xdut.xarray.xr0c0.q xdut.xarray.xr0c1.q xdut.xarray.xr0c2.q xdut.xarray.xr0c3.q
-+ xdut.xarray.xr0c4.q xdut.xarray.xr0c5.q xdut.xarray.xr0c6.q xdut.xarray.xr0c7.q
-+ xdut.xarray.xr1c0.q xdut.xarray.xr1c1.q xdut.xarray.xr1c2.q xdut.xarray.xr1c3.q
-+ xdut.xarray.xr1c4.q xdut.xarray.xr1c5.q xdut.xarray.xr1c6.q xdut.xarray.xr1c7.q
-+ xdut.xarray.xr2c0.q xdut.xarray.xr2c1.q xdut.xarray.xr2c2.q xdut.xarray.xr2c3.q
-+ xdut.xarray.xr2c4.q xdut.xarray.xr2c5.q xdut.xarray.xr2c6.q xdut.xarray.xr2c7.q
-+ xdut.xarray.xr3c0.q xdut.xarray.xr3c1.q xdut.xarray.xr3c2.q xdut.xarray.xr3c3.q
-+ xdut.xarray.xr3c4.q xdut.xarray.xr3c5.q xdut.xarray.xr3c6.q xdut.xarray.xr3c7.q
-+ xdut.xarray.xr4c0.q xdut.xarray.xr4c1.q xdut.xarray.xr4c2.q xdut.xarray.xr4c3.q
-+ xdut.xarray.xr4c4.q xdut.xarray.xr4c5.q xdut.xarray.xr4c6.q xdut.xarray.xr4c7.q
-+ xdut.xarray.xr5c0.q xdut.xarray.xr5c1.q xdut.xarray.xr5c2.q xdut.xarray.xr5c3.q
-+ xdut.xarray.xr5c4.q xdut.xarray.xr5c5.q xdut.xarray.xr5c6.q xdut.xarray.xr5c7.q
-+ xdut.xarray.xr6c0.q xdut.xarray.xr6c1.q xdut.xarray.xr6c2.q xdut.xarray.xr6c3.q
-+ xdut.xarray.xr6c4.q xdut.xarray.xr6c5.q xdut.xarray.xr6c6.q xdut.xarray.xr6c7.q
-+ xdut.xarray.xr7c0.q xdut.xarray.xr7c1.q xdut.xarray.xr7c2.q xdut.xarray.xr7c3.q
-+ xdut.xarray.xr7c4.q xdut.xarray.xr7c5.q xdut.xarray.xr7c6.q xdut.xarray.xr7c7.q
++ xdut.xarray.xr0c0_q xdut.xarray.xr0c1_q xdut.xarray.xr0c2_q xdut.xarray.xr0c3_q
++ xdut.xarray.xr0c4_q xdut.xarray.xr0c5_q xdut.xarray.xr0c6_q xdut.xarray.xr0c7_q
++ xdut.xarray.xr1c0_q xdut.xarray.xr1c1_q xdut.xarray.xr1c2_q xdut.xarray.xr1c3_q
++ xdut.xarray.xr1c4_q xdut.xarray.xr1c5_q xdut.xarray.xr1c6_q xdut.xarray.xr1c7_q
++ xdut.xarray.xr2c0_q xdut.xarray.xr2c1_q xdut.xarray.xr2c2_q xdut.xarray.xr2c3_q
++ xdut.xarray.xr2c4_q xdut.xarray.xr2c5_q xdut.xarray.xr2c6_q xdut.xarray.xr2c7_q
++ xdut.xarray.xr3c0_q xdut.xarray.xr3c1_q xdut.xarray.xr3c2_q xdut.xarray.xr3c3_q
++ xdut.xarray.xr3c4_q xdut.xarray.xr3c5_q xdut.xarray.xr3c6_q xdut.xarray.xr3c7_q
++ xdut.xarray.xr4c0_q xdut.xarray.xr4c1_q xdut.xarray.xr4c2_q xdut.xarray.xr4c3_q
++ xdut.xarray.xr4c4_q xdut.xarray.xr4c5_q xdut.xarray.xr4c6_q xdut.xarray.xr4c7_q
++ xdut.xarray.xr5c0_q xdut.xarray.xr5c1_q xdut.xarray.xr5c2_q xdut.xarray.xr5c3_q
++ xdut.xarray.xr5c4_q xdut.xarray.xr5c5_q xdut.xarray.xr5c6_q xdut.xarray.xr5c7_q
++ xdut.xarray.xr6c0_q xdut.xarray.xr6c1_q xdut.xarray.xr6c2_q xdut.xarray.xr6c3_q
++ xdut.xarray.xr6c4_q xdut.xarray.xr6c5_q xdut.xarray.xr6c6_q xdut.xarray.xr6c7_q
++ xdut.xarray.xr7c0_q xdut.xarray.xr7c1_q xdut.xarray.xr7c2_q xdut.xarray.xr7c3_q
++ xdut.xarray.xr7c4_q xdut.xarray.xr7c5_q xdut.xarray.xr7c6_q xdut.xarray.xr7c7_q
 run
 linearize
 set wr_singlescale

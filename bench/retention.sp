@@ -41,7 +41,7 @@ let half = v(vdd_macro)[0] / 2
 let flipped_cells = 0
 foreach row 0 1 2 3 4 5 6 7
   foreach col 0 1 2 3 4 5 6 7
-    let node = v(xdut.xarray.xr{$row}c{$col}.q)
+    let node = v(xdut.xarray.xr{$row}c{$col}_q)
     let parity = $row + $col - 2 * floor(($row + $col) / 2)
     let expected = parity eq 0
     let after = node[length(node) - 1] gt half

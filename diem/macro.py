@@ -70,7 +70,7 @@ def flipped_cells(table, settings, cycles, half):
             if memory[row] is None:
                 continue
             for column in range(BITS):
-                node = signal(table, f"xdut.xarray.xr{row}c{column}.q")
+                node = signal(table, f"xdut.xarray.xr{row}c{column}_q")
                 if (value_at(time, node, when) > half) != bit(memory[row], column):
                     wrong.add((row, column))
     if wrong:

@@ -16,9 +16,9 @@ foreach {name even odd} {checkerboard 0x55 0xaa checkerboard_inverse 0xaa 0x55} 
         for {set col 0} {$col < 8} {incr col} {
             set cell xdut.xarray.xr${row}c${col}
             if {($word >> $col) & 1} {
-                puts $out ".ic v($cell.q)={vdd} v($cell.qb)=0"
+                puts $out ".ic v(${cell}_q)={vdd} v(${cell}_qb)=0"
             } else {
-                puts $out ".ic v($cell.q)=0 v($cell.qb)={vdd}"
+                puts $out ".ic v(${cell}_q)=0 v(${cell}_qb)={vdd}"
             }
         }
     }

@@ -50,7 +50,7 @@ class Macro:
                  + [f"xdut.bl{i}" for i in range(8)] + [f"xdut.blb{i}" for i in range(8)]
                  + [f"xdut.wl{r}" for r in range(8)] + [f"xdut.addr_q{i}" for i in range(3)]
                  + [f"xdut.din_q{i}" for i in range(8)]
-                 + [f"xdut.xarray.xr{r}c{c}.q" for r in range(8) for c in range(8)])
+                 + [f"xdut.xarray.xr{r}c{c}_q" for r in range(8) for c in range(8)])
         columns = {name: [self.value(name, t) for t in time] for name in names}
         return time, columns
 
@@ -260,7 +260,7 @@ def test_wrong_data_counts_bits():
 def test_flipped_cell_is_found():
     bench = Macro()
     time, columns = bench.table()
-    columns["xdut.xarray.xr1c4.q"] = [VDD - value for value in columns["xdut.xarray.xr1c4.q"]]
+    columns["xdut.xarray.xr1c4_q"] = [VDD - value for value in columns["xdut.xarray.xr1c4_q"]]
     assert macro.flipped_cells((time, columns), bench.settings, bench.cycles, VDD / 2) == 1
 
 
