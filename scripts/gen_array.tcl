@@ -6,9 +6,10 @@
 # that the schematic and the flat extraction of the drawn array share
 # their net names (xr0c0_q in both). The drawn array has a ring of dummy
 # cells around the 8 x 8 core. Their lines are cut at the ring and tied to
-# the rails, word lines to vss and bitlines to vdd, and the schematic holds
-# them on those rails. A ring cell is named xdGH by its place in the
-# 10 x 10 grid, G the grid row and H the grid column.
+# the rails so that every ring cell holds a 0 (word line and blb on vdd,
+# bl on vss), and the schematic holds them on those rails. A ring cell is
+# named xdGH by its place in the 10 x 10 grid, G the grid row and H the
+# grid column.
 set rows  8
 set cols  8
 set top   [file join [file dirname [info script]] ..]
@@ -86,7 +87,7 @@ puts $out "* dummy ring"
 for {set g 0} {$g <= $rows + 1} {incr g} {
     for {set h 0} {$h <= $cols + 1} {incr h} {
         if {$g == 0 || $g == $rows + 1 || $h == 0 || $h == $cols + 1} {
-            cell $out xd$g$h vdd vdd vss
+            cell $out xd$g$h vss vdd vdd
         }
     }
 }
