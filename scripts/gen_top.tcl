@@ -5,9 +5,12 @@
 set columns 8
 set rows    8
 
-# wire load estimates until the array is drawn (fF)
-set wire_bl   10
-set wire_wl   5
+# Wire loads outside the drawn array (fF). The bitlines and word lines
+# inside the array come from its extraction, so only their runs from the
+# array's edge to the column circuits and to the word-line drivers are
+# estimated here.
+set wire_bl   1
+set wire_wl   1
 set wire_sae  15
 set wire_pre  15
 set wire_clk  10
@@ -32,11 +35,11 @@ puts $out ""
 puts $out "* control and timing"
 puts $out "xcontrol clk cs pd we [seq addr 3]"
 puts $out "+ [seq din $columns]"
-puts $out "+ tap_wl tap_sae done [seq sa $columns]"
+puts $out "+ tap_wl tap_cut tap_sae done [seq sa $columns]"
 puts $out "+ clk_g pre_n en_wl wen sae [seq addr_q 3]"
 puts $out "+ [seq din_q $columns]"
 puts $out "+ [seq dout $columns] vdd vss diem_control"
-puts $out "xchain clk_g tap_wl tap_sae done vdd vss diem_delay_chain"
+puts $out "xchain clk_g tap_wl tap_cut tap_sae done vdd vss diem_delay_chain"
 
 puts $out ""
 puts $out "* rows"
@@ -52,7 +55,7 @@ for {set c 0} {$c < $columns} {incr c} {
 }
 
 puts $out ""
-puts $out "* wire loads"
+puts $out "* wire loads outside the array"
 for {set c 0} {$c < $columns} {incr c} {
     puts $out "cw_bl$c bl$c vss ${wire_bl}f"
     puts $out "cw_blb$c blb$c vss ${wire_bl}f"

@@ -3,7 +3,7 @@
 * =============================================================
 .subckt diem_control clk cs pd we addr0 addr1 addr2
 + din0 din1 din2 din3 din4 din5 din6 din7
-+ tap_wl tap_sae done sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
++ tap_wl tap_cut tap_sae done sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
 + clk_g pre_n en_wl wen sae addr_q0 addr_q1 addr_q2
 + din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vss
@@ -14,7 +14,7 @@
 * pd and cs are sampled by the gate's latch while clk is low, so clk_g
 * stays low from the first rising edge with pd high.
 xgate_en  pd cs vss vss vdd vdd gate_en       sky130_fd_sc_hd__and2b_1
-xclkgate  clk gate_en vss vss vdd vdd clk_g   sky130_fd_sc_hd__dlclkp_4
+xclkgate  clk gate_en vss vss vdd vdd clk_g   sky130_fd_sc_hd__dlclkp_2
 
 * -------------------------------------------------------------
 * Input registers
@@ -24,15 +24,23 @@ xclkgate  clk gate_en vss vss vdd vdd clk_g   sky130_fd_sc_hd__dlclkp_4
 xff_a0  clk_g addr0 vss vss vdd vdd addr_q0  sky130_fd_sc_hd__dfxtp_1
 xff_a1  clk_g addr1 vss vss vdd vdd addr_q1  sky130_fd_sc_hd__dfxtp_1
 xff_a2  clk_g addr2 vss vss vdd vdd addr_q2  sky130_fd_sc_hd__dfxtp_1
-xff_d0  clk_g din0  vss vss vdd vdd din_q0   sky130_fd_sc_hd__dfxtp_1
-xff_d1  clk_g din1  vss vss vdd vdd din_q1   sky130_fd_sc_hd__dfxtp_1
-xff_d2  clk_g din2  vss vss vdd vdd din_q2   sky130_fd_sc_hd__dfxtp_1
-xff_d3  clk_g din3  vss vss vdd vdd din_q3   sky130_fd_sc_hd__dfxtp_1
-xff_d4  clk_g din4  vss vss vdd vdd din_q4   sky130_fd_sc_hd__dfxtp_1
-xff_d5  clk_g din5  vss vss vdd vdd din_q5   sky130_fd_sc_hd__dfxtp_1
-xff_d6  clk_g din6  vss vss vdd vdd din_q6   sky130_fd_sc_hd__dfxtp_1
-xff_d7  clk_g din7  vss vss vdd vdd din_q7   sky130_fd_sc_hd__dfxtp_1
 xff_we  clk_g we    vss vss vdd vdd we_q     sky130_fd_sc_hd__dfxtp_1
+
+* write-data clock
+* Only a write needs din, so the data registers get a second gate that
+* samples we while clk_g is low. It hangs on clk_g rather than clk, which
+* stops in power-down, so it adds nothing to the power-down current with
+* the clock running. The _2 drive keeps clk_w close behind clk_g, because
+* the din hold time grows by its delay.
+xclkgate_w clk_g we vss vss vdd vdd clk_w  sky130_fd_sc_hd__dlclkp_2
+xff_d0  clk_w din0  vss vss vdd vdd din_q0   sky130_fd_sc_hd__dfxtp_1
+xff_d1  clk_w din1  vss vss vdd vdd din_q1   sky130_fd_sc_hd__dfxtp_1
+xff_d2  clk_w din2  vss vss vdd vdd din_q2   sky130_fd_sc_hd__dfxtp_1
+xff_d3  clk_w din3  vss vss vdd vdd din_q3   sky130_fd_sc_hd__dfxtp_1
+xff_d4  clk_w din4  vss vss vdd vdd din_q4   sky130_fd_sc_hd__dfxtp_1
+xff_d5  clk_w din5  vss vss vdd vdd din_q5   sky130_fd_sc_hd__dfxtp_1
+xff_d6  clk_w din6  vss vss vdd vdd din_q6   sky130_fd_sc_hd__dfxtp_1
+xff_d7  clk_w din7  vss vss vdd vdd din_q7   sky130_fd_sc_hd__dfxtp_1
 xrd     we_q        vss vss vdd vdd rd_q     sky130_fd_sc_hd__inv_2
 
 * -------------------------------------------------------------
@@ -52,20 +60,22 @@ xpre_buf  pre_raw           vss vss vdd vdd pre_n  sky130_fd_sc_hd__buf_4
 * -------------------------------------------------------------
 * Word-line enable and write enable
 * -------------------------------------------------------------
-* In a read the word line closes when the sense tap fires, which shortens
-* the time a cell is read. A write keeps it until act ends. wen follows
-* en_wl, not act, so it waits for we_q and din_q to settle.
-xwl_cut   rd_q tap_sae vss vss vdd vdd wl_cut   sky130_fd_sc_hd__and2_1
+* In a read the word line is closed by tap_cut, two stages ahead of the
+* sense tap, so that it falls as sae rises. The split stops growing when
+* the word line is down, and the bitlines swing no further than the read
+* needs. A write keeps the word line until act ends. wen follows en_wl,
+* not act, so it waits for we_q and din_q to settle.
+xwl_cut   rd_q tap_cut vss vss vdd vdd wl_cut   sky130_fd_sc_hd__and2_1
 xwl_and   wl_cut act tap_wl vss vss vdd vdd wl_raw sky130_fd_sc_hd__and3b_1
 xwl_buf   wl_raw       vss vss vdd vdd en_wl    sky130_fd_sc_hd__buf_2
 xwen_and  en_wl we_q   vss vss vdd vdd wen_raw  sky130_fd_sc_hd__and2_1
-xwen_buf  wen_raw      vss vss vdd vdd wen      sky130_fd_sc_hd__buf_4
+xwen_buf  wen_raw      vss vss vdd vdd wen      sky130_fd_sc_hd__buf_2
 
 * -------------------------------------------------------------
 * Sense enable
 * -------------------------------------------------------------
 xsae_and  we_q act tap_sae vss vss vdd vdd sae_raw  sky130_fd_sc_hd__and3b_1
-xsae_buf  sae_raw          vss vss vdd vdd sae      sky130_fd_sc_hd__buf_8
+xsae_buf  sae_raw          vss vss vdd vdd sae      sky130_fd_sc_hd__buf_6
 
 * -------------------------------------------------------------
 * Output latches

@@ -33,17 +33,17 @@ xen_p        en_wl_b   en_wl     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l
 
 * enable gates
 xgate_n0     gated0    en_wl     addr0_t   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the rising edge before en_wl_b falls
-xgate_p0     gated0    en_wl_b   addr0_t   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ long, off with a high address in standby
+xgate_p0     gated0    en_wl_b   addr0_t   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.25 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ long, off with a high address in standby
 xgate_n0_b   gated0_b  en_wl     addr0_b   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the rising edge before en_wl_b falls
-xgate_p0_b   gated0_b  en_wl_b   addr0_b   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ long, off with a high address in standby
+xgate_p0_b   gated0_b  en_wl_b   addr0_b   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.25 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ long, off with a high address in standby
 xgate_n1     gated1    en_wl     addr1_t   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the rising edge before en_wl_b falls
-xgate_p1     gated1    en_wl_b   addr1_t   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ long, off with a high address in standby
+xgate_p1     gated1    en_wl_b   addr1_t   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.25 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ long, off with a high address in standby
 xgate_n1_b   gated1_b  en_wl     addr1_b   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the rising edge before en_wl_b falls
-xgate_p1_b   gated1_b  en_wl_b   addr1_b   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ long, off with a high address in standby
+xgate_p1_b   gated1_b  en_wl_b   addr1_b   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.25 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ long, off with a high address in standby
 xgate_n2     gated2    en_wl     addr2_t   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the rising edge before en_wl_b falls
-xgate_p2     gated2    en_wl_b   addr2_t   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ long, off with a high address in standby
+xgate_p2     gated2    en_wl_b   addr2_t   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.25 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ long, off with a high address in standby
 xgate_n2_b   gated2_b  en_wl     addr2_b   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ passes the rising edge before en_wl_b falls
-xgate_p2_b   gated2_b  en_wl_b   addr2_b   vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ long, off with a high address in standby
+xgate_p2_b   gated2_b  en_wl_b   addr2_b   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.25 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ long, off with a high address in standby
 
 * line clamps
 xclamp0      gated0    en_wl_b   vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls its line low when en_wl falls
