@@ -45,33 +45,26 @@ xdec addr0 addr1 addr2 en_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vdd vss diem_decode
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 vdd vss diem_array
 
-* word-line wire
-cwire0 wl0 vss 5f
-cwire1 wl1 vss 5f
-cwire2 wl2 vss 5f
-cwire3 wl3 vss 5f
-cwire4 wl4 vss 5f
-cwire5 wl5 vss 5f
-cwire6 wl6 vss 5f
-cwire7 wl7 vss 5f
+* word-line runs from the drivers to the array's edge
+cwire0 wl0 vss 1f
+cwire1 wl1 vss 1f
+cwire2 wl2 vss 1f
+cwire3 wl3 vss 1f
+cwire4 wl4 vss 1f
+cwire5 wl5 vss 1f
+cwire6 wl6 vss 1f
+cwire7 wl7 vss 1f
 
-* bitlines held at vdd
-xhold_bl0  bl0  vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_bl1  bl1  vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_bl2  bl2  vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_bl3  bl3  vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_bl4  bl4  vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_bl5  bl5  vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_bl6  bl6  vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_bl7  bl7  vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_blb0 blb0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_blb1 blb1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_blb2 blb2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_blb3 blb3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_blb4 blb4 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_blb5 blb5 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_blb6 blb6 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhold_blb7 blb7 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bitlines held at vdd by the column precharge
+xpreon vss vss vss vdd vdd pre_n sky130_fd_sc_hd__buf_2
+xpre0 pre_n bl0 blb0 vdd diem_precharge
+xpre1 pre_n bl1 blb1 vdd diem_precharge
+xpre2 pre_n bl2 blb2 vdd diem_precharge
+xpre3 pre_n bl3 blb3 vdd diem_precharge
+xpre4 pre_n bl4 blb4 vdd diem_precharge
+xpre5 pre_n bl5 blb5 vdd diem_precharge
+xpre6 pre_n bl6 blb6 vdd diem_precharge
+xpre7 pre_n bl7 blb7 vdd diem_precharge
 
 * -------------------------------------------------------------
 * Idle decoders
@@ -106,7 +99,7 @@ xidle_low vss vss vss vss
 set num_threads=1
 save v(vdd) v(en_wl) v(addr0) v(addr1) v(addr2) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(xdec.addr0_b) v(xdec.addr1_b) v(xdec.addr2_b) i(vprobe) i(vprobe_addr) i(vidle_high) i(vidle_low)
-tran 5p 64n
+tran 20p 64n
 
 let half = v(vdd)[0]/2
 let low_limit = 0.1*v(vdd)[0]

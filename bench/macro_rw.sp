@@ -7,6 +7,12 @@ DIEM macro_rw: checkerboard and inverse written and read
 .include $ROOT/bench/macro_rw.stim
 .include $ROOT/bench/checkerboard_inverse.ic
 
+* The schedule's largest step is 100 ps, and trtol=1 holds the step
+* short at every edge. Against a 20 ps step it put the access 33 ps
+* later at ss and the split 22 to 37 mV lower at ss and sf, in half the
+* time.
+.option trtol=1
+
 * supply
 vdd_drv   vdd_drv   0 {vdd}
 vdd_macro vdd_macro 0 {vdd}

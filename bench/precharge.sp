@@ -45,9 +45,9 @@ xcell7 bl blb vss vdd vss diem_bitcell
 * amplifier held in reset
 xsense vss bl blb dout vdd vss diem_sense_amp
 
-* bitline wire
-cwire_bl  bl  vss 10f
-cwire_blb blb vss 10f
+* bitline wire: 5.2 fF extracted on bl0 of the drawn array, 1 fF to the column circuits
+cwire_bl  bl  vss 6.2f
+cwire_blb blb vss 6.2f
 
 * -------------------------------------------------------------
 * Rest of the pre_n net
@@ -82,8 +82,8 @@ xidle7 idle_bl idle_blb vss vdd vss diem_bitcell
 .ic v(xidle0.q)=0 v(xidle1.qb)=0 v(xidle2.q)=0 v(xidle3.qb)=0
 + v(xidle4.q)=0 v(xidle5.qb)=0 v(xidle6.q)=0 v(xidle7.qb)=0
 xidle_sense vss idle_bl idle_blb idle_dout vdd vss diem_sense_amp
-cidle_bl  idle_bl  vss 10f
-cidle_blb idle_blb vss 10f
+cidle_bl  idle_bl  vss 6.2f
+cidle_blb idle_blb vss 6.2f
 
 * -------------------------------------------------------------
 * Measures

@@ -1,100 +1,184 @@
-* sa_offset.sp  sense amplifier input offset by bisection
+DIEM sense amplifier input offset on floating bitlines
+* =============================================================
+* sa_offset.sp  amplifier input offset by bisection
 * =============================================================
 
-* Every run reads a 1 first and then the split under test, so the amplifier
-* starts from a real reset after a resolved read.
-.param dropbl   = 0
-.param dropblb  = 0
-.param priorsplit = 0.2
+* Every run precharges the column, lets it float and reads a 1, then
+* precharges it again, lets it float, sets the split under test and
+* reads that. The amplifier therefore starts from a real reset after a
+* resolved read, and its kickback lands on bitlines that nothing holds.
+.param wire      = 6.2f  $ 5.2 fF extracted on bl0 of the drawn array, 1 fF to the column circuits
+.param couple    = 5f    $ share of the wire that couples the split in
+.param priorstep = 0.8   $ source step of the prior read, about 210 mV of split at ss
+.param stepbl    = 0
+.param stepblb   = 0
 
 * ------------------------------------------------------------
-* Supply and stimulus
+* Supply and controls
 * ------------------------------------------------------------
 vsup    vdd 0 {vdd}
 
-* bitlines near vdd through source impedance
-vbl     blsource  0 pwl(0 {vdd}              2.2n {vdd} 2.3n {vdd - dropbl})
-vblb    blbsource 0 pwl(0 {vdd - priorsplit} 2.2n {vdd - priorsplit} 2.3n {vdd - dropblb})
-rbl     blsource  bl  2k
-rblb    blbsource blb 2k
-cbl     bl  0 20f
-cblb    blb 0 20f
+xwloff  0   0 0 vdd vdd wloff sky130_fd_sc_hd__buf_2
+xwenoff 0   0 0 vdd vdd wen   sky130_fd_sc_hd__buf_2
+xdinoff 0   0 0 vdd vdd din   sky130_fd_sc_hd__buf_2
 
-* sense enable, prior read then test read
-vsaein  saein 0 pwl(0 0 1n 0 1.1n {vdd} 2n {vdd} 2.1n 0 3n 0 3.1n {vdd})
-xsaebuf saein 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
-csae    sae 0 30f
+* precharge released at 1.1 ns and 4.6 ns, on again between the reads
+vprein  prein 0 pwl(0 0 1n 0 1.1n {vdd} 3.2n {vdd} 3.3n 0 4.5n 0 4.6n {vdd})
+xprebuf prein 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_4
+cprewire pre_n 0 15f
+
+* sense enable, prior read then the read under test
+vsaein  saein 0 pwl(0 0 2n 0 2.1n {vdd} 3n {vdd} 3.1n 0 5.4n 0 5.5n {vdd})
+xsaedrv saein 0 0 vdd vdd sae_raw sky130_fd_sc_hd__buf_2
+xsaebuf sae_raw 0 0 vdd vdd sae sky130_fd_sc_hd__buf_8
+csaewire sae 0 15f
 
 * ------------------------------------------------------------
-* Amplifier and output latch
+* Column under test
 * ------------------------------------------------------------
-xsa     sae bl blb dout vdd 0 diem_sense_amp
-xlatch  dout vdd 0 0 vdd vdd q sky130_fd_sc_hd__dlxtp_1
+xcell0 bl blb wloff vdd 0 diem_bitcell
+xcell1 bl blb wloff vdd 0 diem_bitcell
+xcell2 bl blb wloff vdd 0 diem_bitcell
+xcell3 bl blb wloff vdd 0 diem_bitcell
+xcell4 bl blb wloff vdd 0 diem_bitcell
+xcell5 bl blb wloff vdd 0 diem_bitcell
+xcell6 bl blb wloff vdd 0 diem_bitcell
+xcell7 bl blb wloff vdd 0 diem_bitcell
+.ic v(xcell0.q)=0 v(xcell1.qb)=0 v(xcell2.q)=0 v(xcell3.qb)=0
++ v(xcell4.q)=0 v(xcell5.qb)=0 v(xcell6.q)=0 v(xcell7.qb)=0
+
+xpre    pre_n bl blb vdd          diem_precharge
+xwrite  din wen bl blb vdd 0      diem_write_driver
+xsa     sae bl blb dout vdd 0     diem_sense_amp
+xlatch  dout vdd 0 0 vdd vdd q    sky130_fd_sc_hd__dlxtp_1
+
+* ------------------------------------------------------------
+* Bitline wire and split
+* ------------------------------------------------------------
+* Part of each line's wire goes to a step source instead of ground. The
+* split is then set on a floating line, with no device that has mismatch
+* of its own, and the line keeps its whole load.
+vstepbl   stepblsource  0 pwl(0 0 4.8n 0 4.9n {-stepbl})
+vstepblb  stepblbsource 0 pwl(0 0 1.3n 0 1.4n {-priorstep} 3.5n {-priorstep} 3.6n 0 4.8n 0 4.9n {-stepblb})
+ccouplebl  stepblsource  bl  {couple}
+ccoupleblb stepblbsource blb {couple}
+cwirebl   bl  0 {wire - couple}
+cwireblb  blb 0 {wire - couple}
+
+* ------------------------------------------------------------
+* Rest of the sae and pre_n nets
+* ------------------------------------------------------------
+* The other seven columns as in the macro. Their amplifier inputs sit at
+* vdd, since only their sae load matters here.
+xsa1 sae vdd vdd dout1 vdd 0 diem_sense_amp
+xsa2 sae vdd vdd dout2 vdd 0 diem_sense_amp
+xsa3 sae vdd vdd dout3 vdd 0 diem_sense_amp
+xsa4 sae vdd vdd dout4 vdd 0 diem_sense_amp
+xsa5 sae vdd vdd dout5 vdd 0 diem_sense_amp
+xsa6 sae vdd vdd dout6 vdd 0 diem_sense_amp
+xsa7 sae vdd vdd dout7 vdd 0 diem_sense_amp
+
+xpre1 pre_n vdd vdd vdd diem_precharge
+xpre2 pre_n vdd vdd vdd diem_precharge
+xpre3 pre_n vdd vdd vdd diem_precharge
+xpre4 pre_n vdd vdd vdd diem_precharge
+xpre5 pre_n vdd vdd vdd diem_precharge
+xpre6 pre_n vdd vdd vdd diem_precharge
+xpre7 pre_n vdd vdd vdd diem_precharge
 
 .control
 set num_threads=1
-save v(dout) v(vdd)
+save v(vdd) v(sae) v(bl) v(blb) v(dout) v(xsa.outl) v(xsa.outr)
 
-* ends of the search range
-set range = 0.15
+* The search runs on the source step, and the split is read from the
+* bitlines as sae starts to rise, so the figure is the split at the flip.
+* Close to the flip the latch can take over 1 ns to resolve and dout
+* still shows the prior read, so inside the range the decision is read
+* from the latch outputs at the end of the run.
+set range = 0.8
 set failed = 0
-alterparam dropbl = 0
-alterparam dropblb = $range
-reset
-tran 5p 5n
-let half = v(vdd)[0]/2
-set halfvalue = "$&half"
-let window = (time gt 2.8e-9) & (time lt 2.9e-9)
-let priorread = vecmin(v(dout) + 10*(1 - window))
-if priorread lt $halfvalue
-  set failed = 1
-end
-let doutvalue = v(dout)[length(v(dout))-1]
-if doutvalue lt $halfvalue
-  set failed = 1
-end
-destroy all
+set trial = 0
+set low = 0
+set high = 0
+set splitlow = 0
+set splithigh = 0
 
-alterparam dropbl = $range
-alterparam dropblb = 0
-reset
-tran 5p 5n
-let doutvalue = v(dout)[length(v(dout))-1]
-if doutvalue gt $halfvalue
-  set failed = 1
-end
-destroy all
-
-* bisection on v(bl) - v(blb)
-if $failed eq 0
-  set low  = -$range
-  set high = $range
-  repeat 14
-    let middle = ($low + $high)/2
-    set middlevalue = "$&middle"
-    if middle ge 0
-      let drop = middle
-      alterparam dropbl = 0
-      alterparam dropblb = $&drop
+repeat 12
+  if $trial = 0
+    let stepvalue = -$range
+  else
+    if $trial = 1
+      let stepvalue = $range
     else
-      let drop = -middle
-      alterparam dropbl = $&drop
-      alterparam dropblb = 0
+      let stepvalue = ($low + $high)/2
     end
-    reset
-    tran 5p 5n
-    let doutvalue = v(dout)[length(v(dout))-1]
-    if doutvalue gt $halfvalue
-      set high = $middlevalue
-    else
-      set low = $middlevalue
-    end
-    destroy all
   end
-  let offset = 1000*($low + $high)/2
-  echo "offset_mv = $&offset"
+  set stepnow = "$&stepvalue"
+  if stepvalue ge 0
+    alterparam stepbl = 0
+    alterparam stepblb = $stepnow
+  else
+    let drop = -stepvalue
+    alterparam stepbl = $&drop
+    alterparam stepblb = 0
+  end
+  reset
+  tran 20p 8n
+
+  let half = v(vdd)[0]/2
+  let start = 0.1*v(vdd)[0]
+  let split = v(bl) - v(blb)
+  let splitnow = 1e3
+  let prior = -1
+  meas tran splitnow find split when v(sae)=start rise=2 >> meas.log
+  meas tran prior min v(dout) from=4n to=5.4n >> meas.log
+  if splitnow gt 1
+    set failed = 1
+  end
+  let last = length(time) - 1
+  let decision = v(xsa.outr)[last] gt v(xsa.outl)[last]
+  let read = v(dout)[last] gt half
+  let resolved = abs(v(xsa.outl)[last] - v(xsa.outr)[last]) gt half
+  if prior lt half
+    set failed = 1
+  end
+
+  * ends of the range, a 0 and then a 1
+  if $trial = 0
+    if (resolved = 0) | (read = 1) | (decision = 1)
+      set failed = 1
+    end
+    set low = $stepnow
+    set splitlow = "$&splitnow"
+  end
+  if $trial = 1
+    if (resolved = 0) | (read = 0) | (decision = 0)
+      set failed = 1
+    end
+    set high = $stepnow
+    set splithigh = "$&splitnow"
+  end
+
+  * bisection
+  if $trial gt 1
+    if decision = 1
+      set high = $stepnow
+      set splithigh = "$&splitnow"
+    else
+      set low = $stepnow
+      set splitlow = "$&splitnow"
+    end
+  end
+  destroy all
+  let next = $trial + 1
+  set trial = "$&next"
+end
+
+if $failed = 0
+  let offset_mv = 1000*($splitlow + $splithigh)/2
+  echo "offset_mv = $&offset_mv"
 else
-  echo "sa_offset: the amplifier misses a read at the ends of the range"
+  echo "sa_offset: a prior read or an end of the range was read wrong, or a measure failed"
 end
 .endc
 

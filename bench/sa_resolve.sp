@@ -15,7 +15,7 @@ cclk    clk_g 0 10f
 * ------------------------------------------------------------
 * Delay chain and sense enable
 * ------------------------------------------------------------
-xchain   clk_g tap_wl tap_sae done vdd 0 diem_delay_chain
+xchain   clk_g tap_wl tap_cut tap_sae done vdd 0 diem_delay_chain
 xwlgate  tap_wl  clk_g 0 0 vdd vdd en_wl   sky130_fd_sc_hd__and2_1
 xdoneinv done          0 0 vdd vdd done_n  sky130_fd_sc_hd__inv_1
 xsaegate tap_sae clk_g 0 0 vdd vdd sae_raw sky130_fd_sc_hd__and2_1

@@ -11,10 +11,13 @@ vdd_drv   vdd_drv   0 {vdd}
 vdd_macro vdd_macro 0 {vdd}
 vss       vss       0 0
 
-* static inputs
-v_clk   clk_in   0 0
+* inputs
+* A read of word 0 sets the registers and the output latches, which the
+* operating point can leave balanced between states and drawing current.
+* pd then rises with the clock low, and every input stays static.
+v_clk   clk_in   0 pwl(0 0 10n 0 10.1n {vdd} 16n {vdd} 16.1n 0)
 v_cs    cs_in    0 {vdd}
-v_pd    pd_in    0 {vdd}
+v_pd    pd_in    0 pwl(0 0 20n 0 20.1n {vdd})
 v_we    we_in    0 0
 v_addr0 addr0_in 0 0
 v_addr1 addr1_in 0 0
@@ -30,8 +33,6 @@ v_din7  din7_in  0 {vdd}
 
 .include $ROOT/bench/harness.spice
 
-* The operating point already holds the floating bitlines at their
-* leakage balance, so a short transient is settled.
 .tran 1n 1u
 
 .control

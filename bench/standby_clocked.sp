@@ -11,7 +11,7 @@ DIEM standby_clocked: supply current with power-down asserted and the clock runn
 .include $ROOT/bench/checkerboard.ic
 
 .param tclk  = {1/fclk}
-.param tset  = 200n
+.param tset  = {2*tclk + 200n}
 
 * supply
 vdd_drv   vdd_drv   0 {vdd}
@@ -21,9 +21,11 @@ vss       vss       0 0
 * clock with 100 ps edges, starting low, one period every tclk
 v_clk   clk_in   0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
 
-* static inputs, power-down asserted from the start
+* The first clock edge reads word 0 to set the registers and the output
+* latches, which the operating point can leave balanced between states.
+* pd rises an eighth of a period after that edge's clock falls.
 v_cs    cs_in    0 {vdd}
-v_pd    pd_in    0 {vdd}
+v_pd    pd_in    0 pwl(0 0 {tclk*9/8} 0 {tclk*9/8+100p} {vdd})
 v_we    we_in    0 0
 v_addr0 addr0_in 0 0
 v_addr1 addr1_in 0 0
@@ -42,9 +44,10 @@ v_din7  din7_in  0 {vdd}
 * The clock period as a node, so that the control block can read it.
 v_tclk tclk_ns 0 {tclk*1e9}
 
-* Settle for tset, then average over the last 5 whole clock periods. The
-* print step, which ngspice also takes as the largest step, scales with the
-* period, so 1 MHz costs no more steps than 50 MHz.
+* Settle for 200 ns after the period in which pd rises, then average over
+* the last 5 whole clock periods. The print step, which ngspice also takes
+* as the largest step, scales with the period, so 1 MHz costs no more
+* steps than 50 MHz.
 .tran {tclk/100} {tset + 5*tclk}
 
 .control

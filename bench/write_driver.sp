@@ -52,9 +52,9 @@ xcell7 bl blb vss vdd vss diem_bitcell
 * amplifier held in reset
 xsense vss bl blb dout vdd vss diem_sense_amp
 
-* bitline wire
-cwire_bl  bl  vss 10f
-cwire_blb blb vss 10f
+* bitline wire: 5.2 fF extracted on bl0 of the drawn array, 1 fF to the column circuits
+cwire_bl  bl  vss 6.2f
+cwire_blb blb vss 6.2f
 
 * -------------------------------------------------------------
 * Idle driver

@@ -12,6 +12,18 @@ xwl   wlin  0 0 vdd vdd wl    sky130_fd_sc_hd__buf_2
 xwloff 0    0 0 vdd vdd wloff sky130_fd_sc_hd__buf_2
 
 * -------------------------------------------------------------
+* Periphery controls, as in a write
+* -------------------------------------------------------------
+* Precharge off, write drivers and amplifiers idle. Each column's din is
+* the value it writes, so the data device of the swept side is on and
+* the wen device alone isolates its stack from the bitline.
+xpreoff vdd 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_2
+xwenoff 0   0 0 vdd vdd wen   sky130_fd_sc_hd__buf_2
+xsaeoff 0   0 0 vdd vdd sae   sky130_fd_sc_hd__buf_2
+xdin0   0   0 0 vdd vdd din0  sky130_fd_sc_hd__buf_2
+xdin1   vdd 0 0 vdd vdd din1  sky130_fd_sc_hd__buf_2
+
+* -------------------------------------------------------------
 * Bitline drive
 * -------------------------------------------------------------
 * The swept line falls 1.8 V in 200 ns, slow enough that the cell follows
@@ -30,13 +42,13 @@ rblb1  sweep blb1 200
 * -------------------------------------------------------------
 * Two columns of eight cells, wire and periphery on each
 * -------------------------------------------------------------
-xcol0 bl0 blb0 wl wloff vdd 0 column_load
-xcol1 bl1 blb1 wl wloff vdd 0 column_load
+xcol0 bl0 blb0 wl wloff pre_n wen din0 sae vdd 0 column
+xcol1 bl1 blb1 wl wloff pre_n wen din1 sae vdd 0 column
 
 .ic v(xcol0.xr0.q)={vdd} v(xcol0.xr0.qb)=0
 .ic v(xcol1.xr0.q)=0     v(xcol1.xr0.qb)={vdd}
 
-.subckt column_load bl blb wl wloff vdd vss
+.subckt column bl blb wl wloff pre_n wen din sae vdd vss
 xr0 bl blb wl    vdd vss diem_bitcell
 xr1 bl blb wloff vdd vss diem_bitcell
 xr2 bl blb wloff vdd vss diem_bitcell
@@ -46,23 +58,15 @@ xr5 bl blb wloff vdd vss diem_bitcell
 xr6 bl blb wloff vdd vss diem_bitcell
 xr7 bl blb wloff vdd vss diem_bitcell
 
-* wire estimate
-cwire_bl  bl  vss 10f
-cwire_blb blb vss 10f
+* bitline wire: 5.2 fF extracted on bl0 of the drawn array, 1 fF to the column circuits
+cwire_bl  bl  vss 6.2f
+cwire_blb blb vss 6.2f
 
-* Periphery estimate, every device off as in a write: precharge pull-ups
-* and equaliser, write-driver enable stack and amplifier input gates.
-xpre_bl   bl   vdd   vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpre_blb  blb  vdd   vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpre_eq   bl   vdd   blb vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-xwd_bl    bl   vss   stack_bl  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.22  pd=3.58 ps=1.79
-xwd_bld   stack_bl  vss vss    vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22  as=0.435 pd=1.79 ps=3.58
-xwd_blb   blb  vss   stack_blb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.22  pd=3.58 ps=1.79
-xwd_blbd  stack_blb vss vss    vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.22  as=0.435 pd=1.79 ps=3.58
-xsa_bl    vdd  bl    tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsa_blb   vdd  blb   tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsa_tail  tail vss   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends column_load
+* periphery
+xpre   pre_n bl blb vdd          diem_precharge
+xwrite din wen bl blb vdd vss    diem_write_driver
+xsense sae bl blb dout vdd vss   diem_sense_amp
+.ends column
 
 .control
 set num_threads=1

@@ -22,9 +22,15 @@ def cycle_end(cycles, index, settings):
     return end_of(cycles, settings)
 
 
-def expected_words(cycles):
+def stored_words(settings):
+    """The words held at the start, None where nothing is stored."""
+    stored = settings.get("stored", {})
+    return [stored.get(address) for address in range(WORDS)]
+
+
+def expected_words(settings, cycles):
     """The word each read must return; None where it was never written."""
-    memory = [None] * WORDS
+    memory = stored_words(settings)
     words = []
     for cycle in cycles:
         if cycle.op == "W":
@@ -38,7 +44,7 @@ def expected_words(cycles):
 # -------------------------------------------------------------
 def read_errors(table, settings, cycles, half):
     time, _ = table
-    words = expected_words(cycles)
+    words = expected_words(settings, cycles)
     dout = [signal(table, f"dout{i}") for i in range(BITS)]
     errors = 0
     for index, cycle in enumerate(cycles):
@@ -57,7 +63,7 @@ def read_errors(table, settings, cycles, half):
 def flipped_cells(table, settings, cycles, half):
     """Cells that differ from the last word written, checked after every run of reads."""
     time, _ = table
-    memory = [None] * WORDS
+    memory = stored_words(settings)
     wrong = set()
     for index, cycle in enumerate(cycles):
         if cycle.op == "W":
@@ -81,7 +87,7 @@ def flipped_cells(table, settings, cycles, half):
 def dout_glitches(table, settings, cycles, half):
     """dout crossings beyond the one a read with new data asks for."""
     time, _ = table
-    words = expected_words(cycles)
+    words = expected_words(settings, cycles)
     reads = [index for index, cycle in enumerate(cycles) if cycle.op == "R"]
     if not reads:
         raise BenchError("the schedule has no read")
@@ -111,7 +117,7 @@ def dout_glitches(table, settings, cycles, half):
 def access(table, settings, cycles, half):
     """Slowest clk-to-dout of reads whose data differs from the previous read."""
     time, _ = table
-    words = expected_words(cycles)
+    words = expected_words(settings, cycles)
     clk = signal(table, "clk")
     dout = [signal(table, f"dout{i}") for i in range(BITS)]
     slowest = None
@@ -151,7 +157,7 @@ def access(table, settings, cycles, half):
 def split(table, settings, cycles, half):
     """Smallest bitline split at sae, signed so that a wrong-way split is negative."""
     time, _ = table
-    words = expected_words(cycles)
+    words = expected_words(settings, cycles)
     sae = signal(table, "xdut.sae")
     smallest = None
     for index, cycle in enumerate(cycles):
@@ -257,7 +263,15 @@ def modes(table, settings, cycles, vdd):
             "modes_precharge_overlap_ns": precharge_overlap(table, vdd)}
 
 
-BENCHES = {"macro_rw": macro_rw, "modes": modes}
+def read_path(table, settings, cycles, vdd):
+    half = vdd / 2
+    result = {"read_errors": read_errors(table, settings, cycles, half),
+              "split_mv": split(table, settings, cycles, half)}
+    result.update(access(table, settings, cycles, half))
+    return result
+
+
+BENCHES = {"macro_rw": macro_rw, "modes": modes, "read_path": read_path}
 
 
 def main(arguments):

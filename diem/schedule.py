@@ -34,13 +34,16 @@ def read_schedule(path):
     previous edge instead of setup before this one), pd (pd rises this long
     after the edge) and wake (pd falls this long before the edge).
     Settings beyond the required ones: act_limit_ns (read by diem.macro)
-    and max_step_ps (ngspice's largest time step).
+    and max_step_ps (ngspice's largest time step). Lines 'S addr data'
+    ahead of the first cycle name the words that the bench's initial
+    conditions store; they take no time and go in settings["stored"].
     """
     try:
         handle = open(path)
     except OSError:
         raise BenchError(f"{path}: missing")
     settings = {}
+    stored = {}
     lines = []
     with handle:
         for number, line in enumerate(handle, start=1):
@@ -49,6 +52,14 @@ def read_schedule(path):
                 continue
             if fields[0] in ("W", "R", "N", "P"):
                 lines.append((number, fields))
+            elif fields[0] == "S" and not lines:
+                try:
+                    address, data = int(fields[1]), int(fields[2], 16)
+                except (ValueError, IndexError):
+                    raise BenchError(f"{path}:{number}: cannot read '{line.strip()}'")
+                if len(fields) != 3 or not 0 <= address < WORDS or not 0 <= data < 1 << BITS:
+                    raise BenchError(f"{path}:{number}: cannot read '{line.strip()}'")
+                stored[address] = data
             elif len(fields) == 2 and not lines:
                 try:
                     settings[fields[0]] = float(fields[1])
@@ -61,6 +72,7 @@ def read_schedule(path):
             raise BenchError(f"{path}: no {key}")
     if not lines:
         raise BenchError(f"{path}: no cycles")
+    settings["stored"] = stored
     if "max_step_ps" in settings and settings["max_step_ps"] <= 0:
         raise BenchError(f"{path}: max_step_ps must be above 0")
 

@@ -178,6 +178,24 @@ def test_bad_schedule_lines_fail(tmp_path, line):
         read_schedule(str(path))
 
 
+def test_stored_words_are_read_back(tmp_path):
+    path = tmp_path / "stored.sched"
+    path.write_text(HEADER + "S 3 a5\nS 0 5a\nR 3\nW 3 0f\nR 3\nR 0\n")
+    settings, cycles = read_schedule(str(path))
+    assert settings["stored"] == {3: 0xA5, 0: 0x5A}
+    assert [c.op for c in cycles] == ["R", "W", "R", "R"]
+    assert macro.expected_words(settings, cycles) == [0xA5, None, 0x0F, 0x5A]
+
+
+@pytest.mark.parametrize("lines", ["S 1\nR 1", "S 9 00\nR 1", "S 1 100\nR 1", "S 1 00 7\nR 1",
+                                   "R 1\nS 1 00"])
+def test_bad_stored_words_fail(tmp_path, lines):
+    path = tmp_path / "bad.sched"
+    path.write_text(f"{HEADER}{lines}\n")
+    with pytest.raises(BenchError):
+        read_schedule(str(path))
+
+
 def test_stimulus_sets_the_largest_step_only_when_asked(tmp_path):
     plain, stepped = tmp_path / "plain.sched", tmp_path / "stepped.sched"
     plain.write_text(HEADER + "W 1 0f\nR 1\n")
