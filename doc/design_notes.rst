@@ -78,19 +78,41 @@ Each note gives a failure met while designing, its cause and its fix.
    gate 4.3, sae buffer 4.3, output latches 3.7, and less than 2 uA each
    for the rest. The split at sae was over 1 V at every corner, so the
    sense section of the chain waited far longer than the 110 mV budget
-   needs.
+   needs. The same split is now made by ``make power-split``
+   (scripts/power_split.tcl), on the extracted array.
 
    Attempt 1 took the sense section from five tracking stages to three
    and closes the word line when the sense tap fires in a read. The
    current fell to 86.0 uA, but the split at sf fell to 91 mV, below its
    110 mV row. The bitlines still swing almost fully in a read, because a
    cell discharges 20 fF at 3 to 5 V/ns and the word line takes 0.2 to
-   0.3 ns to close. The section now has four stages (split 900 mV at sf),
-   and with the output latch opened at done (note 2.4) the current is
-   87.8 uA. With three sense stages the chain alone drew 15.3 uA, half
-   of it in recharging its tracking nodes. Still open. The next steps are a word-line close ahead
-   of sae and a second clock gate for the data flip-flops, which need not
-   be clocked in a read.
+   0.3 ns to close. The section went back to four stages (split 900 mV at
+   sf), and with the output latch opened at done (note 2.4) the current
+   was 87.8 uA.
+
+   Attempt 2 gated the clock of the eight din flip-flops with we (a
+   second kit clock gate on clk_g), lightened the sense loads and closed
+   the read word line from a tap one stage ahead of the sense tap. On the
+   schematic array the din gate alone gave 86.6 uA: the data registers
+   draw mostly on their data edges, not their clock. With the drawn
+   array (bitline wiring 5.2 fF against the 10 fF estimate) the current
+   was 82.4 uA with the close one stage ahead of sae and 81.2 uA with it
+   two stages ahead. Two stages ahead cut the word line at sf before it
+   had risen (1.39 V of 1.62 V at its peak) and left 107 mV of split, so
+   the close stays one stage ahead.
+
+   Attempt 3 went through the remaining loads: chain reset pull-ups
+   halved to 0.42 um, precharge pull-ups 0.7 um and equaliser 0.6 um
+   (bitlines now 13 fF), decoder enable-gate pull-ups 1.0 um, sae buffer
+   buf_6, wen buffer buf_2 and the main clock gate dlclkp_2, with the
+   sense section at three stages. supply_current is 78.1 uA at tt. The
+   split by block is control 31.9 (data registers 4.9, pre_n buffer 4.2,
+   output latches 3.5, sae buffer 3.5, clock gates 4.4, address and we
+   registers 4.0), amplifiers 11.9, chain 14.7, precharge 9.8 and decoder
+   9.3 uA. Halving the address inverters' pull-ups as well made the word
+   line 170 ps later at sf, because those inverters drive the gated
+   lines through the enable gates, and the split there fell to 110 mV.
+   They keep 2.52 um.
 
 2.6 Power-down current with the clock running at ff
    With pd high and the clock at 50 MHz the macro drew 1072 nA at ff,
@@ -98,8 +120,8 @@ Each note gives a failure met while designing, its cause and its fix.
    inverters switch with every edge even while its enable is low. A lone
    dlclkp draws 0.40 uA at 50 MHz at ff, whichever drive strength. Gating
    the clock ahead of the cell with pd would cut act short when pd rises
-   during an access, which the modes bench covers. Not fixed yet. The
-   leakage share is the other lever.
+   during an access, which the modes bench covers. The leakage share was
+   the lever that worked (note 2.8).
 
 2.7 Address flip-flop output pulled below half supply at sf
    en_wl_margin read -0.17 ns at sf. The flip-flop output drove the true
@@ -109,6 +131,33 @@ Each note gives a failure met while designing, its cause and its fix.
    rail is now driven by a second inverter, so the flip-flop sees one
    inverter's gate (5.3 fF in place of 21 fF). The margin at sf is now
    0.34 ns.
+
+2.8 Standby current taken almost whole by the delay chain
+   Split by block at ff, 85 C (``make power-split``), 656 nA of the
+   678 nA standby current was the chain. Its fifteen stage inverters sit
+   with their outputs low in power-down, and their 0.84/0.15 pull-ups
+   leak 57 nA per um there. Every other block together drew 22 nA. At
+   L=0.25 the leakage went, but the read access at ss grew from 3.3 ns to
+   4.5 ns and done from 2.8 ns to 3.8 ns. At L=0.18 the kit's pfet leaks
+   1.4 nA per um at ff, 85 C and keeps 76% of its drive at ss, so the
+   stage inverters and the run driver are 0.18 long. standby is 47 nA at
+   ff on the extracted array, which also meets the 300 nA stretch, and
+   standby_clocked falls by the same 630 nA.
+
+2.9 Split spread under mismatch at sf
+   With a nominal split of 275 mV at sf, 16 mismatch samples of
+   read_path gave 75 to 363 mV (sigma 88 mV), three below the 110 mV row.
+   The bitline split grows at about 5 V/ns there, and the time from the
+   word line to sae spreads by about 18 ps sigma, mostly in the decoder
+   path, so a sample's split follows that time. The sense loads were
+   raised until the nominal split at sf was about 450 mV, and the 16
+   samples then gave 171 to 570 mV.
+
+2.10 Chain reset and loads after the leakage fix
+   The 0.18 pull-ups made the sense section slower at every corner, so it
+   went from four to three tracking stages with 0.75/1 loads. The done
+   section keeps its delay relative to tap_sae, so resolve_margin does
+   not move with the sense section.
 
 3 Testbenches
 -------------
@@ -144,3 +193,47 @@ Each note gives a failure met while designing, its cause and its fix.
    access within 22 ps and the split within 10 mV. A run took 9 to 14
    minutes on that machine and 3.7 to 4.4 minutes in the next CI run, on
    an AMD EPYC at 2.4 GHz.
+
+3.5 Output latches left between states in the standby bench
+   standby read 51.9 uA at ff after the chain change, against 47 nA with
+   the chain alone changed in the split deck. The output latches are
+   never opened in that bench, and the operating point had left them at
+   mid-supply with both inverters of each latch conducting. Which state
+   the operating point finds depends on the whole netlist, so it came and
+   went with unrelated changes. The standby and standby_clocked benches
+   now read word 0 before pd rises, so every register and latch holds a
+   real state.
+
+3.6 Reads of stored words
+   The read_path bench reads the words that checkerboard_inverse.ic
+   stores, with no writes first, which halves its run. Its schedule names
+   those words on 'S' lines, which take no time, so the figures know what
+   each read must return.
+
+4 Drawn array
+-------------
+
+4.1 Ring cells balanced at mid-supply
+   With their word lines on vss and both bitlines on vdd, the 36 ring
+   cells keep both states, and at ff, 85 C the operating point left all
+   of them at q = qb = 0.78 V, drawing 117 uA in power-down. Each ring
+   cell is now held as a written 0 (word line and blb on vdd, bl on vss),
+   which leaves it one state and no current path.
+
+4.2 vss rails joined through the ring word lines
+   The vertical vss rails met only through the ring rows' word lines,
+   which were tied to every rail. With those lines on vdd, LVS found the
+   pull-downs joined to vss through the substrate alone. A metal3 strap
+   across each ring row now joins the rails with a via2 on each.
+
+4.3 A via2 that Magic drew without a cut
+   A via2 of 0.2 um square, the cut's own size, passed DRC in Magic but
+   made no connection in the extraction. Magic's via2 contact layer is
+   drawn at 0.28 um, the cut with its metal2 enclosure, and Magic puts in
+   the cut.
+
+4.4 Word lines heavier than their estimate
+   The extracted wiring is 7.8 fF on a word line, against the 5 fF
+   estimate, and 5.2 fF on a bitline, against 10 fF. The word line rises
+   later, and at sf the split at sae fell from 172 mV to 106 mV when the
+   drawn array replaced the schematic one.

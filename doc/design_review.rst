@@ -9,7 +9,9 @@ DIEM design review
 ----------
 
 The plan was reviewed twice before design work, by reading and by hand
-calculation, with no simulation. Every finding below gives the failing case,
+calculation, with no simulation. A second round (DR11 to DR17) covered the
+drawn array, the model and the self-test engine, and the first cut as
+built. Every finding below gives the failing case,
 its severity, the fix now in the design and the bench and row that cover it.
 Rows named in lower case are rows of signoff/diem.toml.
 
@@ -135,3 +137,63 @@ Rows named in lower case are rows of signoff/diem.toml.
        includes we_q and din_q.
      - macro_rw: the read of word 0 after the write of word 7 with every
        bit different, and en_wl_margin
+   * - DR11
+     - The extraction of the array is flat and joins hierarchy with an
+       underscore, so every .ic and probe of a storage node written as
+       xr0c0.q named a node that the extracted array does not have.
+     - high
+     - scripts/gen_array.tcl types diem_array flat, six devices a cell at
+       the sizes read from diem_bitcell, with storage nodes xrRcC_q and
+       xrRcC_qb. The .ic files, save lists and diem/macro.py use those
+       names, so schematic and extraction agree.
+     - macro_rw, modes and standby on the extracted array: function,
+       read_disturb and modes_flipped_cells, with every cell checked
+   * - DR12
+     - A 10 x 10 grid stepped from one cell puts ring cells on the active
+       word lines and bitlines, and tying the ring's lines to the rails
+       would short them.
+     - high
+     - The ring's line segments are cut at the core's edge. The schematic
+       holds the ring on its own tied lines. Each ring cell is held as a
+       written 0 (word line and blb on vdd, bl on vss) rather than with its
+       word line on vss, because a ring cell that keeps both states was
+       left at mid-supply by the operating point and drew 3 uA (design
+       notes 4.1).
+     - diem_array: drc and lvs. In the extraction wl0 reaches 16 gates and
+       bl0 8 drains. standby at ff on the extracted array
+   * - DR13
+     - The self-test engine changes the macro's inputs inside its hold
+       time, and the model samples them in zero time.
+     - high
+     - Falling-edge launch in the engine, output delays in its flow and
+       timing checks in the model. Not built yet.
+     - Not built yet (signoff/pending: march_engine, model)
+   * - DR14
+     - Solid data backgrounds miss coupling between bits of one word.
+     - medium
+     - Backgrounds 0x00, 0x55, 0x33 and 0x0F with their inverses. Not
+       built yet.
+     - Not built yet (signoff/pending: march_engine)
+   * - DR15
+     - The engine's bench would find no model parameters on a clean clone.
+     - medium
+     - The bench makes its own parameters by the block simulations at tt.
+       Not built yet.
+     - Not built yet (signoff/pending: model, march_engine)
+   * - DR16
+     - write_margin loaded its column with hand-typed copies of the
+       periphery at sizes the blocks no longer had.
+     - medium
+     - write_margin instantiates diem_precharge, diem_write_driver and
+       diem_sense_amp, each off as in a write. The decoder bench holds its
+       bitlines with diem_precharge in place of typed pull-ups.
+     - write_margin at every corner and both temperature ends
+   * - DR17
+     - sa_offset drove its bitlines through 2 kOhm, which drained the
+       charge that the amplifier kicks back when sae rises.
+     - medium
+     - sa_offset precharges the column with diem_precharge, lets it float
+       with its cells, write driver and wire, and sets the split through a
+       coupling capacitor. The offset is the split read off the bitlines as
+       sae rises.
+     - sa_offset: sa_offset_sigma, 100 samples at ss
