@@ -210,6 +210,18 @@ Each note gives a failure met while designing, its cause and its fix.
    those words on 'S' lines, which take no time, so the figures know what
    each read must return.
 
+3.7 Whole-macro runs twice as long on the extracted array
+   A full signoff run on the drawn array took 60 min of wall time and
+   410 min of CPU time, with macro_rw at up to 27 minutes a run. The
+   extraction added about 27% to a run and the dummy ring and the
+   tighter timing the rest. macro_rw now takes a largest step of 100 ps
+   with trtol=1, which against the 20 ps step put the access 33 ps later
+   at ss and the split 22 to 37 mV lower at ss and sf. sa_offset and the
+   decoder bench print at 20 ps in place of 5 ps, which moved every
+   offset by less than 0.6 mV and wl_rise by 0.4 ps. read_path keeps the
+   20 ps step, because a 100 ps step gained it little and moved its split
+   by 28 mV. The next CI run took 25 minutes.
+
 4 Drawn array
 -------------
 

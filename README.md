@@ -7,16 +7,18 @@ a bit to a read. Every access starts on the rising clock edge and runs as one
 self-timed pulse, act, that ends by itself. The delay chain that times act,
 the word-line enable and the sense enable discharges through NMOS stacks shaped
 like the bitcell's read path, so the sense point follows the cell current
-across process, supply and temperature.
+across process, supply and temperature. In a read the word line is closed one
+chain stage ahead of the sense enable, so the bitlines swing little further
+than the amplifiers need.
 
 ```
                 +-------------+ clk_g  +--------------+ act  +-----------------+  pre_n  +---------------+
  clk ---------->| clock gate  |---+--->| act, pre_n,  |----->| precharge x8    |-------->| bl, blb x8    |
         cs, pd >| (cs & !pd)  |   |    | en_wl, wen,  |      +-----------------+         +-------+-------+
-                +-------------+   |    | sae          |<---- tap_wl, tap_sae, done              |
+                +-------------+   |    | sae          |<---- tap_wl, tap_cut, tap_sae, done     |
                                   |    +--+------+----+        (tracking delay chain)           |
                                   v       | en_wl|           +---------+  +--------+   +--------+------+
-   addr, din, we --> flip-flops on clk_g --+----> TG enable -->| NAND3 x8|->| WL drv |-->| 8x8 6T array  |
+   addr, we, din -> flops on clk_g, clk_w -+----> TG enable -->| NAND3 x8|->| WL drv |-->| 8x8 6T array  |
                                   |              + clamps     +---------+  +--------+   +--------+------+
                                   +--> din_q, wen --> write drivers x8 ------------------------->|
                                                  | sae      +--------------------+               |
@@ -28,60 +30,98 @@ across process, supply and temperature.
 ## 1 Results
 
 The table below gives the worst figure of each row over the corners that the
-row names, from `signoff run signoff/diem.toml` in the CI run of 2026-12-25
-on a clean clone of e70f088 (report in build/signoff/diem/report.json). The
-commits since change only this text. Every figure is from the schematic, with
-hand-written blocks, kit standard cells and estimated wire loads. Nothing is
-drawn or extracted yet. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C),
-ff (1.98 V, 85 C), sf (1.62 V, -40 C) and fs (1.62 V, 85 C). In the kit's
-models sf has the fast NMOS and the slow PMOS.
+row names, from `signoff run signoff/diem.toml` and
+`signoff run signoff/diem_array.toml` in the CI run of 2026-12-25 on a clean
+clone of e296c99 (reports in build/signoff/diem/report.json and
+build/signoff/diem_array/report.json). The commits since change only text.
+Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf
+(1.62 V, -40 C) and fs (1.62 V, 85 C). In the kit's models sf has the fast
+NMOS and the slow PMOS.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| function_tt, function | 0 bits read wrong | 0 | every corner | met |
-| read_disturb | 0 cells flipped | 0 | every corner | met |
-| read_access | at most 5 ns | 3.58 ns | ss, 85 C (3.53 ns at -40 C) | met |
-| bitline_split | at least 110 mV | 900 mV | sf | met |
-| sa_offset_sigma | at most 15 mV | 10.1 mV | ss, sigma of 100 samples | met |
-| split_margin_mv (goal) | at least 50 mV | 859 mV | split less 4 sigma | met |
-| read_snm | at least 120 mV | 241 mV | sf, 85 C | met |
-| read_snm_mc_mean | at least 20 mV | 323 mV | tt, mean of 100 samples | met |
-| read_snm_mc_spread | at most 0.25 | 0.076 | tt, sigma over mean of 100 samples | met |
-| read_snm_mean_minus_4sigma_mv (goal) | at least 20 mV | 225 mV | tt | met |
-| write_margin | at least 300 mV | 483 mV | fs, -40 C | met |
-| standby_current | at most 1000 nA | 675 nA | ff | met |
-| standby_current_stretch | at most 300 nA | 675 nA | ff | stretch, missed |
-| supply_current | at most 80 uA | 87.8 uA | tt | open |
-| retention_1v0 | 0 cells lost at 1.0 V | 0 | ss | stretch, met |
-| model_agreement, bist_* | | not built | | open |
-| dout_glitches | 0 | 0 | every corner | met |
-| precharge_overlap | 0 ns | 0 ns | every corner | met |
-| en_wl_margin | at least 0 ns | 0.22 ns | ff | met |
-| modes_read_errors, modes_flipped_cells | 0 | 0 | every corner | met |
-| modes_dout_glitches, late_active, modes_precharge_overlap | 0 | 0 | every corner | met |
-| cell_ratio_margin | at least 2 | 3.05 | ff | met |
-| pullup_ratio_margin | at least 2 | 3.82 | fs | met |
-| read_snm_hot_3sigma | at least 120 mV | 150 mV | sf, 85 C, 3 sigma of 100 samples | met |
-| wl_rise | at most 0.8 ns | 0.56 ns | ss | met |
-| wl_fall | at most 0.5 ns | 0.33 ns | ss | met |
-| wrong_lines | 0 | 0 | every corner | met |
-| bitline_restore | at most 1 ns | 0.59 ns | ss | met |
-| write_ok | at least 1 | 1 | every corner | met |
-| write_time | at most 1 ns | 0.21 ns | fs | met |
-| resolve_margin | at least 0 ns | 0.052 ns | ff | met |
-| chain_reset | at most 1 ns | 0.36 ns | ss | met |
-| standby_clocked | at most 1000 nA | 1072 nA | ff, clock at 50 MHz | open |
-| standby_clock_gated | 0 clk_g pulses | 0 | every corner, 1 MHz and 50 MHz | met |
+Every whole-macro bench (macro_rw, modes, read_path, standby,
+standby_clocked, supply_current, retention) and the decoder bench simulate
+the extracted array (Magic, capacitance only) with the schematic periphery,
+hand-written blocks and kit standard cells, and an estimated 1 fF a line
+from the array's edge to the column circuits and word-line drivers. The
+single-block benches simulate schematics, with 6.2 fF of bitline wire taken
+from the extraction. The column "Netlist" says which.
 
-The planted fault of the bitcell (tests/faults/pulldown_like_access.patch, a
-pull-down sized like the access device) is caught by read_snm_hot_3sigma, which
-falls to 47 mV.
+| Row | Limit | Figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_tt, function | 0 bits read wrong | 0 | every corner | extracted array | met |
+| read_disturb | 0 cells flipped | 0 | every corner | extracted array | met |
+| read_access | at most 5 ns | 3.77 ns | ss, -40 C | extracted array | met |
+| read_access_hot | at most 5 ns | 3.77 ns | ss, 85 C | extracted array | met |
+| bitline_split | at least 110 mV | 531 mV | sf | extracted array | met |
+| sa_offset_sigma | at most 15 mV | 10.1 mV | ss, sigma of 100 samples, floating bitlines | schematic | met |
+| split_margin_mv (goal) | at least 50 mV | 491 mV | split less 4 sigma | both | met |
+| read_snm | at least 120 mV | 241 mV | sf, 85 C | schematic | met |
+| read_snm_mc_mean | at least 20 mV | 323 mV | tt, mean of 100 samples | schematic | met |
+| read_snm_mc_spread | at most 0.25 | 0.076 | tt, sigma over mean of 100 samples | schematic | met |
+| read_snm_mean_minus_4sigma_mv (goal) | at least 20 mV | 225 mV | tt | schematic | met |
+| write_margin | at least 300 mV | 483 mV | fs, -40 C | schematic | met |
+| standby_current | at most 1000 nA | 44.0 nA | ff | extracted array | met |
+| standby_current_stretch | at most 300 nA | 44.0 nA | ff | extracted array | stretch, met |
+| supply_current | at most 80 uA | 78.5 uA | tt | extracted array | met |
+| retention_1v0 | 0 cells lost at 1.0 V | 0 | ss | extracted array | stretch, met |
+| model_agreement, bist_* | | not built | | | open |
+| dout_glitches | 0 | 0 | every corner | extracted array | met |
+| precharge_overlap | 0 ns | 0 ns | every corner | extracted array | met |
+| en_wl_margin | at least 0 ns | 0.25 ns | ff | extracted array | met |
+| split_low_end | at least 110 mV | 200 mV | sf, worst of 16 samples | extracted array | met |
+| modes_read_errors, modes_flipped_cells | 0 | 0 | every corner | extracted array | met |
+| modes_dout_glitches, late_active, modes_precharge_overlap | 0 | 0 | every corner | extracted array | met |
+| cell_ratio_margin | at least 2 | 3.05 | ff | schematic | met |
+| pullup_ratio_margin | at least 2 | 3.82 | fs | schematic | met |
+| read_snm_hot_3sigma | at least 120 mV | 150 mV | sf, 85 C, 3 sigma of 100 samples | schematic | met |
+| wl_rise | at most 0.8 ns | 0.61 ns | ss | extracted array | met |
+| wl_fall | at most 0.5 ns | 0.30 ns | ss | extracted array | met |
+| wrong_lines | 0 | 0 | every corner | extracted array | met |
+| bitline_restore | at most 1 ns | 0.67 ns | ss | schematic | met |
+| write_ok | at least 1 | 1 | every corner | schematic | met |
+| write_time | at most 1 ns | 0.18 ns | fs | schematic | met |
+| resolve_margin | at least 0 ns | 0.099 ns | ff | schematic | met |
+| chain_reset | at most 1 ns | 0.51 ns | ss | schematic | met |
+| standby_clocked | at most 1000 nA | 432 nA | ff, clock at 50 MHz | extracted array | met |
+| standby_clock_gated | 0 clk_g pulses | 0 | every corner, 1 MHz and 50 MHz | extracted array | met |
+| split_time (diem_array) | at most 0.5 ns | 0.053 ns | ss | extracted array | met |
+
+The drawn array passes DRC (KLayout and Magic, zero errors) and LVS (600
+devices and 26 ports match). Its area and pitch are given in section 2.
+
+The planted faults are caught: the bitcell's pull-down sized like the access
+device (tests/faults/pulldown_like_access.patch) takes read_snm_hot_3sigma
+below its limit, and a bitline via left out of the drawn cell
+(tests/faults/bitline_via_left_out.patch) fails LVS.
 
 Rows still open are listed with their reasons in signoff/pending. DIEM has no
 feedback amplifier and no self-biased block, so it has no stability or
-start-up figure.
+start-up figure. The block benches were also run once at the crossings of
+process, supply and temperature that the locked corners leave out, and every
+row held there (doc/crossings.rst).
 
-## 2 Timing
+## 2 Drawn array
+
+The 8 x 8 array is drawn by layout/diem_array.tcl in Magic, from the kit's
+own device generators under the ordinary logic rules, with a ring of 36
+dummy cells. Every cell is placed by translation, and the two halves of a
+cell are mirror images. The ring's word lines and bitlines are cut at the
+core's edge and tied so that each ring cell holds a 0. The figures below
+are from the same CI run.
+
+| Item | Value |
+|---|---|
+| Cell pitch | 3.07 x 3.37 um (10.35 um2) |
+| Array with ring (diem_array.area_um2) | 1049.1 um2 |
+| Word-line wiring, extracted | 7.8 fF (16 access gates) |
+| Bitline wiring, extracted | 5.2 fF (8 access drains) |
+
+![Drawn array](doc/diem_array.png)
+
+The picture is made by `make layout-plot` (scripts/plot_layout.py) from the
+GDS that `make layout` builds.
+
+## 3 Timing
 
 An access starts on a rising edge of clk with cs high and pd low. The table
 below gives the timing limits, each with the bench that covers it at every
@@ -89,69 +129,68 @@ corner.
 
 | Parameter | Value | Bench |
 |---|---|---|
-| Clock high time | at least 3.5 ns | delay_chain: done 2.76 ns after clk_g at ss, -40 C |
+| Clock high time | at least 3.5 ns | read_path: every read at a 3.5 ns high time; delay_chain: done 2.93 ns after clk_g at ss, -40 C |
 | Clock low time | at least 1 ns | modes: six accesses at a 1 ns low time |
 | Setup time of addr, din, we | 0.5 ns | modes: write and read with inputs 0.5 ns before the edge |
 | Hold time of addr, din, we | 1.0 ns | modes: write and read with inputs changing 1.0 ns after the edge |
 | pd low before the next edge (t_wake) | at least 5 ns | modes: reads 5 ns after pd falls |
-| Read access, clk to dout | see section 1 | macro_rw |
+| Read access, clk to dout | see section 1 | macro_rw, read_path |
 
 The low time must cover the bitline restore (at most 1 ns, the bitline_restore
 row) and the reset of the delay chain (the chain_reset row). dout holds the last
 word read through writes and power-down.
 
-## 3 Getting started
+## 4 Getting started
 
-The project needs ngspice, Tcl, Python 3 with pytest, GNU make and the
-`signoff` command, with the SKY130 PDK under `$PDK_ROOT`. `signoff` judges what
-the project builds and is not part of it. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
-on the list in signoff/pending.
+The project needs ngspice, Magic, Netgen, KLayout, Tcl, Python 3 with pytest,
+GNU make and the `signoff` command, with the SKY130 PDK under `$PDK_ROOT`.
+`signoff` judges what the project builds and is not part of it. Its last line
+is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that every failing item is on the list in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | Builds the generated netlists and runs macro_rw at tt, printing its figures |
-| `make test` | What CI runs: checks the generated files, runs pytest, then `signoff run signoff/diem.toml` |
+| `make layout` | Draws the array in Magic into build/layout (GDS and .mag, never committed) |
+| `make test` | What CI runs: checks the generated files, runs pytest, draws the array, then `signoff run` on every configuration in signoff/ |
 | `bash .ci/run` | Installs the tools and packages, runs `make test` and prints signoff/pending |
+| `make layout-plot` | Remakes doc/diem_array.png from the GDS |
+| `make crossings` | Runs the block benches at the corner crossings of bench/crossings.toml (doc/crossings.rst) |
+| `make power-split` | Splits the supply current at tt and the standby current at ff by block, on the extracted array |
 
 One bench at one corner runs with
 `signoff sim signoff/diem.toml BENCH --corner tt`.
 
-## 4 Layout of the repository
+## 5 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a file. diem_array and diem are typed by scripts/gen_array.tcl and scripts/gen_top.tcl |
-| bench/ | ngspice testbenches, access schedules (.sched) and the sources typed from them (.stim) |
+| layout/ | diem_array.tcl, the Magic script that draws the array |
+| bench/ | ngspice testbenches, access schedules (.sched) and the sources typed from them (.stim), crossing configurations |
 | diem/ | Python product code: butterfly margin, ratio check, schedules and whole-macro figures |
-| signoff/ | diem.toml, the locked limits and the pending list |
+| signoff/ | diem.toml and diem_array.toml, the locked limits and the pending list |
 | tests/ | pytest cases, inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | Design review and design notes |
+| doc/ | Design review, design notes, crossings record and the array plot |
 
-## 5 Simulation time
+## 6 Simulation time
 
-One macro_rw run at ss, -40 C (32 cycles of 12 ns) takes about 12 minutes of
-CPU time. `signoff sim signoff/diem.toml macro_rw sa_resolve --corner ss --at
-temp=-40` used 12 min 46 s of user and system time for it and the short
-sa_resolve bench together, beside seven other simulations on the 8 cores.
+The CI run of 2026-12-25 on a clean clone of e296c99, on an 8-core AMD EPYC,
+took 25 min 0 s of wall time and 190 min of CPU time (user and system) for
+the whole of `bash .ci/run`, and ended SIGNOFF OPEN for diem and SIGNOFF PASS
+for diem_array. The table below gives the CPU time of the larger benches in
+that run.
 
-The whole `signoff run signoff/diem.toml` took 38 min of wall time and 248 min
-of CPU time on 8 cores, when the modes bench ran at a 20 ps step and took
-about 20 minutes a corner.
+| Bench | Runs | Minutes a run |
+|---|---|---|
+| macro_rw | 6 | 7.7 to 9.8 |
+| modes | 5 | 4.7 to 5.8 |
+| read_path | 16 samples | 2.1 to 2.8 |
+| supply_current | 1 | 9.7 |
+| standby_clocked | 10 | 0.9 to 1.7 |
+| sa_offset | 100 samples | 0.3 to 0.4 |
 
-On an AMD EPYC at 2.0 GHz the CI run of 2026-12-25 on d77f9f4 took 78 min
-and failed: the modes runs took over 40 minutes each at the 20 ps step and
-signoff stopped them at the bench's limit. A modes run at that step took 48
-to 49 minutes there, and a macro_rw run 34 to 37 minutes. The modes bench
-now runs at a largest step of 1 ns with trtol=1, which gave the same rows as
-the 20 ps step at tt, ff and sf and took 9 to 14 minutes a corner on that
-machine (design notes 3.4). The same step on a copy of macro_rw took 15 to
-16 minutes at ss but moved the access by up to 37 ps and the split by 29 mV,
-so macro_rw keeps the 20 ps step, and its limit in signoff/diem.toml is 60
-minutes.
-
-The next CI run of 2026-12-25, on 8c8e58a on a clean clone, ran on an AMD
-EPYC at 2.4 GHz. It took 17 min 52 s of wall time and 135 min of CPU time
-(user and system), and ended SIGNOFF OPEN. There the seven macro_rw runs
-took 10 to 11.5 minutes each, side by side, and the five modes runs 3.7 to
-4.4 minutes each.
+macro_rw and modes run with a largest step of 100 ps and 1 ns, each with
+trtol=1 (design notes 3.4 and 3.7). signoff/diem.toml gives macro_rw a
+time-out of 60 minutes a run and modes one of 40, which a run on a loaded
+machine still keeps.
