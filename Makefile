@@ -3,11 +3,12 @@
 # =============================================================
 CONFIG    := signoff/diem.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SCHEDULES := macro_rw modes supply_current read_path
+SCHEDULES := macro_rw modes supply_current read_path model_read
 GENERATED := spice/diem_array.spice spice/diem.spice bench/checkerboard.ic \
              bench/checkerboard_inverse.ic $(SCHEDULES:%=bench/%.stim)
 
-.PHONY: all generated check-generated pytest signoff test clean layout layout-plot power-split crossings
+.PHONY: all generated check-generated pytest signoff test clean layout layout-plot power-split crossings plots \
+        model-corners
 
 all: generated
 	signoff sim $(CONFIG) macro_rw --corner tt
@@ -95,3 +96,12 @@ crossings: generated layout
 	signoff sim bench/crossings_array.toml array_split \
 	    --corner ss_cold_high,ff_hot_low,ss_passives_low --out build/crossings/diem_array || status=1; \
 	exit $$status
+
+# The model's parameters, access, split and current at every corner, with
+# the transistor access of the same run beside them.
+model-corners: generated layout
+	signoff sim $(CONFIG) model_access --corner tt,ss,ff,sf,fs -j 2 --out build/model-corners
+
+# Datasheet curves in doc, from runs in build/plots (needs matplotlib).
+plots: generated layout
+	python3 scripts/plots.py

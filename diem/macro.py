@@ -271,7 +271,7 @@ def read_path(table, settings, cycles, vdd):
     return result
 
 
-BENCHES = {"macro_rw": macro_rw, "modes": modes, "read_path": read_path}
+BENCHES = {"macro_rw": macro_rw, "modes": modes, "read_path": read_path, "model_read": read_path}
 
 
 def main(arguments):

@@ -249,3 +249,60 @@ Each note gives a failure met while designing, its cause and its fix.
    estimate, and 5.2 fF on a bitline, against 10 fF. The word line rises
    later, and at sf the split at sae fell from 172 mV to 106 mV when the
    drawn array replaced the schematic one.
+
+5 Model and self-test engine
+----------------------------
+
+5.1 A linear split above the transistors' at tt
+   The model's first split grew as i_cell (t - t_wl) / c_bl. At tt the
+   column bench gives 128.6 uA into 13.2 fF, so over the 0.17 ns from the
+   word line to sae the model read 1,660 mV where the short macro read of
+   model_access gave 1,196 mV. The cell current falls once the access
+   device leaves saturation as the bitline drops. The model now
+   discharges the bitline as a resistor would, from the same starting
+   slope, and reads 1,080 mV (model_access at tt, 2026-12-25). The access
+   did not move, because done sets it.
+
+5.2 A hold break at the clock edge itself
+   The model first flagged only inputs that moved after the edge. In a
+   zero-delay simulation an engine that launches on the rising edge moves
+   mem_* in the same time step as the edge, so the planted rising-edge
+   launch passed bist_bench with no failure. A change at or after the
+   edge within the hold time now spoils the access, and the planted fault
+   fails all 15 cases.
+
+5.3 Kit cells missing from a command bench's netlist
+   The netlist that signoff gives a command bench holds the listed blocks
+   and the kit cells that they place, but not the buffers and loads that
+   the bench places itself. model_access and bist_bench list those kit
+   cells in cell as well. ngspice then warns that a kit cell is defined
+   twice and keeps the first definition, which is the same text.
+
+5.4 Three sizing slips that no short bench caught
+   The planted circuit fault must be caught by a short bench and must
+   move a model figure. Three slips were tried on a copy first, and each
+   left its row met. The done stage's MOS load at L=0.15 gave a
+   resolve_margin of 0.051 ns at ff (0.099 ns clean). The stage-9 pull-up
+   at 0.84 um gave 0.060 ns at ff. Word-line driver PMOS devices at 1.5 um
+   gave a wl_rise of 0.689 ns at ss against the 0.8 ns limit. The latch
+   pairs of the amplifier at L=1 (tests/faults/latch_at_unit_length.patch)
+   miss resolve_margin by 1.45 ns at tt and by 0.90 ns at ff
+   (signoff sim of sa_resolve on the patched copy, 2026-12-25). In
+   model_access at tt on the same copy the model's tau_sa rose from
+   0.026 ns to 0.939 ns, and t_sr went from 0.224 ns to -0.813 ns, because
+   the slow latch no longer follows the logarithmic law between the two
+   splits. The model's access stayed at 2.389 ns and the transistors' at
+   2.39 ns, because at tt the split at sae is above 1 V and done sets the
+   access. The fault is caught at the 50 mV split of sa_resolve, which is
+   where the amplifier's speed counts.
+
+5.5 Standby figures below 10 nA hold settling current
+   The standby curve against temperature fell from 6.0 nA to 4.2 nA at
+   tt between 27 C and 85 C, which leakage does not do. The standby bench
+   averages from 0.2 us to 1 us after pd rises, while nodes that
+   power-down leaves floating still settle. The same decks averaged from
+   5 us to 6 us gave 2.4 nA and 8.5 nA at tt, 27 C and 85 C, 3.9 nA at ff,
+   27 C, and 42.0 nA at ff, 85 C against 44.0 nA (decks of the plot runs,
+   edited by hand, outside CI). The row figure at ff, 85 C moves by 5%,
+   but figures below 10 nA are uncertain by a few nA, and the datasheet
+   says so.

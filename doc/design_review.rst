@@ -165,21 +165,30 @@ Rows named in lower case are rows of signoff/diem.toml.
      - The self-test engine changes the macro's inputs inside its hold
        time, and the model samples them in zero time.
      - high
-     - Falling-edge launch in the engine, output delays in its flow and
-       timing checks in the model. Not built yet.
-     - Not built yet (signoff/pending: march_engine, model)
+     - The engine launches mem_* and its multiplexer select from
+       falling-edge flip-flops. The flow's constraints put output delays
+       on mem_* from the macro's 0.5 ns setup and 1.0 ns hold. The model
+       checks setup, hold and t_wake, and a broken access leaves dout or
+       the written word unknown.
+     - bist_flow: bist_setup_slack and bist_hold_slack at the slow and fast
+       corners. bist_bench: failures, with the model's violation count
+       held at zero in every case. The planted fault
+       tests/faults/bist_rising_launch.patch fails bist_bench
    * - DR14
      - Solid data backgrounds miss coupling between bits of one word.
      - medium
-     - Backgrounds 0x00, 0x55, 0x33 and 0x0F with their inverses. Not
-       built yet.
-     - Not built yet (signoff/pending: march_engine)
+     - The six elements run for each background 0x00, 0x55, 0x33 and 0x0F
+       with its inverse, 320 operations.
+     - bist_bench: coupling faults between bits 0 and 1 and bits 0 and 2
+       of word 3, each ending with fail_map 0x08
    * - DR15
      - The engine's bench would find no model parameters on a clean clone.
      - medium
-     - The bench makes its own parameters by the block simulations at tt.
-       Not built yet.
-     - Not built yet (signoff/pending: model, march_engine)
+     - bist_bench runs the same block benches as model_access at tt in its
+       own run folder, and fails when any parameter is missing or printed
+       twice with different values.
+     - bist_bench in every CI run on a clean clone. tests/test_model.py
+       removes each block's figures in turn and expects a failure
    * - DR16
      - write_margin loaded its column with hand-typed copies of the
        periphery at sizes the blocks no longer had.

@@ -1,0 +1,785 @@
+.. =============================================================
+.. datasheet.rst  DIEM 64-bit SRAM macro datasheet
+.. =============================================================
+
+DIEM 8 x 8 SRAM macro
+=====================
+
+1 Description
+-------------
+
+DIEM is a 64-bit single-port SRAM hard macro in SKY130, organised as 8 words
+of 8 bits, for the always-on domain of a power-management chip. It keeps
+every bit through power-down and never loses a bit to a read. Every access
+starts on the rising clock edge and runs as one self-timed pulse that ends
+by itself. A delay chain whose stages discharge through NMOS stacks shaped
+like the bitcell's read path times the word line, the sense enable and the
+output latch, so the sense point follows the cell current over process,
+supply and temperature. In a read the word line closes one chain stage
+ahead of the sense enable, so the bitlines swing little further than the
+amplifiers need. The array has no column multiplexer, and each of the 8
+columns has its own precharge, write driver and latch-type sense amplifier.
+
+The block diagram shows the signal flow of one access.
+
+::
+
+                 +-------------+ clk_g  +--------------+ act  +-----------------+  pre_n  +---------------+
+  clk ---------->| clock gate  |---+--->| act, pre_n,  |----->| precharge x8    |-------->| bl, blb x8    |
+         cs, pd >| (cs & !pd)  |   |    | en_wl, wen,  |      +-----------------+         +-------+-------+
+                 +-------------+   |    | sae          |<---- tap_wl, tap_cut, tap_sae, done     |
+                                   |    +--+------+----+        (tracking delay chain)           |
+                                   v       | en_wl|           +---------+  +--------+   +--------+------+
+    addr, we, din -> flops on clk_g, clk_w -+----> TG enable -->| NAND3 x8|->| WL drv |-->| 8x8 6T array  |
+                                   |              + clamps     +---------+  +--------+   +--------+------+
+                                   +--> din_q, wen --> write drivers x8 ------------------------->|
+                                                  | sae      +--------------------+               |
+                                                  +--------->| sense amp + SR x8  |<--------------+
+                                                             +---------+----------+
+                                                       output latches x8 (dlxtp) ---> dout[7:0]
+
+The figures of this datasheet come from three sources, and each table and
+plot says which. Extracted array means the whole macro in ngspice with the
+array extracted from its drawn layout (Magic, capacitance only) and the
+periphery as schematic, with 1 fF of estimated wire from the array's edge to
+each column circuit and word-line driver. Schematic means one block's
+schematic with its real loads. Model means the real-number model of
+section 10, with parameters measured by block benches at the same corner.
+
+2 Pins
+------
+
+The macro has one supply pair and the signal pins below. All inputs are
+CMOS levels of the macro's own supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 8 72
+
+   * - Pin
+     - Dir
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - Clock. An access runs during its high phase
+   * - cs
+     - in
+     - 1
+     - Chip select, high to access. Sampled by the clock gate's latch
+       while clk is low
+   * - pd
+     - in
+     - 1
+     - Power-down, high to sleep with every bit kept. Sampled like cs, and
+       also holds the precharge off directly
+   * - we
+     - in
+     - 1
+     - Write enable, high to write, low to read
+   * - addr
+     - in
+     - 3
+     - Word address
+   * - din
+     - in
+     - 8
+     - Write data
+   * - dout
+     - out
+     - 8
+     - Read data, held in latches until the next read, through writes and
+       power-down
+   * - vdd, vss
+     - supply
+     -
+     - 1.62 V to 1.98 V, -40 C to 85 C
+
+3 Operation
+-----------
+
+At the rising edge of clk with cs high and pd low, kit flip-flops capture
+addr and we, and a second clock gate enabled by we clocks the din
+flip-flops, so din is captured in a write only. The clock gate passes the
+edge as clk_g, which starts the access pulse act = clk_g & !done. act turns
+the precharge off and, after a matched delay, raises the decoder enable, so
+one word line rises.
+
+In a read the chain's sense tap fires the eight amplifiers once the bitline
+split has reached its budget, and the word line falls one stage earlier.
+Each amplifier resolves into an SR stage of two kit nand2 cells. The output
+latches open when done rises, after the SR stages have settled, and close
+when the chain resets, so dout moves at most once in a read. In a write the
+write drivers pull bl or blb of each column low while the word line is up,
+and the amplifiers are not fired. When done rises, act falls, the word line
+falls, and the precharge restores the bitlines during the low phase of the
+clock.
+
+Power-down is sampled by the clock gate, so clk_g stays low from the first
+rising edge with pd high. The word lines are held low by clamps, the sense
+amplifiers stay off and the precharge is off, and every bit is kept. pd
+must fall at least t_wake before the next access edge.
+
+The timing below holds at every corner. Each parameter is covered by the
+bench named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Parameter
+     - Value
+     - Bench
+   * - Setup time of addr, din, we before the rising edge
+     - 0.5 ns min
+     - modes
+   * - Hold time of addr, din, we after the rising edge
+     - 1.0 ns min
+     - modes
+   * - Clock high time
+     - 3.5 ns min
+     - read_path, delay_chain
+   * - Clock low time
+     - 1.0 ns min
+     - modes, precharge (bitline_restore), delay_chain (chain_reset)
+   * - pd low before the next access edge (t_wake)
+     - 5 ns min
+     - modes
+   * - Read access, clk to dout
+     - 5 ns max, 3.77 ns at ss
+     - macro_rw
+
+The clock high time must cover the access pulse, which ends 2.93 ns after
+clk_g at ss, -40 C (delay_chain). The low time must cover the bitline
+restore and the reset of the delay chain.
+
+4 Electrical characteristics
+----------------------------
+
+The table below gives every row of the specification with its limit and
+the worst figure over the corners that the row names. Corners are tt
+(1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf (1.62 V, -40 C)
+and fs (1.62 V, 85 C), and in the kit's models sf has the fast NMOS and
+the slow PMOS. The transistor figures are from `signoff run
+signoff/diem.toml` in the CI run of 2026-12-25 on a clean clone of
+3ccb757, whose circuits are those of this release. The model and engine
+figures are from the runs named in sections 10 and 11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 22 22
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+   * - Write and read of a checkerboard and its inverse, bits wrong
+     - 0
+     - 0
+     - every corner
+     - extracted array
+   * - Cells flipped by a read
+     - 0
+     - 0
+     - every corner
+     - extracted array
+   * - Read access, clk to dout
+     - 5 ns max
+     - 3.77 ns
+     - ss, -40 C and 85 C
+     - extracted array
+   * - Bitline split at sense enable
+     - 110 mV min
+     - 531 mV
+     - sf
+     - extracted array
+   * - Sense amplifier offset, sigma of 100 samples
+     - 15 mV max
+     - 10.1 mV
+     - ss
+     - schematic
+   * - Split less 4 sigma of offset (goal)
+     - 50 mV min
+     - 491 mV
+     - sf and ss
+     - extracted array and schematic
+   * - Read static noise margin
+     - 120 mV min
+     - 241 mV
+     - sf, 85 C
+     - schematic
+   * - Read SNM over 100 mismatch samples, mean minus 4 sigma
+     - 20 mV min
+     - 225 mV
+     - tt
+     - schematic
+   * - Write margin
+     - 300 mV min
+     - 483 mV
+     - fs, -40 C
+     - schematic
+   * - Standby current, pd high, clock stopped
+     - 1000 nA max
+     - 44.0 nA
+     - ff
+     - extracted array
+   * - Standby current (stretch)
+     - 300 nA max
+     - 44.0 nA
+     - ff
+     - extracted array
+   * - Supply current, read and write alternating at 50 MHz
+     - 80 uA max
+     - 78.5 uA
+     - tt
+     - extracted array
+   * - Data kept with the supply at 1.0 V (stretch)
+     - 0 cells lost
+     - 0
+     - ss
+     - extracted array
+   * - Model access against the transistors
+     - 15% max
+     - 0.42%
+     - tt
+     - model and extracted array
+   * - Self-test engine, bench failures
+     - 0
+     - 0
+     - tt
+     - RTL and model
+   * - Self-test engine, unknown outputs after reset
+     - 0
+     - 0
+     - RTL
+     - RTL
+   * - Self-test engine, setup and hold slack
+     - 0 ns min
+     - 2.052 ns and 0.101 ns
+     - slow and fast Liberty, 5% derate
+     - routed engine
+   * - Self-test engine, routing violations
+     - 0
+     - 0
+     - stock flow
+     - routed engine
+
+The project's own rows below guard the timing and the blocks, from the same
+CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 22 22
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+   * - dout transitions that no read asked for
+     - 0
+     - 0
+     - every corner
+     - extracted array
+   * - Precharge on while a word line is up
+     - 0 ns
+     - 0 ns
+     - every corner
+     - extracted array
+   * - en_wl after the last register edge and precharge turn-off
+     - 0 ns min
+     - 0.25 ns
+     - ff
+     - extracted array
+   * - Split at sense enable, worst of 16 mismatch samples
+     - 110 mV min
+     - 200 mV
+     - sf
+     - extracted array
+   * - Power-down, wake-up and input-timing cycles, bits wrong, cells flipped, glitches
+     - 0
+     - 0
+     - every corner
+     - extracted array
+   * - Cell ratio over its read-stability bound
+     - 2 min
+     - 3.05
+     - ff
+     - schematic
+   * - Pull-up ratio bound over the ratio used
+     - 2 min
+     - 3.82
+     - fs
+     - schematic
+   * - Read SNM of a 3-sigma cell
+     - 120 mV min
+     - 150 mV
+     - sf, 85 C
+     - schematic
+   * - Word line to 50% after en_wl
+     - 0.8 ns max
+     - 0.61 ns
+     - ss
+     - extracted array
+   * - Word-line fall after en_wl
+     - 0.5 ns max
+     - 0.30 ns
+     - ss
+     - extracted array
+   * - Bitline restore from 0 V
+     - 1 ns max
+     - 0.67 ns
+     - ss
+     - schematic
+   * - Write time, word line to the cell's nodes crossing
+     - 1 ns max
+     - 0.18 ns
+     - fs
+     - schematic
+   * - Amplifier resolved before done
+     - 0 ns min
+     - 0.099 ns
+     - ff
+     - schematic
+   * - Delay chain reset
+     - 1 ns max
+     - 0.51 ns
+     - ss
+     - schematic
+   * - Power-down current with the clock running at 50 MHz
+     - 1000 nA max
+     - 432 nA
+     - ff
+     - extracted array
+   * - Time for one cell to pull its bitline to a 110 mV split
+     - 0.5 ns max
+     - 0.053 ns
+     - ss
+     - extracted array (diem_array)
+
+5 Read stability
+----------------
+
+The read static noise margin is taken from the butterfly curve of one cell
+with both bitlines and the word line at vdd, as the side of the largest
+square inside each lobe. The worst corner is sf at 85 C.
+
+.. figure:: read_snm_butterfly.png
+
+   Read butterfly of the bitcell at tt, 27 C (344 mV) and at sf, 85 C
+   (241 mV). Schematic cell, made by `make plots` from `signoff sim
+   signoff/diem.toml snm` at each corner, 2026-12-25.
+
+Over 100 fixed-seed mismatch samples at tt the read SNM has a mean of
+323 mV and a sigma over mean of 0.076, so the mean less 4 sigma is 225 mV.
+A 3-sigma cell at sf, 85 C keeps 150 mV.
+
+6 Read access against supply and temperature
+--------------------------------------------
+
+The read access falls with the supply at every process corner, from 3.75 ns
+at ss, 1.62 V to 2.41 ns at ss, 1.98 V, and is almost flat with
+temperature: 3.75 ns at ss, 1.62 V, -40 C and 3.74 ns at 85 C. The delay
+chain's stages discharge through stacks like the cell's, so the sense point
+moves with the cell current and the access follows the chain, and the
+specification's worst case (ss, 1.62 V, either temperature end) lies 1.2 ns
+inside the 5 ns limit. These runs read every word once in 6 ns cycles
+(read_path), and the access is the slowest clk-to-dout edge of any read
+that changes dout.
+
+.. figure:: access_supply_temperature.png
+
+   Read access against supply at tt (27 C), ss (-40 C) and ff (85 C), and
+   against temperature at 1.62 V. Extracted array, made by `make plots`
+   from `signoff sim signoff/diem.toml read_path --samples 0` with
+   `--at vdd=1.62,1.8,1.98` and `--at temp=-40,27,85`, 2026-12-25.
+
+7 Supply current
+----------------
+
+With reads and writes alternating at 50 MHz the macro draws 78.5 uA at tt
+(supply_current, extracted array). The current scales with the clock
+frequency from the energy of one read and one write, which the model takes
+from a short run of the whole macro at each corner, plus the standby
+current.
+
+In the model the current is f (e_read + e_write) / (2 vdd) plus the standby
+current. At tt, 50 MHz the model gives 77.1 uA against the 78.5 uA of the
+transistors, and at ff, 50 MHz it gives 89.6 uA. The energies are 3.16 pJ
+a read and 2.39 pJ a write at tt.
+
+.. figure:: supply_frequency.png
+
+   Supply current against clock frequency, reads and writes alternating, at
+   tt, ss and ff. Model, with the energies of a short read and write of the
+   whole macro on the extracted array, made by `make plots` from `signoff
+   sim signoff/diem.toml model_access --corner tt,ss,ff`, 2026-12-25.
+
+8 Standby current
+-----------------
+
+With pd high and the clock stopped low the macro draws 44.0 nA at ff,
+85 C (standby, extracted array), against the 1 uA limit and the 300 nA
+stretch limit. The PMOS pull-ups of the delay chain's stage inverters are
+drawn at L=0.18, which cut their leakage at ff, 85 C from 57 nA to 1.4 nA
+per um of width. The standby bench averages the supply current from 0.2 us
+to 1 us after pd rises, and below about 10 nA the figure still holds
+current of nodes that settle after power-down. The same decks averaged from 5 us to 6 us gave 2.4 nA and
+8.5 nA at tt, 27 C and 85 C and 42.0 nA at ff, 85 C, so the low end of the
+curve is uncertain by a few nA.
+
+.. figure:: standby_temperature.png
+
+   Standby current against temperature at ff (1.98 V) and tt (1.8 V).
+   Extracted array, made by `make plots` from `signoff sim
+   signoff/diem.toml standby --corner ff,tt --at temp=-40,0,27,55,85`,
+   2026-12-25.
+
+With the clock running at 50 MHz and pd high, clk_g stays low and the
+macro draws 432 nA at ff (standby_clocked, extracted array).
+
+9 Sense amplifier offset
+------------------------
+
+The sense amplifiers' offsets are untrimmed. Each amplifier's input offset
+is found by a bisection on floating, precharged bitlines carrying the
+column's own load, so the kickback of the latch is part of it. Over 100
+fixed-seed mismatch samples at ss the sigma is 10.1 mV against the 15 mV
+limit, and the split at sense enable less 4 sigma is 491 mV.
+
+.. figure:: sa_offset_histogram.png
+
+   Input offset of the sense amplifier, 100 mismatch samples at ss. Schematic
+   amplifier with its column, made by `make plots` from `signoff sim
+   signoff/diem.toml sa_offset --corner ss --samples 100`, 2026-12-25.
+
+10 Model
+--------
+
+model/diem_model.sv is a real-number SystemVerilog model with the macro's
+pins and cycle behaviour. A write stores din, a read returns the stored word
+on dout after the modelled access time, pd gates every access, and dout
+holds between reads. Each read is built from its physical steps, with times
+from the rising clock edge:
+
+- word line at 50%: t_wl = t_gate + t_chain_wl + t_decode
+- word line closed: t_close = t_gate + t_chain_cut + t_wl_fall
+- sense enable: t_sae = t_gate + t_chain_sae + t_sae_buf
+- split: v_split(t) = vdd (1 - exp(-i_cell (t - t_wl) / (c_bl vdd))) up to
+  t_close, which is i_cell (t - t_wl) / c_bl for splits well below vdd
+- the read is right when v_split(t_sae) exceeds the offset, and the
+  amplifier resolves in t_res = tau_sa ln(vdd / (2 (v_split - offset)))
+- t_access = max(t_sae + t_res + t_sr, t_gate + t_done) + t_latch
+
+The model also checks the 0.5 ns setup, the 1.0 ns hold and t_wake. A read
+that breaks one leaves dout unknown, and a write that breaks one leaves the
+word unknown. Every parameter is measured at the model's corner by the
+block benches below, which the model_access bench runs through the sign-off
+netlist of that corner, and the model stops when one is missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Block bench
+     - Blocks and loads
+     - Parameters
+   * - model/timing.sp
+     - clock gate, control and delay chain, loaded by the decoder, 8
+       precharges, 8 write drivers and 8 amplifiers
+     - t_gate, t_chain_wl, t_chain_cut, t_chain_sae, t_sae_buf, t_done,
+       t_latch
+   * - bench/decoder.sp
+     - decoder into the extracted array
+     - t_decode, t_wl_fall
+   * - model/column.sp
+     - extracted array with its column circuits
+     - c_bl (charge of a 200 mV ramp), i_cell (cell current 100 mV below vdd)
+   * - model/amplifier.sp
+     - two amplifiers on floating bitlines with their column loads, split
+       of about 50 mV and 200 mV
+     - tau_sa and t_sr from the two resolve times
+   * - bench/sa_offset.sp
+     - one amplifier, bisection
+     - offset (nominal)
+   * - bench/standby.sp
+     - whole macro, pd high
+     - i_leak
+   * - bench/model_read.sp
+     - whole macro, a read, a write and a read at 50 MHz
+     - e_read, e_write, and the transistor access and split for comparison
+
+The table below gives the parameters and the model's figures at every
+corner from `make model-corners` of 2026-12-25 (build/model-corners), with
+the access and split of the short transistor read of the same run. The
+model's access is within 1% of the transistors' at every corner, because
+done sets the access and the model times done from the same chain. Its
+split at sae is within 23% of the transistors' (at sf), because one cell
+current and one bitline capacitance stand for a discharge whose current
+falls with the bitline and whose word line has finite edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - vdd (V)
+     - 1.80
+     - 1.62
+     - 1.98
+     - 1.62
+     - 1.62
+   * - t_gate (ns)
+     - 0.176
+     - 0.281
+     - 0.145
+     - 0.246
+     - 0.217
+   * - t_chain_wl (ns)
+     - 0.759
+     - 1.209
+     - 0.570
+     - 0.982
+     - 0.994
+   * - t_decode (ns)
+     - 0.387
+     - 0.613
+     - 0.286
+     - 0.548
+     - 0.503
+   * - t_chain_cut (ns)
+     - 1.169
+     - 1.851
+     - 0.864
+     - 1.502
+     - 1.521
+   * - t_wl_fall (ns)
+     - 0.210
+     - 0.302
+     - 0.169
+     - 0.270
+     - 0.251
+   * - i_cell (uA)
+     - 128.6
+     - 85.7
+     - 179.3
+     - 133.8
+     - 73.5
+   * - c_bl (fF)
+     - 13.19
+     - 13.48
+     - 12.96
+     - 12.88
+     - 13.77
+   * - t_chain_sae (ns)
+     - 1.049
+     - 1.618
+     - 0.779
+     - 1.272
+     - 1.399
+   * - t_sae_buf (ns)
+     - 0.266
+     - 0.427
+     - 0.212
+     - 0.368
+     - 0.331
+   * - tau_sa (ns)
+     - 0.0260
+     - 0.0263
+     - 0.0185
+     - 0.0235
+     - 0.0324
+   * - t_sr (ns)
+     - 0.224
+     - 0.364
+     - 0.175
+     - 0.304
+     - 0.306
+   * - t_done (ns)
+     - 1.855
+     - 2.863
+     - 1.363
+     - 2.262
+     - 2.455
+   * - t_latch (ns)
+     - 0.358
+     - 0.603
+     - 0.263
+     - 0.527
+     - 0.437
+   * - e_read (pJ)
+     - 3.16
+     - 2.45
+     - 4.02
+     - 2.39
+     - 2.60
+   * - e_write (pJ)
+     - 2.39
+     - 1.83
+     - 3.08
+     - 1.83
+     - 1.99
+   * - i_leak (nA)
+     - 6.0
+     - 6.2
+     - 44.0
+     - 4.3
+     - 30.9
+   * - Model access (ns)
+     - 2.389
+     - 3.747
+     - 1.771
+     - 3.035
+     - 3.109
+   * - Transistor access (ns)
+     - 2.400
+     - 3.776
+     - 1.765
+     - 3.044
+     - 3.138
+   * - Difference (%)
+     - 0.42
+     - 0.78
+     - 0.33
+     - 0.28
+     - 0.92
+   * - Model split (mV)
+     - 1080
+     - 946
+     - 1208
+     - 818
+     - 866
+   * - Transistor split (mV)
+     - 1196
+     - 966
+     - 1323
+     - 665
+     - 948
+   * - Model current at 50 MHz (uA)
+     - 77.1
+     - 66.0
+     - 89.6
+     - 65.0
+     - 70.9
+
+11 Self-test engine
+-------------------
+
+rtl/diem_bist.sv is a March C- engine that runs once after power-up. When
+rst_n rises it takes the macro's inputs through a multiplexer and runs the
+six elements {either (w0); up (r0, w1); up (r1, w0); down (r0, w1); down
+(r1, w0); either (r0)} over the 8 words for each background 0x00, 0x55,
+0x33 and 0x0F, with its inverse as the other value, 320 operations in
+6.5 us at 50 MHz. The backgrounds expose coupling between bits of one word,
+which share a word line. mem_* and the select are launched from
+falling-edge flip-flops, so the macro's inputs change half a cycle from the
+edge that captures them. Each read is compared with its expected word at
+the next rising edge, and the inputs are then handed back to the user.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 12 40
+
+   * - Pin
+     - Dir
+     - Width
+     - Function
+   * - clk, rst_n
+     - in
+     - 1
+     - clock and active-low reset, the test starts when rst_n rises
+   * - user_cs, user_we, user_pd, user_addr, user_din
+     - in
+     - 1, 1, 1, 3, 8
+     - the user's access, passed through once the test is over
+   * - mem_cs, mem_we, mem_pd, mem_addr, mem_din
+     - out
+     - 1, 1, 1, 3, 8
+     - to the macro
+   * - mem_dout
+     - in
+     - 8
+     - from the macro
+   * - bist_busy, bist_done, bist_fail
+     - out
+     - 1
+     - status
+   * - fail_map
+     - out
+     - 8
+     - one bit for each word that read wrong
+
+bist_bench runs the engine around the model at tt, with parameters made by
+the same block benches as model_access. It injects, one at a time, stuck-at
+0 and 1, rising and falling transition faults, inversion and idempotent
+coupling faults between words and between bits 0 and 1 and bits 0 and 2 of
+word 3, a word never reached and two addresses on one word. Each must end
+with bist_fail set and the expected fail_map, a fault-free run must pass
+with the model's timing checks on, and a user write and read must reach the
+macro afterwards. In `signoff sim signoff/diem.toml bist_bench --corner
+tt` of 2026-12-25 all 16 cases passed (failures = 0), and the engine ended
+after 325 cycles in each. The planted rising-edge launch fails all of
+them, because the model sees every access break the hold time.
+
+flow/bist_flow.tcl runs the stock OpenROAD flow on the engine at a 20 ns
+clock with a 5% derate, the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners, output delays on mem_* from the macro's 0.5 ns
+setup and 1.0 ns hold, and 5 ns on mem_pd for t_wake. The engine
+synthesises to 148 cells (50 flip-flops, 14 of them on the falling edge).
+The table below gives the results of `signoff sim signoff/diem.toml
+bist_flow` of 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Limit
+     - Value
+   * - Routing and antenna violations
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast
+     - 0 ns min
+     - 2.052 ns
+   * - Worst hold slack, slow and fast
+     - 0 ns min
+     - 0.101 ns
+
+The worst setup path runs from user_pd to mem_pd, and the worst hold
+check is the reset removal at the fast corner.
+
+12 Layout
+---------
+
+The array is drawn in Magic from the kit's device generators under the
+ordinary logic rules, with a ring of 36 dummy cells whose lines are cut at
+the core's edge and tied so that each ring cell holds a 0. It passes DRC
+with zero errors and LVS against the generated netlist (600 devices).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Item
+     - Value
+   * - Cell pitch
+     - 3.07 x 3.37 um (10.35 um2)
+   * - Array with its ring
+     - 1049.1 um2
+   * - Word line, extracted wiring
+     - 7.8 fF with 16 access gates
+   * - Bitline, extracted wiring
+     - 5.2 fF with 8 access drains
+
+.. figure:: diem_array.png
+
+   The drawn 8 x 8 array with its dummy ring, made by `make layout-plot`
+   from the GDS that `make layout` builds.

@@ -64,7 +64,12 @@ from the extraction. The column "Netlist" says which.
 | standby_current_stretch | at most 300 nA | 44.0 nA | ff | extracted array | stretch, met |
 | supply_current | at most 80 uA | 78.5 uA | tt | extracted array | met |
 | retention_1v0 | 0 cells lost at 1.0 V | 0 | ss | extracted array | stretch, met |
-| model_agreement, bist_* | | not built | | | open |
+| model_agreement | at most 15% | 0.42% | tt, model against a short read | model and extracted array | met |
+| bist_bench | 0 failures | 0 | tt, 15 fault cases and a user access | RTL around the model | met |
+| bist_reset | 0 unknown outputs | 0 | after reset, Icarus | RTL | met |
+| bist_setup_slack | at least 0 ns | 2.05 ns | slow and fast Liberty, 5% derate | routed engine | met |
+| bist_hold_slack | at least 0 ns | 0.101 ns | slow and fast Liberty, 5% derate | routed engine | met |
+| bist_route_violations | 0 | 0 | stock flow, sky130hd | routed engine | met |
 | dout_glitches | 0 | 0 | every corner | extracted array | met |
 | precharge_overlap | 0 ns | 0 ns | every corner | extracted array | met |
 | en_wl_margin | at least 0 ns | 0.25 ns | ff | extracted array | met |
@@ -89,12 +94,18 @@ from the extraction. The column "Netlist" says which.
 The drawn array passes DRC (KLayout and Magic, zero errors) and LVS (600
 devices and 26 ports match). Its area and pitch are given in section 2.
 
-The planted faults are caught: the bitcell's pull-down sized like the access
-device (tests/faults/pulldown_like_access.patch) takes read_snm_hot_3sigma
-below its limit, and a bitline via left out of the drawn cell
-(tests/faults/bitline_via_left_out.patch) fails LVS.
+Four planted faults are caught. The bitcell's pull-down sized like the
+access device (tests/faults/pulldown_like_access.patch) takes
+read_snm_hot_3sigma below its limit. The sense amplifier's latch pairs drawn
+at L=1 (tests/faults/latch_at_unit_length.patch) fail resolve_margin and
+raise the model's regeneration time constant tau_sa from 0.026 ns to
+0.94 ns at tt (design note 5.4). A bitline via left out of the drawn cell
+(tests/faults/bitline_via_left_out.patch) fails LVS. The self-test engine
+launching on the rising edge (tests/faults/bist_rising_launch.patch) breaks
+the macro's hold time in every access and fails bist_bench.
 
-Rows still open are listed with their reasons in signoff/pending. DIEM has no
+Every row of the specification is met. signoff/pending lists only the
+16 x 16 variant, which is later work. DIEM has no
 feedback amplifier and no self-biased block, so it has no stability or
 start-up figure. The block benches were also run once at the crossings of
 process, supply and temperature that the locked corners leave out, and every
@@ -121,7 +132,28 @@ are from the same CI run.
 The picture is made by `make layout-plot` (scripts/plot_layout.py) from the
 GDS that `make layout` builds.
 
-## 3 Timing
+## 3 Model and self-test engine
+
+model/diem_model.sv is a real-number SystemVerilog model of the macro. It
+builds each read from its physical steps (word-line time, bitline split from
+the cell current and the bitline capacitance, sense time, amplifier
+regeneration, done and the output latch), checks the macro's setup, hold and
+t_wake, and leaves dout unknown when one is broken. Its parameters come from
+the block benches that the model_access bench runs at its own corner
+(diem/model.py), and the same bench compares the model's access with a short
+read of the whole macro on the extracted array. `make model-corners` gives the
+model's access, split and current at every corner (doc/datasheet.rst,
+section 10).
+
+rtl/diem_bist.sv is a March C- self-test engine that runs once after reset,
+over the backgrounds 0x00, 0x55, 0x33 and 0x0F with their inverses (320
+operations), and launches the macro's inputs on the falling clock edge.
+bist_bench runs it around the model with 14 faults injected one at a time
+into the model's storage and address path. bist_reset checks its outputs
+after reset, and flow/bist_flow.tcl places and routes it with the stock
+OpenROAD flow at a 20 ns clock.
+
+## 4 Timing
 
 An access starts on a rising edge of clk with cs high and pd low. The table
 below gives the timing limits, each with the bench that covers it at every
@@ -140,10 +172,12 @@ The low time must cover the bitline restore (at most 1 ns, the bitline_restore
 row) and the reset of the delay chain (the chain_reset row). dout holds the last
 word read through writes and power-down.
 
-## 4 Getting started
+## 5 Getting started
 
-The project needs ngspice, Magic, Netgen, KLayout, Tcl, Python 3 with pytest,
-GNU make and the `signoff` command, with the SKY130 PDK under `$PDK_ROOT`.
+The project needs ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl, Python 3 with
+pytest, GNU make and the `signoff` command, with the SKY130 PDK under
+`$PDK_ROOT`. `make plots` also needs matplotlib.
 `signoff` judges what the project builds and is not part of it. Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that every failing item is on the list in signoff/pending.
@@ -157,23 +191,28 @@ that every failing item is on the list in signoff/pending.
 | `make layout-plot` | Remakes doc/diem_array.png from the GDS |
 | `make crossings` | Runs the block benches at the corner crossings of bench/crossings.toml (doc/crossings.rst) |
 | `make power-split` | Splits the supply current at tt and the standby current at ff by block, on the extracted array |
+| `make model-corners` | Runs model_access at every corner into build/model-corners |
+| `make plots` | Remakes the datasheet's curves in doc/ from the runs that scripts/plots.py starts |
 
 One bench at one corner runs with
 `signoff sim signoff/diem.toml BENCH --corner tt`.
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a file. diem_array and diem are typed by scripts/gen_array.tcl and scripts/gen_top.tcl |
 | layout/ | diem_array.tcl, the Magic script that draws the array |
+| model/ | The real-number model, its access testbench and the block benches that only the model uses |
+| rtl/ | diem_bist.sv, the March C- self-test engine |
+| flow/ | The engine's OpenROAD flow script, its configuration and constraints |
 | bench/ | ngspice testbenches, access schedules (.sched) and the sources typed from them (.stim), crossing configurations |
-| diem/ | Python product code: butterfly margin, ratio check, schedules and whole-macro figures |
+| diem/ | Python product code: butterfly margin, ratio check, schedules, whole-macro figures and the model's parameters |
 | signoff/ | diem.toml and diem_array.toml, the locked limits and the pending list |
 | tests/ | pytest cases, inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | Design review, design notes, crossings record and the array plot |
+| doc/ | Datasheet with its curves, design review, design notes, crossings record and the array plot |
 
-## 6 Simulation time
+## 7 Simulation time
 
 The CI run of 2026-12-25 on a clean clone of e296c99, on an 8-core AMD EPYC,
 took 25 min 0 s of wall time and 190 min of CPU time (user and system) for
