@@ -107,7 +107,8 @@ the precharge off and, after a matched delay, raises the decoder enable, so
 one word line rises.
 
 In a read the chain's sense tap fires the eight amplifiers once the bitline
-split has reached its budget, and the word line falls one stage earlier.
+split has reached its budget. The word line is closed from the stage before
+and falls as sae rises, so the bitlines swing little further.
 Each amplifier resolves into an SR stage of two kit nand2 cells. The output
 latches open when done rises, after the SR stages have settled, and close
 when the chain resets, so dout moves at most once in a read. In a write the
@@ -161,10 +162,9 @@ The table below gives every row of the specification with its limit and
 the worst figure over the corners that the row names. Corners are tt
 (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf (1.62 V, -40 C)
 and fs (1.62 V, 85 C), and in the kit's models sf has the fast NMOS and
-the slow PMOS. The transistor figures are from `signoff run
-signoff/diem.toml` in the CI run of 2026-12-25 on a clean clone of
-3ccb757, whose circuits are those of this release. The model and engine
-figures are from the runs named in sections 10 and 11.
+the slow PMOS. Every figure of the table is from `signoff run
+signoff/diem.toml` in the CI run of 2026-12-25 on a clean clone of 69c71de,
+which ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -723,18 +723,17 @@ coupling faults between words and between bits 0 and 1 and bits 0 and 2 of
 word 3, a word never reached and two addresses on one word. Each must end
 with bist_fail set and the expected fail_map, a fault-free run must pass
 with the model's timing checks on, and a user write and read must reach the
-macro afterwards. In `signoff sim signoff/diem.toml bist_bench --corner
-tt` of 2026-12-25 all 16 cases passed (failures = 0), and the engine ended
-after 325 cycles in each. The planted rising-edge launch fails all of
-them, because the model sees every access break the hold time.
+macro afterwards. In the CI run of 2026-12-25 on 69c71de all 16 cases
+passed (failures = 0), and each of the 15 engine runs ended after 325
+cycles. The planted rising-edge launch fails all 15 engine runs, because
+the model sees every access break the hold time.
 
 flow/bist_flow.tcl runs the stock OpenROAD flow on the engine at a 20 ns
 clock with a 5% derate, the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) Liberty corners, output delays on mem_* from the macro's 0.5 ns
 setup and 1.0 ns hold, and 5 ns on mem_pd for t_wake. The engine
 synthesises to 148 cells (50 flip-flops, 14 of them on the falling edge).
-The table below gives the results of `signoff sim signoff/diem.toml
-bist_flow` of 2026-12-25.
+The table below gives the results of bist_flow in the same CI run.
 
 .. list-table::
    :header-rows: 1

@@ -269,7 +269,7 @@ Each note gives a failure met while designing, its cause and its fix.
    mem_* in the same time step as the edge, so the planted rising-edge
    launch passed bist_bench with no failure. A change at or after the
    edge within the hold time now spoils the access, and the planted fault
-   fails all 15 cases.
+   fails every one of the 15 engine runs.
 
 5.3 Kit cells missing from a command bench's netlist
    The netlist that signoff gives a command bench holds the listed blocks

@@ -32,8 +32,10 @@ than the amplifiers need.
 The table below gives the worst figure of each row over the corners that the
 row names, from `signoff run signoff/diem.toml` and
 `signoff run signoff/diem_array.toml` in the CI run of 2026-12-25 on a clean
-clone of e296c99 (reports in build/signoff/diem/report.json and
-build/signoff/diem_array/report.json). The commits since change only text.
+clone of 69c71de (reports in build/signoff/diem/report.json and
+build/signoff/diem_array/report.json), which ended SIGNOFF PASS for both.
+The commits since change only text. The datasheet, doc/datasheet.rst, gives
+the same figures with the curves and the model's figures at every corner.
 Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf
 (1.62 V, -40 C) and fs (1.62 V, 85 C). In the kit's models sf has the fast
 NMOS and the slow PMOS.
@@ -102,7 +104,9 @@ raise the model's regeneration time constant tau_sa from 0.026 ns to
 0.94 ns at tt (design note 5.4). A bitline via left out of the drawn cell
 (tests/faults/bitline_via_left_out.patch) fails LVS. The self-test engine
 launching on the rising edge (tests/faults/bist_rising_launch.patch) breaks
-the macro's hold time in every access and fails bist_bench.
+the macro's hold time in every access and fails bist_bench. In the CI run
+they gave read_snm_hot_3sigma 46.6 mV, resolve_margin -1.68 ns at fs,
+bist_bench 15 failures, and an LVS mismatch.
 
 Every row of the specification is met. signoff/pending lists only the
 16 x 16 variant, which is later work. DIEM has no
@@ -214,22 +218,30 @@ One bench at one corner runs with
 
 ## 7 Simulation time
 
-The CI run of 2026-12-25 on a clean clone of e296c99, on an 8-core AMD EPYC,
-took 25 min 0 s of wall time and 190 min of CPU time (user and system) for
-the whole of `bash .ci/run`, and ended SIGNOFF OPEN for diem and SIGNOFF PASS
-for diem_array. The table below gives the CPU time of the larger benches in
-that run.
+The CI run of 2026-12-25 on a clean clone of 69c71de, on an 8-core AMD EPYC,
+took 32 min 39 s of wall time and 247 min of CPU time (user and system) for
+the whole of `bash .ci/run`, and ended SIGNOFF PASS for diem and diem_array.
+That is 2.7 minutes over the 30-minute aim. The run on e296c99, before the
+model and the self-test engine, took 25 min 0 s and 190 CPU minutes. The
+machine was full for the whole run, which is CPU-bound. The table below
+gives the wall time of a run of the larger benches in it.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| macro_rw | 6 | 7.7 to 9.8 |
-| modes | 5 | 4.7 to 5.8 |
-| read_path | 16 samples | 2.1 to 2.8 |
-| supply_current | 1 | 9.7 |
-| standby_clocked | 10 | 0.9 to 1.7 |
+| macro_rw | 6 | 9.2 to 11.6 |
+| modes | 5 | 5.5 to 6.9 |
+| read_path | 16 samples | 2.6 to 4.7 |
+| supply_current | 1 | 13.3 |
+| standby_clocked | 10 | 0.8 to 1.7 |
+| standby | 5 | 1.1 to 2.0 |
 | sa_offset | 100 samples | 0.3 to 0.4 |
+| model_access | 1 | 3.2 |
+| bist_bench | 1 | 3.0 |
+| bist_flow | 1 | 2.4 |
 
 macro_rw and modes run with a largest step of 100 ps and 1 ns, each with
 trtol=1 (design notes 3.4 and 3.7). signoff/diem.toml gives macro_rw a
 time-out of 60 minutes a run and modes one of 40, which a run on a loaded
-machine still keeps.
+machine still keeps. model_access and bist_bench each run their seven block
+benches three at a time, because the two whole-macro runs among them hold
+over 1 GB each.
