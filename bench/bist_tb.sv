@@ -97,12 +97,11 @@ module bist_tb;
   // write lands 1 ns after the edge and a read leaves 2 ns or more later,
   // so a fault acts before the word is read back.
   logic [7:0] previous [0:7];
-  logic       aggressor_rose, aggressor_fell;
 
   task automatic apply_fault();
-    logic old_value, new_value;
-    old_value = previous[aggressor_word][aggressor_bit];
-    new_value  = model.mem[aggressor_word][aggressor_bit];
+    logic old_value, new_value, aggressor_rose, aggressor_fell;
+    old_value      = previous[aggressor_word][aggressor_bit];
+    new_value      = model.mem[aggressor_word][aggressor_bit];
     aggressor_rose = (old_value === 1'b0 && new_value === 1'b1);
     aggressor_fell = (old_value === 1'b1 && new_value === 1'b0);
     case (kind)

@@ -29,6 +29,8 @@ BLOCKS = (
     ("model_read", "bench/model_read.sp", ("e_read", "e_write")),
 )
 
+NAMES = {name: names for name, _, names in BLOCKS}
+
 # block benches run at once in one command
 PARALLEL = 3
 
@@ -41,7 +43,7 @@ PARAMETERS = ("vdd", "t_gate", "t_chain_wl", "t_decode", "t_chain_cut", "t_wl_fa
 # -------------------------------------------------------------
 # Printed figures
 # -------------------------------------------------------------
-def figures(text, source):
+def figures(text):
     """The 'name = number' lines of a run's output. A name printed twice with
     different values is kept as None, so that require() refuses it."""
     found = {}
@@ -50,7 +52,7 @@ def figures(text, source):
         if not match:
             continue
         name, value = match.group(1), float(match.group(2))
-        if math.isnan(value) or math.isinf(value):
+        if math.isinf(value):
             value = None
         if name in found and found[name] != value:
             value = None
@@ -91,11 +93,11 @@ def error_pct(model_ns, transistor_ns):
 
 def parameters(found, vdd):
     """Model parameters from the figures of every block bench."""
-    timing = dict(zip(BLOCKS[0][2], require(found["timing"], BLOCKS[0][2], "timing")))
+    timing = dict(zip(NAMES["timing"], require(found["timing"], NAMES["timing"], "timing")))
     rise, fall = require(found["decoder"], ("wl_rise_ns", "wl_fall_ns"), "decoder")
     c_bl, i_cell = require(found["column"], ("c_bl", "i_cell"), "column")
     split_small, split_large, resolve_small, resolve_large = require(
-        found["amplifier"], BLOCKS[3][2], "amplifier")
+        found["amplifier"], NAMES["amplifier"], "amplifier")
     tau, t_sr = amplifier_constants(split_small, resolve_small, split_large, resolve_large, vdd)
     (offset_mv,) = require(found["offset"], ("offset_mv",), "offset")
     (standby_na,) = require(found["standby"], ("standby_na",), "standby")
@@ -159,7 +161,7 @@ def finish(name, process, log):
     for line in text.splitlines():
         if line.lower().startswith("error"):
             raise BenchError(f"{name}: {line.strip()}")
-    return figures(text, name)
+    return figures(text)
 
 
 def transistor_read(folder, vdd):
@@ -209,6 +211,13 @@ def write_parameters(folder, values):
     return path
 
 
+def read_parameters(path):
+    """A model.params file as written above, every parameter required."""
+    with open(path) as handle:
+        found = figures(handle.read())
+    return dict(zip(PARAMETERS, require(found, PARAMETERS, path)))
+
+
 def plusargs(values):
     return [f"+{name}={values[name]:.9g}" for name in PARAMETERS]
 
@@ -230,7 +239,7 @@ def icarus(folder, name, sources, arguments):
         handle.write(run.stdout)
     if run.returncode != 0 or "FATAL" in run.stdout or "ERROR" in run.stdout:
         raise BenchError(f"{name}: the simulation failed (see {log})")
-    return figures(run.stdout, name)
+    return figures(run.stdout)
 
 
 # -------------------------------------------------------------

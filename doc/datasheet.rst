@@ -470,7 +470,8 @@ from the rising clock edge:
 - split: v_split(t) = vdd (1 - exp(-i_cell (t - t_wl) / (c_bl vdd))) up to
   t_close, which is i_cell (t - t_wl) / c_bl for splits well below vdd
 - the read is right when v_split(t_sae) exceeds the offset, and the
-  amplifier resolves in t_res = tau_sa ln(vdd / (2 (v_split - offset)))
+  amplifier resolves in t_res = tau_sa ln(vdd / (2 (v_split - offset))),
+  taken as zero for a split above vdd / 2
 - t_access = max(t_sae + t_res + t_sr, t_gate + t_done) + t_latch
 
 The model also checks the 0.5 ns setup, the 1.0 ns hold and t_wake. A read

@@ -103,8 +103,12 @@ module diem_model (
     return vdd * (1.0 - $exp(-i_cell * (t_end - t_wl()) / (c_bl * vdd)));
   endfunction
 
+  // A split beyond vdd / 2 needs no regeneration, and t_sr is the least
+  // the amplifier and its SR stage take.
   function automatic real t_res(input real split);
-    return tau_sa * $ln(vdd / (2.0 * (split - offset)));
+    real regeneration;
+    regeneration = tau_sa * $ln(vdd / (2.0 * (split - offset)));
+    return (regeneration > 0.0) ? regeneration : 0.0;
   endfunction
 
   function automatic real t_access(input real split);

@@ -24,6 +24,8 @@ import matplotlib.pyplot as pyplot
 import matplotlib.ticker as ticker
 
 from diem.butterfly import CurveError, read_folder, read_snm
+from diem.model import read_parameters
+from diem.waves import BenchError
 
 CONFIG  = "signoff/diem.toml"
 RUNS    = "build/plots"
@@ -383,15 +385,10 @@ def supply_frequency(name):
     lines = []
     for corner in corners:
         point = run.point(corner)
-        parameters = {}
-        with open(os.path.join(point.folder, "model.params"), encoding="utf-8") as stream:
-            for line in stream:
-                match = VALUE.match(line)
-                if match:
-                    parameters[match[1]] = float(match[2])
-        missing = [key for key in ("vdd", "e_read", "e_write", "i_leak") if key not in parameters]
-        if missing:
-            raise PlotError(f"{point.folder}/model.params: no {', '.join(missing)}")
+        try:
+            parameters = read_parameters(os.path.join(point.folder, "model.params"))
+        except (BenchError, OSError) as error:
+            raise PlotError(str(error)) from None
 
         # pJ per cycle at f MHz over vdd gives uA; the leakage is in nA.
         energy = (parameters["e_read"] + parameters["e_write"]) / 2

@@ -42,18 +42,18 @@ def test_amplifier_constants_resolve_not_falling_fails():
 # Printed figures
 # -------------------------------------------------------------
 def test_figures_reads_name_value_lines():
-    found = model.figures("t_gate = 0.1765\nnoise line\nc_bl = 1.3e1\n", "case")
+    found = model.figures("t_gate = 0.1765\nnoise line\nc_bl = 1.3e1\n")
     assert found == {"t_gate": 0.1765, "c_bl": 13.0}
 
 
 def test_figures_two_values_refused():
-    found = model.figures("t_done = 1.8\nt_done = 1.9\n", "case")
+    found = model.figures("t_done = 1.8\nt_done = 1.9\n")
     with pytest.raises(BenchError):
         model.require(found, ("t_done",), "case")
 
 
 def test_figures_garbled_value_missing():
-    found = model.figures("t_done = 1.8ns\nt_latch = nan\n", "case")
+    found = model.figures("t_done = 1.8ns\nt_latch = 1e999\n")
     with pytest.raises(BenchError):
         model.require(found, ("t_done",), "case")
     with pytest.raises(BenchError):
@@ -133,31 +133,36 @@ def test_prepare_drops_listed_cells_only():
 # -------------------------------------------------------------
 # The model's equations in Icarus
 # -------------------------------------------------------------
-def run_model(tmp_path, values):
+def compile_model(tmp_path):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not installed")
     binary = str(tmp_path / "model.vvp")
     subprocess.run(["iverilog", "-g2012", "-o", binary,
                     os.path.join(model.ROOT, "model/diem_model.sv"),
                     os.path.join(model.ROOT, "model/model_access_tb.sv")], check=True)
-    run = subprocess.run(["vvp", "-n", binary] + model.plusargs(values),
+    return binary
+
+
+def run_model(tmp_path, arguments):
+    run = subprocess.run(["vvp", "-n", compile_model(tmp_path)] + arguments,
                          capture_output=True, text=True, cwd=tmp_path)
-    return run.returncode, run.stdout
+    return run.returncode, run.stdout + run.stderr
 
 
 def test_model_access_known_answer(tmp_path):
     values = model.parameters(block_figures(), VDD)
     values.update(t_done=1.0, tau_sa=0.05, t_sr=0.3)
-    status, output = run_model(tmp_path, values)
+    status, output = run_model(tmp_path, model.plusargs(values))
     assert status == 0, output
-    found = model.figures(output, "model")
+    found = model.figures(output)
 
     t_wl = values["t_gate"] + values["t_chain_wl"] + values["t_decode"]
     t_close = values["t_gate"] + values["t_chain_cut"] + values["t_wl_fall"]
     t_sae = values["t_gate"] + values["t_chain_sae"] + values["t_sae_buf"]
     window = min(t_sae, t_close) - t_wl
     split = VDD * (1 - math.exp(-values["i_cell"] * window / (values["c_bl"] * VDD)))
-    resolved = t_sae + 0.05 * math.log(VDD / (2 * (split - values["offset"]))) + 0.3
+    regeneration = max(0.0, 0.05 * math.log(VDD / (2 * (split - values["offset"]))))
+    resolved = t_sae + regeneration + 0.3
     access = max(resolved, values["t_gate"] + 1.0) + values["t_latch"]
     assert found["model_split_mv"] == pytest.approx(1e3 * split, abs=0.01)
     assert found["model_access_ns"] == pytest.approx(access, abs=1e-3)
@@ -166,12 +171,28 @@ def test_model_access_known_answer(tmp_path):
 
 def test_model_without_a_parameter_stops(tmp_path):
     values = model.parameters(block_figures(), VDD)
-    binary = str(tmp_path / "model.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", binary,
-                    os.path.join(model.ROOT, "model/diem_model.sv"),
-                    os.path.join(model.ROOT, "model/model_access_tb.sv")], check=True)
     arguments = [argument for argument in model.plusargs(values) if not argument.startswith("+c_bl=")]
-    run = subprocess.run(["vvp", "-n", binary] + arguments, capture_output=True, text=True,
-                         cwd=tmp_path)
-    assert "c_bl is missing" in run.stdout + run.stderr
-    assert "model_access_ns" not in run.stdout
+    _, output = run_model(tmp_path, arguments)
+    assert "c_bl is missing" in output
+    assert "model_access_ns" not in output
+
+
+# -------------------------------------------------------------
+# Parameter file
+# -------------------------------------------------------------
+def test_parameter_file_round_trip(tmp_path):
+    values = model.parameters(block_figures(), VDD)
+    path = model.write_parameters(str(tmp_path), values)
+    again = model.read_parameters(path)
+    for name in model.PARAMETERS:
+        assert again[name] == pytest.approx(values[name], rel=1e-5)
+
+
+def test_parameter_file_missing_line_fails(tmp_path):
+    path = model.write_parameters(str(tmp_path), model.parameters(block_figures(), VDD))
+    with open(path) as handle:
+        lines = [line for line in handle if not line.startswith("i_leak")]
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    with pytest.raises(BenchError):
+        model.read_parameters(path)
