@@ -120,5 +120,6 @@ if found = 1
 else
   echo "error: a read gave no 110 mV split"
 end
+rusage all
 .endc
 .end

@@ -219,5 +219,6 @@ if found = 1
 else
   echo "decoder: a word-line or en_wl edge was not found"
 end
+rusage all
 .endc
 .end

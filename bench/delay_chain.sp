@@ -81,6 +81,7 @@ if found
 else
   echo "delay_chain: an edge of the chain was not found"
 end
+rusage all
 .endc
 
 .end

@@ -133,4 +133,5 @@ repeat 30
   set trial = $&next_trial
   set widen_now = $&next_widen
 end
+rusage all
 .endc

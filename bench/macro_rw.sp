@@ -51,5 +51,6 @@ linearize
 set wr_singlescale
 set wr_vecnames
 wrdata macro_rw.dat all
+rusage all
 .endc
 .end

@@ -41,5 +41,6 @@ linearize
 set wr_singlescale
 set wr_vecnames
 wrdata model_read.dat all
+rusage all
 .endc
 .end

@@ -52,5 +52,6 @@ linearize
 set wr_singlescale
 set wr_vecnames
 wrdata modes.dat all
+rusage all
 .endc
 .end

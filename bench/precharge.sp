@@ -132,5 +132,6 @@ if found = 1
 else
   echo "precharge: bitline did not start at 0 V or was not restored"
 end
+rusage all
 .endc
 .end

@@ -27,5 +27,6 @@ linearize
 set wr_singlescale
 set wr_vecnames
 wrdata read_path.dat all
+rusage all
 .endc
 .end

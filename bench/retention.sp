@@ -53,5 +53,6 @@ end
 let lowest = vecmin(v(vdd_macro))
 echo "supply_low_v = $&lowest"
 echo "flipped_cells = $&flipped_cells"
+rusage all
 .endc
 .end

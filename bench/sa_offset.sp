@@ -180,6 +180,7 @@ if $failed = 0
 else
   echo "sa_offset: a prior read or an end of the range was read wrong, or a measure failed"
 end
+rusage all
 .endc
 
 .end

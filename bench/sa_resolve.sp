@@ -150,6 +150,7 @@ if found
 else
   echo "sa_resolve: a read did not resolve"
 end
+rusage all
 .endc
 
 .end

@@ -41,4 +41,5 @@ alter rqb = 1e12
 alter rq = 1
 dc vforce 0 $supply 0.001
 wrdata vtc_qb.dat v(xdut.q) v(xdut.qb)
+rusage all
 .endc

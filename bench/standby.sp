@@ -46,5 +46,6 @@ if length(supply) = 0
 end
 let standby_na = abs(supply) * 1e9
 echo "standby_na = $&standby_na"
+rusage all
 .endc
 .end

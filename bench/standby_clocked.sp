@@ -75,5 +75,6 @@ end
 let standby_clocked_na = abs(supply) * 1e9
 echo "standby_clocked_na = $&standby_clocked_na"
 echo "clock_leaks = $&clock_leaks"
+rusage all
 .endc
 .end

@@ -64,5 +64,6 @@ echo "average_ua = $&average_ua"
 echo "energy_per_cycle_pj = $&energy_pj"
 echo "bitline_charge_pc = $&bitline_pc"
 echo "pre_n_charge_pc = $&pre_n_pc"
+rusage all
 .endc
 .end

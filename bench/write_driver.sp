@@ -146,5 +146,6 @@ echo "write_ok = $&ok"
 echo "din_cap_ff = $&din_cap_ff"
 echo "wen_cap_ff = $&wen_cap_ff"
 echo "leakage_na = $&leak_na"
+rusage all
 .endc
 .end

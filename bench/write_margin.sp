@@ -85,4 +85,5 @@ let write_margin_mv = 1e3 * min(write0_v, write1_v)
 echo "write0_margin_mv = $&write0_margin_mv"
 echo "write1_margin_mv = $&write1_margin_mv"
 echo "write_margin_mv = $&write_margin_mv"
+rusage all
 .endc

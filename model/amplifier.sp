@@ -101,5 +101,6 @@ if (fire gt 0) & (small_out gt fire) & (large_out gt fire)
 else
   echo "amplifier: an output did not resolve"
 end
+rusage all
 .endc
 .end

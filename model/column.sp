@@ -59,5 +59,6 @@ if (c_bl gt 0) & (i_cell gt 0)
 else
   echo "column: no charge or no cell current"
 end
+rusage all
 .endc
 .end

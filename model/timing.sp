@@ -152,5 +152,6 @@ if found
 else
   echo "timing: an edge was not found, or the amplifier resolved after done"
 end
+rusage all
 .endc
 .end
