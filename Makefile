@@ -8,9 +8,9 @@ GENERATED := spice/diem_array.spice spice/diem.spice bench/checkerboard.ic \
              bench/checkerboard_inverse.ic $(SCHEDULES:%=bench/%.stim)
 
 .PHONY: all generated check-generated pytest signoff test clean layout layout-plot power-split crossings plots \
-        model-corners
+        model-corners sim-cost
 
-all: generated
+all: generated layout
 	signoff sim $(CONFIG) macro_rw --corner tt
 
 # -------------------------------------------------------------
@@ -54,6 +54,10 @@ test: check-generated pytest signoff
 
 clean:
 	rm -rf build
+
+# ngspice time, time points and memory of each bench in build/signoff
+sim-cost:
+	tclsh scripts/sim_cost.tcl
 
 # -------------------------------------------------------------
 # Drawn array

@@ -88,6 +88,9 @@ xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
 * -------------------------------------------------------------
 * Measures
 * -------------------------------------------------------------
+* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+.option klu
+
 .control
 set num_threads=1
 save v(vdd) v(wl0) v(bl0) v(blb0)

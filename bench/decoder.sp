@@ -95,6 +95,9 @@ xidle_low vss vss vss vss
 * -------------------------------------------------------------
 * Measures
 * -------------------------------------------------------------
+* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+.option klu
+
 .control
 set num_threads=1
 save v(vdd) v(en_wl) v(addr0) v(addr1) v(addr2) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)

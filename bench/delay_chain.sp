@@ -23,6 +23,9 @@ cwl     tap_wl  0 2f
 csae    tap_sae 0 2f
 cdone   done    0 2f
 
+* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+.option klu
+
 .control
 set num_threads=1
 save v(clk_g) v(in) v(tap_wl) v(tap_sae) v(done) v(vdd) i(vsense)

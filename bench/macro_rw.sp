@@ -20,6 +20,9 @@ vss       vss       0 0
 
 .include $ROOT/bench/harness.spice
 
+* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+.option klu
+
 .control
 set num_threads=1
 save clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7

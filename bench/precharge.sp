@@ -88,6 +88,9 @@ cidle_blb idle_blb vss 6.2f
 * -------------------------------------------------------------
 * Measures
 * -------------------------------------------------------------
+* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+.option klu
+
 .control
 set num_threads=1
 save v(vdd) v(pre_pin) v(bl) v(blb) i(vprobe) i(vidle)

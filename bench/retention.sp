@@ -33,6 +33,9 @@ v_din7  din7_in  0 0
 
 .tran 1n 1.5u
 
+* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+.option klu
+
 .control
 set num_threads=1
 run

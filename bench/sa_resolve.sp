@@ -91,6 +91,9 @@ cblb7   blb7 0 20f
 xsa7    sae bl7 blb7 dout7 vdd 0 diem_sense_amp
 xlatch7 dout7 vdd 0 0 vdd vdd q7 sky130_fd_sc_hd__dlxtp_1
 
+* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+.option klu
+
 .control
 set num_threads=1
 save v(clk_g) v(sae) v(dout0) v(done) v(vdd) i(vsense)

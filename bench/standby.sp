@@ -35,6 +35,9 @@ v_din7  din7_in  0 {vdd}
 
 .tran 1n 1u
 
+* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+.option klu
+
 .control
 set num_threads=1
 save vdd_macro#branch

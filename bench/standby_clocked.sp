@@ -50,6 +50,9 @@ v_tclk tclk_ns 0 {tclk*1e9}
 * steps than 50 MHz.
 .tran {tclk/100} {tset + 5*tclk}
 
+* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+.option klu
+
 .control
 set num_threads=1
 save vdd_macro vdd_macro#branch xdut.clk_g tclk_ns

@@ -14,6 +14,13 @@ vss       vss       0 0
 
 .include $ROOT/bench/harness.spice
 
+* The schedule's largest step is 100 ps, and trtol=1 holds the step
+* short at every edge, as in macro_rw.
+.option trtol=1
+
+* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+.option klu
+
 .control
 set num_threads=1
 save vdd_macro vdd_macro#branch

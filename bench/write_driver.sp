@@ -69,6 +69,9 @@ xidle vdd vss bl_idle bl_idle vdd_idle vss diem_write_driver
 * -------------------------------------------------------------
 * Measures
 * -------------------------------------------------------------
+* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+.option klu
+
 .control
 set num_threads=1
 save v(vdd) v(wl) v(xcell.q) v(xcell.qb) v(xcell1.q) v(xcell2.q) v(xcell3.q) v(xcell4.q)

@@ -68,6 +68,9 @@ xwrite din wen bl blb vdd vss    diem_write_driver
 xsense sae bl blb dout vdd vss   diem_sense_amp
 .ends column
 
+* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+.option klu
+
 .control
 set num_threads=1
 save v(bl0) v(blb1) v(xcol0.xr0.q) v(xcol0.xr0.qb) v(xcol1.xr0.q) v(xcol1.xr0.qb)

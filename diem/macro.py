@@ -1,6 +1,7 @@
 # =============================================================
 # macro.py  figures of the whole-macro benches
 # =============================================================
+import bisect
 import os
 import sys
 
@@ -176,6 +177,41 @@ def split(table, settings, cycles, half):
     return smallest * 1e3
 
 
+def bitline_swing(table, settings, cycles, half, vdd):
+    """How far the bitlines swing in a read, over every read and column: the
+    largest split at sae, the lowest level of the falling bitline and the
+    largest dip of the other one below vdd, from the edge to the cycle's end."""
+    time, _ = table
+    words = expected_words(settings, cycles)
+    sae = signal(table, "xdut.sae")
+    largest = lowest = dip = None
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "R":
+            continue
+        stop = cycle_end(cycles, index, settings)
+        fire = first_crossing(time, sae, half, cycle.edge, stop, +1)
+        if fire is None:
+            raise BenchError(f"sae never rose in read cycle {index}")
+        first = bisect.bisect_left(time, cycle.edge)
+        last = bisect.bisect_right(time, stop)
+        if last - first < 2:
+            raise BenchError(f"read cycle {index} holds fewer than two time points")
+        for i in range(BITS):
+            high, low = ("bl", "blb") if bit(words[index], i) else ("blb", "bl")
+            high = signal(table, f"xdut.{high}{i}")
+            low = signal(table, f"xdut.{low}{i}")
+            split_now = value_at(time, high, fire) - value_at(time, low, fire)
+            low_now = min(low[first:last])
+            dip_now = vdd - min(high[first:last])
+            largest = split_now if largest is None else max(largest, split_now)
+            lowest = low_now if lowest is None else min(lowest, low_now)
+            dip = dip_now if dip is None else max(dip, dip_now)
+    if largest is None:
+        raise BenchError("the schedule has no read")
+    return {"read_split_max_mv": largest * 1e3, "read_low_bitline_v": lowest,
+            "read_high_dip_mv": dip * 1e3}
+
+
 # -------------------------------------------------------------
 # Timing of the access pulse
 # -------------------------------------------------------------
@@ -248,6 +284,7 @@ def macro_rw(table, settings, cycles, vdd):
               "flipped_cells": flipped_cells(table, settings, cycles, half)}
     result.update(access(table, settings, cycles, half))
     result["split_mv"] = split(table, settings, cycles, half)
+    result.update(bitline_swing(table, settings, cycles, half, vdd))
     result["dout_glitches"] = dout_glitches(table, settings, cycles, half)
     result["precharge_overlap_ns"] = precharge_overlap(table, vdd)
     result["en_wl_margin_ns"] = en_wl_margin(table, cycles, vdd)

@@ -11,7 +11,11 @@ DIEM design review
 The plan was reviewed twice before design work, by reading and by hand
 calculation, with no simulation. A second round (DR11 to DR17) covered the
 drawn array, the model and the self-test engine, and the first cut as
-built. Every finding below gives the failing case,
+built. A third round (DR18 to DR22) covered DIEM16, the 16 x 16 variant
+with its retention supply header, the simulation budget and a first start
+from a fresh clone. DR18 to DR21 belong to DIEM16, which is not built yet
+(signoff/pending: variant_16x16); their rows give the fix that the plan
+now holds. Every finding below gives the failing case,
 its severity, the fix now in the design and the bench and row that cover it.
 Rows named in lower case are rows of signoff/diem.toml.
 
@@ -47,7 +51,7 @@ Rows named in lower case are rows of signoff/diem.toml.
    * - DR3
      - macro_rw at 640 ns and 11 runs did not fit the 30-minute run.
      - high
-     - macro_rw runs 32 cycles of 12 ns. Only read_access adds the two ss
+     - macro_rw runs 32 cycles of 6 ns. Only read_access adds the two ss
        temperatures. Planted faults aim at single-cell benches.
      - CPU and wall times recorded in the README
    * - DR4
@@ -206,3 +210,48 @@ Rows named in lower case are rows of signoff/diem.toml.
        coupling capacitor. The offset is the split read off the bitlines as
        sae rises.
      - sa_offset: sa_offset_sigma, 100 samples at ss
+   * - DR18
+     - DIEM16 holds about three times DIEM's devices. Scaled from DIEM's
+       run times, its whole-variant write and read and its 16 split samples
+       would take far more than the 120 CPU minutes that the 240-minute
+       budget leaves it.
+     - high
+     - Not built yet. The plan times one corner run of a first DIEM16
+       netlist and one slice sample before its benches are written, runs
+       the split samples on a slice, and keeps every run under 20 CPU
+       minutes. On DIEM, KLU now runs in every transient deck and the
+       cheaper settings of design note 3.8 cut a whole sign-off run to
+       about half its CPU time.
+     - Not built yet. DIEM's part: the CPU table of README section 7,
+       printed by ``make sim-cost`` in every CI run
+   * - DR19
+     - With pd high, ret falls 1 ns before pd, and an access 5 ns after pd
+       falls finds vdda still about 0.2 V low.
+     - medium
+     - Not built yet. The plan times the first access t_wake_ret after
+       the first of pd and ret to fall.
+     - Not built yet (modes16 at every corner)
+   * - DR20
+     - An operating point with nodesets on the cells alone can leave
+       DIEM16's output latches, SR stages and flip-flop slaves at
+       mid-supply in retention.
+     - medium
+     - Not built yet. The plan seeds every storage node from a short
+       transient before the retention operating point.
+     - Not built yet (retention16 at ff against standby16)
+   * - DR21
+     - DIEM's precharge restores a 16-row bitline of about 22 fF in about
+       1.1 ns at ss, over the 1 ns row.
+     - low
+     - Not built yet. The plan sizes the pull-ups, equaliser and pre_n
+       buffer for the 16-row column.
+     - Not built yet (precharge on a 16-row column at ss)
+   * - DR22
+     - On a fresh clone, ``make``, the README's first command, stopped at
+       once because macro_rw needs the drawn array and the default target
+       did not draw it.
+     - medium
+     - The default target depends on the layout, as the signoff target
+       does.
+     - ``make`` and then ``make test`` on a fresh clone with an empty HOME
+       (design note 3.9)

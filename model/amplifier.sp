@@ -72,6 +72,9 @@ xsa5 sae vdd vdd out5 vdd vss diem_sense_amp
 xsa6 sae vdd vdd out6 vdd vss diem_sense_amp
 xsa7 sae vdd vdd out7 vdd vss diem_sense_amp
 
+* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+.option klu
+
 .control
 set num_threads=1
 save vdd sae out_small out_large xsmall.bl xsmall.blb xlarge.bl xlarge.blb

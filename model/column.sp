@@ -42,6 +42,9 @@ v_pre  pre_n 0 pwl(0 0 1n 0 1.1n {vdd})
 v_bl0  bl0   0 pwl(0 {vdd} 2n {vdd} 3n {vdd - 0.2} 4n {vdd - 0.2} 4.5n {vdd - 0.1})
 v_wl5  wl5   0 pwl(0 0 5n 0 5.1n {vdd})
 
+* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+.option klu
+
 .control
 set num_threads=1
 save v(bl0) v(wl5) i(v_bl0)

@@ -103,6 +103,9 @@ xl5 dout5 vss vss vdd vdd load5 sky130_fd_sc_hd__inv_1
 xl6 dout6 vss vss vdd vdd load6 sky130_fd_sc_hd__inv_1
 xl7 dout7 vss vss vdd vdd load7 sky130_fd_sc_hd__inv_1
 
+* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+.option klu
+
 .control
 set num_threads=1
 save vdd clk clk_g en_wl tap_sae sae done dout0 sa0

@@ -60,11 +60,10 @@ xpre_buf  pre_raw           vss vss vdd vdd pre_n  sky130_fd_sc_hd__buf_4
 * -------------------------------------------------------------
 * Word-line enable and write enable
 * -------------------------------------------------------------
-* In a read the word line is closed by tap_cut, two stages ahead of the
-* sense tap, so that it falls as sae rises. The split stops growing when
-* the word line is down, and the bitlines swing no further than the read
-* needs. A write keeps the word line until act ends. wen follows en_wl,
-* not act, so it waits for we_q and din_q to settle.
+* In a read the word line is closed by tap_cut, one stage ahead of the
+* sense tap, so that it falls as sae rises. A write keeps the word line
+* until act ends. wen follows en_wl, not act, so it waits for we_q and
+* din_q to settle.
 xwl_cut   rd_q tap_cut vss vss vdd vdd wl_cut   sky130_fd_sc_hd__and2_1
 xwl_and   wl_cut act tap_wl vss vss vdd vdd wl_raw sky130_fd_sc_hd__and3b_1
 xwl_buf   wl_raw       vss vss vdd vdd en_wl    sky130_fd_sc_hd__buf_2

@@ -254,6 +254,21 @@ def test_wrong_way_split_is_negative():
     assert result == pytest.approx(-100, abs=3)
 
 
+def test_bitline_swing():
+    # The falling line drops split/1.5 ns for the rest of the cycle: at sae
+    # (1.5 ns) it gives the split, at the cycle's end 8 times it.
+    bench = Macro(split_r0=0.1, split_r1=0.05)
+    time, columns = bench.table()
+    # a 0.3 V dip of one high bitline in the first read
+    edge = bench.cycles[2].edge
+    columns["xdut.bl2"] = [value - (0.3 if edge + 2 * NS <= t < edge + 2.1 * NS else 0.0)
+                           for t, value in zip(time, columns["xdut.bl2"])]
+    result = macro.bitline_swing((time, columns), bench.settings, bench.cycles, VDD / 2, VDD)
+    assert result["read_split_max_mv"] == pytest.approx(100, abs=3)
+    assert result["read_low_bitline_v"] == pytest.approx(VDD - 0.8, abs=0.02)
+    assert result["read_high_dip_mv"] == pytest.approx(300, abs=1)
+
+
 def test_en_wl_margin():
     bench = Macro()
     assert macro.en_wl_margin(bench.table(), bench.cycles, VDD) == pytest.approx(0.4, abs=0.015)
