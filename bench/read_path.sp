@@ -1,6 +1,6 @@
 DIEM read_path: bitline split at sense enable over every cell
 * =============================================================
-* read_path.sp  whole-macro read path, short cycles
+* read_path.sp  whole-macro read path at the shortest clock
 * =============================================================
 .include $ROOT/spice/diem_array.spice
 .include $ROOT/spice/diem.spice

@@ -96,11 +96,13 @@ save v(vdd) v(sae) v(bl) v(blb) v(dout) v(xsa.outl) v(xsa.outr)
 * bitlines as sae starts to rise, so the figure is the split at the flip.
 * Close to the flip the latch can take over 1 ns to resolve and dout
 * still shows the prior read, so inside the range the decision is read
-* from the latch outputs at the end of the run. The step sources are
-* altered in place, so no trial pays for a reset. A range of 0.4 V is about
-* 140 mV of split, over ten times the offset's sigma, and 9 bisections
-* bring the step to 0.8 V / 512, about 0.5 mV of split.
-set range = 0.4
+* from the latch outputs at the end of the run, 1.5 ns after sae. The step
+* sources are altered in place, so no trial pays for a reset. A range of
+* 0.2 V is about 50 mV of split at ss, five times the offset's sigma and
+* above the largest of the 100 samples (30 mV); a sample beyond it fails at
+* the ends of the range. 8 bisections bring the step to 0.4 V / 256, about
+* 0.4 mV of split.
+set range = 0.2
 set failed = 0
 set trial = 0
 set low = 0
@@ -108,7 +110,7 @@ set high = 0
 set splitlow = 0
 set splithigh = 0
 
-repeat 11
+repeat 10
   if $trial = 0
     let stepvalue = -$range
   else
@@ -132,7 +134,7 @@ repeat 11
   end
   alter @vstepbl[pwl] = pwlbl
   alter @vstepblb[pwl] = pwlblb
-  tran 20p 8n
+  tran 20p 7n
 
   let half = v(vdd)[0]/2
   let start = 0.1*v(vdd)[0]

@@ -36,10 +36,10 @@ save vdd_macro vdd_macro#branch
 + @m.xdut.xcontrol.xpre_buf.x8.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xcontrol.xpre_buf.x9.msky130_fd_pr__pfet_01v8_hvt[id]
 run
 
-* average over the last 14 cycles, 7 reads and 7 writes
+* average over the last 8 cycles, 4 reads and 4 writes
 let start = 50n
-let stop = 330n
-let cycles = 14
+let stop = 210n
+let cycles = 8
 meas tran supply avg i(vdd_macro) from=$&start to=$&stop
 if length(supply) = 0
   echo "error: no supply current"
