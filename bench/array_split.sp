@@ -88,7 +88,8 @@ xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
 * -------------------------------------------------------------
 * Measures
 * -------------------------------------------------------------
-* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+* KLU in place of ngspice's default Sparse solver: the same figures within
+* their accuracy, in less time (design note 3.8)
 .option klu
 
 .control

@@ -95,7 +95,8 @@ xidle_low vss vss vss vss
 * -------------------------------------------------------------
 * Measures
 * -------------------------------------------------------------
-* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+* KLU in place of ngspice's default Sparse solver: the same figures within
+* their accuracy, in less time (design note 3.8)
 .option klu
 
 * A largest step of 100 ps with trtol=1 holding the edges: against a fixed

@@ -23,7 +23,8 @@ cwl     tap_wl  0 2f
 csae    tap_sae 0 2f
 cdone   done    0 2f
 
-* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+* KLU in place of ngspice's default Sparse solver: the same figures within
+* their accuracy, in less time (design note 3.8)
 .option klu
 
 .control

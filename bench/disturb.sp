@@ -69,7 +69,8 @@ vdp  vdd dp  0.05
 vgp  vdd gp  0
 xp   dp  gp  vdd vdd sky130_fd_pr__pfet_01v8 w={wpu} l={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*(wpu+0.29)} ps={2*(wpu+0.29)}
 
-* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+* KLU in place of ngspice's default Sparse solver: the same figures within
+* their accuracy, in less time (design note 3.8)
 .option klu
 
 .control

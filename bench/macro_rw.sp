@@ -20,7 +20,8 @@ vss       vss       0 0
 
 .include $ROOT/bench/harness.spice
 
-* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+* KLU in place of ngspice's default Sparse solver: the same figures within
+* their accuracy, in less time (design note 3.8)
 .option klu
 
 .control

@@ -88,7 +88,8 @@ cidle_blb idle_blb vss 6.2f
 * -------------------------------------------------------------
 * Measures
 * -------------------------------------------------------------
-* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+* KLU in place of ngspice's default Sparse solver: the same figures within
+* their accuracy, in less time (design note 3.8)
 .option klu
 
 .control

@@ -14,8 +14,14 @@ vss       vss       0 0
 
 .include $ROOT/bench/harness.spice
 
-* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+* KLU in place of ngspice's default Sparse solver: the same figures within
+* their accuracy, in less time (design note 3.8)
 .option klu
+
+* bypass: a device whose terminal voltages moved less than the solver's
+* tolerances keeps its last evaluation. Ten sf samples moved by at most
+* 1.3 mV of split, in 22% less time.
+.option bypass=1
 
 .control
 set num_threads=1

@@ -33,7 +33,8 @@ v_din7  din7_in  0 0
 
 .tran 1n 1.5u
 
-* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+* KLU in place of ngspice's default Sparse solver: the same figures within
+* their accuracy, in less time (design note 3.8)
 .option klu
 
 .control

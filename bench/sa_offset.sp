@@ -85,8 +85,14 @@ xpre5 pre_n vdd vdd vdd diem_precharge
 xpre6 pre_n vdd vdd vdd diem_precharge
 xpre7 pre_n vdd vdd vdd diem_precharge
 
-* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+* KLU in place of ngspice's default Sparse solver: the same figures within
+* their accuracy, in less time (design note 3.8)
 .option klu
+
+* bypass: a device whose terminal voltages moved less than the solver's
+* tolerances keeps its last evaluation. Over the 100 samples at ss no
+* offset moved by more than one bisection step (0.5 mV).
+.option bypass=1
 
 .control
 set num_threads=1

@@ -91,7 +91,8 @@ cblb7   blb7 0 20f
 xsa7    sae bl7 blb7 dout7 vdd 0 diem_sense_amp
 xlatch7 dout7 vdd 0 0 vdd vdd q7 sky130_fd_sc_hd__dlxtp_1
 
-* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+* KLU in place of ngspice's default Sparse solver: the same figures within
+* their accuracy, in less time (design note 3.8)
 .option klu
 
 .control

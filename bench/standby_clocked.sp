@@ -50,7 +50,8 @@ v_tclk tclk_ns 0 {tclk*1e9}
 * steps than 50 MHz.
 .tran {tclk/100} {tset + 5*tclk}
 
-* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+* KLU in place of ngspice's default Sparse solver: the same figures within
+* their accuracy, in less time (design note 3.8)
 .option klu
 
 .control

@@ -18,7 +18,8 @@ vss       vss       0 0
 * short at every edge, as in macro_rw.
 .option trtol=1
 
-* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+* KLU in place of ngspice's default Sparse solver: the same figures within
+* their accuracy, in less time (design note 3.8)
 .option klu
 
 .control

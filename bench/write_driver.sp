@@ -69,7 +69,8 @@ xidle vdd vss bl_idle bl_idle vdd_idle vss diem_write_driver
 * -------------------------------------------------------------
 * Measures
 * -------------------------------------------------------------
-* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+* KLU in place of ngspice's default Sparse solver: the same figures within
+* their accuracy, in less time (design note 3.8)
 .option klu
 
 .control

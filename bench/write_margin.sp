@@ -68,7 +68,8 @@ xwrite din wen bl blb vdd vss    diem_write_driver
 xsense sae bl blb dout vdd vss   diem_sense_amp
 .ends column
 
-* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+* KLU in place of ngspice's default Sparse solver: the same figures within
+* their accuracy, in less time (design note 3.8)
 .option klu
 
 .control

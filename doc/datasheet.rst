@@ -140,10 +140,10 @@ bench named beside it.
      - modes
    * - Clock high time
      - 3.5 ns min
-     - read_path, delay_chain
+     - read_path, macro_rw, delay_chain
    * - Clock low time
      - 1.0 ns min
-     - modes, precharge (bitline_restore), delay_chain (chain_reset)
+     - read_path, modes, precharge (bitline_restore), delay_chain (chain_reset)
    * - pd low before the next access edge (t_wake)
      - 5 ns min
      - modes
@@ -385,8 +385,10 @@ temperature: 3.75 ns at ss, 1.62 V, -40 C and 3.74 ns at 85 C. The delay
 chain's stages discharge through stacks like the cell's, so the sense point
 moves with the cell current and the access follows the chain, and the
 specification's worst case (ss, 1.62 V, either temperature end) lies 1.2 ns
-inside the 5 ns limit. These runs read every word once in 6 ns cycles
-(read_path), and the access is the slowest clk-to-dout edge of any read
+inside the 5 ns limit. These runs read every word once in 6 ns cycles,
+read_path's schedule on the date of the plot; read_path now reads at
+4.5 ns cycles (design note 3.8), which moved its access by at most 1 ps
+on ten sf samples. The access is the slowest clk-to-dout edge of any read
 that changes dout.
 
 .. figure:: access_supply_temperature.png

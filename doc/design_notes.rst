@@ -159,6 +159,21 @@ Each note gives a failure met while designing, its cause and its fix.
    section keeps its delay relative to tap_sae, so resolve_margin does
    not move with the sense section.
 
+2.11 Bitlines swing far beyond the split that the amplifiers need
+   The word line closes one chain stage ahead of sae, yet a read still
+   swings the bitlines almost fully. In macro_rw of the CI run of
+   @SWINGRUN@ the split at sae over the 16 reads is @SPLITS@ against the
+   110 mV that the error budget needs; the falling bitline ends at
+   @LOWS@, and the other bitline dips @DIPS@ below vdd as the amplifiers
+   fire. The cell keeps discharging its bitline until the word line has
+   fallen, 0.2 to 0.3 ns after tap_cut (note 2.5, attempt 1), so the
+   bitline keeps falling well past the sense point. The precharge puts that charge back on every read: bitline_charge_pc, the
+   charge of the precharge pull-ups in supply_current, is @BLCHARGE@ pC a
+   cycle at tt, @BLSHARE@ of the macro's charge a cycle. Cutting the swing
+   (an earlier close, a bitline clamp or a shorter word-line pulse, each
+   against split_low_end at sf) is later work, and the energy figures of
+   the datasheet include it.
+
 3 Testbenches
 -------------
 
@@ -221,6 +236,92 @@ Each note gives a failure met while designing, its cause and its fix.
    offset by less than 0.6 mV and wl_rise by 0.4 ps. read_path keeps the
    20 ps step, because a 100 ps step gained it little and moved its split
    by 28 mV. The next CI run took 25 minutes.
+
+3.8 A sign-off run over twice the CI aim in CPU time
+   The whole ``make test`` on a clean clone of 6cc345c, with an empty
+   HOME on the 8-core AMD EPYC, took 39 min 23 s of wall time and 294.5
+   CPU minutes (user 291.5, system 3.0), against 120 CPU minutes that a
+   2-core machine can give in CI's 120-minute limit. Every deck now ends
+   its control block with ``rusage all``, and ``make sim-cost``
+   (scripts/sim_cost.tcl) tabulates what each bench's runs printed. In
+   that run ngspice's own time summed to 303.7 minutes: read_path 68.5
+   (16 runs, up to 5.8 minutes each), macro_rw 62.0 (6 runs, up to 11.4),
+   modes 42.6, sa_offset 31.7 (100 runs), standby_clocked 20.3,
+   supply_current 16.3 (one run), model_access 9.8, bist_bench 9.2 and
+   the planted bist_rising_launch fault 6.6, standby 7.8, decoder 6.8,
+   and less than 4 minutes for each other bench. Expanding the kit's
+   subcircuits and parameters took 4 to 8 s of a whole-macro run, not
+   the 90 s of an earlier profile, so running two benches in one deck
+   to save an expansion would gain about 5 minutes over the 50
+   whole-macro runs, and it was not done. A macro_rw run at tt spent
+   562 s in its transient, of which 322 s evaluating devices, 156 s
+   factoring and 53 s solving, over about 9,000 accepted and 2,300 to
+   2,900 rejected time points.
+
+   Each cheaper setting below was first run on one bench against the
+   figures of that run. A figure that moved beyond its accuracy (access
+   20 ps, split 10 mV, currents 2%, margins 1 mV, counts not at all)
+   rejected the setting.
+
+   - KLU in place of Sparse, every transient deck: the block benches at
+     tt printed the same figures in 18% less time; read_path at sf gave
+     the same split, access and 2,796 time points; standby_clocked at tt
+     moved by 0.015% and standby at tt by 0.14%; macro_rw at tt printed
+     the same split and margin in 287 s against about 590 s. In the full
+     run on b164947, where KLU was the only change to them, read_path
+     took 25.3 minutes (68.5 before), modes 15.3 (42.6), standby_clocked
+     7.6 (20.3) and standby 3.6 (7.8). KLU alone moved the split of
+     macro_rw at sf by 9 mV, its step choices being not quite the same.
+   - macro_rw at 6 ns cycles (3.5 ns high) in place of 12 ns: 15% less
+     time, the access within 3 ps and the split within 5 mV at ss and
+     sf. A 4.5 ns cycle gained no more, because the time goes into the
+     edges, and moved the split at tt by 9 mV.
+   - read_path at 4.5 ns cycles (3.5 ns high, 1 ns low) with its first
+     edge at 3 ns: 25% fewer time points, ten sf samples within -1.6 to
+     +2.7 mV of split and 1 ps of access. A 25 ps step in place of
+     20 ps moved two samples by +24 and -11 mV, and a 100 ps largest
+     step with trtol=1 moved the worst sample by -10 mV, so the step
+     stays at 20 ps.
+   - supply_current at a 100 ps largest step with trtol=1 and KLU: 78.72
+     against 78.52 uA at tt, in 3.2 minutes against 16.3. Averaged over
+     the 8 cycles after the first read and write pair in place of 14, it
+     read 78.80 uA in half the time again.
+   - sa_offset: the step sources altered in place of a reset for each
+     trial, 22% less time with the same offsets; a bisection range of
+     0.2 V in place of 0.8 V, two trials fewer at the same 0.4 mV
+     resolution, and 7 ns runs in place of 8 ns. Over the 100 samples at
+     ss two offsets moved by one resolution step (0.5 mV) and the sigma
+     by 0.01 mV. A 50 ps largest step moved one sample by 3.6 mV and was
+     not kept.
+   - decoder at a 100 ps largest step with trtol=1: wl_rise and wl_fall
+     within 2.4 and 4.8 ps at every corner, in 40% less time.
+   - Not kept: standby with a 10 ns or 2 ns largest step (-8% and -5% at
+     tt, where the figure still holds settling current, note 5.5),
+     standby_clocked with a step of a fiftieth of the period (-3.3% at
+     tt, 50 MHz), and modes with a 2 ns largest step (no faster).
+
+   @RESULT@
+
+3.9 ``make`` stopped at once on a fresh clone
+   The default target typed the generated files and ran macro_rw at tt,
+   which needs the drawn array, but did not draw it, so the run stopped
+   with "there is no file build/layout/diem_array.gds". The default
+   target now depends on the layout. On a fresh clone of b164947 with an
+   empty HOME, ``make`` exited 0 after 266 s and ``make test`` then
+   exited 0 after 17 min 10 s, with SIGNOFF PASS for diem and
+   diem_array.
+
+3.10 Earlier run times
+   README section 7 gives the current run. The runs before it, each of
+   the whole of ``bash .ci/run`` on a clean clone on an 8-core AMD EPYC:
+   on e296c99, before the model and the self-test engine, 25 min 0 s of
+   wall time and 190 CPU minutes; on 69c71de, 32 min 39 s and 247 CPU
+   minutes, with macro_rw at 9.2 to 11.6 minutes a run (6 runs), modes
+   5.5 to 6.9 (5), read_path 2.6 to 4.7 (16 samples), supply_current
+   13.3 (1), standby_clocked 0.8 to 1.7 (10), standby 1.1 to 2.0 (5),
+   sa_offset 0.3 to 0.4 (100 samples), model_access 3.2, bist_bench 3.0
+   and bist_flow 2.4 minutes of wall time; on 6612603, 43 min 10 s and
+   about 250 CPU minutes. Note 3.8 gives the run on 6cc345c.
 
 4 Drawn array
 -------------

@@ -72,7 +72,8 @@ xsa5 sae vdd vdd out5 vdd vss diem_sense_amp
 xsa6 sae vdd vdd out6 vdd vss diem_sense_amp
 xsa7 sae vdd vdd out7 vdd vss diem_sense_amp
 
-* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+* KLU in place of ngspice's default Sparse solver: the same figures within
+* their accuracy, in less time (design note 3.8)
 .option klu
 
 .control

@@ -42,7 +42,8 @@ v_pre  pre_n 0 pwl(0 0 1n 0 1.1n {vdd})
 v_bl0  bl0   0 pwl(0 {vdd} 2n {vdd} 3n {vdd - 0.2} 4n {vdd - 0.2} 4.5n {vdd - 0.1})
 v_wl5  wl5   0 pwl(0 0 5n 0 5.1n {vdd})
 
-* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+* KLU in place of ngspice's default Sparse solver: the same figures within
+* their accuracy, in less time (design note 3.8)
 .option klu
 
 .control

@@ -103,7 +103,8 @@ xl5 dout5 vss vss vdd vdd load5 sky130_fd_sc_hd__inv_1
 xl6 dout6 vss vss vdd vdd load6 sky130_fd_sc_hd__inv_1
 xl7 dout7 vss vss vdd vdd load7 sky130_fd_sc_hd__inv_1
 
-* KLU in place of ngspice's default Sparse solver: the same figures, in less time
+* KLU in place of ngspice's default Sparse solver: the same figures within
+* their accuracy, in less time (design note 3.8)
 .option klu
 
 .control

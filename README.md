@@ -165,8 +165,8 @@ corner.
 
 | Parameter | Value | Bench |
 |---|---|---|
-| Clock high time | at least 3.5 ns | read_path: every read at a 3.5 ns high time; delay_chain: done 2.93 ns after clk_g at ss, -40 C |
-| Clock low time | at least 1 ns | modes: six accesses at a 1 ns low time |
+| Clock high time | at least 3.5 ns | read_path: every read at a 3.5 ns high time; macro_rw: every write and read at 3.5 ns; delay_chain: done 2.93 ns after clk_g at ss, -40 C |
+| Clock low time | at least 1 ns | read_path: every read after a 1 ns low time; modes: six accesses at a 1 ns low time |
 | Setup time of addr, din, we | 0.5 ns | modes: write and read with inputs 0.5 ns before the edge |
 | Hold time of addr, din, we | 1.0 ns | modes: write and read with inputs changing 1.0 ns after the edge |
 | pd low before the next edge (t_wake) | at least 5 ns | modes: reads 5 ns after pd falls |
@@ -191,7 +191,8 @@ that every failing item is on the list in signoff/pending.
 | `make` | Builds the generated netlists and runs macro_rw at tt, printing its figures |
 | `make layout` | Draws the array in Magic into build/layout (GDS and .mag, never committed) |
 | `make test` | What CI runs: checks the generated files, runs pytest, draws the array, then `signoff run` on every configuration in signoff/ |
-| `bash .ci/run` | Installs the tools and packages, runs `make test` and prints signoff/pending |
+| `bash .ci/run` | Installs the tools and packages, runs `make test`, prints the wall and CPU time and the table of `make sim-cost`, then signoff/pending |
+| `make sim-cost` | Tabulates ngspice's time, time points and memory for each bench and corner of the runs in build/signoff (scripts/sim_cost.tcl) |
 | `make layout-plot` | Remakes doc/diem_array.png from the GDS |
 | `make crossings` | Runs the block benches at the corner crossings of bench/crossings.toml (doc/crossings.rst) |
 | `make power-split` | Splits the supply current at tt and the standby current at ff by block, on the extracted array |
