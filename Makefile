@@ -55,9 +55,10 @@ test: check-generated pytest signoff
 clean:
 	rm -rf build
 
-# ngspice time, time points and memory of each bench in build/signoff
+# ngspice time, time points and memory of each bench of the last sign-off
+# run of every configuration
 sim-cost:
-	tclsh scripts/sim_cost.tcl
+	tclsh scripts/sim_cost.tcl $(CONFIGS:signoff/%.toml=build/signoff/%)
 
 # -------------------------------------------------------------
 # Drawn array

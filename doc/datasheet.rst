@@ -16,9 +16,10 @@ by itself. A delay chain whose stages discharge through NMOS stacks shaped
 like the bitcell's read path times the word line, the sense enable and the
 output latch, so the sense point follows the cell current over process,
 supply and temperature. In a read the word line closes one chain stage
-ahead of the sense enable, so the bitlines swing little further than the
-amplifiers need. The array has no column multiplexer, and each of the 8
-columns has its own precharge, write driver and latch-type sense amplifier.
+ahead of the sense enable, but the bitlines still swing far beyond the
+110 mV split that the amplifiers need (section 3). The array has no column
+multiplexer, and each of the 8 columns has its own precharge, write driver
+and latch-type sense amplifier.
 
 The block diagram shows the signal flow of one access.
 
@@ -108,7 +109,13 @@ one word line rises.
 
 In a read the chain's sense tap fires the eight amplifiers once the bitline
 split has reached its budget. The word line is closed from the stage before
-and falls as sae rises, so the bitlines swing little further.
+and falls as sae rises, but the cell keeps discharging its bitline until
+the word line is down. In macro_rw of the run of section 4, over the 16
+reads at every corner, the split at sae is 527 mV (sf) to 1,369 mV (ff),
+the falling bitline ends at 0.01 V (sf) to 0.36 V (fs) and the other
+bitline dips 460 to 660 mV below vdd as the amplifiers fire. The
+precharge restores that swing in every read, which is part of the read
+energy of section 7; cutting it is later work.
 Each amplifier resolves into an SR stage of two kit nand2 cells. The output
 latches open when done rises, after the SR stages have settled, and close
 when the chain resets, so dout moves at most once in a read. In a write the
@@ -163,8 +170,8 @@ the worst figure over the corners that the row names. Corners are tt
 (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf (1.62 V, -40 C)
 and fs (1.62 V, 85 C), and in the kit's models sf has the fast NMOS and
 the slow PMOS. Every figure of the table is from `signoff run
-signoff/diem.toml` in the CI run of 2026-12-25 on a clean clone of 69c71de,
-which ended SIGNOFF PASS.
+signoff/diem.toml` in the run of `make test` on a clean clone of 247dffe
+with an empty HOME, 2026-12-25, which ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +199,7 @@ which ended SIGNOFF PASS.
      - extracted array
    * - Bitline split at sense enable
      - 110 mV min
-     - 531 mV
+     - 527 mV
      - sf
      - extracted array
    * - Sense amplifier offset, sigma of 100 samples
@@ -202,7 +209,7 @@ which ended SIGNOFF PASS.
      - schematic
    * - Split less 4 sigma of offset (goal)
      - 50 mV min
-     - 491 mV
+     - 486 mV
      - sf and ss
      - extracted array and schematic
    * - Read static noise margin
@@ -222,17 +229,17 @@ which ended SIGNOFF PASS.
      - schematic
    * - Standby current, pd high, clock stopped
      - 1000 nA max
-     - 44.0 nA
+     - 43.9 nA
      - ff
      - extracted array
    * - Standby current (stretch)
      - 300 nA max
-     - 44.0 nA
+     - 43.9 nA
      - ff
      - extracted array
    * - Supply current, read and write alternating at 50 MHz
      - 80 uA max
-     - 78.5 uA
+     - 78.8 uA
      - tt
      - extracted array
    * - Data kept with the supply at 1.0 V (stretch)
@@ -295,7 +302,7 @@ CI run.
      - extracted array
    * - Split at sense enable, worst of 16 mismatch samples
      - 110 mV min
-     - 200 mV
+     - 199 mV
      - sf
      - extracted array
    * - Power-down, wake-up and input-timing cycles, bits wrong, cells flipped, glitches
@@ -320,12 +327,12 @@ CI run.
      - schematic
    * - Word line to 50% after en_wl
      - 0.8 ns max
-     - 0.61 ns
+     - 0.62 ns
      - ss
      - extracted array
    * - Word-line fall after en_wl
      - 0.5 ns max
-     - 0.30 ns
+     - 0.31 ns
      - ss
      - extracted array
    * - Bitline restore from 0 V
@@ -401,14 +408,14 @@ that changes dout.
 7 Supply current
 ----------------
 
-With reads and writes alternating at 50 MHz the macro draws 78.5 uA at tt
+With reads and writes alternating at 50 MHz the macro draws 78.8 uA at tt
 (supply_current, extracted array). The current scales with the clock
 frequency from the energy of one read and one write, which the model takes
 from a short run of the whole macro at each corner, plus the standby
 current.
 
 In the model the current is f (e_read + e_write) / (2 vdd) plus the standby
-current. At tt, 50 MHz the model gives 77.1 uA against the 78.5 uA of the
+current. At tt, 50 MHz the model gives 77.1 uA against the 78.8 uA of the
 transistors, and at ff, 50 MHz it gives 89.6 uA. The energies are 3.16 pJ
 a read and 2.39 pJ a write at tt.
 
@@ -422,7 +429,7 @@ a read and 2.39 pJ a write at tt.
 8 Standby current
 -----------------
 
-With pd high and the clock stopped low the macro draws 44.0 nA at ff,
+With pd high and the clock stopped low the macro draws 43.9 nA at ff,
 85 C (standby, extracted array), against the 1 uA limit and the 300 nA
 stretch limit. The PMOS pull-ups of the delay chain's stage inverters are
 drawn at L=0.18, which cut their leakage at ff, 85 C from 57 nA to 1.4 nA
@@ -449,7 +456,7 @@ The sense amplifiers' offsets are untrimmed. Each amplifier's input offset
 is found by a bisection on floating, precharged bitlines carrying the
 column's own load, so the kickback of the latch is part of it. Over 100
 fixed-seed mismatch samples at ss the sigma is 10.1 mV against the 15 mV
-limit, and the split at sense enable less 4 sigma is 491 mV.
+limit, and the split at sense enable less 4 sigma is 486 mV.
 
 .. figure:: sa_offset_histogram.png
 
@@ -726,7 +733,7 @@ coupling faults between words and between bits 0 and 1 and bits 0 and 2 of
 word 3, a word never reached and two addresses on one word. Each must end
 with bist_fail set and the expected fail_map, a fault-free run must pass
 with the model's timing checks on, and a user write and read must reach the
-macro afterwards. In the CI run of 2026-12-25 on 69c71de all 16 cases
+macro afterwards. In the run of section 4 all 16 cases
 passed (failures = 0), and each of the 15 engine runs ended after 325
 cycles. The planted rising-edge launch fails all 15 engine runs, because
 the model sees every access break the hold time.

@@ -161,15 +161,20 @@ Each note gives a failure met while designing, its cause and its fix.
 
 2.11 Bitlines swing far beyond the split that the amplifiers need
    The word line closes one chain stage ahead of sae, yet a read still
-   swings the bitlines almost fully. In macro_rw of the CI run of
-   @SWINGRUN@ the split at sae over the 16 reads is @SPLITS@ against the
-   110 mV that the error budget needs; the falling bitline ends at
-   @LOWS@, and the other bitline dips @DIPS@ below vdd as the amplifiers
-   fire. The cell keeps discharging its bitline until the word line has
+   swings the bitlines almost fully. In macro_rw of the run of
+   ``make test`` on 247dffe (extracted array), over the 16 reads the split
+   at sae is 1,083 to 1,263 mV at tt, 833 to 1,089 at ss, 1,254 to 1,369
+   at ff, 527 to 889 at sf and 866 to 1,011 at fs, against the 110 mV
+   that the error budget needs. The falling bitline ends at 0.11, 0.08,
+   0.14, 0.01 and 0.36 V, and the other bitline dips 563, 462, 659, 507
+   and 459 mV below vdd as the amplifiers fire (read_split_max_mv,
+   read_low_bitline_v and read_high_dip_mv, which macro_rw prints at every
+   corner). The cell keeps discharging its bitline until the word line has
    fallen, 0.2 to 0.3 ns after tap_cut (note 2.5, attempt 1), so the
-   bitline keeps falling well past the sense point. The precharge puts that charge back on every read: bitline_charge_pc, the
-   charge of the precharge pull-ups in supply_current, is @BLCHARGE@ pC a
-   cycle at tt, @BLSHARE@ of the macro's charge a cycle. Cutting the swing
+   bitline keeps falling well past the sense point. The precharge puts
+   that charge back on every access: in supply_current at tt the
+   precharge pull-ups draw 0.21 pC a cycle (bitline_charge_pc), 13% of
+   the macro's 1.58 pC, writes and reads together. Cutting the swing
    (an earlier close, a bitline clamp or a shorter word-line pulse, each
    against split_low_end at sf) is later work, and the energy figures of
    the datasheet include it.
@@ -260,8 +265,9 @@ Each note gives a failure met while designing, its cause and its fix.
 
    Each cheaper setting below was first run on one bench against the
    figures of that run. A figure that moved beyond its accuracy (access
-   20 ps, split 10 mV, currents 2%, margins 1 mV, counts not at all)
-   rejected the setting.
+   and timing 20 ps, split 10 mV, currents 2%, margins 1 mV, counts not
+   at all) rejected the setting, with one exception at fs, taken up at
+   the end of this note.
 
    - KLU in place of Sparse, every transient deck: the block benches at
      tt printed the same figures in 18% less time; read_path at sf gave
@@ -274,7 +280,7 @@ Each note gives a failure met while designing, its cause and its fix.
      macro_rw at sf by 9 mV, its step choices being not quite the same.
    - macro_rw at 6 ns cycles (3.5 ns high) in place of 12 ns: 15% less
      time, the access within 3 ps and the split within 5 mV at ss and
-     sf. A 4.5 ns cycle gained no more, because the time goes into the
+     sf, but 12 mV lower at fs. A 4.5 ns cycle gained no more, because the time goes into the
      edges, and moved the split at tt by 9 mV.
    - read_path at 4.5 ns cycles (3.5 ns high, 1 ns low) with its first
      edge at 3 ns: 25% fewer time points, ten sf samples within -1.6 to
@@ -295,12 +301,147 @@ Each note gives a failure met while designing, its cause and its fix.
      not kept.
    - decoder at a 100 ps largest step with trtol=1: wl_rise and wl_fall
      within 2.4 and 4.8 ps at every corner, in 40% less time.
+   - bypass, where a device whose terminal voltages moved less than the
+     solver's tolerances keeps its last evaluation: read_path 22% faster
+     with ten sf samples within 1.3 mV; sa_offset within one bisection
+     step on all 100 samples; modes 20% faster with the same counts. It
+     stays off elsewhere: it moved standby by 26% at tt, standby_clocked
+     by 1 to 2.3%, and macro_rw's split at sf by 5 mV on top of the cycle's
+     change.
    - Not kept: standby with a 10 ns or 2 ns largest step (-8% and -5% at
      tt, where the figure still holds settling current, note 5.5),
      standby_clocked with a step of a fiftieth of the period (-3.3% at
      tt, 50 MHz), and modes with a 2 ns largest step (no faster).
 
-   @RESULT@
+   Three full runs were recorded, each ``make test`` on a clean clone with
+   an empty HOME. On b164947 (KLU everywhere, macro_rw at 6 ns cycles,
+   sa_offset by alter over 0.4 V, supply_current at 100 ps) it took
+   17 min 10 s and about 128 CPU minutes. On 2f732e9 (read_path at the
+   shortest clock, sa_offset over 0.2 V in 7 ns runs, supply_current over
+   8 cycles, decoder at 100 ps) it took 17 min 4 s and 125.6 CPU minutes:
+   the machine's load moved whole benches by 10 to 15% between the two
+   runs, as much as those levers gained. On 247dffe, with ``bypass`` in
+   read_path, sa_offset and modes as well, it took 15 min 27 s and
+   113.9 CPU minutes (user 111.8, system 2.1), and ngspice's own time
+   summed to 116.4 minutes against 303.7: read_path 68.5 to 18.1,
+   macro_rw 62.0 to 26.9, modes 42.6 to 13.4, sa_offset 31.7 to 17.3,
+   standby_clocked 20.3 to 7.8, supply_current 16.3 to 2.5, model_access
+   9.8 to 4.5, bist_bench 9.2 to 3.8, its planted fault 6.6 to 2.6,
+   standby 7.8 to 3.6 and decoder 6.8 to 1.6 minutes. The longest run
+   fell from 16.3 to 5.1 minutes, and the largest held 1,345 MB.
+
+   The rows' figures of that run against the run on 6cc345c (the same
+   figures as the CI run on 69c71de that the README gave before; where
+   only the README's rounding of a figure was recorded, that is given):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 24 16 16
+
+      * - Row
+        - Where
+        - Before
+        - After
+      * - function_tt, function, read_disturb
+        - every corner
+        - 0
+        - 0
+      * - read_access
+        - ss, -40 C
+        - 3.7702 ns
+        - 3.7703 ns
+      * - read_access_hot
+        - ss, 85 C
+        - 3.7702 ns
+        - 3.7732 ns
+      * - bitline_split
+        - sf
+        - 531.50 mV
+        - 526.88 mV
+      * - sa_offset_sigma
+        - ss, 100 samples
+        - 10.120 mV
+        - 10.099 mV
+      * - split_margin_mv (goal)
+        - sf and ss
+        - 491.0 mV
+        - 486.5 mV
+      * - read_snm, read_snm_mc_mean, read_snm_mc_spread, read_snm_mean_minus_4sigma_mv, write_margin, cell_ratio_margin, pullup_ratio_margin, read_snm_hot_3sigma
+        - as in the README
+        - 241 mV, 323 mV, 0.076, 225 mV, 483 mV, 3.05, 3.82, 150 mV
+        - 241.05 mV, 323.1 mV, 0.0760, 224.93 mV, 483.4 mV, 3.046, 3.817, 149.52 mV
+      * - standby_current, standby_current_stretch
+        - ff
+        - 43.999 nA
+        - 43.851 nA
+      * - supply_current
+        - tt
+        - 78.525 uA
+        - 78.802 uA
+      * - retention_1v0
+        - ss, 1.0 V
+        - 0
+        - 0
+      * - model_agreement
+        - tt
+        - 0.421%
+        - 0.418%
+      * - bist_bench, bist_reset, bist_route_violations
+        - tt
+        - 0
+        - 0
+      * - bist_setup_slack, bist_hold_slack
+        - Liberty corners
+        - 2.052 ns, 0.101 ns
+        - 2.052 ns, 0.101 ns
+      * - dout_glitches, precharge_overlap, modes rows, wrong_lines, standby_clock_gated
+        - every corner
+        - 0
+        - 0
+      * - en_wl_margin
+        - ff
+        - 0.2525 ns
+        - 0.2524 ns
+      * - split_low_end
+        - sf, worst of 16 samples
+        - 200.20 mV
+        - 199.01 mV
+      * - wl_rise
+        - ss
+        - 0.6126 ns
+        - 0.6150 ns
+      * - wl_fall
+        - ss
+        - 0.3022 ns
+        - 0.3070 ns
+      * - bitline_restore, write_ok, write_time, resolve_margin, chain_reset
+        - worst corner
+        - 0.6678 ns, 1, 0.1781 ns, 0.0988 ns, 0.5080 ns
+        - the same
+      * - standby_clocked
+        - ff, 50 MHz
+        - 431.79 nA
+        - 432.10 nA
+      * - split_time (diem_array)
+        - ss
+        - 0.053 ns
+        - 0.0534 ns
+
+   At the corners that do not set a row's figure, two figures moved by
+   more than the accuracy above. bitline_split at fs fell from 878.27 to
+   866.38 mV, and the 6 ns cycle was kept all the same. It is the cycle,
+   not the solver: KLU at the 12 ns cycle gave 878.27 mV at fs, and the
+   6 ns cycle gave 866.27 mV with Sparse. Inputs 3 ns ahead of the edge
+   gave 854.24 mV, and with the first edge at 10 ns as well 871.55 mV,
+   with the word line within 0.4 ps in all three: the bitline falls at
+   several volts a nanosecond when sae fires, so 10 mV of split is 2 to
+   3 ps of sae against the bitline, and legal input timings alone spread
+   the fs figure over 17 mV. The row's figure, at sf, moved by 4.6 mV.
+   standby_current at ss fell from 6.17 to 5.94 nA (-3.7%) with KLU, a
+   figure that still holds settling current (note 5.5). Every other
+   figure at every corner stayed within its accuracy: the largest moves
+   were en_wl_margin at sf (-6.3 ps), wl_fall at ss (+4.8 ps) and the 16
+   split samples (-4.2 to +2.9 mV).
 
 3.9 ``make`` stopped at once on a fresh clone
    The default target typed the generated files and ran macro_rw at tt,

@@ -219,9 +219,9 @@ Rows named in lower case are rows of signoff/diem.toml.
      - Not built yet. The plan times one corner run of a first DIEM16
        netlist and one slice sample before its benches are written, runs
        the split samples on a slice, and keeps every run under 20 CPU
-       minutes. On DIEM, KLU now runs in every transient deck and the
-       cheaper settings of design note 3.8 cut a whole sign-off run to
-       about half its CPU time.
+       minutes. On DIEM, KLU now runs in every transient deck, and with
+       the cheaper settings of design note 3.8 DIEM's whole ``make test``
+       fell from 294.5 to 113.9 CPU minutes.
      - Not built yet. DIEM's part: the CPU table of README section 7,
        printed by ``make sim-cost`` in every CI run
    * - DR19

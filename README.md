@@ -8,8 +8,13 @@ self-timed pulse, act, that ends by itself. The delay chain that times act,
 the word-line enable and the sense enable discharges through NMOS stacks shaped
 like the bitcell's read path, so the sense point follows the cell current
 across process, supply and temperature. In a read the word line is closed one
-chain stage ahead of the sense enable, so the bitlines swing little further
-than the amplifiers need.
+chain stage ahead of the sense enable, but the bitlines still swing far
+beyond what the amplifiers need. In macro_rw of the run that section 1
+names, the split at the sense enable over every read and corner is 527 mV
+(sf) to 1,369 mV (ff) against the 110 mV that the error budget needs, the
+falling bitline ends at 0.01 V (sf) to 0.36 V (fs), and the other bitline
+dips 460 to 660 mV below vdd as the amplifiers fire. That swing is a known
+cost in energy (design note 2.11).
 
 ```
                 +-------------+ clk_g  +--------------+ act  +-----------------+  pre_n  +---------------+
@@ -31,10 +36,12 @@ than the amplifiers need.
 
 The table below gives the worst figure of each row over the corners that the
 row names, from `signoff run signoff/diem.toml` and
-`signoff run signoff/diem_array.toml` in the CI run of 2026-12-25 on a clean
-clone of 69c71de (reports in build/signoff/diem/report.json and
-build/signoff/diem_array/report.json), which ended SIGNOFF PASS for both.
-The commits since change only text. The datasheet, doc/datasheet.rst, gives
+`signoff run signoff/diem_array.toml` in the run of `make test` on a clean
+clone of 247dffe with an empty HOME, 2026-12-25 (reports in
+build/signoff/diem/report.json and build/signoff/diem_array/report.json),
+which ended SIGNOFF PASS for both. The commits since change only text, the
+time-outs of macro_rw and modes, and the `make sim-cost` and
+`make power-split` targets, which sign-off does not run. The datasheet, doc/datasheet.rst, gives
 the same figures with the curves and the model's figures at every corner.
 Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf
 (1.62 V, -40 C) and fs (1.62 V, 85 C). In the kit's models sf has the fast
@@ -54,17 +61,17 @@ from the extraction. The column "Netlist" says which.
 | read_disturb | 0 cells flipped | 0 | every corner | extracted array | met |
 | read_access | at most 5 ns | 3.77 ns | ss, -40 C | extracted array | met |
 | read_access_hot | at most 5 ns | 3.77 ns | ss, 85 C | extracted array | met |
-| bitline_split | at least 110 mV | 531 mV | sf | extracted array | met |
+| bitline_split | at least 110 mV | 527 mV | sf | extracted array | met |
 | sa_offset_sigma | at most 15 mV | 10.1 mV | ss, sigma of 100 samples, floating bitlines | schematic | met |
-| split_margin_mv (goal) | at least 50 mV | 491 mV | split less 4 sigma | both | met |
+| split_margin_mv (goal) | at least 50 mV | 486 mV | split less 4 sigma | both | met |
 | read_snm | at least 120 mV | 241 mV | sf, 85 C | schematic | met |
 | read_snm_mc_mean | at least 20 mV | 323 mV | tt, mean of 100 samples | schematic | met |
 | read_snm_mc_spread | at most 0.25 | 0.076 | tt, sigma over mean of 100 samples | schematic | met |
 | read_snm_mean_minus_4sigma_mv (goal) | at least 20 mV | 225 mV | tt | schematic | met |
 | write_margin | at least 300 mV | 483 mV | fs, -40 C | schematic | met |
-| standby_current | at most 1000 nA | 44.0 nA | ff | extracted array | met |
-| standby_current_stretch | at most 300 nA | 44.0 nA | ff | extracted array | stretch, met |
-| supply_current | at most 80 uA | 78.5 uA | tt | extracted array | met |
+| standby_current | at most 1000 nA | 43.9 nA | ff | extracted array | met |
+| standby_current_stretch | at most 300 nA | 43.9 nA | ff | extracted array | stretch, met |
+| supply_current | at most 80 uA | 78.8 uA | tt | extracted array | met |
 | retention_1v0 | 0 cells lost at 1.0 V | 0 | ss | extracted array | stretch, met |
 | model_agreement | at most 15% | 0.42% | tt, model against a short read | model and extracted array | met |
 | bist_bench | 0 failures | 0 | tt, 15 fault cases and a user access | RTL around the model | met |
@@ -75,14 +82,14 @@ from the extraction. The column "Netlist" says which.
 | dout_glitches | 0 | 0 | every corner | extracted array | met |
 | precharge_overlap | 0 ns | 0 ns | every corner | extracted array | met |
 | en_wl_margin | at least 0 ns | 0.25 ns | ff | extracted array | met |
-| split_low_end | at least 110 mV | 200 mV | sf, worst of 16 samples | extracted array | met |
+| split_low_end | at least 110 mV | 199 mV | sf, worst of 16 samples | extracted array | met |
 | modes_read_errors, modes_flipped_cells | 0 | 0 | every corner | extracted array | met |
 | modes_dout_glitches, late_active, modes_precharge_overlap | 0 | 0 | every corner | extracted array | met |
 | cell_ratio_margin | at least 2 | 3.05 | ff | schematic | met |
 | pullup_ratio_margin | at least 2 | 3.82 | fs | schematic | met |
 | read_snm_hot_3sigma | at least 120 mV | 150 mV | sf, 85 C, 3 sigma of 100 samples | schematic | met |
-| wl_rise | at most 0.8 ns | 0.61 ns | ss | extracted array | met |
-| wl_fall | at most 0.5 ns | 0.30 ns | ss | extracted array | met |
+| wl_rise | at most 0.8 ns | 0.62 ns | ss | extracted array | met |
+| wl_fall | at most 0.5 ns | 0.31 ns | ss | extracted array | met |
 | wrong_lines | 0 | 0 | every corner | extracted array | met |
 | bitline_restore | at most 1 ns | 0.67 ns | ss | schematic | met |
 | write_ok | at least 1 | 1 | every corner | schematic | met |
@@ -188,11 +195,11 @@ that every failing item is on the list in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the generated netlists and runs macro_rw at tt, printing its figures |
+| `make` | Builds the generated netlists, draws the array and runs macro_rw at tt, printing its figures |
 | `make layout` | Draws the array in Magic into build/layout (GDS and .mag, never committed) |
 | `make test` | What CI runs: checks the generated files, runs pytest, draws the array, then `signoff run` on every configuration in signoff/ |
 | `bash .ci/run` | Installs the tools and packages, runs `make test`, prints the wall and CPU time and the table of `make sim-cost`, then signoff/pending |
-| `make sim-cost` | Tabulates ngspice's time, time points and memory for each bench and corner of the runs in build/signoff (scripts/sim_cost.tcl) |
+| `make sim-cost` | Tabulates ngspice's time, time points and memory for each bench and corner of the last sign-off run of each configuration (scripts/sim_cost.tcl) |
 | `make layout-plot` | Remakes doc/diem_array.png from the GDS |
 | `make crossings` | Runs the block benches at the corner crossings of bench/crossings.toml (doc/crossings.rst) |
 | `make power-split` | Splits the supply current at tt and the standby current at ff by block, on the extracted array |
@@ -219,30 +226,47 @@ One bench at one corner runs with
 
 ## 7 Simulation time
 
-The CI run of 2026-12-25 on a clean clone of 69c71de, on an 8-core AMD EPYC,
-took 32 min 39 s of wall time and 247 min of CPU time (user and system) for
-the whole of `bash .ci/run`, and ended SIGNOFF PASS for diem and diem_array.
-That is 2.7 minutes over the 30-minute aim. The run on e296c99, before the
-model and the self-test engine, took 25 min 0 s and 190 CPU minutes. The
-machine was full for the whole run, which is CPU-bound. The table below
-gives the wall time of a run of the larger benches in it.
+The run that section 1 names took 15 min 27 s of wall time and 113.9 CPU
+minutes (user 111.8, system 2.1: the shell's `times` over `make test` and
+all that it started) on the 8-core AMD EPYC with every core busy, against
+the 120 CPU minutes that DIEM may take in CI (DIEM architecture, section
+5.5). No ngspice run took more than 5.1 minutes or held more than 1,345 MB.
+The table is
+`make sim-cost` of that run: for each bench, the elapsed time that ngspice
+prints at the end of every deck (`rusage all`), summed over the bench's
+runs. Each run has one thread, so with every core busy this is close to
+its CPU time; it counts a run that waits for a core as well. Command
+benches count the decks that they start, and the planted faults their
+reruns.
 
-| Bench | Runs | Minutes a run |
-|---|---|---|
-| macro_rw | 6 | 9.2 to 11.6 |
-| modes | 5 | 5.5 to 6.9 |
-| read_path | 16 samples | 2.6 to 4.7 |
-| supply_current | 1 | 13.3 |
-| standby_clocked | 10 | 0.8 to 1.7 |
-| standby | 5 | 1.1 to 2.0 |
-| sa_offset | 100 samples | 0.3 to 0.4 |
-| model_access | 1 | 3.2 |
-| bist_bench | 1 | 3.0 |
-| bist_flow | 1 | 2.4 |
+| Configuration | Bench | Runs | Minutes | Longest run, minutes | Peak MB |
+|---|---|---|---|---|---|
+| diem | bist_bench | 7 | 3.8 | 1.3 | 1264 |
+| diem | decoder | 5 | 1.6 | 0.3 | 762 |
+| diem | delay_chain | 5 | 0.2 | 0.0 | 117 |
+| diem | disturb | 5 | 2.8 | 0.6 | 155 |
+| diem | faults/bist_rising_launch/bist_bench | 7 | 2.6 | 1.0 | 1264 |
+| diem | faults/latch_at_unit_length/sa_resolve | 5 | 1.9 | 0.4 | 359 |
+| diem | faults/pulldown_like_access/snm | 100 | 1.4 | 0.0 | 38 |
+| diem | macro_rw | 6 | 26.9 | 5.1 | 1285 |
+| diem | model_access | 7 | 4.5 | 1.6 | 1264 |
+| diem | modes | 5 | 13.4 | 2.9 | 1333 |
+| diem | precharge | 5 | 0.3 | 0.1 | 185 |
+| diem | read_path | 16 | 18.1 | 1.4 | 1262 |
+| diem | retention | 1 | 0.7 | 0.7 | 1345 |
+| diem | sa_offset | 100 | 17.3 | 0.3 | 295 |
+| diem | sa_resolve | 5 | 2.0 | 0.4 | 359 |
+| diem | snm | 210 | 2.8 | 0.0 | 38 |
+| diem | standby | 5 | 3.6 | 1.0 | 1270 |
+| diem | standby_clocked | 10 | 7.8 | 1.2 | 1270 |
+| diem | supply_current | 1 | 2.5 | 2.5 | 1262 |
+| diem | write_driver | 5 | 0.1 | 0.0 | 113 |
+| diem | write_margin | 10 | 1.5 | 0.2 | 184 |
+| diem_array | array_split | 3 | 0.5 | 0.2 | 540 |
+| all | | 523 | 116.4 | 5.1 | 1345 |
 
-macro_rw and modes run with a largest step of 100 ps and 1 ns, each with
-trtol=1 (design notes 3.4 and 3.7). signoff/diem.toml gives macro_rw a
-time-out of 60 minutes a run and modes one of 40, which a run on a loaded
-machine still keeps. model_access and bist_bench each run their seven block
-benches three at a time, because the two whole-macro runs among them hold
-over 1 GB each.
+Design note 3.8 gives the run before this one (294.5 CPU minutes), what
+each cheaper setting gained and what it moved; note 3.10 gives older runs.
+signoff/diem.toml gives macro_rw and modes a time-out of 20 minutes a run.
+model_access and bist_bench each run their seven block benches three at a
+time, because the two whole-macro runs among them hold over 1 GB each.
