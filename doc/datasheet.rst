@@ -274,7 +274,7 @@ with an empty HOME, 2026-12-25, which ended SIGNOFF PASS.
      - routed engine
 
 The project's own rows below guard the timing and the blocks, from the same
-CI run.
+run.
 
 .. list-table::
    :header-rows: 1
@@ -743,7 +743,7 @@ clock with a 5% derate, the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) Liberty corners, output delays on mem_* from the macro's 0.5 ns
 setup and 1.0 ns hold, and 5 ns on mem_pd for t_wake. The engine
 synthesises to 148 cells (50 flip-flops, 14 of them on the falling edge).
-The table below gives the results of bist_flow in the same CI run.
+The table below gives the results of bist_flow in the same run.
 
 .. list-table::
    :header-rows: 1

@@ -111,7 +111,7 @@ raise the model's regeneration time constant tau_sa from 0.026 ns to
 0.94 ns at tt (design note 5.4). A bitline via left out of the drawn cell
 (tests/faults/bitline_via_left_out.patch) fails LVS. The self-test engine
 launching on the rising edge (tests/faults/bist_rising_launch.patch) breaks
-the macro's hold time in every access and fails bist_bench. In the CI run
+the macro's hold time in every access and fails bist_bench. In that run
 they gave read_snm_hot_3sigma 46.6 mV, resolve_margin -1.68 ns at fs,
 bist_bench 15 failures, and an LVS mismatch.
 
@@ -129,7 +129,7 @@ own device generators under the ordinary logic rules, with a ring of 36
 dummy cells. Every cell is placed by translation, and the two halves of a
 cell are mirror images. The ring's word lines and bitlines are cut at the
 core's edge and tied so that each ring cell holds a 0. The figures below
-are from the same CI run.
+are from the same run.
 
 | Item | Value |
 |---|---|
