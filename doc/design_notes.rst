@@ -257,7 +257,7 @@ Each note gives a failure met while designing, its cause and its fix.
    and less than 4 minutes for each other bench. Expanding the kit's
    subcircuits and parameters took 4 to 8 s of a whole-macro run, not
    the 90 s of an earlier profile, so running two benches in one deck
-   to save an expansion would gain about 5 minutes over the 50
+   to save an expansion would gain at most about 5 minutes over the 50
    whole-macro runs, and it was not done. A macro_rw run at tt spent
    562 s in its transient, of which 322 s evaluating devices, 156 s
    factoring and 53 s solving, over about 9,000 accepted and 2,300 to
@@ -280,8 +280,8 @@ Each note gives a failure met while designing, its cause and its fix.
      macro_rw at sf by 9 mV, its step choices being not quite the same.
    - macro_rw at 6 ns cycles (3.5 ns high) in place of 12 ns: 15% less
      time, the access within 3 ps and the split within 5 mV at ss and
-     sf, but 12 mV lower at fs. A 4.5 ns cycle gained no more, because the time goes into the
-     edges, and moved the split at tt by 9 mV.
+     sf, but 12 mV lower at fs. A 4.5 ns cycle gained no more, because
+     the time goes into the edges, and moved the split at tt by 9 mV.
    - read_path at 4.5 ns cycles (3.5 ns high, 1 ns low) with its first
      edge at 3 ns: 25% fewer time points, ten sf samples within -1.6 to
      +2.7 mV of split and 1 ps of access. A 25 ps step in place of
