@@ -155,36 +155,14 @@ def access(table, settings, cycles, half):
     return result
 
 
-def split(table, settings, cycles, half):
-    """Smallest bitline split at sae, signed so that a wrong-way split is negative."""
+def read_columns(table, settings, cycles, half):
+    """For every read and column: the time sae fires, the read cycle's span
+    and the waveforms of the bitline that stays high and the one that falls
+    for the stored bit."""
     time, _ = table
     words = expected_words(settings, cycles)
     sae = signal(table, "xdut.sae")
-    smallest = None
-    for index, cycle in enumerate(cycles):
-        if cycle.op != "R":
-            continue
-        fire = first_crossing(time, sae, half, cycle.edge, cycle_end(cycles, index, settings), +1)
-        if fire is None:
-            raise BenchError(f"sae never rose in read cycle {index}")
-        for i in range(BITS):
-            difference = (value_at(time, signal(table, f"xdut.bl{i}"), fire)
-                          - value_at(time, signal(table, f"xdut.blb{i}"), fire))
-            signed = difference if bit(words[index], i) else -difference
-            smallest = signed if smallest is None else min(smallest, signed)
-    if smallest is None:
-        raise BenchError("the schedule has no read")
-    return smallest * 1e3
-
-
-def bitline_swing(table, settings, cycles, half, vdd):
-    """How far the bitlines swing in a read, over every read and column: the
-    largest split at sae, the lowest level of the falling bitline and the
-    largest dip of the other one below vdd, from the edge to the cycle's end."""
-    time, _ = table
-    words = expected_words(settings, cycles)
-    sae = signal(table, "xdut.sae")
-    largest = lowest = dip = None
+    found = []
     for index, cycle in enumerate(cycles):
         if cycle.op != "R":
             continue
@@ -192,24 +170,38 @@ def bitline_swing(table, settings, cycles, half, vdd):
         fire = first_crossing(time, sae, half, cycle.edge, stop, +1)
         if fire is None:
             raise BenchError(f"sae never rose in read cycle {index}")
-        first = bisect.bisect_left(time, cycle.edge)
+        for i in range(BITS):
+            high, low = ("bl", "blb") if bit(words[index], i) else ("blb", "bl")
+            found.append((index, cycle.edge, stop, fire,
+                          signal(table, f"xdut.{high}{i}"), signal(table, f"xdut.{low}{i}")))
+    if not found:
+        raise BenchError("the schedule has no read")
+    return found
+
+
+def split(table, settings, cycles, half):
+    """Smallest bitline split at sae, signed so that a wrong-way split is negative."""
+    time, _ = table
+    return 1e3 * min(value_at(time, high, fire) - value_at(time, low, fire)
+                     for _, _, _, fire, high, low in read_columns(table, settings, cycles, half))
+
+
+def bitline_swing(table, settings, cycles, half, vdd):
+    """How far the bitlines swing in a read, over every read and column: the
+    largest split at sae, the lowest level of the falling bitline and the
+    largest dip of the other one below vdd, from the edge to the cycle's end."""
+    time, _ = table
+    largest, lowest, dip = [], [], []
+    for index, edge, stop, fire, high, low in read_columns(table, settings, cycles, half):
+        first = bisect.bisect_left(time, edge)
         last = bisect.bisect_right(time, stop)
         if last - first < 2:
             raise BenchError(f"read cycle {index} holds fewer than two time points")
-        for i in range(BITS):
-            high, low = ("bl", "blb") if bit(words[index], i) else ("blb", "bl")
-            high = signal(table, f"xdut.{high}{i}")
-            low = signal(table, f"xdut.{low}{i}")
-            split_now = value_at(time, high, fire) - value_at(time, low, fire)
-            low_now = min(low[first:last])
-            dip_now = vdd - min(high[first:last])
-            largest = split_now if largest is None else max(largest, split_now)
-            lowest = low_now if lowest is None else min(lowest, low_now)
-            dip = dip_now if dip is None else max(dip, dip_now)
-    if largest is None:
-        raise BenchError("the schedule has no read")
-    return {"read_split_max_mv": largest * 1e3, "read_low_bitline_v": lowest,
-            "read_high_dip_mv": dip * 1e3}
+        largest.append(value_at(time, high, fire) - value_at(time, low, fire))
+        lowest.append(min(low[first:last]))
+        dip.append(vdd - min(high[first:last]))
+    return {"read_split_max_mv": max(largest) * 1e3, "read_low_bitline_v": min(lowest),
+            "read_high_dip_mv": max(dip) * 1e3}
 
 
 # -------------------------------------------------------------

@@ -3,9 +3,9 @@
 # sim_cost.tcl  ngspice time and memory of a sign-off run
 # =============================================================
 # Reads the rusage lines that every deck prints at the end of its control
-# block, in each ngspice log under the given sign-off folders (default:
-# every folder in build/signoff), and prints one table by bench and corner
-# and one by bench. A log of an ngspice run without its rusage lines is an
+# block, in each ngspice log under the sign-off folders given (make
+# sim-cost gives each configuration's), and prints one table by bench and
+# corner and one by bench. A log of an ngspice run without its rusage lines is an
 # error, so a crashed or cut run is never counted as free.
 #
 # The time is ngspice's own elapsed time. Every run is on one thread, so
@@ -93,10 +93,7 @@ proc place {relative} {
 # -------------------------------------------------------------
 set folders $argv
 if {[llength $folders] == 0} {
-    set folders [lsort [glob -nocomplain -type d build/signoff/*]]
-    if {[llength $folders] == 0} {
-        fail "no sign-off folder in build/signoff; run make test first"
-    }
+    fail "usage: tclsh scripts/sim_cost.tcl FOLDER..."
 }
 
 set groups [dict create]

@@ -119,3 +119,4 @@ def test_no_logs_fails(tmp_path):
     (tmp_path / "diem" / "spec").mkdir(parents=True)
     assert run(tmp_path / "diem").returncode != 0
     assert run(tmp_path / "missing").returncode != 0
+    assert run().returncode != 0
