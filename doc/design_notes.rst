@@ -328,7 +328,11 @@ Each note gives a failure met while designing, its cause and its fix.
    standby_clocked 20.3 to 7.8, supply_current 16.3 to 2.5, model_access
    9.8 to 4.5, bist_bench 9.2 to 3.8, its planted fault 6.6 to 2.6,
    standby 7.8 to 3.6 and decoder 6.8 to 1.6 minutes. The longest run
-   fell from 16.3 to 5.1 minutes, and the largest held 1,345 MB.
+   fell from 16.3 to 5.1 minutes, and the largest held 1,345 MB. Two
+   later runs of ``bash .ci/run`` with the same settings and the same
+   figures, on clean clones of 5844303 and 5ac6871, took 106.9 and 121.5
+   CPU minutes, so the load of the machine alone moves the total by about
+   7% either way, and the 120-minute aim holds with little margin.
 
    The rows' figures of that run against the run on 6cc345c (the same
    figures as the CI run on 69c71de that the README gave before; where

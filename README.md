@@ -265,6 +265,13 @@ reruns.
 | diem_array | array_split | 3 | 0.5 | 0.2 | 540 |
 | all | | 523 | 116.4 | 5.1 | 1345 |
 
+The same work costs a different CPU time from run to run on this machine.
+Two runs of `bash .ci/run` on clean clones of 5844303 and 5ac6871, which
+gave the same figures as the run above, took 14 min 40 s with 106.9 CPU
+minutes and 16 min 41 s with 121.5 CPU minutes (ngspice's time summed to
+108.9 and 124.2 minutes). The 120-minute aim is met in two of these three
+runs and missed by 1.5 minutes in the third.
+
 Design note 3.8 gives the run before this one (294.5 CPU minutes), what
 each cheaper setting gained and what it moved; note 3.10 gives older runs.
 signoff/diem.toml gives macro_rw and modes a time-out of 20 minutes a run.
