@@ -3,9 +3,14 @@
 # =============================================================
 CONFIG    := signoff/diem.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SCHEDULES := macro_rw modes supply_current read_path model_read
+SCHEDULES := macro_rw modes supply_current read_path model_read macro16_rw modes16 supply16 \
+             retention16 retention16_wake read_slice16
 GENERATED := spice/diem_array.spice spice/diem.spice bench/checkerboard.ic \
-             bench/checkerboard_inverse.ic $(SCHEDULES:%=bench/%.stim)
+             bench/checkerboard_inverse.ic spice/diem16_array.spice spice/diem16.spice \
+             bench/checkerboard16.ic bench/checkerboard16_inverse.ic \
+             spice/diem16_column.spice spice/diem16_slice.spice \
+             bench/checkerboard16_column.ic bench/checkerboard16_column_inverse.ic \
+             $(SCHEDULES:%=bench/%.stim)
 
 .PHONY: all generated check-generated pytest signoff test clean layout layout-plot power-split crossings plots \
         model-corners sim-cost
@@ -18,23 +23,47 @@ all: generated layout
 # -------------------------------------------------------------
 generated: $(GENERATED)
 
-spice/diem_array.spice: scripts/gen_array.tcl
-	tclsh $<
+spice/diem_array.spice: scripts/gen_array.tcl spice/diem_bitcell.spice
+	tclsh $< diem_array 8 8 vdd
+
+spice/diem16_array.spice: scripts/gen_array.tcl spice/diem_bitcell.spice
+	tclsh $< diem16_array 16 16 vdda
+
+spice/diem16_column.spice: scripts/gen_array.tcl spice/diem_bitcell.spice
+	tclsh $< diem16_column 16 1 vdda bare
 
 spice/diem.spice: scripts/gen_top.tcl
-	tclsh $<
+	tclsh $< diem 8 8 3
+
+spice/diem16.spice: scripts/gen_top.tcl
+	tclsh $< diem16 16 16 4 header
+
+spice/diem16_slice.spice: scripts/gen_top.tcl
+	tclsh $< diem16_slice 16 16 4 header slice diem16
 
 bench/checkerboard.ic bench/checkerboard_inverse.ic: scripts/gen_init.tcl
-	tclsh $<
+	tclsh $< 8 8
+
+bench/checkerboard16.ic bench/checkerboard16_inverse.ic: scripts/gen_init.tcl
+	tclsh $< 16 16 16
+
+bench/checkerboard16_column.ic bench/checkerboard16_column_inverse.ic: scripts/gen_init.tcl
+	tclsh $< 16 1 16_column
 
 bench/%.stim: bench/%.sched diem/schedule.py
 	python3 -m diem.schedule $< $@
 
 # The committed copies must be what the generators give.
 check-generated:
-	tclsh scripts/gen_array.tcl
-	tclsh scripts/gen_top.tcl
-	tclsh scripts/gen_init.tcl
+	tclsh scripts/gen_array.tcl diem_array 8 8 vdd
+	tclsh scripts/gen_array.tcl diem16_array 16 16 vdda
+	tclsh scripts/gen_array.tcl diem16_column 16 1 vdda bare
+	tclsh scripts/gen_top.tcl diem 8 8 3
+	tclsh scripts/gen_top.tcl diem16 16 16 4 header
+	tclsh scripts/gen_top.tcl diem16_slice 16 16 4 header slice diem16
+	tclsh scripts/gen_init.tcl 8 8
+	tclsh scripts/gen_init.tcl 16 16 16
+	tclsh scripts/gen_init.tcl 16 1 16_column
 	for name in $(SCHEDULES); do python3 -m diem.schedule bench/$$name.sched bench/$$name.stim; done
 	git diff --exit-code -- $(GENERATED)
 
@@ -45,9 +74,18 @@ pytest:
 	python3 -m pytest -q tests
 
 # Every configuration is run whole, and the target fails if any fails.
+# A DIEM16 macro run peaks near 3 GB, so six at once stay inside the
+# 24 GB of the smallest CI machine with room for the rest; the other
+# configurations keep signoff's default.
+JOBS_diem16 := -j 6
+
 signoff: generated layout
 	status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  jobs=$$( [ $$name = diem16 ] && echo "$(JOBS_diem16)" ); \
+	  signoff run $$config $$jobs || status=1; \
+	done; \
 	exit $$status
 
 test: check-generated pytest signoff
@@ -61,17 +99,25 @@ sim-cost:
 	tclsh scripts/sim_cost.tcl $(CONFIGS:signoff/%.toml=build/signoff/%)
 
 # -------------------------------------------------------------
-# Drawn array
+# Drawn arrays
 # -------------------------------------------------------------
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/diem_array.gds
+LAYOUTS    := build/layout/diem_array.gds build/layout/diem16_array.gds
+
+layout: $(LAYOUTS)
 
 # Magic exits 0 after a script error, so the GDS must exist afterwards.
+# Both arrays write the same diem_cell.mag, whose content is the same.
 build/layout/diem_array.gds: layout/diem_array.tcl spice/diem_bitcell.spice
-	rm -rf build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< diem_array 8 8 vdd </dev/null
+	test -s $@
+
+build/layout/diem16_array.gds: layout/diem_array.tcl spice/diem_bitcell.spice
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< diem16_array 16 16 vdda </dev/null
 	test -s $@
 
 layout-plot: doc/diem_array.png

@@ -5,7 +5,7 @@ import bisect
 import os
 import sys
 
-from diem.schedule import BITS, WORDS, end_of, read_schedule
+from diem.schedule import end_of, read_schedule
 from diem.waves import BenchError, crossings, first_crossing, read_table, signal, value_at
 
 PMOS_THRESHOLD = 0.4
@@ -26,7 +26,7 @@ def cycle_end(cycles, index, settings):
 def stored_words(settings):
     """The words held at the start, None where nothing is stored."""
     stored = settings.get("stored", {})
-    return [stored.get(address) for address in range(WORDS)]
+    return [stored.get(address) for address in range(settings["words"])]
 
 
 def expected_words(settings, cycles):
@@ -46,7 +46,7 @@ def expected_words(settings, cycles):
 def read_errors(table, settings, cycles, half):
     time, _ = table
     words = expected_words(settings, cycles)
-    dout = [signal(table, f"dout{i}") for i in range(BITS)]
+    dout = [signal(table, f"dout{i}") for i in range(settings["bits"])]
     errors = 0
     for index, cycle in enumerate(cycles):
         if cycle.op != "R":
@@ -54,7 +54,7 @@ def read_errors(table, settings, cycles, half):
         if words[index] is None:
             raise BenchError(f"cycle {index} reads a word never written")
         when = cycle_end(cycles, index, settings) - SAMPLE_BEFORE_EDGE
-        wrong = [i for i in range(BITS) if (value_at(time, dout[i], when) > half) != bit(words[index], i)]
+        wrong = [i for i in range(settings["bits"]) if (value_at(time, dout[i], when) > half) != bit(words[index], i)]
         if wrong:
             print(f"cycle {index}: read of word {cycle.address} wrong in bits {wrong}", file=sys.stderr)
         errors += len(wrong)
@@ -73,10 +73,10 @@ def flipped_cells(table, settings, cycles, half):
         if not last_read:
             continue
         when = cycle_end(cycles, index, settings) - SAMPLE_BEFORE_EDGE
-        for row in range(WORDS):
+        for row in range(settings["words"]):
             if memory[row] is None:
                 continue
-            for column in range(BITS):
+            for column in range(settings["bits"]):
                 node = signal(table, f"xdut.xarray.xr{row}c{column}_q")
                 if (value_at(time, node, when) > half) != bit(memory[row], column):
                     wrong.add((row, column))
@@ -92,13 +92,13 @@ def dout_glitches(table, settings, cycles, half):
     reads = [index for index, cycle in enumerate(cycles) if cycle.op == "R"]
     if not reads:
         raise BenchError("the schedule has no read")
-    dout = [signal(table, f"dout{i}") for i in range(BITS)]
+    dout = [signal(table, f"dout{i}") for i in range(settings["bits"])]
     glitches = 0
     previous = None
     for index in range(reads[0], len(cycles)):
         stop = cycle_end(cycles, index, settings)
         reading = cycles[index].op == "R"
-        for i in range(BITS):
+        for i in range(settings["bits"]):
             moves = len(crossings(time, dout[i], half, cycles[index].edge, stop))
             if reading and previous is None:
                 allowed = 1
@@ -120,7 +120,7 @@ def access(table, settings, cycles, half):
     time, _ = table
     words = expected_words(settings, cycles)
     clk = signal(table, "clk")
-    dout = [signal(table, f"dout{i}") for i in range(BITS)]
+    dout = [signal(table, f"dout{i}") for i in range(settings["bits"])]
     slowest = None
     previous = None
     for index, cycle in enumerate(cycles):
@@ -132,7 +132,7 @@ def access(table, settings, cycles, half):
             clock = first_crossing(time, clk, half, cycle.edge - 1e-9, cycle.edge + 1e-9, +1)
             if clock is None:
                 raise BenchError(f"no clk edge in cycle {index}")
-            for i in range(BITS):
+            for i in range(settings["bits"]):
                 if bit(word, i) == bit(previous, i):
                     continue
                 direction = +1 if bit(word, i) else -1
@@ -170,7 +170,7 @@ def read_columns(table, settings, cycles, half):
         fire = first_crossing(time, sae, half, cycle.edge, stop, +1)
         if fire is None:
             raise BenchError(f"sae never rose in read cycle {index}")
-        for i in range(BITS):
+        for i in range(settings["bits"]):
             high, low = ("bl", "blb") if bit(words[index], i) else ("blb", "bl")
             found.append((index, cycle.edge, stop, fire,
                           signal(table, f"xdut.{high}{i}"), signal(table, f"xdut.{low}{i}")))
@@ -207,15 +207,15 @@ def bitline_swing(table, settings, cycles, half, vdd):
 # -------------------------------------------------------------
 # Timing of the access pulse
 # -------------------------------------------------------------
-def word_lines(table):
-    return [signal(table, f"xdut.wl{row}") for row in range(WORDS)]
+def word_lines(table, settings):
+    return [signal(table, f"xdut.wl{row}") for row in range(settings["words"])]
 
 
-def precharge_overlap(table, vdd):
+def precharge_overlap(table, settings, vdd):
     """Time in which the precharge conducts while a word line is above half vdd."""
     time, _ = table
     pre_n = signal(table, "xdut.pre_n")
-    lines = word_lines(table)
+    lines = word_lines(table, settings)
     overlap = 0.0
     for j in range(len(time) - 1):
         if pre_n[j] < vdd - PMOS_THRESHOLD and max(line[j] for line in lines) > vdd / 2:
@@ -223,13 +223,14 @@ def precharge_overlap(table, vdd):
     return overlap * 1e9
 
 
-def en_wl_margin(table, cycles, vdd):
+def en_wl_margin(table, settings, cycles, vdd):
     """en_wl rise less the last register edge or precharge turn-off before it."""
     time, _ = table
     half = vdd / 2
     en_wl = signal(table, "xdut.en_wl")
     pre_n = signal(table, "xdut.pre_n")
-    registers = ([f"xdut.addr_q{i}" for i in range(3)] + [f"xdut.din_q{i}" for i in range(BITS)]
+    registers = ([f"xdut.addr_q{i}" for i in range(settings["address_bits"])]
+                 + [f"xdut.din_q{i}" for i in range(settings["bits"])]
                  + ["xdut.xcontrol.we_q"])
     margin = None
     for index, cycle in enumerate(cycles):
@@ -257,7 +258,7 @@ def late_active(table, settings, cycles, half):
     if "act_limit_ns" not in settings:
         raise BenchError("the schedule has no act_limit_ns")
     limit = settings["act_limit_ns"] * 1e-9
-    nets = word_lines(table) + [signal(table, "xdut.sae"), signal(table, "xdut.wen")]
+    nets = word_lines(table, settings) + [signal(table, "xdut.sae"), signal(table, "xdut.wen")]
     active = 0.0
     for index, cycle in enumerate(cycles):
         start, stop = cycle.edge + limit, cycle_end(cycles, index, settings)
@@ -278,8 +279,45 @@ def macro_rw(table, settings, cycles, vdd):
     result["split_mv"] = split(table, settings, cycles, half)
     result.update(bitline_swing(table, settings, cycles, half, vdd))
     result["dout_glitches"] = dout_glitches(table, settings, cycles, half)
-    result["precharge_overlap_ns"] = precharge_overlap(table, vdd)
-    result["en_wl_margin_ns"] = en_wl_margin(table, cycles, vdd)
+    result["precharge_overlap_ns"] = precharge_overlap(table, settings, vdd)
+    result["en_wl_margin_ns"] = en_wl_margin(table, settings, cycles, vdd)
+    return result
+
+
+def supply_droop(table, cycles, vdd):
+    """Largest fall of the array's supply vdda below vdd from the first edge on."""
+    time, _ = table
+    vdda = signal(table, "xdut.vdda")
+    first = bisect.bisect_left(time, cycles[0].edge)
+    if first >= len(time):
+        raise BenchError("no time point after the first edge")
+    return (vdd - min(vdda[first:])) * 1e3
+
+
+def word_line_droop(table, settings, cycles, vdd):
+    """Largest fall of vdda below vdd where an access's word line crosses
+    half supply."""
+    time, _ = table
+    vdda = signal(table, "xdut.vdda")
+    lines = word_lines(table, settings)
+    droop = None
+    for index, cycle in enumerate(cycles):
+        if cycle.op not in ACCESS:
+            continue
+        rise = first_crossing(time, lines[cycle.address], vdd / 2, cycle.edge,
+                              cycle_end(cycles, index, settings), +1)
+        if rise is None:
+            raise BenchError(f"word line {cycle.address} never rose in cycle {index}")
+        fall = vdd - value_at(time, vdda, rise)
+        droop = fall if droop is None else max(droop, fall)
+    if droop is None:
+        raise BenchError("the schedule has no access")
+    return droop * 1e3
+
+
+def macro16_rw(table, settings, cycles, vdd):
+    result = macro_rw(table, settings, cycles, vdd)
+    result["vdda_droop_mv"] = supply_droop(table, cycles, vdd)
     return result
 
 
@@ -289,7 +327,7 @@ def modes(table, settings, cycles, vdd):
             "modes_flipped_cells": flipped_cells(table, settings, cycles, half),
             "modes_dout_glitches": dout_glitches(table, settings, cycles, half),
             "late_active_ns": late_active(table, settings, cycles, half),
-            "modes_precharge_overlap_ns": precharge_overlap(table, vdd)}
+            "modes_precharge_overlap_ns": precharge_overlap(table, settings, vdd)}
 
 
 def read_path(table, settings, cycles, vdd):
@@ -300,7 +338,19 @@ def read_path(table, settings, cycles, vdd):
     return result
 
 
-BENCHES = {"macro_rw": macro_rw, "modes": modes, "read_path": read_path, "model_read": read_path}
+def read_slice16(table, settings, cycles, vdd):
+    """read_path on the slice, which holds the cells of column 0 alone."""
+    return read_path(table, dict(settings, bits=1), cycles, vdd)
+
+
+def modes16(table, settings, cycles, vdd):
+    result = modes(table, settings, cycles, vdd)
+    result["wake_droop_mv"] = word_line_droop(table, settings, cycles, vdd)
+    return result
+
+
+BENCHES = {"macro_rw": macro_rw, "modes": modes, "read_path": read_path, "model_read": read_path,
+           "macro16_rw": macro16_rw, "read_slice16": read_slice16, "modes16": modes16}
 
 
 def main(arguments):

@@ -8,9 +8,8 @@ from diem.waves import BenchError
 
 WORDS = 8
 BITS = 8
-ADDRESS_BITS = 3
 SETTINGS = ("period_ns", "high_ns", "first_edge_ns", "setup_ns", "edge_ps")
-OPTIONS = ("high", "low", "setup", "hold", "pd", "wake")
+OPTIONS = ("high", "low", "setup", "hold", "pd", "wake", "ret", "ret_wake")
 
 
 @dataclass
@@ -23,6 +22,8 @@ class Cycle:
     change: float        # inputs take this cycle's values (s)
     pd_rise: float = None
     pd_fall: float = None
+    ret_rise: float = None
+    ret_fall: float = None
 
 
 def read_schedule(path):
@@ -32,11 +33,15 @@ def read_schedule(path):
     key=value times in ns: high (this cycle's high time), low (the low time
     before this edge), setup, hold (inputs change this long after the
     previous edge instead of setup before this one), pd (pd rises this long
-    after the edge) and wake (pd falls this long before the edge).
-    Settings beyond the required ones: act_limit_ns (read by diem.macro)
-    and max_step_ps (ngspice's largest time step). Lines 'S addr data'
-    ahead of the first cycle name the words that the bench's initial
-    conditions store; they take no time and go in settings["stored"].
+    after the edge), wake (pd falls this long before the edge), and ret
+    and ret_wake, the same for the retention input.
+    Settings beyond the required ones: words and bits (the macro's
+    organisation, 8 and 8 unless given), retention (1 where the macro has
+    the ret input), start_retained (1 to start with pd and ret high),
+    act_limit_ns (read by diem.macro) and max_step_ps
+    (ngspice's largest time step). Lines 'S addr data' ahead of the first
+    cycle name the words that the bench's initial conditions store; they
+    take no time and go in settings["stored"].
     """
     try:
         handle = open(path)
@@ -57,9 +62,9 @@ def read_schedule(path):
                     address, data = int(fields[1]), int(fields[2], 16)
                 except (ValueError, IndexError):
                     raise BenchError(f"{path}:{number}: cannot read '{line.strip()}'")
-                if len(fields) != 3 or not 0 <= address < WORDS or not 0 <= data < 1 << BITS:
+                if len(fields) != 3:
                     raise BenchError(f"{path}:{number}: cannot read '{line.strip()}'")
-                stored[address] = data
+                stored[address] = (number, data)
             elif len(fields) == 2 and not lines:
                 try:
                     settings[fields[0]] = float(fields[1])
@@ -72,7 +77,18 @@ def read_schedule(path):
             raise BenchError(f"{path}: no {key}")
     if not lines:
         raise BenchError(f"{path}: no cycles")
-    settings["stored"] = stored
+    word_count = settings.setdefault("words", WORDS)
+    bit_count = settings.setdefault("bits", BITS)
+    if (word_count < 2 or word_count != int(word_count) or int(word_count) & (int(word_count) - 1)
+            or bit_count < 1 or bit_count != int(bit_count)):
+        raise BenchError(f"{path}: {word_count:g} words of {bit_count:g} bits")
+    word_count = settings["words"] = int(word_count)
+    bit_count = settings["bits"] = int(bit_count)
+    settings["address_bits"] = word_count.bit_length() - 1
+    for address, (number, data) in stored.items():
+        if not 0 <= address < word_count or not 0 <= data < 1 << bit_count:
+            raise BenchError(f"{path}:{number}: cannot read 'S {address} {data:x}'")
+    settings["stored"] = {address: data for address, (number, data) in stored.items()}
     if "max_step_ps" in settings and settings["max_step_ps"] <= 0:
         raise BenchError(f"{path}: max_step_ps must be above 0")
 
@@ -88,7 +104,7 @@ def read_schedule(path):
             data = int(words[1], 16) if op == "W" else 0
         except (ValueError, IndexError):
             raise BenchError(f"{path}:{number}: cannot read '{' '.join(fields)}'")
-        if set(options) - set(OPTIONS) or not 0 <= address < WORDS or not 0 <= data < 1 << BITS:
+        if set(options) - set(OPTIONS) or not 0 <= address < word_count or not 0 <= data < 1 << bit_count:
             raise BenchError(f"{path}:{number}: cannot read '{' '.join(fields)}'")
         default_low = (settings["period_ns"] - settings["high_ns"]) * ns
         if cycles:
@@ -105,6 +121,14 @@ def read_schedule(path):
             cycle.pd_rise = edge + options["pd"]
         if "wake" in options:
             cycle.pd_fall = edge - options["wake"]
+        if "ret" in options:
+            cycle.ret_rise = edge + options["ret"]
+        if "ret_wake" in options:
+            cycle.ret_fall = edge - options["ret_wake"]
+        if (cycle.ret_rise is not None or cycle.ret_fall is not None) and not settings.get("retention"):
+            raise BenchError(f"{path}:{number}: ret given, but the schedule has no retention input")
+        if settings.get("start_retained") and not settings.get("retention"):
+            raise BenchError(f"{path}: start_retained needs the retention input")
         cycles.append(cycle)
     return settings, cycles
 
@@ -140,19 +164,27 @@ def stimulus(settings, cycles, name):
         events += [(cycle.change, level_of(cycle)) for cycle in cycles[1:]]
         return events
 
-    power_down = [(0.0, int(cycles[0].op == "P"))]
+    retained = bool(settings.get("start_retained"))
+    power_down = [(0.0, int(cycles[0].op == "P" or retained))]
+    retention = [(0.0, int(retained))]
     for cycle in cycles:
         if cycle.pd_rise is not None:
             power_down.append((cycle.pd_rise, 1))
         if cycle.pd_fall is not None:
             power_down.append((cycle.pd_fall, 0))
+        if cycle.ret_rise is not None:
+            retention.append((cycle.ret_rise, 1))
+        if cycle.ret_fall is not None:
+            retention.append((cycle.ret_fall, 0))
 
-    sources = [("clk", clock), ("pd", power_down),
-               ("cs", input_events(lambda cycle: int(cycle.op != "N"))),
-               ("we", input_events(lambda cycle: int(cycle.op == "W")))]
-    for bit in range(ADDRESS_BITS):
+    sources = [("clk", clock), ("pd", power_down)]
+    if settings.get("retention"):
+        sources.append(("ret", retention))
+    sources += [("cs", input_events(lambda cycle: int(cycle.op != "N"))),
+                ("we", input_events(lambda cycle: int(cycle.op == "W")))]
+    for bit in range(settings["address_bits"]):
         sources.append((f"addr{bit}", input_events(lambda cycle, bit=bit: (cycle.address >> bit) & 1)))
-    for bit in range(BITS):
+    for bit in range(settings["bits"]):
         sources.append((f"din{bit}", input_events(lambda cycle, bit=bit: (cycle.data >> bit) & 1)))
 
     lines = ["* " + "=" * 61,

@@ -1,10 +1,17 @@
 # =============================================================
-# diem_array.tcl  drawn 8 x 8 bitcell array with dummy ring
+# diem_array.tcl  drawn bitcell array with dummy ring
 # =============================================================
 set top  [file normalize [file join [file dirname [info script]] ..]]
 set out  [file join $top build layout]
-set rows 8
-set cols 8
+
+# Magic puts its whole command line in argv, so the array's name, rows,
+# columns and supply port are the words after this script's name.
+set words [lrange $argv [expr {[lsearch -exact $argv [info script]] + 1}] end]
+if {[llength $words] != 4} {
+    puts stderr "usage: magic ... diem_array.tcl NAME ROWS COLUMNS SUPPLY"
+    quit -noprompt
+}
+lassign $words array_name rows cols supply
 
 # -------------------------------------------------------------
 # Device sizes from diem_bitcell
@@ -186,8 +193,8 @@ rect m1 [expr {$centre - $outboard - 0.115}] [expr {$cross_y - 0.115}] \
 # -------------------------------------------------------------
 # Array
 # -------------------------------------------------------------
-cellname create diem_array
-load diem_array
+cellname create $array_name
+load $array_name
 set width  [expr {($cols + 2) * $pitch_x}]
 set height [expr {($rows + 2) * $pitch_y}]
 set first  $pitch_x
@@ -199,9 +206,9 @@ set order {}
 for {set r 0} {$r < $rows} {incr r} { lappend order wl$r }
 for {set c 0} {$c < $cols} {incr c} { lappend order bl$c }
 for {set c 0} {$c < $cols} {incr c} { lappend order blb$c }
-lappend order vdd vss
+lappend order $supply vss
 
-# Ports are numbered in the order of the diem_array netlist.
+# Ports are numbered in the order of the array's netlist.
 proc pin {name layer x1 y1 x2 y2} {
     global order
     box [snap5 $x1]um [snap5 $y1]um [snap5 $x2]um [snap5 $y2]um
@@ -219,7 +226,7 @@ proc tie {x y} {
 for {set g 0} {$g <= $rows + 1} {incr g} {
     for {set h 0} {$h <= $cols + 1} {incr h} {
         if {$g == 0 || $g == $rows + 1 || $h == 0 || $h == $cols + 1} {
-            set name xd$g$h
+            set name xd${g}_$h
         } else {
             set name xr[expr {$g - 1}]c[expr {$h - 1}]
         }
@@ -230,7 +237,7 @@ for {set g 0} {$g <= $rows + 1} {incr g} {
     }
 }
 
-# rails, vdd along the top of every row and vss along every column edge
+# rails, the supply along the top of every row, vss along every column edge
 for {set g 1} {$g <= $rows + 2} {incr g} {
     set y [expr {$g * $pitch_y}]
     rect m1 0 [expr {$y - $rail}] $width $y
@@ -250,17 +257,18 @@ foreach g [list 0 [expr {$rows + 1}]] {
     foreach x $vss_rails { square via2 $x $y 0.14 }
 }
 
-# A ring cell is held written with a 0, its word line on vdd, bl on vss
-# and blb on vdd, so that it has one stable state and draws no crowbar
-# current. A ring cell with its word line on vss and both bitlines on vdd
-# keeps both states, and ngspice's operating point can leave it
-# balanced at mid-supply with both of its inverters conducting.
+# A ring cell is held written with a 0, its word line on the supply, bl
+# on vss and blb on the supply, so that it has one stable state and draws
+# no crowbar current. A ring cell with its word line on vss and both
+# bitlines on the supply keeps both states, and ngspice's operating point
+# can leave it balanced at mid-supply with both of its inverters
+# conducting.
 set blb_left  [expr {$centre + $bl_u}]
 set blb_right [expr {($cols + 1) * $pitch_x + $centre + $bl_u}]
 
 # Word lines. The ring rows carry a line of their own and the ring
 # columns a segment, cut 0.14 um inside the core's edge. Both are tied
-# to the ring columns' blb, which is on vdd.
+# to the ring columns' blb, which is on the supply.
 for {set g 0} {$g <= $rows + 1} {incr g} {
     set y [expr {$g * $pitch_y + $wl_y}]
     if {$g == 0 || $g == $rows + 1} {
@@ -277,8 +285,8 @@ for {set g 0} {$g <= $rows + 1} {incr g} {
 }
 
 # Bitlines, cut the same way at the top and bottom of the core. In the
-# ring, blb is tied to the vdd rails, and bl to the cell's own vss tap by
-# a metal1 strap from its contact.
+# ring, blb is tied to the supply rails, and bl to the cell's own vss tap
+# by a metal1 strap from its contact.
 for {set h 0} {$h <= $cols + 1} {incr h} {
     foreach side {-1 1} line {bl blb} {
         set x [expr {$h * $pitch_x + $centre + $side * $bl_u}]
@@ -313,17 +321,17 @@ for {set g 0} {$g <= $rows + 1} {incr g} {
     }
 }
 
-pin vdd m1 0 [expr {$pitch_y - $rail}] 0.6 $pitch_y
+pin $supply m1 0 [expr {$pitch_y - $rail}] 0.6 $pitch_y
 pin vss m2 0 [expr {$pitch_y + 0.6}] 0.14 [expr {$pitch_y + 1.2}]
 
 # -------------------------------------------------------------
 # Output
 # -------------------------------------------------------------
-puts [format "diem_array: cell %.3f x %.3f um, array %.2f x %.2f um" \
-          $pitch_x $pitch_y $width $height]
+puts [format "%s: cell %.3f x %.3f um, array %.2f x %.2f um" \
+          $array_name $pitch_x $pitch_y $width $height]
 file mkdir $out
 cd $out
-writeall force diem_array diem_cell {*}[cellname list children diem_cell]
-load diem_array
-gds write diem_array.gds
+writeall force $array_name diem_cell {*}[cellname list children diem_cell]
+load $array_name
+gds write $array_name.gds
 quit -noprompt

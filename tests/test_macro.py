@@ -219,6 +219,39 @@ def test_schedule_without_settings_fails(tmp_path):
         read_schedule(str(path))
 
 
+def test_sixteen_word_schedule(tmp_path):
+    path = tmp_path / "wide.sched"
+    path.write_text("words 16\nbits 16\nretention 1\n" + HEADER
+                    + "S 15 8001\nW 15 ffff ret=2\nR 15 ret_wake=3\n")
+    settings, cycles = read_schedule(str(path))
+    assert (settings["words"], settings["bits"], settings["address_bits"]) == (16, 16, 4)
+    assert settings["stored"] == {15: 0x8001}
+    assert cycles[0].ret_rise == pytest.approx(12 * NS)
+    assert cycles[1].ret_fall == pytest.approx(19 * NS)
+    sources = [line.split()[0] for line in stimulus(settings, cycles, "wide").splitlines()
+               if line.startswith("v_")]
+    assert "v_ret" in sources and "v_addr3" in sources and "v_din15" in sources
+    assert "v_addr4" not in sources and "v_din16" not in sources
+
+
+def test_retained_start_raises_pd_and_ret(tmp_path):
+    path = tmp_path / "retained.sched"
+    path.write_text("retention 1\nstart_retained 1\n" + HEADER + "R 1 wake=5 ret_wake=6\n")
+    text = stimulus(*read_schedule(str(path)), "retained")
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("v_")}
+    assert lines["v_pd"].endswith("pwl(0.0000n {vdd} 5.0000n {vdd} 5.1000n 0)")
+    assert lines["v_ret"].endswith("pwl(0.0000n {vdd} 4.0000n {vdd} 4.1000n 0)")
+
+
+@pytest.mark.parametrize("text", ["W 1 0f ret=2\nR 1\n", "words 12\nR 1\n", "words 16\nW 16 00\nR 1\n",
+                                  "bits 16\nW 1 10000\nR 1\n", "start_retained 1\nR 1\n"])
+def test_bad_wide_schedules_fail(tmp_path, text):
+    path = tmp_path / "bad.sched"
+    path.write_text(HEADER + text)
+    with pytest.raises(BenchError):
+        read_schedule(str(path))
+
+
 # -------------------------------------------------------------
 # Figures
 # -------------------------------------------------------------
@@ -271,15 +304,15 @@ def test_bitline_swing():
 
 def test_en_wl_margin():
     bench = Macro()
-    assert macro.en_wl_margin(bench.table(), bench.cycles, VDD) == pytest.approx(0.4, abs=0.015)
+    assert macro.en_wl_margin(bench.table(), bench.settings, bench.cycles, VDD) == pytest.approx(0.4, abs=0.015)
     late = Macro(late_addr=1.1)
-    assert macro.en_wl_margin(late.table(), late.cycles, VDD) == pytest.approx(-0.3, abs=0.015)
+    assert macro.en_wl_margin(late.table(), late.settings, late.cycles, VDD) == pytest.approx(-0.3, abs=0.015)
 
 
 def test_precharge_overlap_counts_each_cycle():
     bench = Macro(pre_n_fall=2.5)
     # word line above half from about 1.0 to 3.0 ns, precharge on from 2.5 ns
-    assert macro.precharge_overlap(bench.table(), VDD) == pytest.approx(4 * 0.5, abs=0.1)
+    assert macro.precharge_overlap(bench.table(), bench.settings, VDD) == pytest.approx(4 * 0.5, abs=0.1)
 
 
 def test_wrong_data_counts_bits():
@@ -303,3 +336,32 @@ def test_missing_waveform_fails():
     del columns["xdut.sae"]
     with pytest.raises(BenchError):
         macro.macro_rw((time, columns), bench.settings, bench.cycles, VDD)
+
+
+def test_supply_droop_counts_from_the_first_edge():
+    bench = Macro()
+    time, columns = bench.table()
+    edge = bench.cycles[0].edge
+    # 0.1 V low before the first edge, 30 mV low in the second cycle
+    columns["xdut.vdda"] = [VDD - (0.1 if t < edge - NS else 0.03 if 25 * NS < t < 26 * NS else 0.0)
+                            for t in time]
+    assert macro.supply_droop((time, columns), bench.cycles, VDD) == pytest.approx(30, abs=0.01)
+
+
+def test_supply_droop_needs_vdda():
+    bench = Macro()
+    with pytest.raises(BenchError):
+        macro.supply_droop(bench.table(), bench.cycles, VDD)
+
+
+def test_word_line_droop_at_each_rise():
+    bench = Macro()
+    time, columns = bench.table()
+    # wl0 rises at about 1.0 ns into the first cycle, when vdda is 40 mV low;
+    # a deeper dip between accesses does not count
+    first = bench.cycles[0].edge
+    columns["xdut.vdda"] = [VDD - (0.04 if first + 0.9 * NS < t < first + 1.1 * NS
+                                   else 0.2 if first + 8 * NS < t < first + 9 * NS else 0.0)
+                            for t in time]
+    assert macro.word_line_droop((time, columns), bench.settings, bench.cycles, VDD) == \
+        pytest.approx(40, abs=0.5)

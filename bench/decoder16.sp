@@ -1,0 +1,286 @@
+* decoder testbench: 16-row word-line timing and one-hot selection
+* =============================================================
+* decoder16.sp  4-to-16 row decoder into the 16 x 16 array
+* =============================================================
+
+* -------------------------------------------------------------
+* Supplies
+* -------------------------------------------------------------
+vdd     vdd     0  {vdd}
+vss     vss     0  0
+
+* -------------------------------------------------------------
+* Stimulus
+* -------------------------------------------------------------
+* Addresses 0 to 15 in turn, one en_wl pulse each, then standby with
+* the address at 15 and at 0.
+vaddr0 addr0_in 0 pwl(0n 0 6.5n 0 6.6n {vdd} 12.5n {vdd} 12.6n 0 18.5n 0 18.6n {vdd}
++ 24.5n {vdd} 24.6n 0 30.5n 0 30.6n {vdd} 36.5n {vdd} 36.6n 0 42.5n 0 42.6n {vdd}
++ 48.5n {vdd} 48.6n 0 54.5n 0 54.6n {vdd} 60.5n {vdd} 60.6n 0 66.5n 0 66.6n {vdd}
++ 72.5n {vdd} 72.6n 0 78.5n 0 78.6n {vdd} 84.5n {vdd} 84.6n 0 90.5n 0 90.6n {vdd}
++ 104.5n {vdd} 104.6n 0)
+vaddr1 addr1_in 0 pwl(0n 0 12.5n 0 12.6n {vdd} 24.5n {vdd} 24.6n 0 36.5n 0 36.6n {vdd}
++ 48.5n {vdd} 48.6n 0 60.5n 0 60.6n {vdd} 72.5n {vdd} 72.6n 0 84.5n 0 84.6n {vdd}
++ 104.5n {vdd} 104.6n 0)
+vaddr2 addr2_in 0 pwl(0n 0 24.5n 0 24.6n {vdd} 48.5n {vdd} 48.6n 0 72.5n 0 72.6n {vdd}
++ 104.5n {vdd} 104.6n 0)
+vaddr3 addr3_in 0 pwl(0n 0 48.5n 0 48.6n {vdd} 104.5n {vdd} 104.6n 0)
+ven en_in 0 pwl(0n 0 2n 0 2.1n {vdd} 4.5n {vdd} 4.6n 0
++ 8n 0 8.1n {vdd} 10.5n {vdd} 10.6n 0 14n 0 14.1n {vdd} 16.5n {vdd} 16.6n 0
++ 20n 0 20.1n {vdd} 22.5n {vdd} 22.6n 0 26n 0 26.1n {vdd} 28.5n {vdd} 28.6n 0
++ 32n 0 32.1n {vdd} 34.5n {vdd} 34.6n 0 38n 0 38.1n {vdd} 40.5n {vdd} 40.6n 0
++ 44n 0 44.1n {vdd} 46.5n {vdd} 46.6n 0 50n 0 50.1n {vdd} 52.5n {vdd} 52.6n 0
++ 56n 0 56.1n {vdd} 58.5n {vdd} 58.6n 0 62n 0 62.1n {vdd} 64.5n {vdd} 64.6n 0
++ 68n 0 68.1n {vdd} 70.5n {vdd} 70.6n 0 74n 0 74.1n {vdd} 76.5n {vdd} 76.6n 0
++ 80n 0 80.1n {vdd} 82.5n {vdd} 82.6n 0 86n 0 86.1n {vdd} 88.5n {vdd} 88.6n 0
++ 92n 0 92.1n {vdd} 94.5n {vdd} 94.6n 0)
+
+xbuf_a0 addr0_in vss vss vdd vdd addr0_drv sky130_fd_sc_hd__buf_2
+xbuf_a1 addr1_in vss vss vdd vdd addr1     sky130_fd_sc_hd__buf_2
+xbuf_a2 addr2_in vss vss vdd vdd addr2     sky130_fd_sc_hd__buf_2
+xbuf_a3 addr3_in vss vss vdd vdd addr3     sky130_fd_sc_hd__buf_2
+xbuf_en en_in    vss vss vdd vdd en_drv    sky130_fd_sc_hd__buf_2
+
+* current probes on en_wl and addr0 for their input charge
+vprobe      en_drv    en_wl 0
+vprobe_addr addr0_drv addr0 0
+
+* -------------------------------------------------------------
+* Decoder and word-line load
+* -------------------------------------------------------------
+xdec addr0 addr1 addr2 addr3 en_wl
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vss diem16_decoder
+
+* The array runs from vdda, which the header ties to vdd in every access.
+.include $ROOT/spice/diem16_array.spice
+xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ vdd vss diem16_array
+
+* word-line runs from the drivers to the array's edge
+cwire0  wl0  vss 1f
+cwire1  wl1  vss 1f
+cwire2  wl2  vss 1f
+cwire3  wl3  vss 1f
+cwire4  wl4  vss 1f
+cwire5  wl5  vss 1f
+cwire6  wl6  vss 1f
+cwire7  wl7  vss 1f
+cwire8  wl8  vss 1f
+cwire9  wl9  vss 1f
+cwire10 wl10 vss 1f
+cwire11 wl11 vss 1f
+cwire12 wl12 vss 1f
+cwire13 wl13 vss 1f
+cwire14 wl14 vss 1f
+cwire15 wl15 vss 1f
+
+* bitlines held at vdd by the column precharge
+xpreon vss vss vss vdd vdd pre_n sky130_fd_sc_hd__buf_8
+xpre0  pre_n bl0  blb0  vdd diem16_precharge
+xpre1  pre_n bl1  blb1  vdd diem16_precharge
+xpre2  pre_n bl2  blb2  vdd diem16_precharge
+xpre3  pre_n bl3  blb3  vdd diem16_precharge
+xpre4  pre_n bl4  blb4  vdd diem16_precharge
+xpre5  pre_n bl5  blb5  vdd diem16_precharge
+xpre6  pre_n bl6  blb6  vdd diem16_precharge
+xpre7  pre_n bl7  blb7  vdd diem16_precharge
+xpre8  pre_n bl8  blb8  vdd diem16_precharge
+xpre9  pre_n bl9  blb9  vdd diem16_precharge
+xpre10 pre_n bl10 blb10 vdd diem16_precharge
+xpre11 pre_n bl11 blb11 vdd diem16_precharge
+xpre12 pre_n bl12 blb12 vdd diem16_precharge
+xpre13 pre_n bl13 blb13 vdd diem16_precharge
+xpre14 pre_n bl14 blb14 vdd diem16_precharge
+xpre15 pre_n bl15 blb15 vdd diem16_precharge
+
+* -------------------------------------------------------------
+* Idle decoders
+* -------------------------------------------------------------
+* Two more decoders sit in standby from the start with the address at 15
+* and at 0, each on its own supply. The decoder that switched is still
+* settling from its last access, so its supply current is not read.
+vidle_high vdd_high 0 {vdd}
+vidle_low  vdd_low  0 {vdd}
+xidle_high vdd_high vdd_high vdd_high vdd_high vss
++ idle_high0 idle_high1 idle_high2 idle_high3 idle_high4 idle_high5 idle_high6 idle_high7 idle_high8 idle_high9 idle_high10 idle_high11 idle_high12 idle_high13 idle_high14 idle_high15
++ vdd_high vss diem16_decoder
+xidle_low vss vss vss vss vss
++ idle_low0 idle_low1 idle_low2 idle_low3 idle_low4 idle_low5 idle_low6 idle_low7 idle_low8 idle_low9 idle_low10 idle_low11 idle_low12 idle_low13 idle_low14 idle_low15
++ vdd_low vss diem16_decoder
+
+* checkerboard in the cells
+.ic v(xarray.xr0c0_q)=0 v(xarray.xr0c1_qb)=0 v(xarray.xr0c2_q)=0 v(xarray.xr0c3_qb)=0 v(xarray.xr0c4_q)=0 v(xarray.xr0c5_qb)=0 v(xarray.xr0c6_q)=0 v(xarray.xr0c7_qb)=0
++ v(xarray.xr0c8_q)=0 v(xarray.xr0c9_qb)=0 v(xarray.xr0c10_q)=0 v(xarray.xr0c11_qb)=0 v(xarray.xr0c12_q)=0 v(xarray.xr0c13_qb)=0 v(xarray.xr0c14_q)=0 v(xarray.xr0c15_qb)=0
++ v(xarray.xr1c0_qb)=0 v(xarray.xr1c1_q)=0 v(xarray.xr1c2_qb)=0 v(xarray.xr1c3_q)=0 v(xarray.xr1c4_qb)=0 v(xarray.xr1c5_q)=0 v(xarray.xr1c6_qb)=0 v(xarray.xr1c7_q)=0
++ v(xarray.xr1c8_qb)=0 v(xarray.xr1c9_q)=0 v(xarray.xr1c10_qb)=0 v(xarray.xr1c11_q)=0 v(xarray.xr1c12_qb)=0 v(xarray.xr1c13_q)=0 v(xarray.xr1c14_qb)=0 v(xarray.xr1c15_q)=0
++ v(xarray.xr2c0_q)=0 v(xarray.xr2c1_qb)=0 v(xarray.xr2c2_q)=0 v(xarray.xr2c3_qb)=0 v(xarray.xr2c4_q)=0 v(xarray.xr2c5_qb)=0 v(xarray.xr2c6_q)=0 v(xarray.xr2c7_qb)=0
++ v(xarray.xr2c8_q)=0 v(xarray.xr2c9_qb)=0 v(xarray.xr2c10_q)=0 v(xarray.xr2c11_qb)=0 v(xarray.xr2c12_q)=0 v(xarray.xr2c13_qb)=0 v(xarray.xr2c14_q)=0 v(xarray.xr2c15_qb)=0
++ v(xarray.xr3c0_qb)=0 v(xarray.xr3c1_q)=0 v(xarray.xr3c2_qb)=0 v(xarray.xr3c3_q)=0 v(xarray.xr3c4_qb)=0 v(xarray.xr3c5_q)=0 v(xarray.xr3c6_qb)=0 v(xarray.xr3c7_q)=0
++ v(xarray.xr3c8_qb)=0 v(xarray.xr3c9_q)=0 v(xarray.xr3c10_qb)=0 v(xarray.xr3c11_q)=0 v(xarray.xr3c12_qb)=0 v(xarray.xr3c13_q)=0 v(xarray.xr3c14_qb)=0 v(xarray.xr3c15_q)=0
++ v(xarray.xr4c0_q)=0 v(xarray.xr4c1_qb)=0 v(xarray.xr4c2_q)=0 v(xarray.xr4c3_qb)=0 v(xarray.xr4c4_q)=0 v(xarray.xr4c5_qb)=0 v(xarray.xr4c6_q)=0 v(xarray.xr4c7_qb)=0
++ v(xarray.xr4c8_q)=0 v(xarray.xr4c9_qb)=0 v(xarray.xr4c10_q)=0 v(xarray.xr4c11_qb)=0 v(xarray.xr4c12_q)=0 v(xarray.xr4c13_qb)=0 v(xarray.xr4c14_q)=0 v(xarray.xr4c15_qb)=0
++ v(xarray.xr5c0_qb)=0 v(xarray.xr5c1_q)=0 v(xarray.xr5c2_qb)=0 v(xarray.xr5c3_q)=0 v(xarray.xr5c4_qb)=0 v(xarray.xr5c5_q)=0 v(xarray.xr5c6_qb)=0 v(xarray.xr5c7_q)=0
++ v(xarray.xr5c8_qb)=0 v(xarray.xr5c9_q)=0 v(xarray.xr5c10_qb)=0 v(xarray.xr5c11_q)=0 v(xarray.xr5c12_qb)=0 v(xarray.xr5c13_q)=0 v(xarray.xr5c14_qb)=0 v(xarray.xr5c15_q)=0
++ v(xarray.xr6c0_q)=0 v(xarray.xr6c1_qb)=0 v(xarray.xr6c2_q)=0 v(xarray.xr6c3_qb)=0 v(xarray.xr6c4_q)=0 v(xarray.xr6c5_qb)=0 v(xarray.xr6c6_q)=0 v(xarray.xr6c7_qb)=0
++ v(xarray.xr6c8_q)=0 v(xarray.xr6c9_qb)=0 v(xarray.xr6c10_q)=0 v(xarray.xr6c11_qb)=0 v(xarray.xr6c12_q)=0 v(xarray.xr6c13_qb)=0 v(xarray.xr6c14_q)=0 v(xarray.xr6c15_qb)=0
++ v(xarray.xr7c0_qb)=0 v(xarray.xr7c1_q)=0 v(xarray.xr7c2_qb)=0 v(xarray.xr7c3_q)=0 v(xarray.xr7c4_qb)=0 v(xarray.xr7c5_q)=0 v(xarray.xr7c6_qb)=0 v(xarray.xr7c7_q)=0
++ v(xarray.xr7c8_qb)=0 v(xarray.xr7c9_q)=0 v(xarray.xr7c10_qb)=0 v(xarray.xr7c11_q)=0 v(xarray.xr7c12_qb)=0 v(xarray.xr7c13_q)=0 v(xarray.xr7c14_qb)=0 v(xarray.xr7c15_q)=0
++ v(xarray.xr8c0_q)=0 v(xarray.xr8c1_qb)=0 v(xarray.xr8c2_q)=0 v(xarray.xr8c3_qb)=0 v(xarray.xr8c4_q)=0 v(xarray.xr8c5_qb)=0 v(xarray.xr8c6_q)=0 v(xarray.xr8c7_qb)=0
++ v(xarray.xr8c8_q)=0 v(xarray.xr8c9_qb)=0 v(xarray.xr8c10_q)=0 v(xarray.xr8c11_qb)=0 v(xarray.xr8c12_q)=0 v(xarray.xr8c13_qb)=0 v(xarray.xr8c14_q)=0 v(xarray.xr8c15_qb)=0
++ v(xarray.xr9c0_qb)=0 v(xarray.xr9c1_q)=0 v(xarray.xr9c2_qb)=0 v(xarray.xr9c3_q)=0 v(xarray.xr9c4_qb)=0 v(xarray.xr9c5_q)=0 v(xarray.xr9c6_qb)=0 v(xarray.xr9c7_q)=0
++ v(xarray.xr9c8_qb)=0 v(xarray.xr9c9_q)=0 v(xarray.xr9c10_qb)=0 v(xarray.xr9c11_q)=0 v(xarray.xr9c12_qb)=0 v(xarray.xr9c13_q)=0 v(xarray.xr9c14_qb)=0 v(xarray.xr9c15_q)=0
++ v(xarray.xr10c0_q)=0 v(xarray.xr10c1_qb)=0 v(xarray.xr10c2_q)=0 v(xarray.xr10c3_qb)=0 v(xarray.xr10c4_q)=0 v(xarray.xr10c5_qb)=0 v(xarray.xr10c6_q)=0 v(xarray.xr10c7_qb)=0
++ v(xarray.xr10c8_q)=0 v(xarray.xr10c9_qb)=0 v(xarray.xr10c10_q)=0 v(xarray.xr10c11_qb)=0 v(xarray.xr10c12_q)=0 v(xarray.xr10c13_qb)=0 v(xarray.xr10c14_q)=0 v(xarray.xr10c15_qb)=0
++ v(xarray.xr11c0_qb)=0 v(xarray.xr11c1_q)=0 v(xarray.xr11c2_qb)=0 v(xarray.xr11c3_q)=0 v(xarray.xr11c4_qb)=0 v(xarray.xr11c5_q)=0 v(xarray.xr11c6_qb)=0 v(xarray.xr11c7_q)=0
++ v(xarray.xr11c8_qb)=0 v(xarray.xr11c9_q)=0 v(xarray.xr11c10_qb)=0 v(xarray.xr11c11_q)=0 v(xarray.xr11c12_qb)=0 v(xarray.xr11c13_q)=0 v(xarray.xr11c14_qb)=0 v(xarray.xr11c15_q)=0
++ v(xarray.xr12c0_q)=0 v(xarray.xr12c1_qb)=0 v(xarray.xr12c2_q)=0 v(xarray.xr12c3_qb)=0 v(xarray.xr12c4_q)=0 v(xarray.xr12c5_qb)=0 v(xarray.xr12c6_q)=0 v(xarray.xr12c7_qb)=0
++ v(xarray.xr12c8_q)=0 v(xarray.xr12c9_qb)=0 v(xarray.xr12c10_q)=0 v(xarray.xr12c11_qb)=0 v(xarray.xr12c12_q)=0 v(xarray.xr12c13_qb)=0 v(xarray.xr12c14_q)=0 v(xarray.xr12c15_qb)=0
++ v(xarray.xr13c0_qb)=0 v(xarray.xr13c1_q)=0 v(xarray.xr13c2_qb)=0 v(xarray.xr13c3_q)=0 v(xarray.xr13c4_qb)=0 v(xarray.xr13c5_q)=0 v(xarray.xr13c6_qb)=0 v(xarray.xr13c7_q)=0
++ v(xarray.xr13c8_qb)=0 v(xarray.xr13c9_q)=0 v(xarray.xr13c10_qb)=0 v(xarray.xr13c11_q)=0 v(xarray.xr13c12_qb)=0 v(xarray.xr13c13_q)=0 v(xarray.xr13c14_qb)=0 v(xarray.xr13c15_q)=0
++ v(xarray.xr14c0_q)=0 v(xarray.xr14c1_qb)=0 v(xarray.xr14c2_q)=0 v(xarray.xr14c3_qb)=0 v(xarray.xr14c4_q)=0 v(xarray.xr14c5_qb)=0 v(xarray.xr14c6_q)=0 v(xarray.xr14c7_qb)=0
++ v(xarray.xr14c8_q)=0 v(xarray.xr14c9_qb)=0 v(xarray.xr14c10_q)=0 v(xarray.xr14c11_qb)=0 v(xarray.xr14c12_q)=0 v(xarray.xr14c13_qb)=0 v(xarray.xr14c14_q)=0 v(xarray.xr14c15_qb)=0
++ v(xarray.xr15c0_qb)=0 v(xarray.xr15c1_q)=0 v(xarray.xr15c2_qb)=0 v(xarray.xr15c3_q)=0 v(xarray.xr15c4_qb)=0 v(xarray.xr15c5_q)=0 v(xarray.xr15c6_qb)=0 v(xarray.xr15c7_q)=0
++ v(xarray.xr15c8_qb)=0 v(xarray.xr15c9_q)=0 v(xarray.xr15c10_qb)=0 v(xarray.xr15c11_q)=0 v(xarray.xr15c12_qb)=0 v(xarray.xr15c13_q)=0 v(xarray.xr15c14_qb)=0 v(xarray.xr15c15_q)=0
+
+* -------------------------------------------------------------
+* Measures
+* -------------------------------------------------------------
+* KLU in place of ngspice's default Sparse solver: the same figures within
+* their accuracy, in less time (design note 3.8)
+.option klu
+
+* A largest step of 100 ps with trtol=1 holding the edges, as in DIEM's
+* decoder bench
+.option trtol=1
+
+.control
+set num_threads=1
+save v(vdd) v(en_wl) v(addr0) v(addr1) v(addr2) v(addr3) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
++ v(xdec.addr0_b) v(xdec.addr1_b) v(xdec.addr2_b) v(xdec.addr3_b)
++ i(vprobe) i(vprobe_addr) i(vidle_high) i(vidle_low)
+tran 20p 112n 0 100p
+
+let half = v(vdd)[0]/2
+let low_limit = 0.1*v(vdd)[0]
+let high_limit = 0.9*v(vdd)[0]
+let found = 1
+let wrong = 0
+let rise_worst = 0
+let fall_worst = 0
+let invert_worst = 0
+
+* one cycle per address
+let row = 0
+while row < 16
+  let start = row*6e-9
+  let stop = start + 6e-9
+  let t_en_rise = -1
+  let t_en_fall = -1
+  let t_wl_rise = -1
+  let t_wl_fall = -1
+  set r = "$&row"
+  meas tran t_en_rise when v(en_wl)=$&half rise=1 from=$&start to=$&stop
+  meas tran t_en_fall when v(en_wl)=$&half fall=1 from=$&start to=$&stop
+  meas tran t_wl_rise when v(wl$r)=$&half rise=1 from=$&start to=$&stop
+  meas tran t_wl_fall when v(wl$r)=$&half fall=1 from=$&start to=$&stop
+  if t_en_rise < 0 or t_en_fall < 0 or t_wl_rise < 0 or t_wl_fall < 0
+    let found = 0
+  else
+    let rise_ns = (t_wl_rise - t_en_rise)*1e9
+    let fall_ns = (t_wl_fall - t_en_fall)*1e9
+    if rise_ns > rise_worst
+      let rise_worst = rise_ns
+    end
+    if fall_ns > fall_worst
+      let fall_worst = fall_ns
+    end
+  end
+
+  * addressed line above 90% of vdd, every other below 10%
+  let line = 0
+  while line < 16
+    set k = "$&line"
+    meas tran peak max v(wl$k) from=$&start to=$&stop
+    if line = row
+      if peak < high_limit
+        let wrong = wrong + 1
+      end
+    else
+      if peak > low_limit
+        let wrong = wrong + 1
+      end
+    end
+    let line = line + 1
+  end
+  let row = row + 1
+end
+
+* no line may move in standby
+let line = 0
+while line < 16
+  set k = "$&line"
+  meas tran peak max v(wl$k) from=96n to=112n
+  if peak > low_limit
+    let wrong = wrong + 1
+  end
+  let line = line + 1
+end
+
+* Address inverter delay, which en_wl must wait for. The search starts at
+* the address edge because addr_b dips when an en_wl pulse connects it to
+* its discharged gated line.
+let bit = 0
+while bit < 4
+  set b = "$&bit"
+  set complement = "_b"
+  let tin = -1
+  let tout = -1
+  meas tran tin when v(addr$b)=$&half cross=1
+  if tin > 0
+    meas tran tout when v(xdec.addr$b$complement)=$&half cross=1 from=$&tin
+  end
+  if tin < 0 or tout < 0
+    let found = 0
+  else
+    let invert_ns = (tout - tin)*1e9
+    if invert_ns > invert_worst
+      let invert_worst = invert_ns
+    end
+  end
+  let bit = bit + 1
+end
+
+* en_wl input charge on its first rise
+meas tran en_charge integ i(vprobe) from=1.9n to=3n
+let en_cap_ff = en_charge/v(vdd)[0]*1e15
+
+* addr0 charge on its rise and through the next en_wl pulse, which
+* connects its gated line and two predecoder gates
+meas tran addr_charge integ i(vprobe_addr) from=6.5n to=10n
+let addr_cap_ff = addr_charge/v(vdd)[0]*1e15
+
+* standby current, address 15 and address 0
+meas tran leak_high avg i(vidle_high) from=64n to=112n
+meas tran leak_low  avg i(vidle_low)  from=64n to=112n
+let leak_na = -1e9*leak_high
+if -1e9*leak_low > leak_na
+  let leak_na = -1e9*leak_low
+end
+
+if found = 1
+  echo "wl_rise_ns = $&rise_worst"
+  echo "wl_fall_ns = $&fall_worst"
+  echo "wrong_lines = $&wrong"
+  echo "addr_inverter_ns = $&invert_worst"
+  echo "en_wl_cap_ff = $&en_cap_ff"
+  echo "addr_cap_ff = $&addr_cap_ff"
+  echo "leakage_na = $&leak_na"
+else
+  echo "decoder16: a word-line or en_wl edge was not found"
+end
+rusage all
+.endc
+.end
