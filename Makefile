@@ -120,9 +120,9 @@ build/layout/diem16_array.gds: layout/diem_array.tcl spice/diem_bitcell.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< diem16_array 16 16 vdda </dev/null
 	test -s $@
 
-layout-plot: doc/diem_array.png
+layout-plot: doc/diem_array.png doc/diem16_array.png
 
-doc/diem_array.png: build/layout/diem_array.gds scripts/plot_layout.py
+doc/%_array.png: build/layout/%_array.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
 
 # -------------------------------------------------------------

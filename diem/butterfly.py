@@ -108,14 +108,15 @@ def _interpolate(curve, u):
     return v0 + (v1 - v0) * (u - u0) / (u1 - u0)
 
 
-def lobes(curve_q, curve_qb):
+def lobes(curve_q, curve_qb, touch=TOUCH):
     """Largest square side in each lobe, (q high, q low), in volts.
 
     curve_q holds (qb, q) pairs of the inverter that drives q, curve_qb holds
     (q, qb) pairs of the other. Both are drawn in the plane x = qb, y = q.
     A lobe is a stretch between two crossings of the curves. Past the outer
     crossings the curves part again, and that gap must not count, because in
-    a cell that has lost a state it is the only gap left.
+    a cell that has lost a state it is the only gap left. Gaps within touch
+    count as crossings.
     """
     first = _rotated(curve_q)
     second = _rotated([(qb, q) for q, qb in curve_qb])
@@ -126,7 +127,7 @@ def lobes(curve_q, curve_qb):
     knots = sorted({start, stop} | {u for u, _ in first + second if start < u < stop})
     gaps = [_interpolate(first, u) - _interpolate(second, u) for u in knots]
 
-    signs = [0 if abs(gap) <= TOUCH else (1 if gap > 0 else -1) for gap in gaps]
+    signs = [0 if abs(gap) <= touch else (1 if gap > 0 else -1) for gap in gaps]
     widest = {1: 0.0, -1: 0.0}
     first_index = 0
     for index in range(1, len(gaps) + 1):

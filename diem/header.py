@@ -11,7 +11,6 @@ voltage is the lowest supply of the unbroken run, from the highest supply
 down, at which both lobes of the butterfly stay open.
 """
 
-import math
 import os
 import re
 import sys
@@ -66,26 +65,7 @@ def hold_lobes(curve_q, curve_qb):
     crossing there. Past a single crossing the gap stays wide to the end,
     so a lost state still gives no lobe.
     """
-    first = butterfly._rotated(curve_q)
-    second = butterfly._rotated([(qb, q) for q, qb in curve_qb])
-    start = max(first[0][0], second[0][0])
-    stop = min(first[-1][0], second[-1][0])
-    if stop <= start:
-        raise butterfly.CurveError("the two curves do not overlap")
-    knots = sorted({start, stop} | {u for u, _ in first + second if start < u < stop})
-    gaps = [butterfly._interpolate(first, u) - butterfly._interpolate(second, u) for u in knots]
-    signs = [0 if abs(gap) <= HOLD_TOUCH else (1 if gap > 0 else -1) for gap in gaps]
-
-    widest = {1: 0.0, -1: 0.0}
-    first_index = 0
-    for index in range(1, len(gaps) + 1):
-        if index < len(gaps) and signs[index] == signs[first_index]:
-            continue
-        sign = signs[first_index]
-        if sign and first_index > 0 and index < len(gaps):
-            widest[sign] = max(widest[sign], max(abs(gap) for gap in gaps[first_index:index]))
-        first_index = index
-    return widest[1] / math.sqrt(2), widest[-1] / math.sqrt(2)
+    return butterfly.lobes(curve_q, curve_qb, touch=HOLD_TOUCH)
 
 
 def half_cell(path, forced, measured, supply):

@@ -290,18 +290,24 @@ def bist_bench():
 BENCHES = {"access": model_access, "bist": bist_bench}
 
 
-def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m diem.model {'|'.join(BENCHES)}", file=sys.stderr)
+def command(benches, module, arguments):
+    """The main of a command bench module: runs the bench that the one
+    argument names and prints its figures, one a line."""
+    if len(arguments) != 1 or arguments[0] not in benches:
+        print(f"usage: python3 -m {module} {'|'.join(benches)}", file=sys.stderr)
         return 2
     try:
-        result = BENCHES[arguments[0]]()
+        result = benches[arguments[0]]()
     except (BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for key, value in result.items():
         print(f"{key} = {value:.6g}")
     return 0
+
+
+def main(arguments):
+    return command(BENCHES, "diem.model", arguments)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import subprocess
 import sys
 
 from diem import macro
-from diem.model import ROOT, environment, finish, prepare, require, start
+from diem.model import ROOT, command, environment, finish, prepare, require, start
 from diem.schedule import end_of, read_schedule
 from diem.waves import BenchError, read_table, signal
 
@@ -25,6 +25,14 @@ LATCHES = {
 # taken as balanced between states.
 MIDDLE = 0.2
 SETTLED_MV = 20
+
+# The settling run ends with vdda still near vdd, because the clamp takes
+# microseconds to lower it, so a cell's high node is set to this share of
+# vdd, above the cells' trip point at vdd and not far above any retention
+# level, as in the header bench (design note 6.8). With the settled 1.62 V
+# at ss, the operating point fell back to gmin stepping and balanced every
+# cell and 32 periphery nodes.
+CELL_HIGH = 0.55
 
 
 # -------------------------------------------------------------
@@ -124,6 +132,14 @@ def header_currents(netlist):
 def final_state(table, nodes):
     """The last value of each storage node in the settling run."""
     return {node: signal(table, node)[-1] for node, _ in nodes}
+
+
+def cell_guesses(state, nodes, vdd):
+    """The settled state with each cell node (on vdda) at CELL_HIGH vdd or
+    0, which side decided by its settled value."""
+    supplies = dict(nodes)
+    return {name: (CELL_HIGH * vdd if value > vdd / 2 else 0.0) if supplies[name] == "vdda" else value
+            for name, value in state.items()}
 
 
 def nodeset_lines(state):
@@ -261,13 +277,14 @@ def run_deck(name, text, folder):
     return finish(name, process, log)
 
 
-def settle(folder, header, netlist, cells, deck, nodes):
+def settle(folder, header, netlist, cells, deck, nodes, vdd):
     """Runs the settling deck, which writes and reads a word and raises pd
     and ret, and writes nodesets.inc for deck from its last time point."""
     settle_name, settle_deck, _ = SETTLE
     process, log = start(settle_name, settle_deck, folder, header, netlist, cells)
     finish(settle_name, process, log)
     state = final_state(read_table(os.path.join(folder, settle_name, f"{settle_name}.dat")), nodes)
+    state = cell_guesses(state, nodes, vdd)
     os.makedirs(os.path.join(folder, deck), exist_ok=True)
     with open(os.path.join(folder, deck, "nodesets.inc"), "w") as handle:
         handle.write(nodeset_lines(state))
@@ -287,7 +304,7 @@ def retention16():
     nodes = storage_nodes(netlist, settings["words"], settings["bits"])
 
     # retention operating point, wake-up and reads
-    settle(folder, header, netlist, cells, wake_name, nodes)
+    settle(folder, header, netlist, cells, wake_name, nodes, vdd)
     text = prepare(wake_deck, header, netlist, cells).rstrip("\n") + "\n"
     text += wake_control(nodes, header_currents(netlist), end_of(wake_cycles, wake_settings))
     found = run_deck(wake_name, text, folder)
@@ -336,7 +353,7 @@ def standby16():
     settings, cycles = read_schedule(os.path.join(ROOT, settle_schedule))
     nodes = storage_nodes(netlist, settings["words"], settings["bits"])
 
-    settle(folder, header, netlist, cells, name, nodes)
+    settle(folder, header, netlist, cells, name, nodes, vdd)
     text = prepare(wake_deck, header, netlist, cells).rstrip("\n") + "\n"
     text += standby_control(nodes, vdd)
     (total,) = require(run_deck(name, text, folder), ("total_pd_na",), name)
@@ -353,17 +370,7 @@ BENCHES = {"retention16": retention16, "standby16": standby16}
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python3 -m diem.retention {' | '.join(BENCHES)}", file=sys.stderr)
-        return 2
-    try:
-        result = BENCHES[arguments[0]]()
-    except (BenchError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for key, value in result.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+    return command(BENCHES, "diem.retention", arguments)
 
 
 if __name__ == "__main__":

@@ -59,7 +59,13 @@ xrd     we_q        vss vss vdd vdd rd_q     sky130_fd_sc_hd__inv_2
 * act = clk_g & !done ends by itself, so a clock parked high leaves
 * no word line, write driver or amplifier on.
 xact      done clk_g vss vss vdd vdd act         sky130_fd_sc_hd__and2b_2
-xact_late act        vss vss vdd vdd act_late    sky130_fd_sc_hd__dlygate4sd1_1
+
+* act_late holds the precharge off after act falls until the word line is
+* down. A write's word line on 32 gates falls 0.1 ns later than one
+* dlygate4sd1 at ff, so two are in series: 0.21 ns at ff, 85 C and
+* 0.50 ns at ss, -40 C, inside the 1 ns low time.
+xact_mid  act        vss vss vdd vdd act_mid     sky130_fd_sc_hd__dlygate4sd1_1
+xact_late act_mid    vss vss vdd vdd act_late    sky130_fd_sc_hd__dlygate4sd1_1
 
 * -------------------------------------------------------------
 * Precharge

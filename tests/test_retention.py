@@ -28,6 +28,14 @@ def test_header_missing_fails(tmp_path):
         retention.header_currents(str(path))
 
 
+def test_cell_guesses_move_only_the_cells():
+    nodes = [("xdut.xarray.xr0c0_q", "vdda"), ("xdut.xarray.xr0c0_qb", "vdda"), ("xdut.xsense0.doutb", "vdd")]
+    state = {"xdut.xarray.xr0c0_q": 1.62, "xdut.xarray.xr0c0_qb": 0.01, "xdut.xsense0.doutb": 1.61}
+    guesses = retention.cell_guesses(state, nodes, 1.62)
+    assert guesses == {"xdut.xarray.xr0c0_q": pytest.approx(0.891), "xdut.xarray.xr0c0_qb": 0.0,
+                       "xdut.xsense0.doutb": 1.61}
+
+
 def test_storage_nodes_of_cells_latches_and_sr_stages():
     nodes = retention.storage_nodes(os.path.join(CASES, "header_netlist.spice"), 2, 2)
     assert ("xdut.xarray.xr1c1_qb", "vdda") in nodes
