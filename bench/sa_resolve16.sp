@@ -69,8 +69,8 @@ xcell15 bl0 blb0 0 vdd 0 diem_bitcell
 + v(xcell6.q)=0 v(xcell7.qb)=0 v(xcell8.q)=0 v(xcell9.qb)=0 v(xcell10.q)=0
 + v(xcell11.qb)=0 v(xcell12.q)=0 v(xcell13.qb)=0 v(xcell14.q)=0 v(xcell15.qb)=0
 
-* Bitline wire: twice the 5.2 fF extracted on bl0 of DIEM's drawn 8-row
-* array, and 1 fF to the column circuits, until the 16-row array is drawn.
+* Bitline wire: the 10.4 fF extracted on bl0 of the drawn 16-row array,
+* and 1 fF to the column circuits.
 cbl0    bl0  0 11.4f
 cblb0   blb0 0 11.4f
 

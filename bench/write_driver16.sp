@@ -64,8 +64,8 @@ xcell15 bl blb vss vdd vss diem_bitcell
 * amplifier held in reset
 xsense vss bl blb dout vdd vss diem_sense_amp
 
-* Bitline wire: twice the 5.2 fF extracted on bl0 of DIEM's drawn 8-row
-* array, and 1 fF to the column circuits, until the 16-row array is drawn.
+* Bitline wire: the 10.4 fF extracted on bl0 of the drawn 16-row array,
+* and 1 fF to the column circuits.
 cwire_bl  bl  vss 11.4f
 cwire_blb blb vss 11.4f
 

@@ -27,12 +27,14 @@ MIDDLE = 0.2
 SETTLED_MV = 20
 
 # The settling run ends with vdda still near vdd, because the clamp takes
-# microseconds to lower it, so a cell's high node is set to this share of
-# vdd, above the cells' trip point at vdd and not far above any retention
-# level, as in the header bench (design note 6.8). With the settled 1.62 V
-# at ss, the operating point fell back to gmin stepping and balanced every
-# cell and 32 periphery nodes.
+# microseconds to lower it. The retention point starts from vdda's level
+# on the header and array alone (retention16_level.sp), whose cells start
+# with their high nodes at this share of vdd, above the cells' trip point
+# at vdd and not far above any retention level, as in the header bench
+# (design note 6.8). Guesses farther off sent ngspice to gmin stepping,
+# which balanced every cell (design note 6.12).
 CELL_HIGH = 0.55
+LEVEL = ("retention16_level", "bench/retention16_level.sp")
 
 
 # -------------------------------------------------------------
@@ -134,12 +136,18 @@ def final_state(table, nodes):
     return {node: signal(table, node)[-1] for node, _ in nodes}
 
 
-def cell_guesses(state, nodes, vdd):
-    """The settled state with each cell node (on vdda) at CELL_HIGH vdd or
-    0, which side decided by its settled value."""
+def cell_guesses(state, nodes, high, prefix=""):
+    """Each cell node (on vdda) of the settled state at high or 0, which
+    side decided by its settled value against the other node of its cell,
+    under its name less prefix."""
     supplies = dict(nodes)
-    return {name: (CELL_HIGH * vdd if value > vdd / 2 else 0.0) if supplies[name] == "vdda" else value
-            for name, value in state.items()}
+    guesses = {}
+    for name, value in state.items():
+        if supplies[name] != "vdda":
+            continue
+        other = name[:-3] + "_q" if name.endswith("_qb") else name + "b"
+        guesses[name[len(prefix):]] = high if value > state[other] else 0.0
+    return guesses
 
 
 def nodeset_lines(state):
@@ -277,17 +285,30 @@ def run_deck(name, text, folder):
     return finish(name, process, log)
 
 
-def settle(folder, header, netlist, cells, deck, nodes, vdd):
+def settle(folder, header, netlist, cells, nodes):
     """Runs the settling deck, which writes and reads a word and raises pd
-    and ret, and writes nodesets.inc for deck from its last time point."""
+    and ret, and gives the last value of every storage node."""
     settle_name, settle_deck, _ = SETTLE
     process, log = start(settle_name, settle_deck, folder, header, netlist, cells)
     finish(settle_name, process, log)
-    state = final_state(read_table(os.path.join(folder, settle_name, f"{settle_name}.dat")), nodes)
-    state = cell_guesses(state, nodes, vdd)
+    return final_state(read_table(os.path.join(folder, settle_name, f"{settle_name}.dat")), nodes)
+
+
+def write_nodesets(folder, deck, state):
     os.makedirs(os.path.join(folder, deck), exist_ok=True)
     with open(os.path.join(folder, deck, "nodesets.inc"), "w") as handle:
         handle.write(nodeset_lines(state))
+
+
+def array_level(folder, header, netlist, cells, state, nodes, vdd):
+    """vdda's retention level on the header and the array alone."""
+    name, deck = LEVEL
+    write_nodesets(folder, name, cell_guesses(state, nodes, CELL_HIGH * vdd, "xdut."))
+    process, log = start(name, deck, folder, header, netlist, cells)
+    (level,) = require(finish(name, process, log), ("level_v",), name)
+    if not 0 < level <= vdd:
+        raise BenchError(f"{name}: {level} V is no retention level")
+    return level
 
 
 def retention16():
@@ -303,8 +324,14 @@ def retention16():
         raise BenchError(f"{wake_schedule} does not start from the words that {settle_schedule} leaves")
     nodes = storage_nodes(netlist, settings["words"], settings["bits"])
 
-    # retention operating point, wake-up and reads
-    settle(folder, header, netlist, cells, wake_name, nodes, vdd)
+    # retention operating point, wake-up and reads: vdda and the cells
+    # start at the level of the header and array alone, the periphery
+    # where the settling run left it
+    state = settle(folder, header, netlist, cells, nodes)
+    level = array_level(folder, header, netlist, cells, state, nodes, vdd)
+    state.update(cell_guesses(state, nodes, level))
+    state["xdut.vdda"] = level
+    write_nodesets(folder, wake_name, state)
     text = prepare(wake_deck, header, netlist, cells).rstrip("\n") + "\n"
     text += wake_control(nodes, header_currents(netlist), end_of(wake_cycles, wake_settings))
     found = run_deck(wake_name, text, folder)
@@ -353,7 +380,7 @@ def standby16():
     settings, cycles = read_schedule(os.path.join(ROOT, settle_schedule))
     nodes = storage_nodes(netlist, settings["words"], settings["bits"])
 
-    settle(folder, header, netlist, cells, name, nodes, vdd)
+    write_nodesets(folder, name, settle(folder, header, netlist, cells, nodes))
     text = prepare(wake_deck, header, netlist, cells).rstrip("\n") + "\n"
     text += standby_control(nodes, vdd)
     (total,) = require(run_deck(name, text, folder), ("total_pd_na",), name)

@@ -28,12 +28,16 @@ def test_header_missing_fails(tmp_path):
         retention.header_currents(str(path))
 
 
-def test_cell_guesses_move_only_the_cells():
-    nodes = [("xdut.xarray.xr0c0_q", "vdda"), ("xdut.xarray.xr0c0_qb", "vdda"), ("xdut.xsense0.doutb", "vdd")]
-    state = {"xdut.xarray.xr0c0_q": 1.62, "xdut.xarray.xr0c0_qb": 0.01, "xdut.xsense0.doutb": 1.61}
-    guesses = retention.cell_guesses(state, nodes, 1.62)
-    assert guesses == {"xdut.xarray.xr0c0_q": pytest.approx(0.891), "xdut.xarray.xr0c0_qb": 0.0,
-                       "xdut.xsense0.doutb": 1.61}
+def test_cell_guesses_set_the_cells_alone():
+    nodes = [("xdut.xarray.xr0c0_q", "vdda"), ("xdut.xarray.xr0c0_qb", "vdda"),
+             ("xdut.xarray.xr0c1_q", "vdda"), ("xdut.xarray.xr0c1_qb", "vdda"), ("xdut.xsense0.doutb", "vdd")]
+    state = {"xdut.xarray.xr0c0_q": 1.62, "xdut.xarray.xr0c0_qb": 0.01,
+             "xdut.xarray.xr0c1_q": 0.6, "xdut.xarray.xr0c1_qb": 0.9, "xdut.xsense0.doutb": 1.61}
+    assert retention.cell_guesses(state, nodes, 0.9) == {
+        "xdut.xarray.xr0c0_q": 0.9, "xdut.xarray.xr0c0_qb": 0.0,
+        "xdut.xarray.xr0c1_q": 0.0, "xdut.xarray.xr0c1_qb": 0.9}
+    assert retention.cell_guesses(state, nodes, 0.9, "xdut.") == {
+        "xarray.xr0c0_q": 0.9, "xarray.xr0c0_qb": 0.0, "xarray.xr0c1_q": 0.0, "xarray.xr0c1_qb": 0.9}
 
 
 def test_storage_nodes_of_cells_latches_and_sr_stages():
