@@ -19,7 +19,8 @@ supply and temperature. In a read the word line closes one chain stage
 ahead of the sense enable, but the bitlines still swing far beyond the
 110 mV split that the amplifiers need (section 3). The array has no column
 multiplexer, and each of the 8 columns has its own precharge, write driver
-and latch-type sense amplifier.
+and latch-type sense amplifier. Section 13 gives DIEM16, the 16 x 16
+variant with a retention header on its array's supply.
 
 The block diagram shows the signal flow of one access.
 
@@ -791,4 +792,261 @@ with zero errors and LVS against the generated netlist (600 devices).
 .. figure:: diem_array.png
 
    The drawn 8 x 8 array with its dummy ring, made by `make layout-plot`
+   from the GDS that `make layout` builds.
+
+13 DIEM16
+---------
+
+13.1 Description
+~~~~~~~~~~~~~~~~
+
+DIEM16 holds 256 bits as 16 words of 16 bits. It keeps DIEM's bitcell,
+write driver, sense amplifier, delay chain and timing scheme, and adds a
+4-to-16 decoder, a precharge sized for the 16-row bitline, a control
+block with 16 data flip-flops and 16 output latches, and a header on the
+array's supply. The array runs from vdda, which the header's 40/0.25 pfet
+switch joins to vdd in every mode but retention. In retention the switch
+opens and a 1/0.25 pfet diode from vdd holds vdda where its current meets
+the array's leakage.
+
+::
+
+   vdd --+-----------------------------------------------------+
+         |                                                     |  periphery on vdd:
+     +---+------------+  vdda   +---------------------------+  |  diem16_control, diem_delay_chain,
+     | diem_header    |-------->| diem16_array 16x16 6T     |  |  diem16_decoder, diem16_precharge,
+     | switch 40/0.25 |         | + ring of 68 dummies      |  |  write drivers and sense
+     | clamp 1/0.25   |         +---------------------------+  |  amplifiers x16
+     +---+------------+                                        |
+         | sleep = pd & ret, held off while an access runs     |
+
+13.2 Pins and modes
+~~~~~~~~~~~~~~~~~~~
+
+The pins are DIEM's (section 2) with addr 4 bits wide, din and dout 16
+bits wide, and one more input, ret, which selects retention while pd is
+high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 24 24 36
+
+   * - pd
+     - ret
+     - Mode
+     - Array supply
+     - Back to an access
+   * - 0
+     - any
+     - active
+     - vdd through the header
+     -
+   * - 1
+     - 0
+     - power-down, as DIEM
+     - vdd
+     - t_wake, 5 ns after pd falls
+   * - 1
+     - 1
+     - retention
+     - vdda on the clamp
+     - t_wake_ret, 10 ns after the first of pd and ret to fall
+
+sleep, which opens the header, rises only once act and its delayed copy
+have fallen, so pd and ret rising inside an access leave it whole. Either
+pd or ret falling closes the header at once, and the first access must
+follow the first of the two falls by t_wake_ret.
+
+13.3 Timing
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Parameter
+     - Value
+     - Bench
+   * - Setup time of addr, din, we before the rising edge
+     - 1.5 ns min
+     - macro16_rw, read_slice16
+   * - Clock high time
+     - 3.5 ns min
+     - macro16_rw, read_slice16
+   * - Clock low time
+     - 1.0 ns min
+     - read_slice16 (sf); 2.5 ns in macro16_rw at every corner
+   * - pd low before the next access edge (t_wake)
+     - 5 ns min
+     - modes16
+   * - First of pd and ret low before the next access edge (t_wake_ret)
+     - 10 ns min
+     - retention16, modes16
+
+DIEM16's registers are DIEM's kit flip-flops, but its benches give the
+inputs 1.5 ns of setup and hold them to the next cycle: DIEM's 0.5 ns
+setup and 1.0 ns hold are not run on DIEM16, whose data clock drives 16
+flip-flops through a dlclkp_4. A 1 ns low time is run at sf only.
+
+13.4 Electrical characteristics
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives the worst figure over the corners that each row names,
+from `signoff run signoff/diem16.toml` and `signoff run
+signoff/diem16_array.toml` in the run of `bash .ci/run` on a clean clone
+of e83e834 with an empty HOME, 2026-12-26. Corners are those of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 16 18 18
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+   * - Write of a checkerboard over its inverse and read, bits wrong
+     - 0
+     - 0
+     - every corner
+     - extracted array
+   * - Cells flipped by a read
+     - 0
+     - 0
+     - every corner
+     - extracted array
+   * - Read access, clk to dout
+     - 5 ns max
+     - 3.81 ns
+     - ss, -40 C and 85 C
+     - extracted array
+   * - Bitline split at sense enable
+     - 110 mV min
+     - 306 mV
+     - sf
+     - extracted array
+   * - Bitline split, worst of 16 mismatch samples
+     - 110 mV min
+     - 128 mV
+     - sf
+     - read slice
+   * - Word-line enable after the registers and precharge
+     - 0 ns min
+     - 0.20 ns
+     - ff
+     - extracted array
+   * - vdda below vdd through every access
+     - 50 mV max
+     - 41.4 mV
+     - ff
+     - extracted array
+   * - Average supply current, read and write at 50 MHz
+     - 160 uA max
+     - 147.7 uA
+     - tt
+     - extracted array
+   * - Standby current, power-down
+     - 1000 nA max (300 nA stretch)
+     - 81.8 nA
+     - ff, 85 C
+     - extracted array
+   * - Supply current in retention
+     - 300 nA max (stretch)
+     - 74.9 nA
+     - ff, 85 C
+     - extracted array
+   * - Cells lost in retention and after the wake-up
+     - 0
+     - 0
+     - every corner
+     - extracted array
+   * - vdda's retention level
+     - at most 1.68 V at ff
+     - 0.902 V (sf) to 1.535 V (ff)
+     - every corner
+     - header on the extracted array
+   * - Retention level above a 4-sigma cell's retention voltage
+     - 100 mV min
+     - 193 mV
+     - ss
+     - header on the extracted array
+   * - vdda within 20 mV of vdd after pd or ret falls
+     - 10 ns max (t_wake_ret)
+     - 2.61 ns
+     - sf
+     - extracted array
+   * - Array's current in retention over power-down
+     - 0.333 max
+     - 0.712, not met
+     - ff, 85 C
+     - header on the extracted array
+   * - Word line rise after en_wl, 32 gates
+     - 0.8 ns max
+     - 0.63 ns
+     - ss
+     - extracted array
+   * - Word line fall after en_wl
+     - 0.5 ns max
+     - 0.43 ns
+     - ss
+     - extracted array
+   * - 16-row bitline restore from 0 V
+     - 1 ns max
+     - 0.54 ns
+     - ss
+     - schematic, extracted wire
+   * - Write time on a 16-row column
+     - 1 ns max
+     - 0.31 ns
+     - fs
+     - schematic, extracted wire
+   * - Amplifier resolved before done, 50 mV split
+     - 0 ns min
+     - 0.071 ns
+     - ff
+     - schematic, extracted wire
+   * - Word line to a 110 mV split, drawn array
+     - 0.5 ns max
+     - 0.070 ns
+     - ss
+     - extracted array
+   * - Array with its ring
+     - 3,400 um2 max
+     - 3378.1 um2
+     - drawn
+     - layout
+
+The rows of bits wrong, cells flipped, read access, bitline split,
+standby current, retention current and cells lost are the
+specification's locked rows; the others are the project's. The retention level, its margin and the
+array's share come from the header bench: the header and the extracted
+array alone, with the array's data-retention voltage from the hold
+butterflies of a 4-sigma cell (0.28 V at tt to 0.75 V at ss). The
+array's share is the one row not met (README section 8).
+
+13.5 Layout
+~~~~~~~~~~~
+
+The 16 x 16 array is drawn by the same script and cell as DIEM's, with a
+ring of 68 dummy cells. It passes DRC with zero errors and LVS against
+the generated netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Item
+     - Value
+   * - Cell pitch
+     - 3.07 x 3.37 um (10.35 um2)
+   * - Array with its ring
+     - 3378.1 um2
+   * - Word line, extracted wiring
+     - 15.6 fF with 32 access gates
+   * - Bitline, extracted wiring
+     - 10.4 fF with 16 access drains
+
+.. figure:: diem16_array.png
+
+   The drawn 16 x 16 array with its dummy ring, made by `make layout-plot`
    from the GDS that `make layout` builds.

@@ -466,7 +466,12 @@ Each note gives a failure met while designing, its cause and its fix.
    13.3 (1), standby_clocked 0.8 to 1.7 (10), standby 1.1 to 2.0 (5),
    sa_offset 0.3 to 0.4 (100 samples), model_access 3.2, bist_bench 3.0
    and bist_flow 2.4 minutes of wall time; on 6612603, 43 min 10 s and
-   about 250 CPU minutes. Note 3.8 gives the run on 6cc345c.
+   about 250 CPU minutes. Note 3.8 gives the run on 6cc345c. On 247dffe,
+   DIEM alone, 15 min 27 s and 113.9 CPU minutes; two more runs on
+   5844303 and 5ac6871, with the same figures, took 14 min 40 s with
+   106.9 CPU minutes and 16 min 41 s with 121.5 CPU minutes (ngspice's
+   time summed to 108.9 and 124.2 minutes), so the same work costs a
+   different CPU time from run to run on this machine.
 
 4 Drawn array
 -------------
@@ -552,3 +557,174 @@ Each note gives a failure met while designing, its cause and its fix.
    edited by hand, outside CI). The row figure at ff, 85 C moves by 5%,
    but figures below 10 nA are uncertain by a few nA, and the datasheet
    says so.
+
+6 DIEM16
+--------
+
+6.1 Cost of a first DIEM16 netlist
+   Before its benches were written out, a first whole DIEM16 netlist
+   (schematic array, a stand-in header) ran macro16_rw at ss with the
+   schedule that it keeps: 998 s of ngspice time, 6,513 accepted and
+   2,275 rejected time points, 2.9 GB at its peak and 18.5 s expanding
+   the kit's models. One sample of read_slice16 at sf, on the slice that
+   scripts/gen_top.tcl types from column 0, took 168 s and 1.45 GB. At
+   those costs the locked rows alone (six macro16_rw runs, five
+   standby16 and five retention16 runs) fill most of the 120 CPU minutes
+   that DIEM leaves, and 16 whole-variant split samples would take
+   another 266. The split's samples therefore run on the slice, and
+   ``make test`` runs at most six DIEM16 runs at once, 18 GB at their
+   peak. README section 7 gives what the whole configuration
+   cost.
+
+6.2 An operating point held by 512 initial conditions
+   A DIEM16 run spent 80 to 170 s in its first operating point, against
+   a few seconds for DIEM. ngspice holds every .ic node in each
+   iteration and walks the whole node list for each of them, so the cost
+   grows with the count of .ic nodes times the count of nodes; nodesets
+   cost the same, and the Sparse solver was slower than KLU. Solving the
+   operating point with no .ic and starting the transient from it with
+   ``uic``, the cells set from the .ic files, gave the same figures at
+   tt and saved that time. It was measured on macro16_rw at tt (938 s
+   against 997 s on a loaded machine) and is not used by any bench,
+   because the saving is below the spread of CPU time from run to run
+   on this machine.
+
+6.3 ``bypass`` in the whole-variant benches
+   With ``.option bypass=1``, which lets ngspice skip a device whose
+   terminal voltages have not moved, macro16_rw at tt ran in 754 s
+   against 997 s, with the access 0.1 ps and the split 0.6 mV from the
+   run without it. macro16_rw and read_slice16 use it.
+
+6.4 Word-line fall on 32 access gates
+   With DIEM's row gate and driver on 32 gates and 15.6 fF of extracted
+   wire, wl_fall was 0.52 ns at ss against 0.5 ns. The row NAND2's
+   pull-ups widened to 2 um and the driver's NMOS to 3 um, which gave
+   0.43 ns.
+
+6.5 Gated address lines slow on eight predecoder gates
+   Each gated address line of the 4-to-16 decoder drives two 2-to-4
+   predecoders, and wl_rise was 0.68 ns at ss. The enable gates' PMOS
+   widened to 2 um and the address inverters' pull-ups to 4 um, both at
+   L = 0.25 for standby leakage, which gave 0.63 ns.
+
+6.6 DIEM's precharge on a 16-row bitline
+   DIEM's precharge restored the 16-row bitline from 0 V in 0.95 ns at
+   ss, inside the 1 ns row with no room for the drawn wiring.
+   diem16_precharge has 1.26 um pull-ups and a 1.0 um equaliser and
+   takes 0.54 ns, and pre_n is driven by a buf_8 in place of a buf_4
+   for its 16 columns.
+
+6.7 Hold butterflies whose curves meet at the rails
+   The data-retention voltage is the lowest supply at which the hold
+   butterfly of a 4-sigma cell keeps both lobes. The lobe finder of the
+   read-SNM check dropped both lobes of every hold curve, because a
+   cell at rest has its two curves meet at the very ends of the sweep,
+   which it counts as crossings. diem.header.hold_lobes counts gaps
+   within 1 mV at the ends of the sweep as the same crossing.
+
+6.8 Nodeset guesses that inverted the array
+   The header bench sets its cells by nodeset before the retention
+   operating point. High nodes set to 1 V inverted every cell at a
+   0.73 V retention level, and 0.5 V or 0.8 V left cells balanced with
+   vdda at vdd. High nodes start at 0.55 vdd, above the cells' trip
+   point at vdd and not far above any retention level.
+
+6.9 The array's current in power-down, inside the whole variant
+   retention16 first read the array's current from the header's devices
+   in both modes. In power-down the 40 um switch conducts with almost no
+   voltage across it, and its channel current read -550 nA against
+   5.6 nA for the whole variant at tt: a few nA through the switch's
+   on-resistance drop far less than the solver resolves. The sign was also wrong: the kit's pfet reports
+   id as the current out of its drain (a clamp feeding a 1 GOhm load
+   read +1.318 nA against the load's 1.319 nA). The array's share of
+   the retention current is now read on the header bench, where the
+   header has a supply of its own, and retention16 prints the array's
+   retention current from the header's devices, which are then off or
+   in saturation, with the whole variant's current in power-down.
+
+6.10 The array's share of the retention current at ff, out of reach
+   The plan asks that the array draw at most a third in retention of
+   what it draws in power-down, at ff, 85 C. The header bench gives the
+   array a supply of its own through the header, and three clamps were
+   run on it at ff, sf and ss (``signoff sim signoff/diem16.toml header
+   --corner ff,sf,ss`` on copies of the project with the clamp changed):
+
+   - a pfet diode of 1/0.25 from vdd: 0.712 at ff, vdda 1.535 V and
+     17.2 nA against 24.2 nA at vdd; 0.943 V at ss and 0.902 V at sf,
+     193 mV and more above the 4-sigma cell's retention voltage. It
+     stands.
+   - a pfet diode of 0.42/1: 0.614 at ff (1.296 V), but 0.774 V at ss
+     and 0.728 V at sf, 24.5 and 28.3 mV of retention margin against
+     the 100 mV row.
+   - two pfet diodes of 1/0.25 in series: 0.521 at ff (1.042 V), but
+     0.301 V at ss and 0.227 V at sf, where all 256 cells were lost.
+
+   An earlier 2/0.15 clamp put vdda at 1.80 V at ff, over the 1.68 V row.
+   Between the three points the ratio falls about 0.37 for each volt of
+   vdda at ff, so a third needs vdda near 0.5 V at ff (by extrapolation,
+   not simulated), while the retention margin needs 0.85 V at ss. Any
+   clamp from vdd sits higher at ff than at ss (lower thresholds at 85 C
+   and 0.36 V more supply outweigh twelve times the load), and a level
+   held at 0.85 V at every corner would give about 0.46 by the same
+   slope. The row stays unmet in signoff/pending with 0.712.
+
+6.11 Precharge on before a write's word line was down
+   modes16 gave modes_precharge_overlap 0.28 ns at ff and 0.12 ns at fs,
+   20 to 40 ps at the end of every write. A write keeps its word line
+   until act falls, and on 32 access gates the line falls about 0.1 ns
+   after act_late, one dlygate4sd1 (0.12 ns at ff, 85 C), while pre_n's
+   buf_8 pulls the precharge on. act_late is now two dlygate4sd1 in
+   series, 0.21 ns at ff and 0.50 ns at ss, -40 C (a deck of the kit
+   cells alone with 5 fF loads, outside CI); dlygate4sd3 stops ngspice
+   at ss on a negative parameter of its high-threshold pfet.
+
+6.12 Retention and power-down points that fell to gmin stepping
+   retention16 at ss first gave 256 cells lost and 544 storage nodes at
+   mid-supply, with 4.2 uA from vdd. The settling run ends 12 ns after pd
+   and ret rise, with vdda still near vdd, so each cell's high node was
+   set to 1.62 V against a 0.94 V retention level; Newton failed, and
+   ngspice's gmin stepping, which drops the nodesets, balanced the cells
+   and 32 periphery nodes. Setting the cells' high nodes to 0.55 vdd, as
+   in the header bench (note 6.8), mended ss but failed the same way at
+   tt (all 256 cells lost), and in power-down it balanced every cell at ss
+   and 156 cells at sf, 52.6 uA and 47.6 uA, in a CI run on 62da499.
+   retention16 now finds vdda's level on the header and array alone first
+   (bench/retention16_level.sp, about 10 s, the cells there at 0.55 vdd),
+   and the whole variant's operating point starts with vdda and the
+   cells' high nodes at that level and the periphery where the settling
+   run left it. standby16 starts from the settled values, which hold
+   vdda at vdd. Neither then needed gmin stepping at any corner.
+
+6.13 A power-down current read while the bitlines drained
+   standby16 first averaged the supply current from 0.2 to 1 us after pd
+   rose, as DIEM's standby bench does, and gave 60.2 nA at ff against
+   81.6 nA at the seeded operating point. pd holds the precharge off, and
+   for microseconds the bitlines' own charge, not vdd, feeds the leakage
+   of the 256 access devices into the cells' low nodes, about 0.65 nA a
+   bitline at ff, 85 C. standby16 now reads the current at an operating
+   point seeded as retention's, which prints storage_near_mid too.
+
+6.14 A wake time that counted the first accesses
+   retention16 first gave retention_wake 17.4 ns at ff, because it took
+   the last time that vdda was more than 20 mV below vdd over the whole
+   run, and the first reads dip vdda by up to 20 mV at ff. The wake time
+   now ends at the first clock edge; the droop of the accesses is the
+   vdda_droop and wake_droop rows' part. The same run gave 1.3 ns.
+
+6.15 DIEM's delay chain on the 16-row column
+   The plan lets the chain's sense loads change for the 16-row bitline.
+   DIEM's chain is kept: the bitline's doubled load slows the split, not
+   the chain, and the split at sae stays above 110 mV at every corner in
+   macro16_rw and in each of read_slice16's 16 samples at sf (README
+   section 8). A later sae would only lengthen the access.
+
+6.16 The first CI runs with DIEM16
+   On 62da499 ``bash .ci/run`` took 48 min 15 s and 299.5 CPU minutes
+   and ended SIGNOFF FAIL for diem16, on the operating points of note
+   6.12; ngspice's time summed to 299.9 minutes, 187 of them DIEM16's.
+   On e83e834 it took 46 min 40 s and 290.9 CPU minutes, with SIGNOFF
+   OPEN for diem16 on array_retention_share alone (README section 7).
+   Both runs are 50 to 60 minutes over the 240 that DIEM and DIEM16 may
+   take together. The split samples on the slice, ``bypass`` and the six
+   runs at a time are in; the levers not yet tried are in README
+   section 7.

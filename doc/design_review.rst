@@ -13,11 +13,11 @@ calculation, with no simulation. A second round (DR11 to DR17) covered the
 drawn array, the model and the self-test engine, and the first cut as
 built. A third round (DR18 to DR22) covered DIEM16, the 16 x 16 variant
 with its retention supply header, the simulation budget and a first start
-from a fresh clone. DR18 to DR21 belong to DIEM16, which is not built yet
-(signoff/pending: variant_16x16); their rows give the fix that the plan
-now holds. Every finding below gives the failing case,
+from a fresh clone. DR18 to DR21 belong to DIEM16, whose rows are in
+signoff/diem16.toml. Every finding below gives the failing case,
 its severity, the fix now in the design and the bench and row that cover it.
-Rows named in lower case are rows of signoff/diem.toml.
+Rows named in lower case are rows of signoff/diem.toml, and for DR18 to
+DR21 of signoff/diem16.toml.
 
 .. list-table::
    :header-rows: 1
@@ -216,36 +216,54 @@ Rows named in lower case are rows of signoff/diem.toml.
        would take far more than the 120 CPU minutes that the 240-minute
        budget leaves it.
      - high
-     - Not built yet. The plan times one corner run of a first DIEM16
-       netlist and one slice sample before its benches are written, runs
-       the split samples on a slice, and keeps every run under 20 CPU
-       minutes. On DIEM, KLU now runs in every transient deck, and with
-       the cheaper settings of design note 3.8 DIEM's whole ``make test``
-       fell from 294.5 to 113.9 CPU minutes.
-     - Not built yet. DIEM's part: the CPU table of README section 7,
-       printed by ``make sim-cost`` in every CI run
+     - One corner run of macro16_rw and one slice sample were timed on a
+       first DIEM16 netlist before the benches were written (design note
+       6.1). The split's 16 samples run on read_slice16, column 0 of the
+       variant with every other block whole, the whole-variant benches use
+       KLU and bypass, and ``make test`` runs DIEM16 six runs at a time for
+       memory. On DIEM, with the cheaper settings of design note 3.8,
+       ``make test`` fell from 294.5 to 113.9 CPU minutes.
+     - The CPU table of README section 7, printed by ``make sim-cost`` in
+       every CI run, with each run's ngspice time and peak memory
    * - DR19
      - With pd high, ret falls 1 ns before pd, and an access 5 ns after pd
        falls finds vdda still about 0.2 V low.
      - medium
-     - Not built yet. The plan times the first access t_wake_ret after
-       the first of pd and ret to fall.
-     - Not built yet (modes16 at every corner)
+     - The first access follows the first of pd and ret to fall by
+       t_wake_ret, 10 ns, in the mode table of the README and the
+       datasheet. The header closes within 3 ns of the fall at every
+       corner.
+     - retention16 at every corner: ret falls 1 ns before pd from the
+       retention operating point, the first edge comes 10 ns after ret
+       falls (retention_wake, wake_read_errors). modes16 at every corner:
+       both orders of the fall, pd and ret rising inside a write and a
+       read, ret toggling with pd low (modes_read_errors, wake_droop)
    * - DR20
      - An operating point with nodesets on the cells alone can leave
        DIEM16's output latches, SR stages and flip-flop slaves at
        mid-supply in retention.
      - medium
-     - Not built yet. The plan seeds every storage node from a short
-       transient before the retention operating point.
-     - Not built yet (retention16 at ff against standby16)
+     - A transient writes and reads a word and raises pd and ret, and
+       every storage node of the variant (cells, kit latches and
+       flip-flops, SR stages: 664 nodes) is set by nodeset from its last
+       point, the cells' high nodes at 0.55 vdd (design note 6.8). The
+       power-down current is read at an operating point seeded the same
+       way, because a transient starts with the bitlines charged.
+     - retention16 and standby16 at every corner: storage_near_mid and
+       standby_near_mid, 0 nodes within 20% of mid-supply. The
+       periphery's current in retention at ff (retention16,
+       periphery_ret_na) against standby16's less the array's power-down
+       current from the header bench: 57.6 nA against
+       57.6 nA at ff in the run on e83e834 (README section 8.1)
    * - DR21
      - DIEM's precharge restores a 16-row bitline of about 22 fF in about
        1.1 ns at ss, over the 1 ns row.
      - low
-     - Not built yet. The plan sizes the pull-ups, equaliser and pre_n
-       buffer for the 16-row column.
-     - Not built yet (precharge on a 16-row column at ss)
+     - diem16_precharge has 1.26 um pull-ups and a 1.0 um equaliser, and
+       pre_n is driven by a buf_8 for 16 columns (design note 6.6).
+     - precharge16 at every corner: bitline_restore on a 16-row column
+       with 15 more columns on pre_n; supply16 at tt with the wider
+       devices
    * - DR22
      - On a fresh clone, ``make``, the README's first command, stopped at
        once because macro_rw needs the drawn array and the default target

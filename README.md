@@ -14,7 +14,8 @@ names, the split at the sense enable over every read and corner is 527 mV
 (sf) to 1,369 mV (ff) against the 110 mV that the error budget needs, the
 falling bitline ends at 0.01 V (sf) to 0.36 V (fs), and the other bitline
 dips 460 to 660 mV below vdd as the amplifiers fire. That swing is a known
-cost in energy (design note 2.11).
+cost in energy (design note 2.11). DIEM16, a 16 x 16 variant with a
+retention header on its array's supply, is given in section 8.
 
 ```
                 +-------------+ clk_g  +--------------+ act  +-----------------+  pre_n  +---------------+
@@ -39,10 +40,12 @@ row names, from `signoff run signoff/diem.toml` and
 `signoff run signoff/diem_array.toml` in the run of `make test` on a clean
 clone of 247dffe with an empty HOME, 2026-12-25 (reports in
 build/signoff/diem/report.json and build/signoff/diem_array/report.json),
-which ended SIGNOFF PASS for both. The commits since change only text, the
-time-outs of macro_rw and modes, and the `make sim-cost` and
-`make power-split` targets, which sign-off does not run. The datasheet, doc/datasheet.rst, gives
-the same figures with the curves and the model's figures at every corner.
+which ended SIGNOFF PASS for both. Since then DIEM's generated netlists
+have changed only in the names of the ring cells and a title line, as
+their generators learned DIEM16's size, and the run of section 7, on
+e83e834 with DIEM16 added, gave the same figure for every row of this
+table. The datasheet, doc/datasheet.rst, gives the same figures with the
+curves and the model's figures at every corner.
 Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf
 (1.62 V, -40 C) and fs (1.62 V, 85 C). In the kit's models sf has the fast
 NMOS and the slow PMOS.
@@ -115,8 +118,8 @@ the macro's hold time in every access and fails bist_bench. In that run
 they gave read_snm_hot_3sigma 46.6 mV, resolve_margin -1.68 ns at fs,
 bist_bench 15 failures, and an LVS mismatch.
 
-Every row of the specification is met. signoff/pending lists only the
-16 x 16 variant, which is later work. DIEM has no
+Every row of DIEM's specification is met. signoff/pending lists one row
+of DIEM16 (section 8). DIEM has no
 feedback amplifier and no self-biased block, so it has no stability or
 start-up figure. The block benches were also run once at the crossings of
 process, supply and temperature that the locked corners leave out, and every
@@ -196,84 +199,228 @@ that every failing item is on the list in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make` | Builds the generated netlists, draws the array and runs macro_rw at tt, printing its figures |
-| `make layout` | Draws the array in Magic into build/layout (GDS and .mag, never committed) |
-| `make test` | What CI runs: checks the generated files, runs pytest, draws the array, then `signoff run` on every configuration in signoff/ |
+| `make layout` | Draws DIEM's and DIEM16's arrays in Magic into build/layout (GDS and .mag, never committed) |
+| `make test` | What CI runs: checks the generated files, runs pytest, draws the arrays, then `signoff run` on every configuration in signoff/, diem16 six runs at a time |
 | `bash .ci/run` | Installs the tools and packages, runs `make test`, prints the wall and CPU time and the table of `make sim-cost`, then signoff/pending |
 | `make sim-cost` | Tabulates ngspice's time, time points and memory for each bench and corner of the last sign-off run of each configuration (scripts/sim_cost.tcl) |
-| `make layout-plot` | Remakes doc/diem_array.png from the GDS |
+| `make layout-plot` | Remakes doc/diem_array.png and doc/diem16_array.png from the GDS |
 | `make crossings` | Runs the block benches at the corner crossings of bench/crossings.toml (doc/crossings.rst) |
 | `make power-split` | Splits the supply current at tt and the standby current at ff by block, on the extracted array |
 | `make model-corners` | Runs model_access at every corner into build/model-corners |
 | `make plots` | Remakes the datasheet's curves in doc/ from the runs that scripts/plots.py starts |
 
 One bench at one corner runs with
-`signoff sim signoff/diem.toml BENCH --corner tt`.
+`signoff sim signoff/diem.toml BENCH --corner tt`, and a DIEM16 bench with
+`signoff sim signoff/diem16.toml BENCH --corner tt`.
 
 ## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | One subcircuit a file. diem_array and diem are typed by scripts/gen_array.tcl and scripts/gen_top.tcl |
-| layout/ | diem_array.tcl, the Magic script that draws the array |
+| spice/ | One subcircuit a file. The arrays (diem_array, diem16_array, diem16_column) and the tops (diem, diem16, diem16_slice) are typed by scripts/gen_array.tcl and scripts/gen_top.tcl with rows and columns as arguments |
+| layout/ | diem_array.tcl, the Magic script that draws either array from its rows and columns |
 | model/ | The real-number model, its access testbench and the block benches that only the model uses |
 | rtl/ | diem_bist.sv, the March C- self-test engine |
 | flow/ | The engine's OpenROAD flow script, its configuration and constraints |
 | bench/ | ngspice testbenches, access schedules (.sched) and the sources typed from them (.stim), crossing configurations |
-| diem/ | Python product code: butterfly margin, ratio check, schedules, whole-macro figures and the model's parameters |
-| signoff/ | diem.toml and diem_array.toml, the locked limits and the pending list |
+| diem/ | Python product code: butterfly margin, ratio check, schedules, whole-macro figures, the model's parameters, DIEM16's retention and power-down points (retention.py) and its header figures (header.py) |
+| signoff/ | diem.toml, diem_array.toml, diem16.toml and diem16_array.toml, the locked limits and the pending list |
 | tests/ | pytest cases, inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | Datasheet with its curves, design review, design notes, crossings record and the array plot |
 
 ## 7 Simulation time
 
-The run that section 1 names took 15 min 27 s of wall time and 113.9 CPU
-minutes (user 111.8, system 2.1: the shell's `times` over `make test` and
-all that it started) on the 8-core AMD EPYC with every core busy, against
-the 120 CPU minutes that DIEM may take in CI (DIEM architecture, section
-5.5). No ngspice run took more than 5.1 minutes or held more than 1,345 MB.
-The table is
-`make sim-cost` of that run: for each bench, the elapsed time that ngspice
-prints at the end of every deck (`rusage all`), summed over the bench's
-runs. Each run has one thread, so with every core busy this is close to
-its CPU time; it counts a run that waits for a core as well. Command
-benches count the decks that they start, and the planted faults their
-reruns.
+The run of `bash .ci/run` on a clean clone of e83e834 with an empty HOME,
+2026-12-26, which ended SIGNOFF PASS for diem, diem_array and
+diem16_array and SIGNOFF OPEN for diem16 (its one failing row is on
+signoff/pending), took 46 min 40 s of wall time and 290.9 CPU minutes
+(user 286.0, system 4.9: the shell's `times` over `make test` and all that
+it started) on the 8-core AMD EPYC with every core busy. That is 51
+minutes over the 240 CPU minutes that DIEM and DIEM16 may take together
+(DIEM architecture, section 5.5): DIEM took 106.4 minutes (diem and
+diem_array) and DIEM16 184.8 (diem16 and diem16_array). No run took more
+than 12.5 minutes (macro16_rw at tt, within the 20-minute limit)
+or held more than 2,937 MB, so the six DIEM16 runs that `make test` lets
+run at once peak near 18 GB. The table is `make sim-cost` of that run:
+for each bench, the elapsed time that ngspice prints at the end of every
+deck (`rusage all`), summed over the bench's runs. Each run has one
+thread, so with every core busy this is close to its CPU time; it counts
+a run that waits for a core as well. Command benches count the decks
+that they start, and the planted faults their reruns.
 
-| Configuration | Bench | Runs | Minutes | Longest run, minutes | Peak MB |
+| Configuration | Bench | Runs | CPU min | Longest run min | Peak MB |
 |---|---|---|---|---|---|
-| diem | bist_bench | 7 | 3.8 | 1.3 | 1264 |
-| diem | decoder | 5 | 1.6 | 0.3 | 762 |
+| diem | bist_bench | 7 | 3.7 | 1.3 | 1264 |
+| diem | decoder | 5 | 1.3 | 0.3 | 762 |
 | diem | delay_chain | 5 | 0.2 | 0.0 | 117 |
-| diem | disturb | 5 | 2.8 | 0.6 | 155 |
-| diem | faults/bist_rising_launch/bist_bench | 7 | 2.6 | 1.0 | 1264 |
-| diem | faults/latch_at_unit_length/sa_resolve | 5 | 1.9 | 0.4 | 359 |
-| diem | faults/pulldown_like_access/snm | 100 | 1.4 | 0.0 | 38 |
-| diem | macro_rw | 6 | 26.9 | 5.1 | 1285 |
-| diem | model_access | 7 | 4.5 | 1.6 | 1264 |
-| diem | modes | 5 | 13.4 | 2.9 | 1333 |
-| diem | precharge | 5 | 0.3 | 0.1 | 185 |
-| diem | read_path | 16 | 18.1 | 1.4 | 1262 |
+| diem | disturb | 5 | 3.0 | 0.6 | 155 |
+| diem | faults/bist_rising_launch/bist_bench | 7 | 2.6 | 0.9 | 1264 |
+| diem | faults/latch_at_unit_length/sa_resolve | 5 | 2.0 | 0.4 | 359 |
+| diem | faults/pulldown_like_access/snm | 100 | 1.5 | 0.0 | 38 |
+| diem | macro_rw | 6 | 23.5 | 4.4 | 1285 |
+| diem | model_access | 7 | 3.8 | 1.4 | 1264 |
+| diem | modes | 5 | 11.9 | 2.8 | 1333 |
+| diem | precharge | 5 | 0.2 | 0.1 | 185 |
+| diem | read_path | 16 | 16.5 | 1.4 | 1262 |
 | diem | retention | 1 | 0.7 | 0.7 | 1345 |
-| diem | sa_offset | 100 | 17.3 | 0.3 | 295 |
-| diem | sa_resolve | 5 | 2.0 | 0.4 | 359 |
-| diem | snm | 210 | 2.8 | 0.0 | 38 |
-| diem | standby | 5 | 3.6 | 1.0 | 1270 |
-| diem | standby_clocked | 10 | 7.8 | 1.2 | 1270 |
-| diem | supply_current | 1 | 2.5 | 2.5 | 1262 |
+| diem | sa_offset | 100 | 16.2 | 0.2 | 295 |
+| diem | sa_resolve | 5 | 1.8 | 0.4 | 359 |
+| diem | snm | 210 | 2.9 | 0.0 | 38 |
+| diem | standby | 5 | 3.4 | 1.0 | 1270 |
+| diem | standby_clocked | 10 | 6.9 | 0.9 | 1270 |
+| diem | supply_current | 1 | 2.4 | 2.4 | 1262 |
 | diem | write_driver | 5 | 0.1 | 0.0 | 113 |
-| diem | write_margin | 10 | 1.5 | 0.2 | 184 |
-| diem_array | array_split | 3 | 0.5 | 0.2 | 540 |
-| all | | 523 | 116.4 | 5.1 | 1345 |
+| diem | write_margin | 10 | 1.4 | 0.1 | 184 |
+| diem16 | decoder16 | 5 | 11.4 | 2.5 | 2061 |
+| diem16 | faults/clamp_gate_on_vss/header | 2 | 0.6 | 0.5 | 1600 |
+| diem16 | header | 10 | 3.7 | 0.6 | 1600 |
+| diem16 | macro16_rw | 6 | 65.0 | 12.5 | 2924 |
+| diem16 | modes16 | 5 | 33.8 | 7.4 | 2928 |
+| diem16 | precharge16 | 5 | 0.4 | 0.1 | 290 |
+| diem16 | read_slice16 | 16 | 25.0 | 1.7 | 1454 |
+| diem16 | retention16 | 15 | 18.1 | 2.9 | 2937 |
+| diem16 | sa_resolve16 | 5 | 4.4 | 1.0 | 686 |
+| diem16 | standby16 | 10 | 13.9 | 3.1 | 2937 |
+| diem16 | supply16 | 1 | 6.1 | 6.1 | 2872 |
+| diem16 | write_driver16 | 5 | 0.3 | 0.1 | 272 |
+| diem16_array | array_split16 | 3 | 2.1 | 0.7 | 1624 |
+| diem_array | array_split | 3 | 0.4 | 0.1 | 540 |
+| all | | 611 | 291.0 | 12.5 | 2937 |
 
-The same work costs a different CPU time from run to run on this machine.
-Two runs of `bash .ci/run` on clean clones of 5844303 and 5ac6871, which
-gave the same figures as the run above, took 14 min 40 s with 106.9 CPU
-minutes and 16 min 41 s with 121.5 CPU minutes (ngspice's time summed to
-108.9 and 124.2 minutes). The 120-minute aim is met in two of these three
-runs and missed by 1.5 minutes in the third.
+What each lever gave on DIEM16 (design notes 6.1 to 6.3): the split's 16
+mismatch samples run on read_slice16 in 25.0 minutes, where 16 runs of
+the whole variant at macro16_rw's 10.8 minutes a run would take about
+173; `bypass` took 24% off a macro16_rw run at tt; an operating point
+solved without the 512 .ic nodes saved 59 s of a 997 s run at tt and is
+not used. Not tried yet: one settling run for standby16 and retention16,
+which each spend 1.8 minutes a run on the same transient (9.2 minutes
+over the five corners), and cheaper schedules for macro16_rw and
+modes16, whose six and five runs hold 98.8 minutes. DIEM's part is
+within the 120 minutes it may take. Design notes 3.8 and 3.10 give the
+earlier runs of DIEM alone.
 
-Design note 3.8 gives the run before this one (294.5 CPU minutes), what
-each cheaper setting gained and what it moved; note 3.10 gives older runs.
-signoff/diem.toml gives macro_rw and modes a time-out of 20 minutes a run.
-model_access and bist_bench each run their seven block benches three at a
-time, because the two whole-macro runs among them hold over 1 GB each.
+## 8 DIEM16
+
+DIEM16 holds 256 bits as 16 words of 16 bits. It keeps DIEM's bitcell,
+write driver, sense amplifier, delay chain and timing scheme, with a
+4-bit address, 16-bit data and one more input, ret. Its array runs from
+its own rail, vdda, which a header joins to vdd in every mode but
+retention. In retention the header's switch opens and a clamp holds vdda
+where the clamp's current meets the array's leakage, above the cell's
+data-retention voltage at every corner.
+
+```
+ vdd --+-----------------------------------------------------+
+       |                                                     |  periphery on vdd:
+   +---+------------+  vdda   +---------------------------+  |  diem16_control (4 address,
+   | diem_header    |-------->| diem16_array 16x16 6T     |  |  16 data flip-flops, 16 output
+   | switch 40/0.25 |         | + ring of 68 dummies      |  |  latches), diem_delay_chain,
+   | clamp 1/0.25   |         +---------------------------+  |  diem16_decoder (4-to-16),
+   +---+------------+              ^ wl0..15   | bl, blb x16 |  diem16_precharge, write
+       | sleep = pd & ret,         |           v             |  drivers and sense amplifiers
+       | held off while an access runs                       |  x16
+```
+
+| Port | Dir | Width | Function |
+|---|---|---|---|
+| clk, cs, pd, we | in | 1 | as DIEM |
+| ret | in | 1 | with pd high, selects retention |
+| addr | in | 4 | word address |
+| din | in | 16 | write data |
+| dout | out | 16 | read data, held in kit latches |
+| vdd, vss | supply | | 1.62 to 1.98 V |
+
+| pd | ret | Mode | Array supply | Back to an access |
+|---|---|---|---|---|
+| 0 | any | active | vdd through the header | |
+| 1 | 0 | power-down, as DIEM | vdd | t_wake = 5 ns after pd falls |
+| 1 | 1 | retention | vdda on the clamp | t_wake_ret = 10 ns after the first of pd and ret to fall |
+
+ret is honoured only while pd is high, and sleep rises only once no access
+runs, so pd and ret rising inside an access leave it whole. Either pd or
+ret falling closes the header, and the first access must follow the first
+of the two falls by t_wake_ret.
+
+### 8.1 Results
+
+The table gives the worst figure of each row over the corners that it
+names, from `signoff run signoff/diem16.toml -j 6` and
+`signoff run signoff/diem16_array.toml` in
+the run of `bash .ci/run` on a clean clone of e83e834 with an empty HOME,
+2026-12-26 (reports in build/signoff/diem16/report.json and
+build/signoff/diem16_array/report.json). It ended SIGNOFF OPEN for diem16,
+whose one failing row is on signoff/pending, and SIGNOFF PASS for
+diem16_array; the commits since change only text. Every whole-variant
+bench simulates the extracted 16 x 16 array with the schematic
+periphery; the header bench the schematic header on the extracted array;
+read_slice16 the schematic column 0 with the extracted bitline wire
+(10.4 fF) and the other 15 columns' word-line load (15.6 fF a line);
+decoder16 the extracted array; the other block benches a schematic
+16-row column with the extracted bitline wire. Rows marked locked are
+the specification's (signoff/diem16.limits.toml).
+
+| Row | Limit | Figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_tt, function (locked) | 0 bits read wrong | 0 | every corner | extracted array | met |
+| read_disturb (locked) | 0 cells flipped | 0 | every corner | extracted array | met |
+| read_access (locked) | at most 5 ns | 3.81 ns | ss, -40 C | extracted array | met |
+| read_access_hot (locked) | at most 5 ns | 3.81 ns | ss, 85 C | extracted array | met |
+| bitline_split (locked) | at least 110 mV | 306 mV | sf | extracted array | met |
+| standby_current (locked) | at most 1000 nA | 81.8 nA | ff | extracted array | met |
+| standby_current_stretch (locked) | at most 300 nA | 81.8 nA | ff | extracted array | stretch, met |
+| retention_mode (locked) | 0 cells lost | 0 | every corner | extracted array | met |
+| retention_current_stretch (locked) | at most 300 nA | 74.9 nA | ff | extracted array | stretch, met |
+| dout_glitches, precharge_overlap | 0 | 0 | every corner | extracted array | met |
+| en_wl_margin | at least 0 ns | 0.20 ns | ff | extracted array | met |
+| vdda_droop | at most 50 mV | 41.4 mV | ff | extracted array | met |
+| split_low_end | at least 110 mV | 128 mV | sf, worst of 16 samples | slice: schematic column, extracted wire | met |
+| supply_current | at most 160 uA | 147.7 uA | tt | extracted array | met |
+| modes_read_errors, modes_flipped_cells, modes_dout_glitches | 0 | 0 | every corner | extracted array | met |
+| late_active, modes_precharge_overlap | 0 ns | 0 ns | every corner | extracted array | met |
+| wake_droop | at most 50 mV | 14.0 mV | ff | extracted array | met |
+| storage_near_mid, standby_near_mid | 0 nodes | 0 | every corner, retention and power-down | extracted array | met |
+| wake_read_errors | 0 | 0 | every corner | extracted array | met |
+| retention_wake (t_wake_ret) | at most 10 ns | 2.61 ns | sf | extracted array | met |
+| retention_margin | at least 100 mV | 193 mV | ss | header on the extracted array, 4-sigma cell | met |
+| retention_level_ff | at most 1.68 V | 1.535 V | ff | header on the extracted array | met |
+| header_wake | at most 10 ns | 2.19 ns | sf | header on the extracted array | met |
+| array_retention_share | at most 0.333 | 0.712 | ff | header on the extracted array | not met, in signoff/pending |
+| wl_rise | at most 0.8 ns | 0.63 ns | ss | extracted array | met |
+| wl_fall | at most 0.5 ns | 0.43 ns | ss | extracted array | met |
+| wrong_lines | 0 | 0 | every corner | extracted array | met |
+| bitline_restore | at most 1 ns | 0.54 ns | ss | schematic, extracted wire | met |
+| write_ok | at least 1 | 1 | every corner | schematic, extracted wire | met |
+| write_time | at most 1 ns | 0.31 ns | fs | schematic, extracted wire | met |
+| resolve_margin | at least 0 ns | 0.071 ns | ff | schematic, extracted wire | met |
+| split_time (diem16_array) | at most 0.5 ns | 0.070 ns | ss | extracted array | met |
+| array_area (diem16_array) | at most 3400 um2 | 3378.1 um2 | drawn | layout | met |
+
+The drawn 16 x 16 array passes DRC (zero errors) and LVS (1944 devices
+and 50 ports match). Two planted faults are caught: the retention clamp's
+gate tied to vss (tests/faults/clamp_gate_on_vss.patch) holds vdda at
+1.98 V at ff and fails retention_level_ff, and DIEM's bitline via left out
+of the drawn cell fails LVS on the 16 x 16 array too.
+
+array_retention_share is the one row not met: the array draws 17.2 nA on
+the clamp at ff against 24.2 nA at vdd. Design note 6.10 gives the three
+clamps tried and why no clamp from vdd can meet it while the retention
+margin holds at ss. At ff the periphery draws 57.6 nA in retention
+(retention16: 74.9 nA from vdd less the array's 17.2 nA through the
+header), and 57.6 nA in power-down (standby16's 81.8 nA less the array's
+24.2 nA on the header bench), so the seeded operating points leave no
+latch at mid-supply (DR20).
+
+### 8.2 Drawn array
+
+`make layout` draws the 16 x 16 array with the same script and cell as
+DIEM's, with a ring of 68 dummy cells (build/layout/diem16_array.gds).
+
+| Item | Value |
+|---|---|
+| Cell pitch | 3.07 x 3.37 um (10.35 um2), as DIEM |
+| Array with ring (diem16_array.area_um2) | 3378.1 um2, against at most 3,400 um2 |
+| Word-line wiring, extracted | 15.6 fF (32 access gates) |
+| Bitline wiring, extracted | 10.4 fF (16 access drains) |
+| vdda wiring, extracted | 535 fF |
+
+![Drawn 16 x 16 array](doc/diem16_array.png)
