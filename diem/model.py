@@ -139,16 +139,21 @@ def prepare(deck, header, netlist, cells):
     return "\n".join(text) + "\n"
 
 
-def start(name, deck, folder, header, netlist, cells):
-    """Starts one block bench in a folder of its own."""
+def launch(name, text, folder):
+    """Starts ngspice on a deck given as text, in a folder of its own."""
     folder = os.path.join(folder, name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
-        handle.write(prepare(deck, header, netlist, cells))
+        handle.write(text)
     log = open(os.path.join(folder, f"{name}.log"), "w")
     process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                                stdout=log, stderr=subprocess.STDOUT)
     return process, log
+
+
+def start(name, deck, folder, header, netlist, cells):
+    """Starts one block bench in a folder of its own."""
+    return launch(name, prepare(deck, header, netlist, cells), folder)
 
 
 def finish(name, process, log):

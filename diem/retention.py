@@ -2,11 +2,10 @@
 # retention.py  retention, wake-up and power-down of DIEM16 from seeded points
 # =============================================================
 import os
-import subprocess
 import sys
 
 from diem import macro
-from diem.model import ROOT, command, environment, finish, prepare, require, start
+from diem.model import ROOT, command, defined_cells, environment, finish, launch, prepare, require, start
 from diem.schedule import end_of, read_schedule
 from diem.waves import BenchError, read_table, signal
 
@@ -164,6 +163,14 @@ def save_lines(nodes):
     return lines
 
 
+def end_control(lines, data):
+    """A control block's lines, closed by writing every saved vector to
+    data and printing ngspice's time and memory."""
+    lines = lines + ["set wr_singlescale", "set wr_vecnames", f"wrdata {data} all",
+                     "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def wake_control(nodes, currents, stop):
     """The control block of the wake deck. The transient starts from the
     retention operating point, so its first time point gives the retention
@@ -182,13 +189,8 @@ def wake_control(nodes, currents, stop):
               "let vdda_ret_v = v(xdut.vdda)[0]",
               'echo "vdda_ret_v = $&vdda_ret_v"',
               'echo "array_ret_na = $&array_ret_na"',
-              'echo "total_ret_na = $&total_ret_na"',
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "wrdata retention16_wake.dat all",
-              "rusage all",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+              'echo "total_ret_na = $&total_ret_na"']
+    return end_control(lines, "retention16_wake.dat")
 
 
 def standby_control(nodes, vdd):
@@ -205,13 +207,8 @@ def standby_control(nodes, vdd):
               f"alter @v_pd[pwl] = [ 0 {vdd:g} 1e-9 {vdd:g} ]",
               "tran 20p 2n 0 1n",
               "let total_pd_na = -1e9 * i(vdd_macro)[0]",
-              'echo "total_pd_na = $&total_pd_na"',
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "wrdata standby16_op.dat all",
-              "rusage all",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+              'echo "total_pd_na = $&total_pd_na"']
+    return end_control(lines, "standby16_op.dat")
 
 
 # -------------------------------------------------------------
@@ -275,14 +272,7 @@ def wake_time(table, vdd, start, stop):
 # -------------------------------------------------------------
 def run_deck(name, text, folder):
     """Runs a deck given as text in a folder of its own under folder."""
-    os.makedirs(os.path.join(folder, name), exist_ok=True)
-    path = os.path.join(folder, name, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = open(os.path.join(folder, name, f"{name}.log"), "w")
-    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=os.path.dirname(path),
-                               stdout=log, stderr=subprocess.STDOUT)
-    return finish(name, process, log)
+    return finish(name, *launch(name, text, folder))
 
 
 def settle(folder, header, netlist, cells, nodes):
@@ -313,7 +303,7 @@ def array_level(folder, header, netlist, cells, state, nodes, vdd):
 
 def retention16():
     folder, header, netlist, vdd = environment()
-    cells = set(subcircuits(netlist))
+    cells = defined_cells(netlist)
     _, _, settle_schedule = SETTLE
     wake_name, wake_deck, wake_schedule = WAKE
 
@@ -373,7 +363,7 @@ def standby16():
     microseconds after pd rises. The deck is the wake deck's circuit with
     pd high and ret low from the start."""
     folder, header, netlist, vdd = environment()
-    cells = set(subcircuits(netlist))
+    cells = defined_cells(netlist)
     _, _, settle_schedule = SETTLE
     _, wake_deck, _ = WAKE
     name = "standby16_op"
