@@ -12,7 +12,7 @@ GENERATED := spice/diem_array.spice spice/diem.spice bench/checkerboard.ic \
              bench/checkerboard16_column.ic bench/checkerboard16_column_inverse.ic \
              $(SCHEDULES:%=bench/%.stim)
 
-.PHONY: all generated check-generated pytest signoff test clean layout layout-plot power-split crossings plots \
+.PHONY: all generated check-generated pytest signoff test clean layout layout-plot wire-cap power-split crossings plots \
         model-corners sim-cost
 
 all: generated layout
@@ -121,6 +121,14 @@ build/layout/diem16_array.gds: layout/diem_array.tcl spice/diem_bitcell.spice
 	test -s $@
 
 layout-plot: doc/diem_array.png doc/diem16_array.png
+
+# Capacitance per micrometre of the periphery's planned wires, which the
+# blocks' wire estimates use. Magic exits 0 after a script error.
+wire-cap:
+	rm -f build/wire_cap/wire_cap.txt
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wire_cap.tcl </dev/null
+	test -s build/wire_cap/wire_cap.txt
+	cat build/wire_cap/wire_cap.txt
 
 doc/%_array.png: build/layout/%_array.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@

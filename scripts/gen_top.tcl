@@ -30,17 +30,39 @@ lassign $argv name rows columns address_bits
 set top [file join [file dirname [info script]] ..]
 
 # Wire loads outside the drawn array (fF). The bitlines and word lines
-# inside the array come from its extraction, so only their runs from the
-# array's edge to the column circuits and to the word-line drivers are
-# estimated here. The column rails grow with the number of columns.
-set wire_bl   1
-set wire_wl   1
-set wire_sae  [expr {15 * $columns / 8}]
-set wire_pre  [expr {15 * $columns / 8}]
+# inside the array come from its extraction, so only their bridges over
+# the ring to the column circuits and to the word-line drivers are
+# estimated here. The rails and the lines to and from the control are
+# metal2 (0.149 fF/um, make wire-cap), with lengths from the floorplan:
+# the control sits beside the write-driver and sense strips, the decoder
+# above it and the chain above the decoder, the precharge strip across
+# the array's far edge.
+set wire_bl     1
+set wire_wl     1
+set metal2      0.149
+set cell_width  3.07
+set cell_height 3.37
+set strip_width [expr {$columns * $cell_width}]
+set array_height [expr {($rows + 2) * $cell_height}]
+set wire_length [dict create \
+    pre_n   [expr {$array_height + 12 + $strip_width}] \
+    sae     [expr {5 + $strip_width}] \
+    wen     [expr {5 + $strip_width}] \
+    en_wl   10 \
+    addr_q  10 \
+    tap     [expr {$rows * $cell_height + 5}]]
+
+# the control's own clock net and its line to the chain
 set wire_clk  10
 
 # bitline wire inside the drawn 16 x 16 array (extracted), for a slice
 set wire_array_bl 10.4
+
+proc wire {name net length} {
+    global metal2
+    return [format "%-12s %-9s vss %6.2ff \$ %.0f um metal2" $name $net \
+                [expr {$length * $metal2}] $length]
+}
 
 proc seq {prefix count} {
     set names {}
@@ -131,8 +153,24 @@ if {$variant ne ""} {
 for {set r 0} {$r < $rows} {incr r} {
     puts $out "cw_wl$r wl$r vss ${wire_wl}f"
 }
-puts $out "cw_sae sae vss ${wire_sae}f"
-puts $out "cw_pre pre_n vss ${wire_pre}f"
-puts $out "cw_clk clk_g vss ${wire_clk}f"
+puts $out ""
+puts $out "* rails and lines to and from the control"
+foreach net {pre_n sae wen} {
+    puts $out [wire cw_$net $net [dict get $wire_length $net]]
+}
+puts $out [wire cw_en_wl en_wl [dict get $wire_length en_wl]]
+for {set b 0} {$b < $address_bits} {incr b} {
+    puts $out [wire cw_addr_q$b addr_q$b [dict get $wire_length addr_q]]
+}
+foreach net {tap_wl tap_cut tap_sae done} {
+    puts $out [wire cw_$net $net [dict get $wire_length tap]]
+}
+for {set c 0} {$c < $columns} {incr c} {
+    puts $out [wire cw_din_q$c din_q$c [expr {6.5 + $c * $cell_width}]]
+}
+for {set c 0} {$c < $columns} {incr c} {
+    puts $out [wire cw_sa$c sa$c [expr {4.5 + $c * $cell_width}]]
+}
+puts $out "cw_clk       clk_g     vss  ${wire_clk}f"
 puts $out ".ends $name"
 close $out

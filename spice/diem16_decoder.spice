@@ -233,4 +233,85 @@ xdrive_n14   wl14      row14_b   vss       vss  sky130_fd_pr__nfet_01v8 w=3    l
 xdrive_p14   wl14      row14_b   vdd       vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.25 ad=2.32  as=2.32  pd=16.6 ps=16.6 $ 32 access gates and their wire, long for leakage
 xdrive_n15   wl15      row15_b   vss       vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ word-line fall, 0.43 ns from en_wl at ss
 xdrive_p15   wl15      row15_b   vdd       vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.25 ad=2.32  as=2.32  pd=16.6 ps=16.6 $ 32 access gates and their wire, long for leakage
+
+* ------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------
+* Each net's planned length times the extracted capacitance per um of its
+* layer (make wire-cap: li1 0.126, metal1 0.147 fF/um). The group goes
+* when the decoder is drawn, because LVS refuses ideal elements.
+cw_gated0    gated0    vss  1.47f $ 10 um metal1, to two predecoder gates
+cw_gated0_b  gated0_b  vss  1.47f $ 10 um metal1, to two predecoder gates
+cw_gated1    gated1    vss  1.47f $ 10 um metal1, to two predecoder gates
+cw_gated1_b  gated1_b  vss  1.47f $ 10 um metal1, to two predecoder gates
+cw_gated2    gated2    vss  1.47f $ 10 um metal1, to two predecoder gates
+cw_gated2_b  gated2_b  vss  1.47f $ 10 um metal1, to two predecoder gates
+cw_gated3    gated3    vss  1.47f $ 10 um metal1, to two predecoder gates
+cw_gated3_b  gated3_b  vss  1.47f $ 10 um metal1, to two predecoder gates
+cw_addr0_t   addr0_t   vss  0.50f $ 4 um li1, inverter to its gate
+cw_addr0_b   addr0_b   vss  0.50f $ 4 um li1, inverter to its gate
+cw_addr1_t   addr1_t   vss  0.50f $ 4 um li1, inverter to its gate
+cw_addr1_b   addr1_b   vss  0.50f $ 4 um li1, inverter to its gate
+cw_addr2_t   addr2_t   vss  0.50f $ 4 um li1, inverter to its gate
+cw_addr2_b   addr2_b   vss  0.50f $ 4 um li1, inverter to its gate
+cw_addr3_t   addr3_t   vss  0.50f $ 4 um li1, inverter to its gate
+cw_addr3_b   addr3_b   vss  0.50f $ 4 um li1, inverter to its gate
+cw_en_wl     en_wl     vss  2.35f $ 16 um metal1, along the eight gates
+cw_en_wl_b   en_wl_b   vss  2.35f $ 16 um metal1, along the gates and clamps
+cw_lower0    lower0    vss  7.94f $ 54 um metal1, past sixteen rows
+cw_lower1    lower1    vss  7.94f $ 54 um metal1, past sixteen rows
+cw_lower2    lower2    vss  7.94f $ 54 um metal1, past sixteen rows
+cw_lower3    lower3    vss  7.94f $ 54 um metal1, past sixteen rows
+cw_upper0    upper0    vss  7.94f $ 54 um metal1, past sixteen rows
+cw_upper1    upper1    vss  7.94f $ 54 um metal1, past sixteen rows
+cw_upper2    upper2    vss  7.94f $ 54 um metal1, past sixteen rows
+cw_upper3    upper3    vss  7.94f $ 54 um metal1, past sixteen rows
+cw_lower0_b  lower0_b  vss  0.25f $ 2 um li1, NAND2 to inverter
+cw_lower0_x  lower0_x  vss  0.13f $ 1 um li1, inside the stack
+cw_lower1_b  lower1_b  vss  0.25f $ 2 um li1, NAND2 to inverter
+cw_lower1_x  lower1_x  vss  0.13f $ 1 um li1, inside the stack
+cw_lower2_b  lower2_b  vss  0.25f $ 2 um li1, NAND2 to inverter
+cw_lower2_x  lower2_x  vss  0.13f $ 1 um li1, inside the stack
+cw_lower3_b  lower3_b  vss  0.25f $ 2 um li1, NAND2 to inverter
+cw_lower3_x  lower3_x  vss  0.13f $ 1 um li1, inside the stack
+cw_upper0_b  upper0_b  vss  0.25f $ 2 um li1, NAND2 to inverter
+cw_upper0_x  upper0_x  vss  0.13f $ 1 um li1, inside the stack
+cw_upper1_b  upper1_b  vss  0.25f $ 2 um li1, NAND2 to inverter
+cw_upper1_x  upper1_x  vss  0.13f $ 1 um li1, inside the stack
+cw_upper2_b  upper2_b  vss  0.25f $ 2 um li1, NAND2 to inverter
+cw_upper2_x  upper2_x  vss  0.13f $ 1 um li1, inside the stack
+cw_upper3_b  upper3_b  vss  0.25f $ 2 um li1, NAND2 to inverter
+cw_upper3_x  upper3_x  vss  0.13f $ 1 um li1, inside the stack
+cw_row0_b    row0_b    vss  0.38f $ 3 um li1, NAND2 to driver
+cw_row1_b    row1_b    vss  0.38f $ 3 um li1, NAND2 to driver
+cw_row2_b    row2_b    vss  0.38f $ 3 um li1, NAND2 to driver
+cw_row3_b    row3_b    vss  0.38f $ 3 um li1, NAND2 to driver
+cw_row4_b    row4_b    vss  0.38f $ 3 um li1, NAND2 to driver
+cw_row5_b    row5_b    vss  0.38f $ 3 um li1, NAND2 to driver
+cw_row6_b    row6_b    vss  0.38f $ 3 um li1, NAND2 to driver
+cw_row7_b    row7_b    vss  0.38f $ 3 um li1, NAND2 to driver
+cw_row8_b    row8_b    vss  0.38f $ 3 um li1, NAND2 to driver
+cw_row9_b    row9_b    vss  0.38f $ 3 um li1, NAND2 to driver
+cw_row10_b   row10_b   vss  0.38f $ 3 um li1, NAND2 to driver
+cw_row11_b   row11_b   vss  0.38f $ 3 um li1, NAND2 to driver
+cw_row12_b   row12_b   vss  0.38f $ 3 um li1, NAND2 to driver
+cw_row13_b   row13_b   vss  0.38f $ 3 um li1, NAND2 to driver
+cw_row14_b   row14_b   vss  0.38f $ 3 um li1, NAND2 to driver
+cw_row15_b   row15_b   vss  0.38f $ 3 um li1, NAND2 to driver
+cw_row0_x    row0_x    vss  0.13f $ 1 um li1, inside the stack
+cw_row1_x    row1_x    vss  0.13f $ 1 um li1, inside the stack
+cw_row2_x    row2_x    vss  0.13f $ 1 um li1, inside the stack
+cw_row3_x    row3_x    vss  0.13f $ 1 um li1, inside the stack
+cw_row4_x    row4_x    vss  0.13f $ 1 um li1, inside the stack
+cw_row5_x    row5_x    vss  0.13f $ 1 um li1, inside the stack
+cw_row6_x    row6_x    vss  0.13f $ 1 um li1, inside the stack
+cw_row7_x    row7_x    vss  0.13f $ 1 um li1, inside the stack
+cw_row8_x    row8_x    vss  0.13f $ 1 um li1, inside the stack
+cw_row9_x    row9_x    vss  0.13f $ 1 um li1, inside the stack
+cw_row10_x   row10_x   vss  0.13f $ 1 um li1, inside the stack
+cw_row11_x   row11_x   vss  0.13f $ 1 um li1, inside the stack
+cw_row12_x   row12_x   vss  0.13f $ 1 um li1, inside the stack
+cw_row13_x   row13_x   vss  0.13f $ 1 um li1, inside the stack
+cw_row14_x   row14_x   vss  0.13f $ 1 um li1, inside the stack
+cw_row15_x   row15_x   vss  0.13f $ 1 um li1, inside the stack
 .ends diem16_decoder

@@ -127,4 +127,49 @@ xdrive_n6    wl6       row6_b    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l
 xdrive_p6    wl6       row6_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.25 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ word-line rise, 0.56 ns at ss, long for leakage
 xdrive_n7    wl7       row7_b    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ word-line fall, 0.33 ns at ss
 xdrive_p7    wl7       row7_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.25 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ word-line rise, 0.56 ns at ss, long for leakage
+
+* ------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------
+* Each net's planned length times the extracted capacitance per um of its
+* layer (make wire-cap: li1 0.126, metal1 0.147 fF/um). The group goes
+* when the decoder is drawn, because LVS refuses ideal elements.
+cw_gated0    gated0    vss  3.97f $ 27 um metal1, past eight rows
+cw_gated0_b  gated0_b  vss  3.97f $ 27 um metal1, past eight rows
+cw_gated1    gated1    vss  3.97f $ 27 um metal1, past eight rows
+cw_gated1_b  gated1_b  vss  3.97f $ 27 um metal1, past eight rows
+cw_gated2    gated2    vss  3.97f $ 27 um metal1, past eight rows
+cw_gated2_b  gated2_b  vss  3.97f $ 27 um metal1, past eight rows
+cw_addr0_t   addr0_t   vss  0.50f $ 4 um li1, inverter to its gate
+cw_addr0_b   addr0_b   vss  0.50f $ 4 um li1, inverter to its gate
+cw_addr1_t   addr1_t   vss  0.50f $ 4 um li1, inverter to its gate
+cw_addr1_b   addr1_b   vss  0.50f $ 4 um li1, inverter to its gate
+cw_addr2_t   addr2_t   vss  0.50f $ 4 um li1, inverter to its gate
+cw_addr2_b   addr2_b   vss  0.50f $ 4 um li1, inverter to its gate
+cw_en_wl     en_wl     vss  2.06f $ 14 um metal1, along the six gates
+cw_en_wl_b   en_wl_b   vss  2.06f $ 14 um metal1, along the gates and clamps
+cw_row0_b    row0_b    vss  0.38f $ 3 um li1, NAND3 to driver
+cw_row1_b    row1_b    vss  0.38f $ 3 um li1, NAND3 to driver
+cw_row2_b    row2_b    vss  0.38f $ 3 um li1, NAND3 to driver
+cw_row3_b    row3_b    vss  0.38f $ 3 um li1, NAND3 to driver
+cw_row4_b    row4_b    vss  0.38f $ 3 um li1, NAND3 to driver
+cw_row5_b    row5_b    vss  0.38f $ 3 um li1, NAND3 to driver
+cw_row6_b    row6_b    vss  0.38f $ 3 um li1, NAND3 to driver
+cw_row7_b    row7_b    vss  0.38f $ 3 um li1, NAND3 to driver
+cw_row0_x    row0_x    vss  0.13f $ 1 um li1, inside the stack
+cw_row0_y    row0_y    vss  0.13f $ 1 um li1, inside the stack
+cw_row1_x    row1_x    vss  0.13f $ 1 um li1, inside the stack
+cw_row1_y    row1_y    vss  0.13f $ 1 um li1, inside the stack
+cw_row2_x    row2_x    vss  0.13f $ 1 um li1, inside the stack
+cw_row2_y    row2_y    vss  0.13f $ 1 um li1, inside the stack
+cw_row3_x    row3_x    vss  0.13f $ 1 um li1, inside the stack
+cw_row3_y    row3_y    vss  0.13f $ 1 um li1, inside the stack
+cw_row4_x    row4_x    vss  0.13f $ 1 um li1, inside the stack
+cw_row4_y    row4_y    vss  0.13f $ 1 um li1, inside the stack
+cw_row5_x    row5_x    vss  0.13f $ 1 um li1, inside the stack
+cw_row5_y    row5_y    vss  0.13f $ 1 um li1, inside the stack
+cw_row6_x    row6_x    vss  0.13f $ 1 um li1, inside the stack
+cw_row6_y    row6_y    vss  0.13f $ 1 um li1, inside the stack
+cw_row7_x    row7_x    vss  0.13f $ 1 um li1, inside the stack
+cw_row7_y    row7_y    vss  0.13f $ 1 um li1, inside the stack
 .ends diem_decoder

@@ -186,4 +186,55 @@ xload14     vss      track14  vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=1  
 xinvn14     done     track14  vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xinvp14     done     track14  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
+
+* ------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------
+* Each net's planned length times the extracted capacitance per um of its
+* layer (make wire-cap: li1 0.126, metal1 0.147 fF/um). The group goes
+* when the chain is drawn, because LVS refuses ideal elements.
+cw_in_n      in_n      vss  0.13f $ 1 um li1, input buffer
+cw_run       run       vss  4.41f $ 30 um metal1, past fourteen stack feet and resets
+cw_track1    track1    vss  0.25f $ 2 um li1, stack, reset and inverter
+cw_stack1    stack1    vss  0.13f $ 1 um li1, inside the stack
+cw_stage1    stage1    vss  0.38f $ 3 um li1, to the next stage
+cw_track2    track2    vss  0.25f $ 2 um li1, stack, reset and inverter
+cw_stack2    stack2    vss  0.13f $ 1 um li1, inside the stack
+cw_stage2    stage2    vss  0.38f $ 3 um li1, to the next stage
+cw_track3    track3    vss  0.25f $ 2 um li1, stack, reset and inverter
+cw_stack3    stack3    vss  0.13f $ 1 um li1, inside the stack
+cw_stage3    stage3    vss  0.38f $ 3 um li1, to the next stage
+cw_track4    track4    vss  0.25f $ 2 um li1, stack, reset and inverter
+cw_stack4    stack4    vss  0.13f $ 1 um li1, inside the stack
+cw_stage4    stage4    vss  0.38f $ 3 um li1, to the next stage
+cw_track5    track5    vss  0.25f $ 2 um li1, stack, reset and inverter
+cw_stack5    stack5    vss  0.13f $ 1 um li1, inside the stack
+cw_tap_wl    tap_wl    vss  1.18f $ 8 um metal1, to the chain's edge and the next stage
+cw_track6    track6    vss  0.25f $ 2 um li1, stack, reset and inverter
+cw_stack6    stack6    vss  0.13f $ 1 um li1, inside the stack
+cw_stage6    stage6    vss  0.38f $ 3 um li1, to the next stage
+cw_track7    track7    vss  0.25f $ 2 um li1, stack, reset and inverter
+cw_stack7    stack7    vss  0.13f $ 1 um li1, inside the stack
+cw_tap_cut   tap_cut   vss  1.18f $ 8 um metal1, to the chain's edge and the next stage
+cw_track8    track8    vss  0.25f $ 2 um li1, stack, reset and inverter
+cw_stack8    stack8    vss  0.13f $ 1 um li1, inside the stack
+cw_tap_sae   tap_sae   vss  1.18f $ 8 um metal1, to the chain's edge and the next stage
+cw_track9    track9    vss  0.25f $ 2 um li1, stack, reset and inverter
+cw_stack9    stack9    vss  0.13f $ 1 um li1, inside the stack
+cw_stage9    stage9    vss  0.38f $ 3 um li1, to the next stage
+cw_track10   track10   vss  0.25f $ 2 um li1, stack, reset and inverter
+cw_stack10   stack10   vss  0.13f $ 1 um li1, inside the stack
+cw_stage10   stage10   vss  0.38f $ 3 um li1, to the next stage
+cw_track11   track11   vss  0.25f $ 2 um li1, stack, reset and inverter
+cw_stack11   stack11   vss  0.13f $ 1 um li1, inside the stack
+cw_stage11   stage11   vss  0.38f $ 3 um li1, to the next stage
+cw_track12   track12   vss  0.25f $ 2 um li1, stack, reset and inverter
+cw_stack12   stack12   vss  0.13f $ 1 um li1, inside the stack
+cw_stage12   stage12   vss  0.38f $ 3 um li1, to the next stage
+cw_track13   track13   vss  0.25f $ 2 um li1, stack, reset and inverter
+cw_stack13   stack13   vss  0.13f $ 1 um li1, inside the stack
+cw_stage13   stage13   vss  0.38f $ 3 um li1, to the next stage
+cw_track14   track14   vss  0.25f $ 2 um li1, stack, reset and inverter
+cw_stack14   stack14   vss  0.13f $ 1 um li1, inside the stack
+cw_done      done      vss  1.18f $ 8 um metal1, to the chain's edge and the next stage
 .ends diem_delay_chain

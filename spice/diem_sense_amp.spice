@@ -51,4 +51,19 @@ xbufr  outr vss vss vdd vdd resetn sky130_fd_sc_hd__buf_1
 xsrs   setn   doutb vss vss vdd vdd dout  sky130_fd_sc_hd__nand2_1
 xsrr   resetn dout  vss vss vdd vdd doutb sky130_fd_sc_hd__nand2_1
 
+
+* ------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------
+* Each net's planned length times the extracted capacitance per um of its
+* layer (make wire-cap: li1 0.126, metal1 0.147 fF/um). The group goes
+* when the amplifier is drawn, because LVS refuses ideal elements.
+cw_xl        xl        vss  0.25f $ 2 um li1, input drain to latch
+cw_xr        xr        vss  0.25f $ 2 um li1, input drain to latch
+cw_outl      outl      vss  0.50f $ 4 um li1, latch, resets and buffer
+cw_outr      outr      vss  0.50f $ 4 um li1, latch, resets and buffer
+cw_tail      tail      vss  0.38f $ 3 um li1, tail to input sources
+cw_setn      setn      vss  0.25f $ 2 um li1, buffer to NAND
+cw_resetn    resetn    vss  0.25f $ 2 um li1, buffer to NAND
+cw_doutb     doutb     vss  0.25f $ 2 um li1, NAND to NAND
 .ends diem_sense_amp

@@ -19,4 +19,14 @@ xdata_bl  stack_bl  din_b vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=
 * blb pull-down, writes 1
 xen_blb   blb       wen   stack_blb vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.145 pd=2.58 ps=1.29 $ as bl side
 xdata_blb stack_blb din   vss       vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.29  pd=1.29 ps=2.58 $ as bl side
+
+* ------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------
+* Each net's planned length times the extracted capacitance per um of its
+* layer (make wire-cap: li1 0.126, metal1 0.147 fF/um). The group goes
+* when the write driver is drawn, because LVS refuses ideal elements.
+cw_din_b     din_b     vss  0.25f $ 2 um li1, inverter to data gates
+cw_stack_bl  stack_bl  vss  0.13f $ 1 um li1, inside the stack
+cw_stack_blb stack_blb vss  0.13f $ 1 um li1, inside the stack
 .ends diem_write_driver
