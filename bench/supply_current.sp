@@ -25,16 +25,6 @@ vss       vss       0 0
 .control
 set num_threads=1
 save vdd_macro vdd_macro#branch
-+ @m.xdut.xpre0.xpull_bl.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpre0.xpull_blb.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xpre1.xpull_bl.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpre1.xpull_blb.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xpre2.xpull_bl.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpre2.xpull_blb.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xpre3.xpull_bl.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpre3.xpull_blb.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xpre4.xpull_bl.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpre4.xpull_blb.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xpre5.xpull_bl.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpre5.xpull_blb.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xpre6.xpull_bl.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpre6.xpull_blb.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xpre7.xpull_bl.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpre7.xpull_blb.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xcontrol.xpre_buf.x4.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xcontrol.xpre_buf.x6.msky130_fd_pr__pfet_01v8_hvt[id]
-+ @m.xdut.xcontrol.xpre_buf.x8.msky130_fd_pr__pfet_01v8_hvt[id] @m.xdut.xcontrol.xpre_buf.x9.msky130_fd_pr__pfet_01v8_hvt[id]
 run
 
 * average over the last 8 cycles, 4 reads and 4 writes
@@ -47,31 +37,10 @@ if length(supply) = 0
   quit 1
 end
 
-* bitline charge: the precharge pull-ups draw it from vdd
-let pull = 0 * time
-foreach col 0 1 2 3 4 5 6 7
-  let pull = pull + abs(@m.xdut.xpre{$col}.xpull_bl.msky130_fd_pr__pfet_01v8[id])
-  let pull = pull + abs(@m.xdut.xpre{$col}.xpull_blb.msky130_fd_pr__pfet_01v8[id])
-end
-let drive = abs(@m.xdut.xcontrol.xpre_buf.x4.msky130_fd_pr__pfet_01v8_hvt[id])
-let drive = drive + abs(@m.xdut.xcontrol.xpre_buf.x6.msky130_fd_pr__pfet_01v8_hvt[id])
-let drive = drive + abs(@m.xdut.xcontrol.xpre_buf.x8.msky130_fd_pr__pfet_01v8_hvt[id])
-let drive = drive + abs(@m.xdut.xcontrol.xpre_buf.x9.msky130_fd_pr__pfet_01v8_hvt[id])
-meas tran bitline_avg avg pull from=$&start to=$&stop
-meas tran pre_n_avg avg drive from=$&start to=$&stop
-if length(bitline_avg) = 0 or length(pre_n_avg) = 0
-  echo "error: no precharge current"
-  quit 1
-end
-
 let average_ua = abs(supply) * 1e6
 let energy_pj = abs(supply) * v(vdd_macro)[0] * (stop - start) / cycles * 1e12
-let bitline_pc = bitline_avg * (stop - start) / cycles * 1e12
-let pre_n_pc = pre_n_avg * (stop - start) / cycles * 1e12
 echo "average_ua = $&average_ua"
 echo "energy_per_cycle_pj = $&energy_pj"
-echo "bitline_charge_pc = $&bitline_pc"
-echo "pre_n_charge_pc = $&pre_n_pc"
 rusage all
 .endc
 .end

@@ -181,9 +181,22 @@ def read_columns(table, settings, cycles, half):
 
 def split(table, settings, cycles, half):
     """Smallest bitline split at sae, signed so that a wrong-way split is negative."""
+    return split_and_timing(table, settings, cycles, half)[0]
+
+
+def split_and_timing(table, settings, cycles, half):
+    """Smallest bitline split at sae, and the time from the word line of that
+    read at half supply to sae at half supply, so that a move of the split
+    can be told from a move of the timing."""
     time, _ = table
-    return 1e3 * min(value_at(time, high, fire) - value_at(time, low, fire)
-                     for _, _, _, fire, high, low in read_columns(table, settings, cycles, half))
+    worst = min(read_columns(table, settings, cycles, half),
+                key=lambda read: value_at(time, read[4], read[3]) - value_at(time, read[5], read[3]))
+    index, edge, stop, fire, high, low = worst
+    line = signal(table, f"xdut.wl{cycles[index].address}")
+    rise = first_crossing(time, line, half, edge, stop, +1)
+    if rise is None:
+        raise BenchError(f"word line {cycles[index].address} never rose in read cycle {index}")
+    return 1e3 * (value_at(time, high, fire) - value_at(time, low, fire)), 1e12 * (fire - rise)
 
 
 def bitline_swing(table, settings, cycles, half, vdd):
@@ -332,8 +345,9 @@ def modes(table, settings, cycles, vdd):
 
 def read_path(table, settings, cycles, vdd):
     half = vdd / 2
+    split_mv, wl_to_sae_ps = split_and_timing(table, settings, cycles, half)
     result = {"read_errors": read_errors(table, settings, cycles, half),
-              "split_mv": split(table, settings, cycles, half)}
+              "split_mv": split_mv, "wl_to_sae_ps": wl_to_sae_ps}
     result.update(access(table, settings, cycles, half))
     return result
 
