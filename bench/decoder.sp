@@ -39,7 +39,7 @@ vprobe_addr addr0_drv addr0 0
 * -------------------------------------------------------------
 * Decoder and word-line load
 * -------------------------------------------------------------
-xdec addr0 addr1 addr2 en_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vdd vss diem_decoder
+xdec addr0 addr1 addr2 en_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl_replica vdd vss diem_decoder
 
 .include $ROOT/spice/diem_array.spice
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
@@ -76,10 +76,10 @@ xpre7 pre_n bl7 blb7 vdd diem_precharge
 vidle_high vdd_high 0 {vdd}
 vidle_low  vdd_low  0 {vdd}
 xidle_high vdd_high vdd_high vdd_high vss
-+ idle_high0 idle_high1 idle_high2 idle_high3 idle_high4 idle_high5 idle_high6 idle_high7
++ idle_high0 idle_high1 idle_high2 idle_high3 idle_high4 idle_high5 idle_high6 idle_high7 idle_high_replica
 + vdd_high vss diem_decoder
 xidle_low vss vss vss vss
-+ idle_low0 idle_low1 idle_low2 idle_low3 idle_low4 idle_low5 idle_low6 idle_low7
++ idle_low0 idle_low1 idle_low2 idle_low3 idle_low4 idle_low5 idle_low6 idle_low7 idle_low_replica
 + vdd_low vss diem_decoder
 
 * checkerboard in the cells

@@ -49,7 +49,7 @@ vprobe_addr addr0_drv addr0 0
 * Decoder and word-line load
 * -------------------------------------------------------------
 xdec addr0 addr1 addr2 addr3 en_wl
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl_replica
 + vdd vss diem16_decoder
 
 * The array runs from vdda, which the header ties to vdd in every access.
@@ -105,10 +105,10 @@ xpre15 pre_n bl15 blb15 vdd diem16_precharge
 vidle_high vdd_high 0 {vdd}
 vidle_low  vdd_low  0 {vdd}
 xidle_high vdd_high vdd_high vdd_high vdd_high vss
-+ idle_high0 idle_high1 idle_high2 idle_high3 idle_high4 idle_high5 idle_high6 idle_high7 idle_high8 idle_high9 idle_high10 idle_high11 idle_high12 idle_high13 idle_high14 idle_high15
++ idle_high0 idle_high1 idle_high2 idle_high3 idle_high4 idle_high5 idle_high6 idle_high7 idle_high8 idle_high9 idle_high10 idle_high11 idle_high12 idle_high13 idle_high14 idle_high15 idle_high_replica
 + vdd_high vss diem16_decoder
 xidle_low vss vss vss vss vss
-+ idle_low0 idle_low1 idle_low2 idle_low3 idle_low4 idle_low5 idle_low6 idle_low7 idle_low8 idle_low9 idle_low10 idle_low11 idle_low12 idle_low13 idle_low14 idle_low15
++ idle_low0 idle_low1 idle_low2 idle_low3 idle_low4 idle_low5 idle_low6 idle_low7 idle_low8 idle_low9 idle_low10 idle_low11 idle_low12 idle_low13 idle_low14 idle_low15 idle_low_replica
 + vdd_low vss diem16_decoder
 
 * checkerboard in the cells

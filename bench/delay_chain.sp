@@ -15,7 +15,8 @@ vsense  clk_g in 0
 * ------------------------------------------------------------
 * Chain and its control loads
 * ------------------------------------------------------------
-xchain  in tap_wl tap_cut tap_sae done vdd 0 diem_delay_chain
+* The decoder is left out, so the sense section starts from tap_wl.
+xchain  in tap_wl tap_wl tap_sae done vdd 0 diem_delay_chain
 xwlgate  tap_wl  clk_g 0 0 vdd vdd en_wl   sky130_fd_sc_hd__and2_1
 xsaegate tap_sae clk_g 0 0 vdd vdd sae_raw sky130_fd_sc_hd__and2_1
 xdoneinv done       0 0 vdd vdd done_n  sky130_fd_sc_hd__inv_1

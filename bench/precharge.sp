@@ -60,7 +60,7 @@ xpre4 pre_n vdd vdd vdd diem_precharge
 xpre5 pre_n vdd vdd vdd diem_precharge
 xpre6 pre_n vdd vdd vdd diem_precharge
 xpre7 pre_n vdd vdd vdd diem_precharge
-cwire_pre pre_n vss 15f
+cwire_pre pre_n vss 10.47f
 
 * -------------------------------------------------------------
 * Idle column

@@ -79,7 +79,7 @@ xpre12 pre_n vdd vdd vdd diem16_precharge
 xpre13 pre_n vdd vdd vdd diem16_precharge
 xpre14 pre_n vdd vdd vdd diem16_precharge
 xpre15 pre_n vdd vdd vdd diem16_precharge
-cwire_pre pre_n vss 30f
+cwire_pre pre_n vss 18.15f
 
 * -------------------------------------------------------------
 * Idle column

@@ -23,13 +23,13 @@ xdinoff 0   0 0 vdd vdd din   sky130_fd_sc_hd__buf_2
 * precharge released at 1.1 ns and 4.6 ns, on again between the reads
 vprein  prein 0 pwl(0 0 1n 0 1.1n {vdd} 3.2n {vdd} 3.3n 0 4.5n 0 4.6n {vdd})
 xprebuf prein 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_4
-cprewire pre_n 0 15f
+cprewire pre_n 0 10.47f
 
 * sense enable, prior read then the read under test
 vsaein  saein 0 pwl(0 0 2n 0 2.1n {vdd} 3n {vdd} 3.1n 0 5.4n 0 5.5n {vdd})
 xsaedrv saein 0 0 vdd vdd sae_raw sky130_fd_sc_hd__buf_2
 xsaebuf sae_raw 0 0 vdd vdd sae sky130_fd_sc_hd__buf_8
-csaewire sae 0 15f
+csaewire sae 0 4.40f
 
 * ------------------------------------------------------------
 * Column under test

@@ -26,13 +26,13 @@ xdinoff vss vss vss vdd vdd din   sky130_fd_sc_hd__buf_2
 
 v_pre   prein 0 pwl(0 0 1n 0 1.1n {vdd} 3.2n {vdd} 3.3n 0 4.5n 0 4.6n {vdd})
 xprebuf prein vss vss vdd vdd pre_n sky130_fd_sc_hd__buf_4
-cw_pre  pre_n vss 15f
+cw_pre  pre_n vss 10.47f
 
 * sae as in the control block: a gate into the buf_6 driver
 v_sae   saein 0 pwl(0 0 2n 0 2.1n {vdd} 3n {vdd} 3.1n 0 5.4n 0 5.5n {vdd})
 xsaedrv saein vss vss vdd vdd sae_raw sky130_fd_sc_hd__buf_2
 xsaebuf sae_raw vss vss vdd vdd sae sky130_fd_sc_hd__buf_6
-cw_sae  sae vss 15f
+cw_sae  sae vss 4.40f
 
 * -------------------------------------------------------------
 * Two columns

@@ -30,22 +30,30 @@ xb_din  low_in  vss vss vdd vdd din    sky130_fd_sc_hd__buf_2
 * -------------------------------------------------------------
 xcontrol clk cs pd we addr0 addr1 addr2
 + din din din din din din din din
-+ tap_wl tap_cut tap_sae done sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
++ tap_wl tap_sae done sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
 + clk_g pre_n en_wl wen sae addr_q0 addr_q1 addr_q2
 + din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vss diem_control
-xchain clk_g tap_wl tap_cut tap_sae done vdd vss diem_delay_chain
+xchain clk_g wl_replica tap_wl tap_sae done vdd vss diem_delay_chain
 
 * wire estimates as in the top level
-cw_sae sae   vss 15f
-cw_pre pre_n vss 15f
-cw_clk clk_g vss 10f
+cw_pre_n   pre_n   vss 10.47f
+cw_sae     sae     vss 4.40f
+cw_wen     wen     vss 4.40f
+cw_en_wl   en_wl   vss 1.49f
+cw_addr_q0 addr_q0 vss 1.49f
+cw_addr_q1 addr_q1 vss 1.49f
+cw_addr_q2 addr_q2 vss 1.49f
+cw_tap_wl  tap_wl  vss 4.76f
+cw_tap_sae tap_sae vss 4.76f
+cw_done    done    vss 4.76f
+cw_clk     clk_g   vss 10f
 
 * -------------------------------------------------------------
 * Loads: decoder, precharge, write drivers, amplifiers
 * -------------------------------------------------------------
 * The decoder's word lines are left unloaded: en_wl sees only its gates.
-xdecoder addr_q0 addr_q1 addr_q2 en_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vdd vss diem_decoder
+xdecoder addr_q0 addr_q1 addr_q2 en_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl_replica vdd vss diem_decoder
 
 v_bl   bl  0 pwl(0 {vdd - 0.3} 20n {vdd - 0.3} 20.2n {vdd})
 v_blb  blb 0 pwl(0 {vdd} 20n {vdd} 20.2n {vdd - 0.3})

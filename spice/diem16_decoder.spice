@@ -6,7 +6,7 @@
 * about 80 nA/um at ff, 85 C. While en_wl is low the clamps hold all eight
 * gated lines low, the predecoded lines fall and every word line is driven
 * low, never floating.
-.subckt diem16_decoder addr0 addr1 addr2 addr3 en_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
+.subckt diem16_decoder addr0 addr1 addr2 addr3 en_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl_replica vdd vss
 
 * address inverters
 * The true rail is buffered, so the address flip-flop never sees the
@@ -66,139 +66,162 @@ xlower_na0   lower0_b  gated0_b  lower0_x  vss  sky130_fd_pr__nfet_01v8 w=1.5  l
 xlower_nb0   lower0_x  gated1_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the inverter gate down
 xlower_pa0   lower0_b  gated0_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ on in standby, so minimum length
 xlower_pb0   lower0_b  gated1_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ on in standby, so minimum length
-xlower_in0   lower0    lower0_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls four row gates down for the word-line fall
-xlower_ip0   lower0    lower0_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.25 ad=1.74  as=1.74  pd=12.6 ps=12.6 $ raises four row gates, long for leakage
+xlower_in0   lower0    lower0_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls five row gates down for the word-line fall
+xlower_ip0   lower0    lower0_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.25 ad=1.74  as=1.74  pd=12.6 ps=12.6 $ raises five row gates, long for leakage
 
 xlower_na1   lower1_b  gated0    lower1_x  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the inverter gate down
 xlower_nb1   lower1_x  gated1_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the inverter gate down
 xlower_pa1   lower1_b  gated0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ on in standby, so minimum length
 xlower_pb1   lower1_b  gated1_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ on in standby, so minimum length
-xlower_in1   lower1    lower1_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls four row gates down for the word-line fall
-xlower_ip1   lower1    lower1_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.25 ad=1.74  as=1.74  pd=12.6 ps=12.6 $ raises four row gates, long for leakage
+xlower_in1   lower1    lower1_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls five row gates down for the word-line fall
+xlower_ip1   lower1    lower1_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.25 ad=1.74  as=1.74  pd=12.6 ps=12.6 $ raises five row gates, long for leakage
 
 xlower_na2   lower2_b  gated0_b  lower2_x  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the inverter gate down
 xlower_nb2   lower2_x  gated1    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the inverter gate down
 xlower_pa2   lower2_b  gated0_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ on in standby, so minimum length
 xlower_pb2   lower2_b  gated1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ on in standby, so minimum length
-xlower_in2   lower2    lower2_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls four row gates down for the word-line fall
-xlower_ip2   lower2    lower2_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.25 ad=1.74  as=1.74  pd=12.6 ps=12.6 $ raises four row gates, long for leakage
+xlower_in2   lower2    lower2_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls five row gates down for the word-line fall
+xlower_ip2   lower2    lower2_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.25 ad=1.74  as=1.74  pd=12.6 ps=12.6 $ raises five row gates, long for leakage
 
 xlower_na3   lower3_b  gated0    lower3_x  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the inverter gate down
 xlower_nb3   lower3_x  gated1    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the inverter gate down
 xlower_pa3   lower3_b  gated0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ on in standby, so minimum length
 xlower_pb3   lower3_b  gated1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ on in standby, so minimum length
-xlower_in3   lower3    lower3_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls four row gates down for the word-line fall
-xlower_ip3   lower3    lower3_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.25 ad=1.74  as=1.74  pd=12.6 ps=12.6 $ raises four row gates, long for leakage
+xlower_in3   lower3    lower3_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls five row gates down for the word-line fall
+xlower_ip3   lower3    lower3_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.25 ad=1.74  as=1.74  pd=12.6 ps=12.6 $ raises five row gates, long for leakage
 
 * predecoder, addr3:2
 xupper_na0   upper0_b  gated2_b  upper0_x  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the inverter gate down
 xupper_nb0   upper0_x  gated3_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the inverter gate down
 xupper_pa0   upper0_b  gated2_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ on in standby, so minimum length
 xupper_pb0   upper0_b  gated3_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ on in standby, so minimum length
-xupper_in0   upper0    upper0_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls four row gates down for the word-line fall
-xupper_ip0   upper0    upper0_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.25 ad=1.74  as=1.74  pd=12.6 ps=12.6 $ raises four row gates, long for leakage
+xupper_in0   upper0    upper0_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls five row gates down for the word-line fall
+xupper_ip0   upper0    upper0_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.25 ad=1.74  as=1.74  pd=12.6 ps=12.6 $ raises five row gates, long for leakage
 
 xupper_na1   upper1_b  gated2    upper1_x  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the inverter gate down
 xupper_nb1   upper1_x  gated3_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the inverter gate down
 xupper_pa1   upper1_b  gated2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ on in standby, so minimum length
 xupper_pb1   upper1_b  gated3_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ on in standby, so minimum length
-xupper_in1   upper1    upper1_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls four row gates down for the word-line fall
-xupper_ip1   upper1    upper1_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.25 ad=1.74  as=1.74  pd=12.6 ps=12.6 $ raises four row gates, long for leakage
+xupper_in1   upper1    upper1_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls five row gates down for the word-line fall
+xupper_ip1   upper1    upper1_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.25 ad=1.74  as=1.74  pd=12.6 ps=12.6 $ raises five row gates, long for leakage
 
 xupper_na2   upper2_b  gated2_b  upper2_x  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the inverter gate down
 xupper_nb2   upper2_x  gated3    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the inverter gate down
 xupper_pa2   upper2_b  gated2_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ on in standby, so minimum length
 xupper_pb2   upper2_b  gated3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ on in standby, so minimum length
-xupper_in2   upper2    upper2_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls four row gates down for the word-line fall
-xupper_ip2   upper2    upper2_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.25 ad=1.74  as=1.74  pd=12.6 ps=12.6 $ raises four row gates, long for leakage
+xupper_in2   upper2    upper2_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls five row gates down for the word-line fall
+xupper_ip2   upper2    upper2_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.25 ad=1.74  as=1.74  pd=12.6 ps=12.6 $ raises five row gates, long for leakage
 
 xupper_na3   upper3_b  gated2    upper3_x  vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the inverter gate down
 xupper_nb3   upper3_x  gated3    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the inverter gate down
 xupper_pa3   upper3_b  gated2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ on in standby, so minimum length
 xupper_pb3   upper3_b  gated3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ on in standby, so minimum length
-xupper_in3   upper3    upper3_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls four row gates down for the word-line fall
-xupper_ip3   upper3    upper3_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.25 ad=1.74  as=1.74  pd=12.6 ps=12.6 $ raises four row gates, long for leakage
+xupper_in3   upper3    upper3_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pulls five row gates down for the word-line fall
+xupper_ip3   upper3    upper3_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=6    l=0.25 ad=1.74  as=1.74  pd=12.6 ps=12.6 $ raises five row gates, long for leakage
 
 * row gates
-xrow_na0     row0_b    lower0    row0_x    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ two in series, pulls the driver gate down
-xrow_nb0     row0_x    upper0    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ two in series, pulls the driver gate down
-xrow_pa0     row0_b    lower0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
-xrow_pb0     row0_b    upper0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
+xrow_na0     row0_b    lower0    row0_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
+xrow_nb0     row0_x    upper0    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
+xrow_pa0     row0_b    lower0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pb0     row0_b    upper0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
 
-xrow_na1     row1_b    lower1    row1_x    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ two in series, pulls the driver gate down
-xrow_nb1     row1_x    upper0    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ two in series, pulls the driver gate down
-xrow_pa1     row1_b    lower1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
-xrow_pb1     row1_b    upper0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
+xrow_na1     row1_b    lower1    row1_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
+xrow_nb1     row1_x    upper0    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
+xrow_pa1     row1_b    lower1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pb1     row1_b    upper0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
 
-xrow_na2     row2_b    lower2    row2_x    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ two in series, pulls the driver gate down
-xrow_nb2     row2_x    upper0    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ two in series, pulls the driver gate down
-xrow_pa2     row2_b    lower2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
-xrow_pb2     row2_b    upper0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
+xrow_na2     row2_b    lower2    row2_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
+xrow_nb2     row2_x    upper0    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
+xrow_pa2     row2_b    lower2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pb2     row2_b    upper0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
 
-xrow_na3     row3_b    lower3    row3_x    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ two in series, pulls the driver gate down
-xrow_nb3     row3_x    upper0    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ two in series, pulls the driver gate down
-xrow_pa3     row3_b    lower3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
-xrow_pb3     row3_b    upper0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
+xrow_na3     row3_b    lower3    row3_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
+xrow_nb3     row3_x    upper0    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
+xrow_pa3     row3_b    lower3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pb3     row3_b    upper0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
 
-xrow_na4     row4_b    lower0    row4_x    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ two in series, pulls the driver gate down
-xrow_nb4     row4_x    upper1    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ two in series, pulls the driver gate down
-xrow_pa4     row4_b    lower0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
-xrow_pb4     row4_b    upper1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
+xrow_na4     row4_b    lower0    row4_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
+xrow_nb4     row4_x    upper1    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
+xrow_pa4     row4_b    lower0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pb4     row4_b    upper1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
 
-xrow_na5     row5_b    lower1    row5_x    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ two in series, pulls the driver gate down
-xrow_nb5     row5_x    upper1    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ two in series, pulls the driver gate down
-xrow_pa5     row5_b    lower1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
-xrow_pb5     row5_b    upper1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
+xrow_na5     row5_b    lower1    row5_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
+xrow_nb5     row5_x    upper1    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
+xrow_pa5     row5_b    lower1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pb5     row5_b    upper1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
 
-xrow_na6     row6_b    lower2    row6_x    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ two in series, pulls the driver gate down
-xrow_nb6     row6_x    upper1    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ two in series, pulls the driver gate down
-xrow_pa6     row6_b    lower2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
-xrow_pb6     row6_b    upper1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
+xrow_na6     row6_b    lower2    row6_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
+xrow_nb6     row6_x    upper1    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
+xrow_pa6     row6_b    lower2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pb6     row6_b    upper1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
 
-xrow_na7     row7_b    lower3    row7_x    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ two in series, pulls the driver gate down
-xrow_nb7     row7_x    upper1    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ two in series, pulls the driver gate down
-xrow_pa7     row7_b    lower3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
-xrow_pb7     row7_b    upper1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
+xrow_na7     row7_b    lower3    row7_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
+xrow_nb7     row7_x    upper1    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
+xrow_pa7     row7_b    lower3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pb7     row7_b    upper1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
 
-xrow_na8     row8_b    lower0    row8_x    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ two in series, pulls the driver gate down
-xrow_nb8     row8_x    upper2    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ two in series, pulls the driver gate down
-xrow_pa8     row8_b    lower0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
-xrow_pb8     row8_b    upper2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
+xrow_na8     row8_b    lower0    row8_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
+xrow_nb8     row8_x    upper2    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
+xrow_pa8     row8_b    lower0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pb8     row8_b    upper2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
 
-xrow_na9     row9_b    lower1    row9_x    vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ two in series, pulls the driver gate down
-xrow_nb9     row9_x    upper2    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ two in series, pulls the driver gate down
-xrow_pa9     row9_b    lower1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
-xrow_pb9     row9_b    upper2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
+xrow_na9     row9_b    lower1    row9_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
+xrow_nb9     row9_x    upper2    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
+xrow_pa9     row9_b    lower1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pb9     row9_b    upper2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
 
-xrow_na10    row10_b   lower2    row10_x   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ two in series, pulls the driver gate down
-xrow_nb10    row10_x   upper2    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ two in series, pulls the driver gate down
-xrow_pa10    row10_b   lower2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
-xrow_pb10    row10_b   upper2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
+xrow_na10    row10_b   lower2    row10_x   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
+xrow_nb10    row10_x   upper2    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
+xrow_pa10    row10_b   lower2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pb10    row10_b   upper2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
 
-xrow_na11    row11_b   lower3    row11_x   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ two in series, pulls the driver gate down
-xrow_nb11    row11_x   upper2    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ two in series, pulls the driver gate down
-xrow_pa11    row11_b   lower3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
-xrow_pb11    row11_b   upper2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
+xrow_na11    row11_b   lower3    row11_x   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
+xrow_nb11    row11_x   upper2    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
+xrow_pa11    row11_b   lower3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pb11    row11_b   upper2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
 
-xrow_na12    row12_b   lower0    row12_x   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ two in series, pulls the driver gate down
-xrow_nb12    row12_x   upper3    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ two in series, pulls the driver gate down
-xrow_pa12    row12_b   lower0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
-xrow_pb12    row12_b   upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
+xrow_na12    row12_b   lower0    row12_x   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
+xrow_nb12    row12_x   upper3    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
+xrow_pa12    row12_b   lower0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pb12    row12_b   upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
 
-xrow_na13    row13_b   lower1    row13_x   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ two in series, pulls the driver gate down
-xrow_nb13    row13_x   upper3    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ two in series, pulls the driver gate down
-xrow_pa13    row13_b   lower1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
-xrow_pb13    row13_b   upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
+xrow_na13    row13_b   lower1    row13_x   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
+xrow_nb13    row13_x   upper3    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
+xrow_pa13    row13_b   lower1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pb13    row13_b   upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
 
-xrow_na14    row14_b   lower2    row14_x   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ two in series, pulls the driver gate down
-xrow_nb14    row14_x   upper3    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ two in series, pulls the driver gate down
-xrow_pa14    row14_b   lower2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
-xrow_pb14    row14_b   upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
+xrow_na14    row14_b   lower2    row14_x   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
+xrow_nb14    row14_x   upper3    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
+xrow_pa14    row14_b   lower2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pb14    row14_b   upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
 
-xrow_na15    row15_b   lower3    row15_x   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ two in series, pulls the driver gate down
-xrow_nb15    row15_x   upper3    vss       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ two in series, pulls the driver gate down
-xrow_pa15    row15_b   lower3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
-xrow_pb15    row15_b   upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ on in standby, raises the driver gate for the fall
+xrow_na15    row15_b   lower3    row15_x   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
+xrow_nb15    row15_x   upper3    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
+xrow_pa15    row15_b   lower3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pb15    row15_b   upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+
+* replica row
+* The chain's sense section starts from this row's line, so that sae
+* follows the word line through the same predecoded lines, row gate and
+* driver. Each input of its NAND is four parallel devices on the four
+* lines of one predecoder, one of which rises in each access, so the row
+* fires whatever the address. To the predecoded lines it is a fifth row.
+xrep_na0     rep_b     lower0    rep_x     vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ as a row gate
+xrep_na1     rep_b     lower1    rep_x     vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ as a row gate
+xrep_na2     rep_b     lower2    rep_x     vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ as a row gate
+xrep_na3     rep_b     lower3    rep_x     vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ as a row gate
+xrep_nb0     rep_x     upper0    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ as a row gate
+xrep_nb1     rep_x     upper1    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ as a row gate
+xrep_nb2     rep_x     upper2    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ as a row gate
+xrep_nb3     rep_x     upper3    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ as a row gate
+xrep_pl0     rep_b     lower0    rep_l0    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ four in series, on while the lines are low
+xrep_pl1     rep_l0    lower1    rep_l1    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ four in series, on while the lines are low
+xrep_pl2     rep_l1    lower2    rep_l2    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ four in series, on while the lines are low
+xrep_pl3     rep_l2    lower3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ four in series, on while the lines are low
+xrep_pu0     rep_b     upper0    rep_u0    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ four in series, on while the lines are low
+xrep_pu1     rep_u0    upper1    rep_u1    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ four in series, on while the lines are low
+xrep_pu2     rep_u1    upper2    rep_u2    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ four in series, on while the lines are low
+xrep_pu3     rep_u2    upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ four in series, on while the lines are low
 
 * word-line drivers
 xdrive_n0    wl0       row0_b    vss       vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ word-line fall, 0.43 ns from en_wl at ss
@@ -233,6 +256,16 @@ xdrive_n14   wl14      row14_b   vss       vss  sky130_fd_pr__nfet_01v8 w=3    l
 xdrive_p14   wl14      row14_b   vdd       vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.25 ad=2.32  as=2.32  pd=16.6 ps=16.6 $ 32 access gates and their wire, long for leakage
 xdrive_n15   wl15      row15_b   vss       vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ word-line fall, 0.43 ns from en_wl at ss
 xdrive_p15   wl15      row15_b   vdd       vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.25 ad=2.32  as=2.32  pd=16.6 ps=16.6 $ 32 access gates and their wire, long for leakage
+
+xdrive_n_rep wl_replica rep_b    vss       vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ as a word-line driver
+xdrive_p_rep wl_replica rep_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.25 ad=2.9   as=2.9   pd=20.6 ps=20.6 $ a quarter wider than a row's, for the slower replica NAND
+
+* replica line load
+* The access devices of a row of sixteen cells: in every cell one turns on
+* with its storage node low, here with source and drain on vss, and the
+* other sees both terminals high and stays off.
+xrep_on      vss       wl_replica vss      vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=22.7 ps=22.7 $ sixteen access gates
+xrep_off     vdd       wl_replica vdd      vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=22.7 ps=22.7 $ sixteen access gates
 
 * ------------------------------------------------------------
 * Wire estimates
@@ -314,4 +347,13 @@ cw_row12_x   row12_x   vss  0.13f $ 1 um li1, inside the stack
 cw_row13_x   row13_x   vss  0.13f $ 1 um li1, inside the stack
 cw_row14_x   row14_x   vss  0.13f $ 1 um li1, inside the stack
 cw_row15_x   row15_x   vss  0.13f $ 1 um li1, inside the stack
+cw_rep_b     rep_b     vss   0.38f $ 3 um li1, NAND2 to driver
+cw_rep_x     rep_x     vss   0.13f $ 1 um li1, inside the stack
+cw_rep_l0    rep_l0    vss   0.13f $ 1 um li1, inside the stack
+cw_rep_l1    rep_l1    vss   0.13f $ 1 um li1, inside the stack
+cw_rep_l2    rep_l2    vss   0.13f $ 1 um li1, inside the stack
+cw_rep_u0    rep_u0    vss   0.13f $ 1 um li1, inside the stack
+cw_rep_u1    rep_u1    vss   0.13f $ 1 um li1, inside the stack
+cw_rep_u2    rep_u2    vss   0.13f $ 1 um li1, inside the stack
+cw_replica   wl_replica vss 16.60f $ the word line's extracted 15.6 fF and its 1 fF bridge
 .ends diem16_decoder

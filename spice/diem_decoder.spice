@@ -8,21 +8,21 @@
 * with l=0.25. Every pull-up that can be off in power-down is therefore
 * 0.25 long. While en_wl is low the clamps hold all six gated lines low, so
 * every row gate is off and every word line is driven low, never floating.
-.subckt diem_decoder addr0 addr1 addr2 en_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vdd vss
+.subckt diem_decoder addr0 addr1 addr2 en_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl_replica vdd vss
 
 * address inverters
 * The true rail is buffered as well: a flop output driving its gate and
 * gated line directly dipped below half supply at sf when en_wl opened the
 * gate onto the discharged line.
-xaddr_n0     addr0_b   addr0     vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ charges a gated line and four row gates
+xaddr_n0     addr0_b   addr0     vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ charges a gated line and five row gates
 xaddr_p0     addr0_b   addr0     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ long for standby leakage, twice n
 xaddr_tn0    addr0_t   addr0_b   vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ true rail, as strong as the complement
 xaddr_tp0    addr0_t   addr0_b   vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ long for standby leakage, twice n
-xaddr_n1     addr1_b   addr1     vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ charges a gated line and four row gates
+xaddr_n1     addr1_b   addr1     vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ charges a gated line and five row gates
 xaddr_p1     addr1_b   addr1     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ long for standby leakage, twice n
 xaddr_tn1    addr1_t   addr1_b   vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ true rail, as strong as the complement
 xaddr_tp1    addr1_t   addr1_b   vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ long for standby leakage, twice n
-xaddr_n2     addr2_b   addr2     vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ charges a gated line and four row gates
+xaddr_n2     addr2_b   addr2     vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ charges a gated line and five row gates
 xaddr_p2     addr2_b   addr2     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ long for standby leakage, twice n
 xaddr_tn2    addr2_t   addr2_b   vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ true rail, as strong as the complement
 xaddr_tp2    addr2_t   addr2_b   vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ long for standby leakage, twice n
@@ -54,61 +54,80 @@ xclamp2      gated2    en_wl_b   vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l
 xclamp2_b    gated2_b  en_wl_b   vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls its line low when en_wl falls
 
 * row gates
-xrow_n0a     row0_b    gated0_b  row0_x    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.182 pd=3.1  ps=1.55 $ three in series, pulls the driver gate down
-xrow_n0b     row0_x    gated1_b  row0_y    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.182 as=0.182 pd=1.55 ps=1.55 $ three in series, pulls the driver gate down
-xrow_n0c     row0_y    gated2_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.182 as=0.365 pd=1.55 ps=3.1  $ three in series, pulls the driver gate down
-xrow_p0a     row0_b    gated0_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
-xrow_p0b     row0_b    gated1_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
-xrow_p0c     row0_b    gated2_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
+xrow_n0a     row0_b    gated0_b  row0_x    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ three in series, pulls the driver gate down
+xrow_n0b     row0_x    gated1_b  row0_y    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 pd=1.13 ps=1.13 $ three in series, pulls the driver gate down
+xrow_n0c     row0_y    gated2_b  vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ three in series, pulls the driver gate down
+xrow_p0a     row0_b    gated0_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
+xrow_p0b     row0_b    gated1_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
+xrow_p0c     row0_b    gated2_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
 
-xrow_n1a     row1_b    gated0    row1_x    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.182 pd=3.1  ps=1.55 $ three in series, pulls the driver gate down
-xrow_n1b     row1_x    gated1_b  row1_y    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.182 as=0.182 pd=1.55 ps=1.55 $ three in series, pulls the driver gate down
-xrow_n1c     row1_y    gated2_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.182 as=0.365 pd=1.55 ps=3.1  $ three in series, pulls the driver gate down
-xrow_p1a     row1_b    gated0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
-xrow_p1b     row1_b    gated1_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
-xrow_p1c     row1_b    gated2_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
+xrow_n1a     row1_b    gated0    row1_x    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ three in series, pulls the driver gate down
+xrow_n1b     row1_x    gated1_b  row1_y    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 pd=1.13 ps=1.13 $ three in series, pulls the driver gate down
+xrow_n1c     row1_y    gated2_b  vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ three in series, pulls the driver gate down
+xrow_p1a     row1_b    gated0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
+xrow_p1b     row1_b    gated1_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
+xrow_p1c     row1_b    gated2_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
 
-xrow_n2a     row2_b    gated0_b  row2_x    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.182 pd=3.1  ps=1.55 $ three in series, pulls the driver gate down
-xrow_n2b     row2_x    gated1    row2_y    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.182 as=0.182 pd=1.55 ps=1.55 $ three in series, pulls the driver gate down
-xrow_n2c     row2_y    gated2_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.182 as=0.365 pd=1.55 ps=3.1  $ three in series, pulls the driver gate down
-xrow_p2a     row2_b    gated0_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
-xrow_p2b     row2_b    gated1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
-xrow_p2c     row2_b    gated2_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
+xrow_n2a     row2_b    gated0_b  row2_x    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ three in series, pulls the driver gate down
+xrow_n2b     row2_x    gated1    row2_y    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 pd=1.13 ps=1.13 $ three in series, pulls the driver gate down
+xrow_n2c     row2_y    gated2_b  vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ three in series, pulls the driver gate down
+xrow_p2a     row2_b    gated0_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
+xrow_p2b     row2_b    gated1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
+xrow_p2c     row2_b    gated2_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
 
-xrow_n3a     row3_b    gated0    row3_x    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.182 pd=3.1  ps=1.55 $ three in series, pulls the driver gate down
-xrow_n3b     row3_x    gated1    row3_y    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.182 as=0.182 pd=1.55 ps=1.55 $ three in series, pulls the driver gate down
-xrow_n3c     row3_y    gated2_b  vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.182 as=0.365 pd=1.55 ps=3.1  $ three in series, pulls the driver gate down
-xrow_p3a     row3_b    gated0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
-xrow_p3b     row3_b    gated1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
-xrow_p3c     row3_b    gated2_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
+xrow_n3a     row3_b    gated0    row3_x    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ three in series, pulls the driver gate down
+xrow_n3b     row3_x    gated1    row3_y    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 pd=1.13 ps=1.13 $ three in series, pulls the driver gate down
+xrow_n3c     row3_y    gated2_b  vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ three in series, pulls the driver gate down
+xrow_p3a     row3_b    gated0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
+xrow_p3b     row3_b    gated1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
+xrow_p3c     row3_b    gated2_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
 
-xrow_n4a     row4_b    gated0_b  row4_x    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.182 pd=3.1  ps=1.55 $ three in series, pulls the driver gate down
-xrow_n4b     row4_x    gated1_b  row4_y    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.182 as=0.182 pd=1.55 ps=1.55 $ three in series, pulls the driver gate down
-xrow_n4c     row4_y    gated2    vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.182 as=0.365 pd=1.55 ps=3.1  $ three in series, pulls the driver gate down
-xrow_p4a     row4_b    gated0_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
-xrow_p4b     row4_b    gated1_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
-xrow_p4c     row4_b    gated2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
+xrow_n4a     row4_b    gated0_b  row4_x    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ three in series, pulls the driver gate down
+xrow_n4b     row4_x    gated1_b  row4_y    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 pd=1.13 ps=1.13 $ three in series, pulls the driver gate down
+xrow_n4c     row4_y    gated2    vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ three in series, pulls the driver gate down
+xrow_p4a     row4_b    gated0_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
+xrow_p4b     row4_b    gated1_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
+xrow_p4c     row4_b    gated2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
 
-xrow_n5a     row5_b    gated0    row5_x    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.182 pd=3.1  ps=1.55 $ three in series, pulls the driver gate down
-xrow_n5b     row5_x    gated1_b  row5_y    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.182 as=0.182 pd=1.55 ps=1.55 $ three in series, pulls the driver gate down
-xrow_n5c     row5_y    gated2    vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.182 as=0.365 pd=1.55 ps=3.1  $ three in series, pulls the driver gate down
-xrow_p5a     row5_b    gated0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
-xrow_p5b     row5_b    gated1_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
-xrow_p5c     row5_b    gated2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
+xrow_n5a     row5_b    gated0    row5_x    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ three in series, pulls the driver gate down
+xrow_n5b     row5_x    gated1_b  row5_y    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 pd=1.13 ps=1.13 $ three in series, pulls the driver gate down
+xrow_n5c     row5_y    gated2    vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ three in series, pulls the driver gate down
+xrow_p5a     row5_b    gated0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
+xrow_p5b     row5_b    gated1_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
+xrow_p5c     row5_b    gated2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
 
-xrow_n6a     row6_b    gated0_b  row6_x    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.182 pd=3.1  ps=1.55 $ three in series, pulls the driver gate down
-xrow_n6b     row6_x    gated1    row6_y    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.182 as=0.182 pd=1.55 ps=1.55 $ three in series, pulls the driver gate down
-xrow_n6c     row6_y    gated2    vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.182 as=0.365 pd=1.55 ps=3.1  $ three in series, pulls the driver gate down
-xrow_p6a     row6_b    gated0_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
-xrow_p6b     row6_b    gated1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
-xrow_p6c     row6_b    gated2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
+xrow_n6a     row6_b    gated0_b  row6_x    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ three in series, pulls the driver gate down
+xrow_n6b     row6_x    gated1    row6_y    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 pd=1.13 ps=1.13 $ three in series, pulls the driver gate down
+xrow_n6c     row6_y    gated2    vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ three in series, pulls the driver gate down
+xrow_p6a     row6_b    gated0_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
+xrow_p6b     row6_b    gated1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
+xrow_p6c     row6_b    gated2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
 
-xrow_n7a     row7_b    gated0    row7_x    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.182 pd=3.1  ps=1.55 $ three in series, pulls the driver gate down
-xrow_n7b     row7_x    gated1    row7_y    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.182 as=0.182 pd=1.55 ps=1.55 $ three in series, pulls the driver gate down
-xrow_n7c     row7_y    gated2    vss       vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.182 as=0.365 pd=1.55 ps=3.1  $ three in series, pulls the driver gate down
-xrow_p7a     row7_b    gated0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
-xrow_p7b     row7_b    gated1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
-xrow_p7c     row7_b    gated2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the driver gate up only
+xrow_n7a     row7_b    gated0    row7_x    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ three in series, pulls the driver gate down
+xrow_n7b     row7_x    gated1    row7_y    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 pd=1.13 ps=1.13 $ three in series, pulls the driver gate down
+xrow_n7c     row7_y    gated2    vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ three in series, pulls the driver gate down
+xrow_p7a     row7_b    gated0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
+xrow_p7b     row7_b    gated1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
+xrow_p7c     row7_b    gated2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls the driver gate up only
+
+* replica row
+* The chain's sense section starts from this row's line, so that sae
+* follows the word line through the same gated lines, row gate and driver.
+* Each input of its NAND is a pair on both lines of one address bit, and
+* one line of every pair rises in each access, so the row fires whatever
+* the address. To the gated lines it is a ninth row.
+xrep_n0      rep_b     gated0    rep_x     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ as a row gate
+xrep_n0_b    rep_b     gated0_b  rep_x     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ as a row gate
+xrep_n1      rep_x     gated1    rep_y     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 pd=1.13 ps=1.13 $ as a row gate
+xrep_n1_b    rep_x     gated1_b  rep_y     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.122 pd=1.13 ps=1.13 $ as a row gate
+xrep_n2      rep_y     gated2    vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ as a row gate
+xrep_n2_b    rep_y     gated2_b  vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ as a row gate
+xrep_p0      rep_b     gated0    rep_p0    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a pair in series, on while both lines are low
+xrep_p0_b    rep_p0    gated0_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a pair in series, on while both lines are low
+xrep_p1      rep_b     gated1    rep_p1    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a pair in series, on while both lines are low
+xrep_p1_b    rep_p1    gated1_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a pair in series, on while both lines are low
+xrep_p2      rep_b     gated2    rep_p2    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a pair in series, on while both lines are low
+xrep_p2_b    rep_p2    gated2_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a pair in series, on while both lines are low
 
 * word-line drivers
 xdrive_n0    wl0       row0_b    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ word-line fall, 0.33 ns at ss
@@ -127,6 +146,16 @@ xdrive_n6    wl6       row6_b    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l
 xdrive_p6    wl6       row6_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.25 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ word-line rise, 0.56 ns at ss, long for leakage
 xdrive_n7    wl7       row7_b    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ word-line fall, 0.33 ns at ss
 xdrive_p7    wl7       row7_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.25 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ word-line rise, 0.56 ns at ss, long for leakage
+
+xdrive_n_rep wl_replica rep_b    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as a word-line driver
+xdrive_p_rep wl_replica rep_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=5    l=0.25 ad=1.45  as=1.45  pd=10.6 ps=10.6 $ a quarter wider than a row's, for the slower replica NAND
+
+* replica line load
+* The access devices of a row of eight cells: in every cell one turns on
+* with its storage node low, here with source and drain on vss, and the
+* other sees both terminals high and stays off.
+xrep_on      vss       wl_replica vss      vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=11.4 ps=11.4 $ eight access gates
+xrep_off     vdd       wl_replica vdd      vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=11.4 ps=11.4 $ eight access gates
 
 * ------------------------------------------------------------
 * Wire estimates
@@ -172,4 +201,11 @@ cw_row6_x    row6_x    vss  0.13f $ 1 um li1, inside the stack
 cw_row6_y    row6_y    vss  0.13f $ 1 um li1, inside the stack
 cw_row7_x    row7_x    vss  0.13f $ 1 um li1, inside the stack
 cw_row7_y    row7_y    vss  0.13f $ 1 um li1, inside the stack
+cw_rep_b     rep_b     vss   0.38f $ 3 um li1, NAND3 to driver
+cw_rep_x     rep_x     vss   0.13f $ 1 um li1, inside the stack
+cw_rep_y     rep_y     vss   0.13f $ 1 um li1, inside the stack
+cw_rep_p0    rep_p0    vss   0.13f $ 1 um li1, inside the stack
+cw_rep_p1    rep_p1    vss   0.13f $ 1 um li1, inside the stack
+cw_rep_p2    rep_p2    vss   0.13f $ 1 um li1, inside the stack
+cw_replica   wl_replica vss  8.80f $ the word line's extracted 7.8 fF and its 1 fF bridge
 .ends diem_decoder

@@ -12,11 +12,12 @@
 xtail  tail sae  vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-* The pair sets most of the offset. An area of 1 um2 gives 4.5 mV per
-* device by the kit's mismatch formula, and L=0.25 resolves faster than
-* 2/0.5 for the same area and the same bitline load.
-xinl   xl   bl   tail vss sky130_fd_pr__nfet_01v8 w=4    l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinr   xr   blb  tail vss sky130_fd_pr__nfet_01v8 w=4    l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The pair sets most of the offset, and its gate capacitance kicks both
+* bitlines down as the tail opens. 3.5/0.25 gives 4.8 mV per device by the
+* kit's mismatch formula and keeps the sigma near 11 mV at ss. 3/0.25 took
+* it to 12 mV. L=0.25 resolves faster than a longer pair of the same area.
+xinl   xl   bl   tail vss sky130_fd_pr__nfet_01v8 w=3.5  l=0.25 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xinr   xr   blb  tail vss sky130_fd_pr__nfet_01v8 w=3.5  l=0.25 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
 * latch pairs
 * With the inputs near vdd the pair has little gain before the latch fires,
