@@ -83,7 +83,7 @@ xpre_buf  pre_raw           vss vss vdd vdd pre_n  sky130_fd_sc_hd__buf_8
 * from tap_sae to en_wl, because the bitlines keep falling until the word
 * line is down.
 xwl_cut   rd_q tap_sae vss vss vdd vdd wl_keep  sky130_fd_sc_hd__nand2_1
-xwl_and   wl_keep act tap_wl vss vss vdd vdd en_wl sky130_fd_sc_hd__and3_4
+xwl_and   wl_keep act tap_wl vss vss vdd vdd en_wl sky130_fd_sc_hd__and3_2
 xwen_and  en_wl we_q   vss vss vdd vdd wen_raw  sky130_fd_sc_hd__and2_1
 * buf_4 for sixteen write drivers
 xwen_buf  wen_raw      vss vss vdd vdd wen      sky130_fd_sc_hd__buf_4
@@ -92,7 +92,7 @@ xwen_buf  wen_raw      vss vss vdd vdd wen      sky130_fd_sc_hd__buf_4
 * Sense enable
 * -------------------------------------------------------------
 * two inversions from tap_sae, an inv_8 for sixteen amplifiers
-xsae_nand we_q act tap_sae vss vss vdd vdd sae_n    sky130_fd_sc_hd__nand3b_2
+xsae_nand we_q act tap_sae vss vss vdd vdd sae_n    sky130_fd_sc_hd__nand3b_4
 xsae_inv  sae_n            vss vss vdd vdd sae      sky130_fd_sc_hd__inv_8
 
 * -------------------------------------------------------------

@@ -122,83 +122,83 @@ xupper_ip3   upper3    upper3_b  vdd       vdd  sky130_fd_pr__pfet_01v8 w=6    l
 * row gates
 xrow_na0     row0_b    lower0    row0_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
 xrow_nb0     row0_x    upper0    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
-xrow_pa0     row0_b    lower0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
-xrow_pb0     row0_b    upper0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pa0     row0_b    lower0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
+xrow_pb0     row0_b    upper0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
 
 xrow_na1     row1_b    lower1    row1_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
 xrow_nb1     row1_x    upper0    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
-xrow_pa1     row1_b    lower1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
-xrow_pb1     row1_b    upper0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pa1     row1_b    lower1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
+xrow_pb1     row1_b    upper0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
 
 xrow_na2     row2_b    lower2    row2_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
 xrow_nb2     row2_x    upper0    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
-xrow_pa2     row2_b    lower2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
-xrow_pb2     row2_b    upper0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pa2     row2_b    lower2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
+xrow_pb2     row2_b    upper0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
 
 xrow_na3     row3_b    lower3    row3_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
 xrow_nb3     row3_x    upper0    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
-xrow_pa3     row3_b    lower3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
-xrow_pb3     row3_b    upper0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pa3     row3_b    lower3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
+xrow_pb3     row3_b    upper0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
 
 xrow_na4     row4_b    lower0    row4_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
 xrow_nb4     row4_x    upper1    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
-xrow_pa4     row4_b    lower0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
-xrow_pb4     row4_b    upper1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pa4     row4_b    lower0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
+xrow_pb4     row4_b    upper1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
 
 xrow_na5     row5_b    lower1    row5_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
 xrow_nb5     row5_x    upper1    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
-xrow_pa5     row5_b    lower1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
-xrow_pb5     row5_b    upper1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pa5     row5_b    lower1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
+xrow_pb5     row5_b    upper1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
 
 xrow_na6     row6_b    lower2    row6_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
 xrow_nb6     row6_x    upper1    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
-xrow_pa6     row6_b    lower2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
-xrow_pb6     row6_b    upper1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pa6     row6_b    lower2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
+xrow_pb6     row6_b    upper1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
 
 xrow_na7     row7_b    lower3    row7_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
 xrow_nb7     row7_x    upper1    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
-xrow_pa7     row7_b    lower3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
-xrow_pb7     row7_b    upper1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pa7     row7_b    lower3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
+xrow_pb7     row7_b    upper1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
 
 xrow_na8     row8_b    lower0    row8_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
 xrow_nb8     row8_x    upper2    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
-xrow_pa8     row8_b    lower0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
-xrow_pb8     row8_b    upper2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pa8     row8_b    lower0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
+xrow_pb8     row8_b    upper2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
 
 xrow_na9     row9_b    lower1    row9_x    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
 xrow_nb9     row9_x    upper2    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
-xrow_pa9     row9_b    lower1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
-xrow_pb9     row9_b    upper2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pa9     row9_b    lower1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
+xrow_pb9     row9_b    upper2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
 
 xrow_na10    row10_b   lower2    row10_x   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
 xrow_nb10    row10_x   upper2    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
-xrow_pa10    row10_b   lower2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
-xrow_pb10    row10_b   upper2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pa10    row10_b   lower2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
+xrow_pb10    row10_b   upper2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
 
 xrow_na11    row11_b   lower3    row11_x   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
 xrow_nb11    row11_x   upper2    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
-xrow_pa11    row11_b   lower3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
-xrow_pb11    row11_b   upper2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pa11    row11_b   lower3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
+xrow_pb11    row11_b   upper2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
 
 xrow_na12    row12_b   lower0    row12_x   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
 xrow_nb12    row12_x   upper3    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
-xrow_pa12    row12_b   lower0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
-xrow_pb12    row12_b   upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pa12    row12_b   lower0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
+xrow_pb12    row12_b   upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
 
 xrow_na13    row13_b   lower1    row13_x   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
 xrow_nb13    row13_x   upper3    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
-xrow_pa13    row13_b   lower1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
-xrow_pb13    row13_b   upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pa13    row13_b   lower1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
+xrow_pb13    row13_b   upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
 
 xrow_na14    row14_b   lower2    row14_x   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
 xrow_nb14    row14_x   upper3    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
-xrow_pa14    row14_b   lower2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
-xrow_pb14    row14_b   upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pa14    row14_b   lower2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
+xrow_pb14    row14_b   upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
 
 xrow_na15    row15_b   lower3    row15_x   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ two in series, pulls the driver gate down
 xrow_nb15    row15_x   upper3    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.217 as=0.435 pd=1.79 ps=3.58 $ two in series, pulls the driver gate down
-xrow_pa15    row15_b   lower3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
-xrow_pb15    row15_b   upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ on in standby, raises the driver gate for the fall
+xrow_pa15    row15_b   lower3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
+xrow_pb15    row15_b   upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ on in standby, raises the driver gate for the fall
 
 * replica row
 * The chain's sense section starts from this row's line, so that sae
