@@ -34,9 +34,11 @@ def pulse(time, start, stop, low=0.0, high=VDD):
 class Macro:
     """Waveforms of a well-behaved macro running tests/cases/short.sched."""
 
-    def __init__(self, split_r0=0.2, split_r1=0.15, pre_n_fall=3.5, late_addr=0.4):
+    def __init__(self, split_r0=0.2, split_r1=0.15, pre_n_fall=3.5, late_addr=0.4,
+                 wl_r0=1.0, wl_r1=1.0):
         self.settings, self.cycles = read_schedule(os.path.join(CASES, "short.sched"))
         self.split = {2: split_r0, 3: split_r1}
+        self.wl_rise = {2: wl_r0 * NS, 3: wl_r1 * NS}
         self.pre_n_fall = pre_n_fall * NS
         self.late_addr = late_addr * NS
         self.dout_delay = {2: 2.0 * NS, 3: 2.5 * NS}
@@ -82,7 +84,8 @@ class Macro:
             return pulse(t, edge + 1.5 * NS, edge + 3.0 * NS) if cycle.op == "R" else 0.0
         if name.startswith("xdut.wl"):
             row = int(name[-1])
-            return pulse(t, edge + 1.0 * NS, edge + 3.0 * NS) if row == cycle.address else 0.0
+            rise = edge + self.wl_rise.get(index, 1.0 * NS)
+            return pulse(t, rise, edge + 3.0 * NS) if row == cycle.address else 0.0
         if name == "xdut.xcontrol.we_q":
             return VDD if index < 2 else ramp(t, edge + 0.3 * NS, VDD, 0.0) if index == 2 else 0.0
         if name.startswith("xdut.addr_q"):
@@ -279,6 +282,24 @@ def test_split_takes_the_smaller_in_either_order(first, second):
     bench = Macro(split_r0=first, split_r1=second)
     result = macro.split(bench.table(), bench.settings, bench.cycles, VDD / 2)
     assert result == pytest.approx(150, abs=3)
+
+
+@pytest.mark.parametrize("first, second, expected", [(0.2, 0.1, 400), (0.1, 0.2, 300)])
+def test_word_line_to_sae_of_the_worst_read(first, second, expected):
+    # sae rises 1.5 ns after the edge, the word line of the first read 1.2 ns
+    # after it and of the second 1.1 ns, and the read with the smaller split
+    # sets the time.
+    bench = Macro(split_r0=first, split_r1=second, wl_r0=1.2, wl_r1=1.1)
+    result = macro.read_path(bench.table(), bench.settings, bench.cycles, VDD)
+    assert result["wl_to_sae_ps"] == pytest.approx(expected, abs=5)
+
+
+def test_word_line_that_never_rises_fails():
+    bench = Macro(split_r1=0.1)
+    time, columns = bench.table()
+    columns["xdut.wl1"] = [0.0] * len(time)
+    with pytest.raises(BenchError):
+        macro.read_path((time, columns), bench.settings, bench.cycles, VDD)
 
 
 def test_wrong_way_split_is_negative():
