@@ -24,3 +24,9 @@ xdut clk cs pd ret we addr0 addr1 addr2 addr3
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd_macro vss diem16
 
 .option klu
+
+* Newton starts from nodesets of every storage node. At tt and sf it has
+* needed more than the default 100 iterations from them, and the gmin
+* stepping that followed dropped the nodesets and balanced the cells
+* (design note 7.9). 400 iterations leave the point to Newton.
+.option itl1=400

@@ -135,6 +135,14 @@ def final_state(table, nodes):
     return {node: signal(table, node)[-1] for node, _ in nodes}
 
 
+def macro_nodes(table):
+    """The last value of every node voltage inside the macro in the
+    settling run, device and branch vectors left out."""
+    _, columns = table
+    return {name: values[-1] for name, values in columns.items()
+            if name.startswith("xdut.") and "#" not in name and "[" not in name}
+
+
 def cell_guesses(state, nodes, high, prefix=""):
     """Each cell node (on vdda) of the settled state at high or 0, which
     side decided by its settled value against the other node of its cell,
@@ -142,17 +150,20 @@ def cell_guesses(state, nodes, high, prefix=""):
     supplies = dict(nodes)
     guesses = {}
     for name, value in state.items():
-        if supplies[name] != "vdda":
+        if supplies.get(name) != "vdda":
             continue
         other = name[:-3] + "_q" if name.endswith("_qb") else name + "b"
         guesses[name[len(prefix):]] = high if value > state[other] else 0.0
     return guesses
 
 
-def nodeset_lines(state):
+def nodeset_lines(state, held=()):
+    """A nodeset for each node of state, or an initial condition for those
+    in held, which the operating point then keeps at their values."""
     if not state:
         raise BenchError("no storage node to set")
-    return "".join(f".nodeset v({name})={value:.6g}\n" for name, value in sorted(state.items()))
+    return "".join(f".{'ic' if name in held else 'nodeset'} v({name})={value:.6g}\n"
+                   for name, value in sorted(state.items()))
 
 
 def save_lines(nodes):
@@ -198,7 +209,7 @@ def standby_control(nodes, vdd):
     the start, and a short transient whose first time point is the
     operating point. The header's switch then conducts with almost no
     voltage across it, so its channel current is no measure of the
-    array's (-550 nA against 5.6 nA for the whole variant at tt); the
+    array's (-550 nA against a few nA for the whole variant at tt); the
     array's current in power-down comes from the header bench, where the
     header has a supply of its own."""
     lines = [".control", "set num_threads=1"]
@@ -277,17 +288,23 @@ def run_deck(name, text, folder):
 
 def settle(folder, header, netlist, cells, nodes):
     """Runs the settling deck, which writes and reads a word and raises pd
-    and ret, and gives the last value of every storage node."""
+    and ret, and gives the last value of every node of the macro. Seeding
+    the floating bitlines and stack nodes as well as the storage nodes keeps
+    Newton from the gmin stepping that drops every nodeset (design note
+    7.9)."""
     settle_name, settle_deck, _ = SETTLE
     process, log = start(settle_name, settle_deck, folder, header, netlist, cells)
     finish(settle_name, process, log)
-    return final_state(read_table(os.path.join(folder, settle_name, f"{settle_name}.dat")), nodes)
+    table = read_table(os.path.join(folder, settle_name, f"{settle_name}.dat"))
+    state = macro_nodes(table)
+    state.update(final_state(table, nodes))
+    return state
 
 
-def write_nodesets(folder, deck, state):
+def write_nodesets(folder, deck, state, held=()):
     os.makedirs(os.path.join(folder, deck), exist_ok=True)
     with open(os.path.join(folder, deck, "nodesets.inc"), "w") as handle:
-        handle.write(nodeset_lines(state))
+        handle.write(nodeset_lines(state, held))
 
 
 def array_level(folder, header, netlist, cells, state, nodes, vdd):
@@ -370,7 +387,14 @@ def standby16():
     settings, cycles = read_schedule(os.path.join(ROOT, settle_schedule))
     nodes = storage_nodes(netlist, settings["words"], settings["bits"])
 
-    write_nodesets(folder, name, settle(folder, header, netlist, cells, nodes))
+    # The cells are held at vdd and 0 while the point is solved: from
+    # nodesets alone Newton once settled at sf on every cell balanced at
+    # mid-supply (design note 7.9). In power-down vdda sits at vdd, so the
+    # held values are the cells' own and draw no current.
+    state = settle(folder, header, netlist, cells, nodes)
+    held = cell_guesses(state, nodes, vdd)
+    state.update(held)
+    write_nodesets(folder, name, state, held)
     text = prepare(wake_deck, header, netlist, cells).rstrip("\n") + "\n"
     text += standby_control(nodes, vdd)
     (total,) = require(run_deck(name, text, folder), ("total_pd_na",), name)
