@@ -206,8 +206,10 @@ def wake_control(nodes, currents, stop):
 
 def standby_control(nodes, vdd):
     """The control block of the power-down deck: pd high and ret low from
-    the start, and a short transient whose first time point is the
-    operating point. The header's switch then conducts with almost no
+    the start, and a short transient from the operating point. The current
+    is averaged over its second nanosecond, once the cells that the
+    operating point held are free, because while held their leakage is
+    fed by the initial conditions rather than the supply. The header's switch then conducts with almost no
     voltage across it, so its channel current is no measure of the
     array's (-550 nA against a few nA for the whole variant at tt); the
     array's current in power-down comes from the header bench, where the
@@ -217,7 +219,12 @@ def standby_control(nodes, vdd):
     lines += ["alter @v_ret[pwl] = [ 0 0 1e-9 0 ]",
               f"alter @v_pd[pwl] = [ 0 {vdd:g} 1e-9 {vdd:g} ]",
               "tran 20p 2n 0 1n",
-              "let total_pd_na = -1e9 * i(vdd_macro)[0]",
+              "meas tran supply_pd avg i(vdd_macro) from=1n to=2n",
+              "if length(supply_pd) = 0",
+              '  echo "error: no power-down current"',
+              "  quit 1",
+              "end",
+              "let total_pd_na = -1e9 * supply_pd",
               'echo "total_pd_na = $&total_pd_na"']
     return end_control(lines, "standby16_op.dat")
 
@@ -388,9 +395,9 @@ def standby16():
     nodes = storage_nodes(netlist, settings["words"], settings["bits"])
 
     # The cells are held at vdd and 0 while the point is solved: from
-    # nodesets alone Newton once settled at sf on every cell balanced at
+    # nodesets alone Newton settled at sf on every cell balanced at
     # mid-supply (design note 7.9). In power-down vdda sits at vdd, so the
-    # held values are the cells' own and draw no current.
+    # cells keep those values once the transient frees them.
     state = settle(folder, header, netlist, cells, nodes)
     held = cell_guesses(state, nodes, vdd)
     state.update(held)
@@ -399,8 +406,8 @@ def standby16():
     text += standby_control(nodes, vdd)
     (total,) = require(run_deck(name, text, folder), ("total_pd_na",), name)
     table = read_table(os.path.join(folder, name, f"{name}.dat"))
-    voltages = {node: signal(table, node)[0] for node, _ in nodes}
-    vdda = signal(table, "xdut.vdda")[0]
+    voltages = {node: signal(table, node)[-1] for node, _ in nodes}
+    vdda = signal(table, "xdut.vdda")[-1]
     balanced = near_middle(voltages, nodes, {"vdd": vdd, "vdda": vdda})
     if balanced:
         print(f"storage nodes near mid-supply in power-down: {balanced[:20]}", file=sys.stderr)

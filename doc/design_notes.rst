@@ -728,3 +728,189 @@ Each note gives a failure met while designing, its cause and its fix.
    take together. The split samples on the slice, ``bypass`` and the six
    runs at a time are in; the levers not yet tried are in README
    section 7.
+
+7 Margin before the periphery is drawn
+--------------------------------------
+
+7.1 Wire estimates on the periphery
+   Every net of the decoder, the chain, the amplifiers and the write
+   drivers, and every line between them and the control, now carries a
+   capacitor from its planned length in the floorplan of the plan's
+   section 12.2 and the capacitance per micrometre of its layer.
+   ``make wire-cap`` (layout/wire_cap.tcl) extracts a 20 um wire between
+   two grounded neighbours in Magic. At minimum pitch a metal1 or metal2
+   wire reads 0.23 fF/um and li1 0.18 fF/um, above the 0.154 fF/um of the
+   array's bitline, which bounds the estimate, so the wires are planned
+   with a free track beside them: li1 at 0.51 um pitch gives 0.126,
+   metal1 and metal2 at 0.56 um give 0.147 and 0.149 fF/um. A block's own
+   nets are a labelled group at the end of its file, to be deleted when the
+   block is drawn. The rails and the lines to and from the control are
+   typed into diem.spice by scripts/gen_top.tcl from the rows and columns:
+   pre_n 70 um (10.5 fF, in place of the 15 fF estimate), sae and wen
+   30 um (4.4 fF, sae in place of 15 fF), the taps 32 um each past the
+   decoder (4.8 fF), en_wl and the address lines 10 um, and each din_q and
+   amplifier output from the control's edge to its column. The 1 fF
+   bridges of the bitlines and word lines stay. DIEM16's decoder, its
+   rails and its lines get the same treatment.
+
+7.2 The first run with the estimates
+   ``bash .ci/run`` on a clean clone of 6ed9bc2, which adds the estimates
+   and changes nothing else, ended SIGNOFF FAIL for diem on four rows:
+   supply_current 85.1 uA at tt, precharge_overlap 0.06 ns and
+   modes_precharge_overlap 0.04 ns at ff, and late_active 1.02 ns at ss.
+   The split did not shrink as the trial of the plan's section 12.1 had
+   found, because the taps now drive 5.9 fF of line to the control and
+   sae moved later than the word line. bitline_split read 1,529 mV at tt,
+   1,431 at ss, 1,605 at ff, 1,405 at sf and 1,174 at fs, and
+   split_low_end 920 mV (16 samples at sf, 920 to 1,427 mV). read_access
+   was 4.53 ns at ss, -40 C and 4.39 ns at 85 C (3.77 ns before),
+   sa_offset_sigma 9.97 mV and standby_current 44.6 nA at ff. The run
+   took 51 min 52 s and 256.6 CPU minutes, DIEM 135.6 of them by
+   ``tclsh scripts/sim_cost.tcl build/signoff/diem``. Design runs went on
+   beside it, so its times are high, and the memory they took killed
+   several DIEM16 runs (ngspice exit -9): DIEM16's figures of that run are
+   not a starting point and are not given.
+
+7.3 Sense timing from a replica row
+   The sense section of the chain now starts from the decoder's replica
+   row instead of from tap_wl. The row is a ninth row on the six gated
+   lines: each input of its NAND is a pair of devices on both lines of one
+   address bit, so it fires in every access through the same gated lines,
+   row gate and driver as the word line, and its driver charges a dummy
+   line with the access gates of eight cells and the word line's
+   extracted wire. One tracking stage with the cell's shape at twice its
+   width fires on that line and gives tap_sae, which opens the amplifiers
+   and closes the word line in a read. The line falls with en_wl in a
+   read, so a keeper pair holds the stage until the chain resets;
+   without it the stage would reset and open the word line again.
+
+   The first cut kept the three loaded sense stages after the replica, and
+   at sf sae came 1.1 to 1.3 ns after the word line and done after the
+   clock fell: 32 bits read wrong in read_path. The three stages had been
+   set to run beside the decoder, and now ran after it. The section
+   became one stage, its tap inverter was sized for the 6 fF of tap line,
+   tap_cut was merged into tap_sae, the sense enable became a nand3b and
+   an inverter (two inversions from the tap, four before), and the word
+   line's cut a nand2 and an and3 (three inversions, seven before). At ss
+   the access was still 4.1 to 4.3 ns with reads wrong, because done came
+   after the clock fell. The word-line section went from five stages to
+   three (en_wl_margin 0.16 ns at ff) and the done section from six to
+   three, with loads re-set so that resolve_margin holds at ff. The split
+   at sae is now about 1.5 V at every corner, set by the logic between the
+   replica and sae rather than by a tracking delay, so it no longer moves
+   with the decoder's wire.
+
+7.4 1 fF more on each gated line
+   On 6ed9bc2 (estimates, sense section from tap_wl), 1 fF more on each of
+   the six gated lines moved the word line at sf in macro_rw by 16 ps and
+   sae by 1 ps, and the split from 1,405 to 1,367 mV (-38 mV). The split
+   was already near the full swing there, so the move is smaller than the
+   527 to 370 mV of the plan's trial. On 63b3e0f (sense section from the replica row) the same capacitors
+   moved macro_rw's split at sf from 1,523.13 to 1,523.10 mV. In read_path at
+   sf without mismatch they moved the word line by 20 ps and sae by 21 ps,
+   so the time from one to the other changed by 0.75 ps (wl_to_sae_ps 520.24
+   to 520.99) and the split by 0.1 mV.
+
+7.5 Supply current
+   With the estimates the current at tt was 85.1 uA. ``make power-split``
+   on the first replica design read control 32.8, decoder 14.8,
+   amplifiers 12.9, chain 11.9 and precharge 10.4 uA. The replica row
+   costs about 2.5 uA, since its line is charged in every access. Each
+   step below was run at tt, with the access at ss and resolve_margin at
+   every corner:
+
+   - chain of seven stages in place of fourteen, taps merged, decoder at
+     its old sizes: 83.0 uA, read access 3.98 ns at ss
+   - word-line section of three stages: 82.5 uA, 3.88 ns
+   - and3_2 for en_wl and inv_4 for sae: 81.4 uA, 3.93 ns
+   - input pair 3/0.25: 80.2 uA, but sa_offset_sigma 12.0 mV at ss; at
+     3.5/0.25 it is 11.3 mV
+   - decoder row gates 0.84 um N and 0.42 um P (five row gates on each
+     gated line): 79.3 uA
+
+   Upsizing the decoder's address inverters and enable gates gained
+   0.11 ns at ss for 1.7 uA and was taken back. In the landing run
+   supply_current reads 79.7 uA, under the locked 80 uA and over the
+   76 uA of supply_current_margin, which is on signoff/pending.
+
+7.6 Read swing
+   A read still empties the low bitline. At tt the cell pulls its bitline
+   down at about 7 V/ns (6 V/ns at sf), so it is near 0 V within 0.25 ns of
+   the word line's rise, while the word line stays up 0.66 ns: the
+   replica, the sense stage and the cut through the control and the
+   decoder's fall take that long. Three levers were weighed:
+
+   1. The word-line close. The cut now leaves from the sense stage and
+      reaches en_wl in three inversions, but the decoder's own fall takes
+      0.2 to 0.4 ns (wl_fall), longer than the cell needs to empty its
+      bitline. read_low_bitline_v stays near 0 V at every corner.
+   2. The input pair's coupling. 4/0.25 to 3.5/0.25 cut the high bitline's
+      dip at ss from 475 to 445 mV and the current by about 0.6 uA, and 3/0.25
+      would take the offset over its 12 mV goal.
+   3. The chain's own current, from 18.4 uA with the estimates to about
+      11 uA with seven stages.
+
+   The landing run's macro_rw gives read_split_max_mv, read_low_bitline_v
+   and read_high_dip_mv in README section 1. A swing well below the full
+   supply needs a word-line pulse of about 0.1 ns at sf, which a pulse
+   formed at the row driver could give, and is later work.
+
+7.7 The split's samples on a slice
+   A slice of column 0 (bench read_slice with diem_column and a load of
+   seven cells and the extracted wire on each word line, as DIEM16's) ran
+   read_path's reads at sf in 40.8 s against 68.4 s for the whole macro,
+   both beside other runs, about 40% less. Without mismatch its split was
+   1,640 mV against 1,541 mV for the whole macro, with the word line and
+   sae within 26 ps of the whole macro's. In the drawn array the high
+   bitline couples to its falling neighbours, which a lumped wire to vss
+   leaves out. The slice missed the 5 mV agreement at the first corner
+   tried, so split_low_end stays on the whole macro and the slice was not
+   kept.
+
+7.8 Simulation time
+   In the run of README section 1, with diem and diem16 each running four
+   benches at once beside the other, DIEM's benches took 120.5 minutes of
+   ngspice time (``tclsh scripts/sim_cost.tcl build/signoff/diem``):
+   macro_rw 30.3, sa_offset 22.2, read_path 17.1, modes 12.0,
+   standby_clocked 7.0 and less than 4 minutes each for the rest. That is
+   over the 100 minutes that would leave room for the periphery's
+   configuration inside the 120 of the plan's section 12.5. The chain's seven stages in place
+   of fourteen made each whole-macro run a little cheaper, and the slice
+   of note 7.7 was the one lever tried for read_path. README section 7
+   gives the landing run.
+
+7.9 DIEM16 with the estimates and the replica row
+   DIEM16's decoder got its own replica row, a fifth row on the
+   predecoded lines whose NAND has four parallel devices on each
+   predecoder's lines, and a dummy line with sixteen cells' access gates
+   and the word line's extracted 15.6 fF. Its rails and lines are typed
+   from its size, pre_n 122 um (18.2 fF in place of 30 fF) and sae 54 um
+   (8.1 fF in place of 30 fF). The first whole run on 63b3e0f failed four
+   rows. wl_fall read 0.527 ns at ss with the row gates' pull-ups cut to
+   1 um for current, and they are now 1.5 um (0.49 ns). resolve_margin
+   read -0.007 ns at ff, because the nand3b_2 before the inv_8 of sixteen
+   amplifiers was slow, and a nand3b_4 gives 0.033 ns. supply_current
+   then read 159.99 uA against 160 uA, and an and3_2 for en_wl, as in
+   DIEM, gives 159.6 uA. retention16 lost every cell at tt and sf with
+   300 uA from vdd at tt: ngspice fell to gmin stepping from the seeded
+   operating point, which dropped the nodesets and balanced the cells and
+   the SR stages (note 6.12). The next run, on 5a0d31b, passed
+   retention16 but gave the same failure in standby16 at tt (1.18 mA) and
+   sf. In the run that deck at tt took 235 iterations with gmin stepping.
+   A standalone rerun of it with ``.option itl1=400`` converged without
+   gmin stepping (102 iterations in all, the transient's included) and
+   read 5.6 nA. Why the default limit failed where 102 iterations in all
+   sufficed was not found. bench/retention16_wake.sp, which both benches
+   use, now allows 400 iterations, and the settling run now seeds every
+   node of the macro, the floating bitlines and stack nodes too, not only
+   the storage nodes. With both, standby16 at tt read 5.6 nA, but at sf
+   Newton converged in 90 iterations, without gmin stepping, on every cell
+   balanced at 0.57 V (74 uA). standby16 now holds the cells at vdd and 0
+   by initial conditions while its operating point is solved; in
+   power-down vdda sits at vdd, so those are the cells' own values. A
+   first cut read the current at the operating point and gave 46.9 nA at
+   ff, low by the cells' leakage, which the held nodes fed. The current is
+   now averaged over the second nanosecond of the transient, after the
+   cells are freed, and standby_near_mid reads every storage node at the
+   transient's end. retention16 keeps nodesets, because its cells' level
+   is what it solves for.
