@@ -13,11 +13,13 @@ of 8 bits, for the always-on domain of a power-management chip. It keeps
 every bit through power-down and never loses a bit to a read. Every access
 starts on the rising clock edge and runs as one self-timed pulse that ends
 by itself. A delay chain whose stages discharge through NMOS stacks shaped
-like the bitcell's read path times the word line, the sense enable and the
-output latch, so the sense point follows the cell current over process,
-supply and temperature. In a read the word line closes one chain stage
-ahead of the sense enable, but the bitlines still swing far beyond the
-110 mV split that the amplifiers need (section 3). The array has no column
+like the bitcell's read path times the word-line enable and the output
+latch. The sense enable starts from a replica row in the decoder, which
+rises through the same gated address lines, row gate and driver as the
+word line and drives a dummy line with a word line's load and wire, so the
+sense point follows the word line when the decoder's wiring grows. In a
+read the sense enable also closes the word line, but the bitlines still
+swing far beyond the 110 mV split that the amplifiers need (section 3). The array has no column
 multiplexer, and each of the 8 columns has its own precharge, write driver
 and latch-type sense amplifier. Section 13 gives DIEM16, the 16 x 16
 variant with a retention header on its array's supply.
@@ -29,11 +31,14 @@ The block diagram shows the signal flow of one access.
                  +-------------+ clk_g  +--------------+ act  +-----------------+  pre_n  +---------------+
   clk ---------->| clock gate  |---+--->| act, pre_n,  |----->| precharge x8    |-------->| bl, blb x8    |
          cs, pd >| (cs & !pd)  |   |    | en_wl, wen,  |      +-----------------+         +-------+-------+
-                 +-------------+   |    | sae          |<---- tap_wl, tap_cut, tap_sae, done     |
-                                   |    +--+------+----+        (tracking delay chain)           |
-                                   v       | en_wl|           +---------+  +--------+   +--------+------+
-    addr, we, din -> flops on clk_g, clk_w -+----> TG enable -->| NAND3 x8|->| WL drv |-->| 8x8 6T array  |
-                                   |              + clamps     +---------+  +--------+   +--------+------+
+                 +-------------+   |    | sae          |<---- tap_wl, tap_sae, done             |
+                                   |    +--+------+----+      (delay chain: 3 word-line stages,   |
+                                   |       | en_wl|            1 sense stage, 3 done stages)      |
+                                   |       |      |                  ^ wl_replica                 |
+                                   v       |      |           +------+------------+               |
+    addr, we, din -> flops on clk_g, clk_w +----> TG enable -->| NAND3 x8 + replica| +-----------+---+
+                                   |              + clamps     | WL drivers x9     |->| 8x8 6T array  |
+                                   |                           +-------------------+  +-----------+---+
                                    +--> din_q, wen --> write drivers x8 ------------------------->|
                                                   | sae      +--------------------+               |
                                                   +--------->| sense amp + SR x8  |<--------------+
@@ -43,8 +48,9 @@ The block diagram shows the signal flow of one access.
 The figures of this datasheet come from three sources, and each table and
 plot says which. Extracted array means the whole macro in ngspice with the
 array extracted from its drawn layout (Magic, capacitance only) and the
-periphery as schematic, with 1 fF of estimated wire from the array's edge to
-each column circuit and word-line driver. Schematic means one block's
+periphery as schematic, with a wire estimate on every periphery net from
+its planned length and 1 fF for each bitline's and word line's bridge over
+the ring. Schematic means one block's
 schematic with its real loads. Model means the real-number model of
 section 10, with parameters measured by block benches at the same corner.
 
@@ -108,15 +114,16 @@ edge as clk_g, which starts the access pulse act = clk_g & !done. act turns
 the precharge off and, after a matched delay, raises the decoder enable, so
 one word line rises.
 
-In a read the chain's sense tap fires the eight amplifiers once the bitline
-split has reached its budget. The word line is closed from the stage before
-and falls as sae rises, but the cell keeps discharging its bitline until
-the word line is down. In macro_rw of the run of section 4, over the 16
-reads at every corner, the split at sae is 527 mV (sf) to 1,369 mV (ff),
-the falling bitline ends at 0.01 V (sf) to 0.36 V (fs) and the other
-bitline dips 460 to 660 mV below vdd as the amplifiers fire. The
-precharge restores that swing in every read, which is part of the read
-energy of section 7; cutting it is later work.
+In a read the replica row rises with the word line, and one tracking stage
+on its line raises the sense tap, which fires the eight amplifiers and
+closes the word line. The cell empties its bitline within about 0.25 ns of
+the word line's rise, faster than the word line can fall, so the split at
+sae is near the full swing. In macro_rw of the run of section 4, over the
+16 reads at every corner, the split at sae is 1,489 mV (fs) to 1,824 mV
+(ff), the falling bitline ends between -0.06 and -0.04 V and the other
+bitline dips 444 mV (ss) to 631 mV (ff) below vdd as the amplifiers fire.
+The precharge restores that swing in every read, which is part of the
+read energy of section 7.
 Each amplifier resolves into an SR stage of two kit nand2 cells. The output
 latches open when done rises, after the SR stages have settled, and close
 when the chain resets, so dout moves at most once in a read. In a write the
@@ -156,12 +163,12 @@ bench named beside it.
      - 5 ns min
      - modes
    * - Read access, clk to dout
-     - 5 ns max, 3.77 ns at ss
+     - 5 ns max, 3.99 ns at ss
      - macro_rw
 
-The clock high time must cover the access pulse, which ends 2.93 ns after
-clk_g at ss, -40 C (delay_chain). The low time must cover the bitline
-restore and the reset of the delay chain.
+The clock high time must cover the access pulse, which ends with done
+before the clock falls at ss, -40 C (read_path, macro_rw). The low time
+must cover the bitline restore and the reset of the delay chain.
 
 4 Electrical characteristics
 ----------------------------
@@ -171,8 +178,8 @@ the worst figure over the corners that the row names. Corners are tt
 (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf (1.62 V, -40 C)
 and fs (1.62 V, 85 C), and in the kit's models sf has the fast NMOS and
 the slow PMOS. Every figure of the table is from `signoff run
-signoff/diem.toml` in the run of `make test` on a clean clone of 247dffe
-with an empty HOME, 2026-12-25, which ended SIGNOFF PASS.
+signoff/diem.toml -j 4` on a clean clone of 63b3e0f, 2026-12-26, with every
+periphery net carrying its wire estimate.
 
 .. list-table::
    :header-rows: 1
@@ -195,23 +202,23 @@ with an empty HOME, 2026-12-25, which ended SIGNOFF PASS.
      - extracted array
    * - Read access, clk to dout
      - 5 ns max
-     - 3.77 ns
+     - 3.99 ns and 3.81 ns
      - ss, -40 C and 85 C
      - extracted array
    * - Bitline split at sense enable
      - 110 mV min
-     - 527 mV
-     - sf
+     - 1,489 mV
+     - fs
      - extracted array
    * - Sense amplifier offset, sigma of 100 samples
      - 15 mV max
-     - 10.1 mV
+     - 11.3 mV
      - ss
      - schematic
    * - Split less 4 sigma of offset (goal)
      - 50 mV min
-     - 486 mV
-     - sf and ss
+     - 1,444 mV
+     - fs and ss
      - extracted array and schematic
    * - Read static noise margin
      - 120 mV min
@@ -230,17 +237,17 @@ with an empty HOME, 2026-12-25, which ended SIGNOFF PASS.
      - schematic
    * - Standby current, pd high, clock stopped
      - 1000 nA max
-     - 43.9 nA
+     - 29.2 nA
      - ff
      - extracted array
    * - Standby current (stretch)
      - 300 nA max
-     - 43.9 nA
+     - 29.2 nA
      - ff
      - extracted array
    * - Supply current, read and write alternating at 50 MHz
      - 80 uA max
-     - 78.8 uA
+     - 79.7 uA
      - tt
      - extracted array
    * - Data kept with the supply at 1.0 V (stretch)
@@ -250,7 +257,7 @@ with an empty HOME, 2026-12-25, which ended SIGNOFF PASS.
      - extracted array
    * - Model access against the transistors
      - 15% max
-     - 0.42%
+     - 0.84%
      - tt
      - model and extracted array
    * - Self-test engine, bench failures
@@ -298,12 +305,12 @@ run.
      - extracted array
    * - en_wl after the last register edge and precharge turn-off
      - 0 ns min
-     - 0.25 ns
+     - 0.16 ns
      - ff
      - extracted array
    * - Split at sense enable, worst of 16 mismatch samples
-     - 110 mV min
-     - 199 mV
+     - 150 mV min
+     - 1,532 mV
      - sf
      - extracted array
    * - Power-down, wake-up and input-timing cycles, bits wrong, cells flipped, glitches
@@ -328,17 +335,17 @@ run.
      - schematic
    * - Word line to 50% after en_wl
      - 0.8 ns max
-     - 0.62 ns
+     - 0.73 ns
      - ss
      - extracted array
    * - Word-line fall after en_wl
      - 0.5 ns max
-     - 0.31 ns
+     - 0.40 ns
      - ss
      - extracted array
    * - Bitline restore from 0 V
      - 1 ns max
-     - 0.67 ns
+     - 0.65 ns
      - ss
      - schematic
    * - Write time, word line to the cell's nodes crossing
@@ -348,17 +355,17 @@ run.
      - schematic
    * - Amplifier resolved before done
      - 0 ns min
-     - 0.099 ns
+     - 0.019 ns
      - ff
      - schematic
    * - Delay chain reset
      - 1 ns max
-     - 0.51 ns
+     - 0.53 ns
      - ss
      - schematic
    * - Power-down current with the clock running at 50 MHz
      - 1000 nA max
-     - 432 nA
+     - 417 nA
      - ff
      - extracted array
    * - Time for one cell to pull its bitline to a 110 mV split
@@ -366,6 +373,34 @@ run.
      - 0.053 ns
      - ss
      - extracted array (diem_array)
+
+The project's rows below keep room under the locked limits for the wire
+that drawing the periphery will add, from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 22 22
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+   * - Read access, clk to dout
+     - 4.0 ns max
+     - 3.99 ns and 3.81 ns
+     - ss, -40 C and 85 C
+     - extracted array
+   * - Sense amplifier offset, sigma of 100 samples
+     - 12 mV max
+     - 11.3 mV
+     - ss
+     - schematic
+   * - Supply current, read and write alternating at 50 MHz
+     - 76 uA max
+     - 79.7 uA, not met
+     - tt
+     - extracted array
 
 5 Read stability
 ----------------
@@ -387,7 +422,10 @@ A 3-sigma cell at sf, 85 C keeps 150 mV.
 6 Read access against supply and temperature
 --------------------------------------------
 
-The read access falls with the supply at every process corner, from 3.75 ns
+The curves of this section were made on the netlist before the wire
+estimates and the replica row (design note 7), and have not been remade;
+section 4 gives the access of the current netlist. The read access falls
+with the supply at every process corner, from 3.75 ns
 at ss, 1.62 V to 2.41 ns at ss, 1.98 V, and is almost flat with
 temperature: 3.75 ns at ss, 1.62 V, -40 C and 3.74 ns at 85 C. The delay
 chain's stages discharge through stacks like the cell's, so the sense point
@@ -409,16 +447,20 @@ that changes dout.
 7 Supply current
 ----------------
 
-With reads and writes alternating at 50 MHz the macro draws 78.8 uA at tt
-(supply_current, extracted array). The current scales with the clock
+With reads and writes alternating at 50 MHz the macro draws 79.7 uA at tt
+(supply_current, extracted array), 2.87 pJ a cycle. By ``make power-split``
+on the design before its last two sizing steps (design note 7.5) the
+control draws 31.6 uA, the decoder with its replica row 15.3, the
+amplifiers 12.2, the chain 11.2 and the precharge 9.8. The current scales with the clock
 frequency from the energy of one read and one write, which the model takes
 from a short run of the whole macro at each corner, plus the standby
 current.
 
 In the model the current is f (e_read + e_write) / (2 vdd) plus the standby
-current. At tt, 50 MHz the model gives 77.1 uA against the 78.8 uA of the
-transistors, and at ff, 50 MHz it gives 89.6 uA. The energies are 3.16 pJ
-a read and 2.39 pJ a write at tt.
+current. On the netlist before the wire estimates the model gave 77.1 uA
+at tt, 50 MHz against 78.8 uA of the transistors then, and 89.6 uA at ff,
+with 3.16 pJ a read and 2.39 pJ a write at tt. ``make model-corners`` and
+the curve below have not been run on the current netlist.
 
 .. figure:: supply_frequency.png
 
@@ -430,7 +472,7 @@ a read and 2.39 pJ a write at tt.
 8 Standby current
 -----------------
 
-With pd high and the clock stopped low the macro draws 43.9 nA at ff,
+With pd high and the clock stopped low the macro draws 29.2 nA at ff,
 85 C (standby, extracted array), against the 1 uA limit and the 300 nA
 stretch limit. The PMOS pull-ups of the delay chain's stage inverters are
 drawn at L=0.18, which cut their leakage at ff, 85 C from 57 nA to 1.4 nA
@@ -438,7 +480,9 @@ per um of width. The standby bench averages the supply current from 0.2 us
 to 1 us after pd rises, and below about 10 nA the figure still holds
 current of nodes that settle after power-down. The same decks averaged from 5 us to 6 us gave 2.4 nA and
 8.5 nA at tt, 27 C and 85 C and 42.0 nA at ff, 85 C, so the low end of the
-curve is uncertain by a few nA.
+curve is uncertain by a few nA. The curve below and the 5 us to 6 us
+figures were made on the netlist before the wire estimates and the
+replica row.
 
 .. figure:: standby_temperature.png
 
@@ -448,7 +492,7 @@ curve is uncertain by a few nA.
    2026-12-25.
 
 With the clock running at 50 MHz and pd high, clk_g stays low and the
-macro draws 432 nA at ff (standby_clocked, extracted array).
+macro draws 417 nA at ff (standby_clocked, extracted array).
 
 9 Sense amplifier offset
 ------------------------
@@ -456,8 +500,11 @@ macro draws 432 nA at ff (standby_clocked, extracted array).
 The sense amplifiers' offsets are untrimmed. Each amplifier's input offset
 is found by a bisection on floating, precharged bitlines carrying the
 column's own load, so the kickback of the latch is part of it. Over 100
-fixed-seed mismatch samples at ss the sigma is 10.1 mV against the 15 mV
-limit, and the split at sense enable less 4 sigma is 486 mV.
+fixed-seed mismatch samples at ss the sigma is 11.3 mV against the 15 mV
+limit and the 12 mV margin row, with the input pair at 3.5/0.25 (design
+note 7.5), and the split at sense enable less 4 sigma is 1,444 mV. The
+histogram below is of the 4/0.25 pair (sigma 10.1 mV) and has not been
+remade.
 
 .. figure:: sa_offset_histogram.png
 
@@ -524,7 +571,11 @@ netlist of that corner, and the model stops when one is missing.
 
 The table below gives the parameters and the model's figures at every
 corner from `make model-corners` of 2026-12-25 (build/model-corners), with
-the access and split of the short transistor read of the same run. The
+the access and split of the short transistor read of the same run. That
+run was on the netlist before the wire estimates and the replica row, and
+has not been repeated. On the current netlist model_agreement at tt reads
+0.84% (section 4), and model/timing.sp now measures t_chain_sae through
+the decoder's replica row and t_chain_cut from tap_sae. The
 model's access is within 1% of the transistors' at every corner, because
 done sets the access and the model times done from the same chain. Its
 split at sae is within 23% of the transistors' (at sf), because one cell
@@ -892,9 +943,12 @@ flip-flops through a dlclkp_4. A 1 ns low time is run at sf only.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives the worst figure over the corners that each row names,
-from `signoff run signoff/diem16.toml` and `signoff run
-signoff/diem16_array.toml` in the run of `bash .ci/run` on a clean clone
-of e83e834 with an empty HOME, 2026-12-26. Corners are those of section 4.
+from `signoff run signoff/diem16.toml -j 6` on a clean clone of 5a0d31b,
+2026-12-26, with every periphery net carrying its wire estimate, except the
+power-down and retention currents, which are from standby16 and
+retention16 at every corner on the seeding of design note 7.9
+on the files of c81de85), and the drawn array's rows, from signoff/diem16_array.toml
+on e83e834. Corners are those of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -917,42 +971,42 @@ of e83e834 with an empty HOME, 2026-12-26. Corners are those of section 4.
      - extracted array
    * - Read access, clk to dout
      - 5 ns max
-     - 3.81 ns
+     - 4.33 ns
      - ss, -40 C and 85 C
      - extracted array
    * - Bitline split at sense enable
      - 110 mV min
-     - 306 mV
+     - 1,248 mV
      - sf
      - extracted array
    * - Bitline split, worst of 16 mismatch samples
      - 110 mV min
-     - 128 mV
+     - 1,614 mV
      - sf
      - read slice
    * - Word-line enable after the registers and precharge
      - 0 ns min
-     - 0.20 ns
+     - 0.13 ns
      - ff
      - extracted array
    * - vdda below vdd through every access
      - 50 mV max
-     - 41.4 mV
+     - 40.9 mV
      - ff
      - extracted array
    * - Average supply current, read and write at 50 MHz
      - 160 uA max
-     - 147.7 uA
+     - 159.6 uA
      - tt
      - extracted array
    * - Standby current, power-down
      - 1000 nA max (300 nA stretch)
-     - 81.8 nA
+     - 65.8 nA
      - ff, 85 C
      - extracted array
    * - Supply current in retention
      - 300 nA max (stretch)
-     - 74.9 nA
+     - 58.9 nA
      - ff, 85 C
      - extracted array
    * - Cells lost in retention and after the wake-up
@@ -972,7 +1026,7 @@ of e83e834 with an empty HOME, 2026-12-26. Corners are those of section 4.
      - header on the extracted array
    * - vdda within 20 mV of vdd after pd or ret falls
      - 10 ns max (t_wake_ret)
-     - 2.61 ns
+     - 2.58 ns
      - sf
      - extracted array
    * - Array's current in retention over power-down
@@ -982,17 +1036,17 @@ of e83e834 with an empty HOME, 2026-12-26. Corners are those of section 4.
      - header on the extracted array
    * - Word line rise after en_wl, 32 gates
      - 0.8 ns max
-     - 0.63 ns
+     - 0.73 ns
      - ss
      - extracted array
    * - Word line fall after en_wl
      - 0.5 ns max
-     - 0.43 ns
+     - 0.49 ns
      - ss
      - extracted array
    * - 16-row bitline restore from 0 V
      - 1 ns max
-     - 0.54 ns
+     - 0.53 ns
      - ss
      - schematic, extracted wire
    * - Write time on a 16-row column
@@ -1002,7 +1056,7 @@ of e83e834 with an empty HOME, 2026-12-26. Corners are those of section 4.
      - schematic, extracted wire
    * - Amplifier resolved before done, 50 mV split
      - 0 ns min
-     - 0.071 ns
+     - 0.033 ns
      - ff
      - schematic, extracted wire
    * - Word line to a 110 mV split, drawn array

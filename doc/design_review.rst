@@ -14,7 +14,11 @@ drawn array, the model and the self-test engine, and the first cut as
 built. A third round (DR18 to DR22) covered DIEM16, the 16 x 16 variant
 with its retention supply header, the simulation budget and a first start
 from a fresh clone. DR18 to DR21 belong to DIEM16, whose rows are in
-signoff/diem16.toml. Every finding below gives the failing case,
+signoff/diem16.toml. A fourth round (DR23 to DR29) covered the drawn
+periphery. DR23 to DR26 are built on the schematic with every periphery
+net carrying its wire estimate. DR27 to DR29 belong to the drawing of the
+periphery and are not built yet, so their fixes are the plan's and no
+bench covers them. Every finding below gives the failing case,
 its severity, the fix now in the design and the bench and row that cover it.
 Rows named in lower case are rows of signoff/diem.toml, and for DR18 to
 DR21 of signoff/diem16.toml.
@@ -253,8 +257,8 @@ DR21 of signoff/diem16.toml.
        standby_near_mid, 0 nodes within 20% of mid-supply. The
        periphery's current in retention at ff (retention16,
        periphery_ret_na) against standby16's less the array's power-down
-       current from the header bench: 57.6 nA against
-       57.6 nA at ff in the run on e83e834 (README section 8.1)
+       current from the header bench: 41.7 nA against 41.6 nA at ff
+       (README section 8.1)
    * - DR21
      - DIEM's precharge restores a 16-row bitline of about 22 fF in about
        1.1 ns at ss, over the 1 ns row.
@@ -273,3 +277,62 @@ DR21 of signoff/diem16.toml.
        does.
      - ``make`` and then ``make test`` on a fresh clone with an empty HOME
        (design note 3.9)
+   * - DR23
+     - supply_current read the drain current of every precharge pull-up
+       by instance name, which an extraction renumbers, so the locked row
+       would stop running once the precharge is drawn.
+     - high
+     - No bench reads a device of a block that will be drawn. supply_current
+       reads the macro's supply branch alone and prints the average
+       current and the energy of a cycle. The split by block and device
+       is made by ``make power-split``.
+     - supply_current at tt: average_ua and energy_per_cycle_pj from
+       vdd_macro's branch alone
+   * - DR24
+     - The drawn wiring uses up the supply-current margin: with
+       length-based wire estimates the current reads over 80 uA.
+     - high
+     - Every periphery net carries a wire estimate from its planned length
+       and the extracted capacitance of its layer (make wire-cap), the
+       chain has seven stages in place of fourteen, and the control's
+       paths, the amplifier's input pair and the decoder's row gates are
+       smaller (design notes 7.1 and 7.5).
+     - supply_current at tt (locked, 80 uA) and supply_current_margin
+       (76 uA, on signoff/pending with three recorded attempts)
+   * - DR25
+     - split_low_end had 18 ps of room against the decoder's wire, because
+       the chain started from clk_g and saw none of it.
+     - high
+     - The chain's sense section starts from the decoder's replica row,
+       which rises through the same gated lines as the word line and
+       drives a dummy line with the word line's load and wire. read_path
+       prints the time from the word line to sae of its worst read
+       (wl_to_sae_ps).
+     - split_low_end at sf, 16 samples, at least 150 mV; 1 fF more on each
+       gated line before and after (design note 7.4)
+   * - DR26
+     - The CPU budget has no room for the extracted periphery.
+     - medium
+     - A read slice of column 0 was tried for split_low_end. It saved
+       about 40% of a run, but its split without mismatch read 99 mV
+       above the whole macro's at sf, so the whole macro stays (design
+       note 7.7). The figure of the landing run is in README section 7.
+     - ``make sim-cost`` of the landing run
+   * - DR27
+     - The slices cannot abut the array's lines, and no check sees a seam.
+     - medium
+     - Not built yet. The bridges over the ring keep their 1 fF estimates
+       in diem.spice until the top level is drawn.
+     - not built yet
+   * - DR28
+     - A systematic amplifier offset is never measured.
+     - medium
+     - Not built yet. The amplifier's schematic has no systematic term, and
+       its wire estimates are equal on both halves.
+     - not built yet
+   * - DR29
+     - The area budgets do not add up.
+     - low
+     - Not built yet. The plan's budgets hold until the blocks are drawn.
+     - not built yet
+

@@ -4,28 +4,32 @@ DIEM is a 64-bit single-port SRAM hard macro in SKY130, organised as 8 words
 of 8 bits, for the always-on domain of a power-management chip. It holds trim
 codes and a fault log, so it keeps every bit through power-down and never loses
 a bit to a read. Every access starts on the rising clock edge and runs as one
-self-timed pulse, act, that ends by itself. The delay chain that times act,
-the word-line enable and the sense enable discharges through NMOS stacks shaped
-like the bitcell's read path, so the sense point follows the cell current
-across process, supply and temperature. In a read the word line is closed one
-chain stage ahead of the sense enable, but the bitlines still swing far
-beyond what the amplifiers need. In macro_rw of the run that section 1
-names, the split at the sense enable over every read and corner is 527 mV
-(sf) to 1,369 mV (ff) against the 110 mV that the error budget needs, the
-falling bitline ends at 0.01 V (sf) to 0.36 V (fs), and the other bitline
-dips 460 to 660 mV below vdd as the amplifiers fire. That swing is a known
-cost in energy (design note 2.11). DIEM16, a 16 x 16 variant with a
-retention header on its array's supply, is given in section 8.
+self-timed pulse, act, that ends by itself. A delay chain whose stages
+discharge through NMOS stacks shaped like the bitcell's read path times the
+word-line enable, and the sense enable is started by a replica row in the
+decoder: a ninth row that fires in every access through the same gated
+address lines, row gate and driver as the word line, and charges a dummy
+line with a word line's access gates and wire. sae therefore follows the
+word line when the decoder's wiring grows, which matters because the
+periphery is still a schematic with wire estimates on every net (design
+note 7.1). sae also closes the word line in a read, but the cell empties its
+bitline within about 0.25 ns, faster than the word line can fall, so the
+bitlines still swing almost fully (design note 7.6). DIEM16, a 16 x 16
+variant with a retention header on its array's supply, is given in
+section 8.
 
 ```
                 +-------------+ clk_g  +--------------+ act  +-----------------+  pre_n  +---------------+
  clk ---------->| clock gate  |---+--->| act, pre_n,  |----->| precharge x8    |-------->| bl, blb x8    |
         cs, pd >| (cs & !pd)  |   |    | en_wl, wen,  |      +-----------------+         +-------+-------+
-                +-------------+   |    | sae          |<---- tap_wl, tap_cut, tap_sae, done     |
-                                  |    +--+------+----+        (tracking delay chain)           |
-                                  v       | en_wl|           +---------+  +--------+   +--------+------+
-   addr, we, din -> flops on clk_g, clk_w -+----> TG enable -->| NAND3 x8|->| WL drv |-->| 8x8 6T array  |
-                                  |              + clamps     +---------+  +--------+   +--------+------+
+                +-------------+   |    | sae          |<---- tap_wl, tap_sae, done             |
+                                  |    +--+------+----+      (delay chain: 3 word-line stages,   |
+                                  |       | en_wl|            1 sense stage, 3 done stages)      |
+                                  |       |      |                  ^ wl_replica                 |
+                                  v       |      |           +------+------------+               |
+   addr, we, din -> flops on clk_g, clk_w +----> TG enable -->| NAND3 x8 + replica| +-----------+---+
+                                  |              + clamps     | WL drivers x9     |->| 8x8 6T array  |
+                                  |                           +-------------------+  +-----------+---+
                                   +--> din_q, wen --> write drivers x8 ------------------------->|
                                                  | sae      +--------------------+               |
                                                  +--------->| sense amp + SR x8  |<--------------+
@@ -36,16 +40,14 @@ retention header on its array's supply, is given in section 8.
 ## 1 Results
 
 The table below gives the worst figure of each row over the corners that the
-row names, from `signoff run signoff/diem.toml` and
-`signoff run signoff/diem_array.toml` in the run of `make test` on a clean
-clone of 247dffe with an empty HOME, 2026-12-25 (reports in
-build/signoff/diem/report.json and build/signoff/diem_array/report.json),
-which ended SIGNOFF PASS for both. Since then DIEM's generated netlists
-have changed only in the names of the ring cells and a title line, as
-their generators learned DIEM16's size, and the run of section 7, on
-e83e834 with DIEM16 added, gave the same figure for every row of this
-table. The datasheet, doc/datasheet.rst, gives the same figures with the
-curves and the model's figures at every corner.
+row names, from `signoff run signoff/diem.toml -j 4` on a clean clone of
+63b3e0f, 2026-12-26 (report in build/signoff/diem/report.json), which ended
+SIGNOFF FAIL on supply_current_margin alone, a row of the project's own that
+is on signoff/pending, so a run of the whole CI ends SIGNOFF OPEN for diem.
+The commits since change only text and the pending list. The drawn array's
+rows are from signoff/diem_array.toml, whose netlist has not changed since
+the run of section 7. The datasheet, doc/datasheet.rst, gives the same
+figures with the curves and the model's figures at every corner.
 Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf
 (1.62 V, -40 C) and fs (1.62 V, 85 C). In the kit's models sf has the fast
 NMOS and the slow PMOS.
@@ -53,30 +55,36 @@ NMOS and the slow PMOS.
 Every whole-macro bench (macro_rw, modes, read_path, standby,
 standby_clocked, supply_current, retention) and the decoder bench simulate
 the extracted array (Magic, capacitance only) with the schematic periphery,
-hand-written blocks and kit standard cells, and an estimated 1 fF a line
-from the array's edge to the column circuits and word-line drivers. The
+hand-written blocks and kit standard cells. Every net of the periphery
+carries a wire estimate from its planned length (design note 7.1), and
+each bitline and word line 1 fF for its bridge over the ring. The
 single-block benches simulate schematics, with 6.2 fF of bitline wire taken
-from the extraction. The column "Netlist" says which.
+from the extraction. The column "Netlist" says which. Rows marked margin
+are the project's own, with room under the locked limits for the wire that
+drawing the periphery will add (plan section 12.1).
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | function_tt, function | 0 bits read wrong | 0 | every corner | extracted array | met |
 | read_disturb | 0 cells flipped | 0 | every corner | extracted array | met |
-| read_access | at most 5 ns | 3.77 ns | ss, -40 C | extracted array | met |
-| read_access_hot | at most 5 ns | 3.77 ns | ss, 85 C | extracted array | met |
-| bitline_split | at least 110 mV | 527 mV | sf | extracted array | met |
-| sa_offset_sigma | at most 15 mV | 10.1 mV | ss, sigma of 100 samples, floating bitlines | schematic | met |
-| split_margin_mv (goal) | at least 50 mV | 486 mV | split less 4 sigma | both | met |
+| read_access | at most 5 ns | 3.99 ns | ss, -40 C | extracted array | met |
+| read_access_hot | at most 5 ns | 3.81 ns | ss, 85 C | extracted array | met |
+| read_access_margin, read_access_hot_margin | at most 4.0 ns | 3.99 ns, 3.81 ns | ss, -40 C and 85 C | extracted array | met |
+| bitline_split | at least 110 mV | 1,489 mV | fs | extracted array | met |
+| sa_offset_sigma | at most 15 mV | 11.3 mV | ss, sigma of 100 samples, floating bitlines | schematic | met |
+| sa_offset_sigma_margin | at most 12 mV | 11.3 mV | ss, sigma of 100 samples | schematic | met |
+| split_margin_mv (goal) | at least 50 mV | 1,444 mV | split less 4 sigma | both | met |
 | read_snm | at least 120 mV | 241 mV | sf, 85 C | schematic | met |
 | read_snm_mc_mean | at least 20 mV | 323 mV | tt, mean of 100 samples | schematic | met |
 | read_snm_mc_spread | at most 0.25 | 0.076 | tt, sigma over mean of 100 samples | schematic | met |
 | read_snm_mean_minus_4sigma_mv (goal) | at least 20 mV | 225 mV | tt | schematic | met |
 | write_margin | at least 300 mV | 483 mV | fs, -40 C | schematic | met |
-| standby_current | at most 1000 nA | 43.9 nA | ff | extracted array | met |
-| standby_current_stretch | at most 300 nA | 43.9 nA | ff | extracted array | stretch, met |
-| supply_current | at most 80 uA | 78.8 uA | tt | extracted array | met |
+| standby_current | at most 1000 nA | 29.2 nA | ff | extracted array | met |
+| standby_current_stretch | at most 300 nA | 29.2 nA | ff | extracted array | stretch, met |
+| supply_current | at most 80 uA | 79.7 uA | tt | extracted array | met |
+| supply_current_margin | at most 76 uA | 79.7 uA | tt | extracted array | not met, in signoff/pending |
 | retention_1v0 | 0 cells lost at 1.0 V | 0 | ss | extracted array | stretch, met |
-| model_agreement | at most 15% | 0.42% | tt, model against a short read | model and extracted array | met |
+| model_agreement | at most 15% | 0.84% | tt, model against a short read | model and extracted array | met |
 | bist_bench | 0 failures | 0 | tt, 15 fault cases and a user access | RTL around the model | met |
 | bist_reset | 0 unknown outputs | 0 | after reset, Icarus | RTL | met |
 | bist_setup_slack | at least 0 ns | 2.05 ns | slow and fast Liberty, 5% derate | routed engine | met |
@@ -84,24 +92,36 @@ from the extraction. The column "Netlist" says which.
 | bist_route_violations | 0 | 0 | stock flow, sky130hd | routed engine | met |
 | dout_glitches | 0 | 0 | every corner | extracted array | met |
 | precharge_overlap | 0 ns | 0 ns | every corner | extracted array | met |
-| en_wl_margin | at least 0 ns | 0.25 ns | ff | extracted array | met |
-| split_low_end | at least 110 mV | 199 mV | sf, worst of 16 samples | extracted array | met |
+| en_wl_margin | at least 0 ns | 0.16 ns | ff | extracted array | met |
+| split_low_end | at least 150 mV | 1,532 mV | sf, worst of 16 samples | extracted array | met |
 | modes_read_errors, modes_flipped_cells | 0 | 0 | every corner | extracted array | met |
 | modes_dout_glitches, late_active, modes_precharge_overlap | 0 | 0 | every corner | extracted array | met |
 | cell_ratio_margin | at least 2 | 3.05 | ff | schematic | met |
 | pullup_ratio_margin | at least 2 | 3.82 | fs | schematic | met |
 | read_snm_hot_3sigma | at least 120 mV | 150 mV | sf, 85 C, 3 sigma of 100 samples | schematic | met |
-| wl_rise | at most 0.8 ns | 0.62 ns | ss | extracted array | met |
-| wl_fall | at most 0.5 ns | 0.31 ns | ss | extracted array | met |
+| wl_rise | at most 0.8 ns | 0.73 ns | ss | extracted array | met |
+| wl_fall | at most 0.5 ns | 0.40 ns | ss | extracted array | met |
 | wrong_lines | 0 | 0 | every corner | extracted array | met |
-| bitline_restore | at most 1 ns | 0.67 ns | ss | schematic | met |
+| bitline_restore | at most 1 ns | 0.65 ns | ss | schematic | met |
 | write_ok | at least 1 | 1 | every corner | schematic | met |
 | write_time | at most 1 ns | 0.18 ns | fs | schematic | met |
-| resolve_margin | at least 0 ns | 0.099 ns | ff | schematic | met |
-| chain_reset | at most 1 ns | 0.51 ns | ss | schematic | met |
-| standby_clocked | at most 1000 nA | 432 nA | ff, clock at 50 MHz | extracted array | met |
+| resolve_margin | at least 0 ns | 0.019 ns | ff | schematic | met |
+| chain_reset | at most 1 ns | 0.53 ns | ss | schematic | met |
+| standby_clocked | at most 1000 nA | 417 nA | ff, clock at 50 MHz | extracted array | met |
 | standby_clock_gated | 0 clk_g pulses | 0 | every corner, 1 MHz and 50 MHz | extracted array | met |
 | split_time (diem_array) | at most 0.5 ns | 0.053 ns | ss | extracted array | met |
+
+read_access_margin holds by 6 ps and resolve_margin by 19 ps, so both will
+need room again once the drawn periphery's extraction replaces the
+estimates. A read swings the bitlines almost fully. In macro_rw of the same
+run the split at sae over every read is 1,489 mV (fs) to 1,824 mV (ff), the
+falling bitline ends between -0.06 and -0.04 V, and the other bitline dips
+444 mV (ss) to 631 mV (ff) below vdd as the amplifiers fire
+(read_split_max_mv, read_low_bitline_v and read_high_dip_mv). The energy of
+one cycle, a read and a write alternating at 50 MHz at tt, is 2.87 pJ
+(supply_current, energy_per_cycle_pj). In read_path at sf the word line
+reaches half supply 500 to 547 ps before sae over the 16 mismatch samples
+(wl_to_sae_ps).
 
 The drawn array passes DRC (KLayout and Magic, zero errors) and LVS (600
 devices and 26 ports match). Its area and pitch are given in section 2.
@@ -114,16 +134,20 @@ raise the model's regeneration time constant tau_sa from 0.026 ns to
 0.94 ns at tt (design note 5.4). A bitline via left out of the drawn cell
 (tests/faults/bitline_via_left_out.patch) fails LVS. The self-test engine
 launching on the rising edge (tests/faults/bist_rising_launch.patch) breaks
-the macro's hold time in every access and fails bist_bench. In that run
-they gave read_snm_hot_3sigma 46.6 mV, resolve_margin -1.68 ns at fs,
-bist_bench 15 failures, and an LVS mismatch.
+the macro's hold time in every access and fails bist_bench. In the run
+above the first, second and fourth gave read_snm_hot_3sigma 46.6 mV,
+resolve_margin -2.37 ns at fs and 15 bist_bench failures, and the third
+an LVS mismatch in the run of section 7.
 
-Every row of DIEM's specification is met. signoff/pending lists one row
-of DIEM16 (section 8). DIEM has no
-feedback amplifier and no self-biased block, so it has no stability or
-start-up figure. The block benches were also run once at the crossings of
-process, supply and temperature that the locked corners leave out, and every
-row held there (doc/crossings.rst).
+Every row of DIEM's specification is met, and every project row but
+supply_current_margin, which is on signoff/pending with its three
+recorded attempts (design notes 7.5 and 7.6). The pending list also holds
+one row of DIEM16 (section 8) and the drawn periphery, which is not built
+yet. DIEM has no feedback amplifier and no self-biased block, so it has no
+stability or start-up figure. The block benches were run once at the
+crossings of process, supply and temperature that the locked corners leave
+out, and every row held there (doc/crossings.rst). That was before the wire
+estimates and the replica row, and the crossings have not been run since.
 
 ## 2 Drawn array
 
@@ -175,7 +199,7 @@ corner.
 
 | Parameter | Value | Bench |
 |---|---|---|
-| Clock high time | at least 3.5 ns | read_path: every read at a 3.5 ns high time; macro_rw: every write and read at 3.5 ns; delay_chain: done 2.93 ns after clk_g at ss, -40 C |
+| Clock high time | at least 3.5 ns | read_path: every read at a 3.5 ns high time; macro_rw: every write and read at 3.5 ns, with done before the clock falls at ss, -40 C |
 | Clock low time | at least 1 ns | read_path: every read after a 1 ns low time; modes: six accesses at a 1 ns low time |
 | Setup time of addr, din, we | 0.5 ns | modes: write and read with inputs 0.5 ns before the edge |
 | Hold time of addr, din, we | 1.0 ns | modes: write and read with inputs changing 1.0 ns after the edge |
@@ -206,6 +230,7 @@ that every failing item is on the list in signoff/pending.
 | `make layout-plot` | Remakes doc/diem_array.png and doc/diem16_array.png from the GDS |
 | `make crossings` | Runs the block benches at the corner crossings of bench/crossings.toml (doc/crossings.rst) |
 | `make power-split` | Splits the supply current at tt and the standby current at ff by block, on the extracted array |
+| `make wire-cap` | Extracts a test wire of each planned periphery layer in Magic and prints its capacitance per micrometre, from which the wire estimates are set |
 | `make model-corners` | Runs model_access at every corner into build/model-corners |
 | `make plots` | Remakes the datasheet's curves in doc/ from the runs that scripts/plots.py starts |
 
@@ -218,7 +243,7 @@ One bench at one corner runs with
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a file. The arrays (diem_array, diem16_array, diem16_column) and the tops (diem, diem16, diem16_slice) are typed by scripts/gen_array.tcl and scripts/gen_top.tcl with rows and columns as arguments |
-| layout/ | diem_array.tcl, the Magic script that draws either array from its rows and columns |
+| layout/ | diem_array.tcl, the Magic script that draws either array from its rows and columns, and wire_cap.tcl, which extracts the capacitance per micrometre of the periphery's planned wires |
 | model/ | The real-number model, its access testbench and the block benches that only the model uses |
 | rtl/ | diem_bist.sv, the March C- self-test engine |
 | flow/ | The engine's OpenROAD flow script, its configuration and constraints |
@@ -230,74 +255,74 @@ One bench at one corner runs with
 
 ## 7 Simulation time
 
-The run of `bash .ci/run` on a clean clone of e83e834 with an empty HOME,
-2026-12-26, which ended SIGNOFF PASS for diem, diem_array and
-diem16_array and SIGNOFF OPEN for diem16 (its one failing row is on
-signoff/pending), took 46 min 40 s of wall time and 290.9 CPU minutes
-(user 286.0, system 4.9: the shell's `times` over `make test` and all that
-it started) on the 8-core AMD EPYC with every core busy. That is 51
-minutes over the 240 CPU minutes that DIEM and DIEM16 may take together
-(DIEM architecture, section 5.5): DIEM took 106.4 minutes (diem and
-diem_array) and DIEM16 184.8 (diem16 and diem16_array). No run took more
-than 12.5 minutes (macro16_rw at tt, within the 20-minute limit)
-or held more than 2,937 MB, so the six DIEM16 runs that `make test` lets
-run at once peak near 18 GB. The table is `make sim-cost` of that run:
-for each bench, the elapsed time that ngspice prints at the end of every
-deck (`rusage all`), summed over the bench's runs. Each run has one
-thread, so with every core busy this is close to its CPU time; it counts
-a run that waits for a core as well. Command benches count the decks
-that they start, and the planted faults their reruns.
+The table is `make sim-cost` (scripts/sim_cost.tcl) of the runs that
+sections 1 and 8.1 name: diem on 63b3e0f and diem16 on 5a0d31b, each run
+by `signoff run` on a clean clone with other design runs beside it on the
+8-core AMD EPYC, and the two arrays from the run of `bash .ci/run` on
+e83e834, whose netlists have not changed. For each bench it sums the
+elapsed time that ngspice prints at the end of every deck (`rusage all`)
+over the bench's runs. Each run has one thread, so with every core busy
+this is close to its CPU time, and it counts a run that waits for a core
+as well. Command benches count the decks that they start, and the planted
+faults their reruns.
 
 | Configuration | Bench | Runs | CPU min | Longest run min | Peak MB |
 |---|---|---|---|---|---|
-| diem | bist_bench | 7 | 3.7 | 1.3 | 1264 |
-| diem | decoder | 5 | 1.3 | 0.3 | 762 |
-| diem | delay_chain | 5 | 0.2 | 0.0 | 117 |
-| diem | disturb | 5 | 3.0 | 0.6 | 155 |
-| diem | faults/bist_rising_launch/bist_bench | 7 | 2.6 | 0.9 | 1264 |
-| diem | faults/latch_at_unit_length/sa_resolve | 5 | 2.0 | 0.4 | 359 |
+| diem | bist_bench | 7 | 3.8 | 1.2 | 1231 |
+| diem | decoder | 5 | 1.7 | 0.4 | 800 |
+| diem | delay_chain | 5 | 0.1 | 0.0 | 80 |
+| diem | disturb | 5 | 3.1 | 0.6 | 155 |
+| diem | faults/bist_rising_launch/bist_bench | 7 | 2.6 | 0.9 | 1231 |
+| diem | faults/latch_at_unit_length/sa_resolve | 5 | 1.9 | 0.4 | 329 |
 | diem | faults/pulldown_like_access/snm | 100 | 1.5 | 0.0 | 38 |
-| diem | macro_rw | 6 | 23.5 | 4.4 | 1285 |
-| diem | model_access | 7 | 3.8 | 1.4 | 1264 |
-| diem | modes | 5 | 11.9 | 2.8 | 1333 |
+| diem | macro_rw | 6 | 30.3 | 5.3 | 1248 |
+| diem | model_access | 7 | 3.7 | 1.3 | 1231 |
+| diem | modes | 5 | 12.0 | 2.7 | 1294 |
 | diem | precharge | 5 | 0.2 | 0.1 | 185 |
-| diem | read_path | 16 | 16.5 | 1.4 | 1262 |
-| diem | retention | 1 | 0.7 | 0.7 | 1345 |
-| diem | sa_offset | 100 | 16.2 | 0.2 | 295 |
-| diem | sa_resolve | 5 | 1.8 | 0.4 | 359 |
-| diem | snm | 210 | 2.9 | 0.0 | 38 |
-| diem | standby | 5 | 3.4 | 1.0 | 1270 |
-| diem | standby_clocked | 10 | 6.9 | 0.9 | 1270 |
-| diem | supply_current | 1 | 2.4 | 2.4 | 1262 |
+| diem | read_path | 16 | 17.1 | 1.4 | 1230 |
+| diem | retention | 1 | 0.8 | 0.8 | 1303 |
+| diem | sa_offset | 100 | 22.2 | 0.5 | 295 |
+| diem | sa_resolve | 5 | 2.0 | 0.5 | 329 |
+| diem | snm | 210 | 3.4 | 0.0 | 38 |
+| diem | standby | 5 | 2.8 | 0.6 | 1229 |
+| diem | standby_clocked | 10 | 7.0 | 1.0 | 1229 |
+| diem | supply_current | 1 | 2.6 | 2.6 | 1229 |
 | diem | write_driver | 5 | 0.1 | 0.0 | 113 |
-| diem | write_margin | 10 | 1.4 | 0.1 | 184 |
-| diem16 | decoder16 | 5 | 11.4 | 2.5 | 2061 |
-| diem16 | faults/clamp_gate_on_vss/header | 2 | 0.6 | 0.5 | 1600 |
-| diem16 | header | 10 | 3.7 | 0.6 | 1600 |
-| diem16 | macro16_rw | 6 | 65.0 | 12.5 | 2924 |
-| diem16 | modes16 | 5 | 33.8 | 7.4 | 2928 |
+| diem | write_margin | 10 | 1.5 | 0.2 | 184 |
+| diem16 | decoder16 | 5 | 14.6 | 3.1 | 2109 |
+| diem16 | faults/clamp_gate_on_vss/header | 2 | 0.9 | 0.7 | 1600 |
+| diem16 | header | 10 | 5.2 | 0.9 | 1600 |
+| diem16 | macro16_rw | 6 | 63.2 | 12.5 | 2903 |
+| diem16 | modes16 | 5 | 44.8 | 11.2 | 2908 |
 | diem16 | precharge16 | 5 | 0.4 | 0.1 | 290 |
-| diem16 | read_slice16 | 16 | 25.0 | 1.7 | 1454 |
-| diem16 | retention16 | 15 | 18.1 | 2.9 | 2937 |
-| diem16 | sa_resolve16 | 5 | 4.4 | 1.0 | 686 |
-| diem16 | standby16 | 10 | 13.9 | 3.1 | 2937 |
-| diem16 | supply16 | 1 | 6.1 | 6.1 | 2872 |
-| diem16 | write_driver16 | 5 | 0.3 | 0.1 | 272 |
+| diem16 | read_slice16 | 16 | 31.9 | 2.4 | 1434 |
+| diem16 | retention16 | 15 | 18.6 | 3.1 | 2916 |
+| diem16 | sa_resolve16 | 5 | 5.1 | 1.2 | 658 |
+| diem16 | standby16 | 10 | 13.8 | 3.0 | 2916 |
+| diem16 | supply16 | 1 | 6.9 | 6.9 | 2852 |
+| diem16 | write_driver16 | 5 | 0.4 | 0.1 | 272 |
 | diem16_array | array_split16 | 3 | 2.1 | 0.7 | 1624 |
 | diem_array | array_split | 3 | 0.4 | 0.1 | 540 |
-| all | | 611 | 291.0 | 12.5 | 2937 |
 
-What each lever gave on DIEM16 (design notes 6.1 to 6.3): the split's 16
-mismatch samples run on read_slice16 in 25.0 minutes, where 16 runs of
-the whole variant at macro16_rw's 10.8 minutes a run would take about
-173; `bypass` took 24% off a macro16_rw run at tt; an operating point
-solved without the 512 .ic nodes saved 59 s of a 997 s run at tt and is
-not used. Not tried yet: one settling run for standby16 and retention16,
-which each spend 1.8 minutes a run on the same transient (9.2 minutes
-over the five corners), and cheaper schedules for macro16_rw and
-modes16, whose six and five runs hold 98.8 minutes. DIEM's part is
-within the 120 minutes it may take. Design notes 3.8 and 3.10 give the
-earlier runs of DIEM alone.
+DIEM took 120.5 minutes there and DIEM16 205.8, 328.8 with the arrays,
+against the 240 CPU minutes that DIEM and DIEM16 may take together (DIEM
+architecture, section 5.5) and the 100 that DIEM's own sign-off should take
+to leave room for its periphery's configuration. Both runs are high,
+because design runs shared the cores with them: the run of `bash .ci/run`
+on e83e834, with no other load, gave DIEM 106.4 and DIEM16 184.8 minutes on
+the netlists before the wire estimates. No run took more than 12.5 minutes
+(macro16_rw, within the 20-minute limit) or held more than 2,916 MB.
+
+What each lever gave: the split's 16 samples of DIEM16 run on
+read_slice16, about a sixth of what 16 whole-variant runs would take; a
+slice of DIEM for read_path saved about 40% of a run but read 99 mV more
+split than the whole macro at sf and was not kept (design note 7.7); the
+chain's seven stages in place of fourteen make each whole-macro run a
+little cheaper. Not tried yet: one settling run for standby16 and
+retention16, which each spend about 1.8 minutes a run on the same
+transient, cheaper schedules for macro16_rw and modes16, which hold 108
+minutes, and a shorter bisection in sa_offset (22.2 minutes for 100
+samples). Design notes 3.8, 3.10 and 7.8 give the earlier runs.
 
 ## 8 DIEM16
 
@@ -344,54 +369,57 @@ of the two falls by t_wake_ret.
 ### 8.1 Results
 
 The table gives the worst figure of each row over the corners that it
-names, from `signoff run signoff/diem16.toml -j 6` and
-`signoff run signoff/diem16_array.toml` in
-the run of `bash .ci/run` on a clean clone of e83e834 with an empty HOME,
-2026-12-26 (reports in build/signoff/diem16/report.json and
-build/signoff/diem16_array/report.json). It ended SIGNOFF OPEN for diem16,
-whose one failing row is on signoff/pending, and SIGNOFF PASS for
-diem16_array; the commits since change only text. Every whole-variant
-bench simulates the extracted 16 x 16 array with the schematic
-periphery; the header bench the schematic header on the extracted array;
-read_slice16 the schematic column 0 with the extracted bitline wire
-(10.4 fF) and the other 15 columns' word-line load (15.6 fF a line);
-decoder16 the extracted array; the other block benches a schematic
-16-row column with the extracted bitline wire. Rows marked locked are
-the specification's (signoff/diem16.limits.toml).
+names, from `signoff run signoff/diem16.toml -j 6` on a clean clone of
+5a0d31b, 2026-12-26 (report in build/signoff/diem16/report.json), with
+every periphery net carrying its wire estimate. That run failed
+standby_current and standby_near_mid at tt and sf on an operating point
+that fell to gmin stepping (design note 7.9). The rows of standby16 and
+retention16 are therefore from `signoff sim signoff/diem16.toml
+standby16` and `retention16` at every corner on the seeding that mends
+it, on the files of c81de85. The drawn array's rows are from
+signoff/diem16_array.toml in the run of `bash .ci/run` on e83e834, whose
+netlist has not changed. Every
+whole-variant bench simulates the extracted 16 x 16 array with the
+schematic periphery; the header bench the schematic header on the
+extracted array; read_slice16 the schematic column 0 with the extracted
+bitline wire (10.4 fF) and the other 15 columns' word-line load (15.6 fF a
+line); decoder16 the extracted array; the other block benches a
+schematic 16-row column with the extracted bitline wire. Rows marked
+locked are the specification's (signoff/diem16.limits.toml).
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | function_tt, function (locked) | 0 bits read wrong | 0 | every corner | extracted array | met |
 | read_disturb (locked) | 0 cells flipped | 0 | every corner | extracted array | met |
-| read_access (locked) | at most 5 ns | 3.81 ns | ss, -40 C | extracted array | met |
-| read_access_hot (locked) | at most 5 ns | 3.81 ns | ss, 85 C | extracted array | met |
-| bitline_split (locked) | at least 110 mV | 306 mV | sf | extracted array | met |
-| standby_current (locked) | at most 1000 nA | 81.8 nA | ff | extracted array | met |
-| standby_current_stretch (locked) | at most 300 nA | 81.8 nA | ff | extracted array | stretch, met |
+| read_access (locked) | at most 5 ns | 4.33 ns | ss, -40 C | extracted array | met |
+| read_access_hot (locked) | at most 5 ns | 4.07 ns | ss, 85 C | extracted array | met |
+| bitline_split (locked) | at least 110 mV | 1,248 mV | fs | extracted array | met |
+| standby_current (locked) | at most 1000 nA | 65.8 nA | ff | extracted array | met |
+| standby_current_stretch (locked) | at most 300 nA | 65.8 nA | ff | extracted array | stretch, met |
 | retention_mode (locked) | 0 cells lost | 0 | every corner | extracted array | met |
-| retention_current_stretch (locked) | at most 300 nA | 74.9 nA | ff | extracted array | stretch, met |
+| retention_current_stretch (locked) | at most 300 nA | 58.9 nA | ff | extracted array | stretch, met |
 | dout_glitches, precharge_overlap | 0 | 0 | every corner | extracted array | met |
-| en_wl_margin | at least 0 ns | 0.20 ns | ff | extracted array | met |
-| vdda_droop | at most 50 mV | 41.4 mV | ff | extracted array | met |
-| split_low_end | at least 110 mV | 128 mV | sf, worst of 16 samples | slice: schematic column, extracted wire | met |
-| supply_current | at most 160 uA | 147.7 uA | tt | extracted array | met |
+| en_wl_margin | at least 0 ns | 0.13 ns | ff | extracted array | met |
+| vdda_droop | at most 50 mV | 40.9 mV | ff | extracted array | met |
+| split_low_end | at least 110 mV | 1,614 mV | sf, worst of 16 samples | slice: schematic column, extracted wire | met |
+| supply_current | at most 160 uA | 159.6 uA | tt | extracted array | met |
 | modes_read_errors, modes_flipped_cells, modes_dout_glitches | 0 | 0 | every corner | extracted array | met |
 | late_active, modes_precharge_overlap | 0 ns | 0 ns | every corner | extracted array | met |
-| wake_droop | at most 50 mV | 14.0 mV | ff | extracted array | met |
+| wake_droop | at most 50 mV | 14.2 mV | ff | extracted array | met |
 | storage_near_mid, standby_near_mid | 0 nodes | 0 | every corner, retention and power-down | extracted array | met |
 | wake_read_errors | 0 | 0 | every corner | extracted array | met |
-| retention_wake (t_wake_ret) | at most 10 ns | 2.61 ns | sf | extracted array | met |
+| retention_wake (t_wake_ret) | at most 10 ns | 2.58 ns | sf | extracted array | met |
 | retention_margin | at least 100 mV | 193 mV | ss | header on the extracted array, 4-sigma cell | met |
 | retention_level_ff | at most 1.68 V | 1.535 V | ff | header on the extracted array | met |
 | header_wake | at most 10 ns | 2.19 ns | sf | header on the extracted array | met |
 | array_retention_share | at most 0.333 | 0.712 | ff | header on the extracted array | not met, in signoff/pending |
-| wl_rise | at most 0.8 ns | 0.63 ns | ss | extracted array | met |
-| wl_fall | at most 0.5 ns | 0.43 ns | ss | extracted array | met |
+| wl_rise | at most 0.8 ns | 0.73 ns | ss | extracted array | met |
+| wl_fall | at most 0.5 ns | 0.49 ns | ss | extracted array | met |
 | wrong_lines | 0 | 0 | every corner | extracted array | met |
-| bitline_restore | at most 1 ns | 0.54 ns | ss | schematic, extracted wire | met |
+| bitline_restore | at most 1 ns | 0.53 ns | ss | schematic, extracted wire | met |
 | write_ok | at least 1 | 1 | every corner | schematic, extracted wire | met |
 | write_time | at most 1 ns | 0.31 ns | fs | schematic, extracted wire | met |
-| resolve_margin | at least 0 ns | 0.071 ns | ff | schematic, extracted wire | met |
+| resolve_margin | at least 0 ns | 0.033 ns | ff | schematic, extracted wire | met |
 | split_time (diem16_array) | at most 0.5 ns | 0.070 ns | ss | extracted array | met |
 | array_area (diem16_array) | at most 3400 um2 | 3378.1 um2 | drawn | layout | met |
 
@@ -404,9 +432,9 @@ of the drawn cell fails LVS on the 16 x 16 array too.
 array_retention_share is the one row not met: the array draws 17.2 nA on
 the clamp at ff against 24.2 nA at vdd. Design note 6.10 gives the three
 clamps tried and why no clamp from vdd can meet it while the retention
-margin holds at ss. At ff the periphery draws 57.6 nA in retention
-(retention16: 74.9 nA from vdd less the array's 17.2 nA through the
-header), and 57.6 nA in power-down (standby16's 81.8 nA less the array's
+margin holds at ss. At ff the periphery draws 41.7 nA in retention
+(retention16: 58.9 nA from vdd less the array's 17.2 nA through the
+header), and 41.6 nA in power-down (standby16's 65.8 nA less the array's
 24.2 nA on the header bench), so the seeded operating points leave no
 latch at mid-supply (DR20).
 
