@@ -21,7 +21,7 @@ xwlgate  tap_wl  clk_g 0 0 vdd vdd en_wl   sky130_fd_sc_hd__and2_1
 xdoneinv done          0 0 vdd vdd done_n  sky130_fd_sc_hd__inv_1
 * the control's sense-enable gate, and the lines from the chain to the control
 xsaegate 0 clk_g tap_sae 0 0 vdd vdd sae_n sky130_fd_sc_hd__nand3b_2
-xsaebuf  sae_n           0 0 vdd vdd sae_drive sky130_fd_sc_hd__inv_6
+xsaebuf  sae_n           0 0 vdd vdd sae_drive sky130_fd_sc_hd__inv_4
 ctapwire tap_sae 0 4.76f
 cdonewire done 0 4.76f
 csaewire sae_drive 0 4.40f

@@ -179,9 +179,22 @@ def read_columns(table, settings, cycles, half):
     return found
 
 
+def worst_read(table, settings, cycles, half):
+    """The read and column with the smallest split at sae, and that split,
+    signed so that a wrong-way split is negative."""
+    time, _ = table
+    worst = None
+    for read in read_columns(table, settings, cycles, half):
+        _, _, _, fire, high, low = read
+        value = value_at(time, high, fire) - value_at(time, low, fire)
+        if worst is None or value < worst[0]:
+            worst = (value, read)
+    return worst
+
+
 def split(table, settings, cycles, half):
     """Smallest bitline split at sae, signed so that a wrong-way split is negative."""
-    return split_and_timing(table, settings, cycles, half)[0]
+    return 1e3 * worst_read(table, settings, cycles, half)[0]
 
 
 def split_and_timing(table, settings, cycles, half):
@@ -189,14 +202,12 @@ def split_and_timing(table, settings, cycles, half):
     read at half supply to sae at half supply, so that a move of the split
     can be told from a move of the timing."""
     time, _ = table
-    worst = min(read_columns(table, settings, cycles, half),
-                key=lambda read: value_at(time, read[4], read[3]) - value_at(time, read[5], read[3]))
-    index, edge, stop, fire, high, low = worst
+    smallest, (index, edge, stop, fire, _, _) = worst_read(table, settings, cycles, half)
     line = signal(table, f"xdut.wl{cycles[index].address}")
     rise = first_crossing(time, line, half, edge, stop, +1)
     if rise is None:
         raise BenchError(f"word line {cycles[index].address} never rose in read cycle {index}")
-    return 1e3 * (value_at(time, high, fire) - value_at(time, low, fire)), 1e12 * (fire - rise)
+    return 1e3 * smallest, 1e12 * (fire - rise)
 
 
 def bitline_swing(table, settings, cycles, half, vdd):

@@ -209,9 +209,10 @@ def standby_control(nodes, vdd):
     the start, and a short transient from the operating point. The current
     is averaged over its second nanosecond, once the cells that the
     operating point held are free, because while held their leakage is
-    fed by the initial conditions rather than the supply. The header's switch then conducts with almost no
-    voltage across it, so its channel current is no measure of the
-    array's (-550 nA against a few nA for the whole variant at tt); the
+    fed by the initial conditions rather than the supply. The header's
+    switch then conducts with almost no voltage across it, so its channel
+    current is no measure of the array's (-550 nA against a few nA for the
+    whole variant at tt); the
     array's current in power-down comes from the header bench, where the
     header has a supply of its own."""
     lines = [".control", "set num_threads=1"]

@@ -355,7 +355,7 @@ run.
      - schematic
    * - Amplifier resolved before done
      - 0 ns min
-     - 0.019 ns
+     - 0.0089 ns
      - ff
      - schematic
    * - Delay chain reset

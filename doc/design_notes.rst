@@ -914,3 +914,11 @@ Each note gives a failure met while designing, its cause and its fix.
    cells are freed, and standby_near_mid reads every storage node at the
    transient's end. retention16 keeps nodesets, because its cells' level
    is what it solves for.
+
+7.10 A sense-enable bench faster than the control
+   sa_resolve is meant to fire the amplifiers through the control's own
+   sense-enable gate, but it kept an inv_6 after the control's driver
+   became an inv_4 (note 7.5), so its sae rose early and resolve_margin
+   read 0.019 ns at ff on 63b3e0f. With the inv_4 it reads 0.0089 ns at ff
+   and 0.061 to 0.170 ns at the other corners, still met. DIEM16's
+   sa_resolve16 already matched its control (nand3b_4 and inv_8).

@@ -105,13 +105,16 @@ drawing the periphery will add (plan section 12.1).
 | bitline_restore | at most 1 ns | 0.65 ns | ss | schematic | met |
 | write_ok | at least 1 | 1 | every corner | schematic | met |
 | write_time | at most 1 ns | 0.18 ns | fs | schematic | met |
-| resolve_margin | at least 0 ns | 0.019 ns | ff | schematic | met |
+| resolve_margin | at least 0 ns | 0.0089 ns | ff | schematic | met |
 | chain_reset | at most 1 ns | 0.53 ns | ss | schematic | met |
 | standby_clocked | at most 1000 nA | 417 nA | ff, clock at 50 MHz | extracted array | met |
 | standby_clock_gated | 0 clk_g pulses | 0 | every corner, 1 MHz and 50 MHz | extracted array | met |
 | split_time (diem_array) | at most 0.5 ns | 0.053 ns | ss | extracted array | met |
 
-read_access_margin holds by 6 ps and resolve_margin by 19 ps, so both will
+resolve_margin is from `signoff sim signoff/diem.toml sa_resolve` at every
+corner on the commit that matched the bench's sense-enable inverter to the
+control's inv_4 (design note 7.10); the run above had an inv_6 there and read
+0.019 ns. read_access_margin holds by 6 ps and resolve_margin by 9 ps, so both will
 need room again once the drawn periphery's extraction replaces the
 estimates. A read swings the bitlines almost fully. In macro_rw of the same
 run the split at sae over every read is 1,489 mV (fs) to 1,824 mV (ff), the
