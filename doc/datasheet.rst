@@ -282,7 +282,9 @@ periphery net carrying its wire estimate.
      - routed engine
 
 The project's own rows below guard the timing and the blocks, from the same
-run.
+run, except resolve_margin, which is from `signoff sim signoff/diem.toml
+sa_resolve` at every corner on d05baa0, once the bench's sense-enable
+inverter matched the control's (design note 7.10).
 
 .. list-table::
    :header-rows: 1

@@ -112,7 +112,7 @@ drawing the periphery will add (plan section 12.1).
 | split_time (diem_array) | at most 0.5 ns | 0.053 ns | ss | extracted array | met |
 
 resolve_margin is from `signoff sim signoff/diem.toml sa_resolve` at every
-corner on the commit that matched the bench's sense-enable inverter to the
+corner on d05baa0, which matched the bench's sense-enable inverter to the
 control's inv_4 (design note 7.10); the run above had an inv_6 there and read
 0.019 ns. read_access_margin holds by 6 ps and resolve_margin by 9 ps, so both will
 need room again once the drawn periphery's extraction replaces the
