@@ -879,6 +879,15 @@ Each note gives a failure met while designing, its cause and its fix.
    of note 7.7 was the one lever tried for read_path. README section 7
    gives the landing run.
 
+   The run of ``bash .ci/run`` on a clean clone of c797486, with no other
+   load, gave DIEM 103.8 minutes (macro_rw 22.9, read_path 16.7,
+   sa_offset 16.7, modes 10.7). One lever was tried on sa_offset, on eight
+   ss samples with ``signoff sim ... sa_offset --corner ss --samples 8``:
+   with the largest step at 40 ps in place of 20 ps a sample fell from
+   11.2 to 8.7 s, but the offsets moved by up to 0.56 mV, more than a
+   bisection step, and at 100 ps the latch no longer decided the ends of
+   the range right, so every sample failed. The step stays at 20 ps.
+
 7.9 DIEM16 with the estimates and the replica row
    DIEM16's decoder got its own replica row, a fifth row on the
    predecoded lines whose NAND has four parallel devices on each
@@ -922,3 +931,30 @@ Each note gives a failure met while designing, its cause and its fix.
    read 0.019 ns at ff on 63b3e0f. With the inv_4 it reads 0.0089 ns at ff
    and 0.061 to 0.170 ns at the other corners, still met. DIEM16's
    sa_resolve16 already matched its control (nand3b_4 and inv_8).
+
+7.11 The amplifier's resolve at ff, 1.62 V, 85 C
+   ``make crossings`` on 9d3ac1d, the first since the wire estimates and
+   the replica row, read resolve_margin -0.0015 ns at ff_hot_low (ff,
+   1.62 V, 85 C), where the amplifiers resolve slowest against the chain:
+   the read of a 0 from a 50 mV split put dout at 10% 0.345 ns after sae,
+   and done rose 0.377 ns after sae. Every other row held at every
+   crossing. The locked ff corner read 0.0089 ns. The done section could
+   not take the time, because done opens the output latches and a later
+   done adds about twice as much to the access at ss, which is 3.99 ns
+   against its 4.0 ns goal. A stronger sae driver or SR stage would add
+   to a supply current 0.34 uA under its locked limit.
+   The sense-enable gate had tap_sae, its last input, on C of a
+   nand3b_2, the device at the foot of the NMOS stack, so the gate had to
+   discharge the stack's inner nodes after tap_sae rose. The control now
+   uses a nand3_2 with tap_sae on A, next to the output, and rd_q, which
+   the control already makes, on C in place of the nand3b's own inverter
+   of we_q. tap_sae to sae fell from 219 to 212 ps at ff_hot_low, and
+   resolve_margin reads 0.005 ns there and 0.011 ns at ff (``signoff sim
+   bench/crossings.toml sa_resolve`` and ``signoff sim signoff/diem.toml
+   sa_resolve``). sa_resolve's own gate follows the control's. In the
+   whole sign-off run of diem on the new control the access stayed at
+   3.99 ns at ss, the supply current at tt fell from 79.66 to 79.62 uA and
+   bitline_split at fs from 1489 to 1468 mV, because sae rises a little
+   earlier. DIEM16's control keeps its nand3b_4: its resolve_margin is
+   0.033 ns at ff, and its crossings have not been run.
+
