@@ -11,8 +11,9 @@ DIEM corner crossings
 The locked corners tie each process to one supply and one temperature.
 ``make crossings`` runs each block's shortest bench once at the crossings
 that the specification's ranges allow and the locked corners leave out.
-The run below was made on 2026-12-25 on commit de08dcc, outside CI, with
-the extracted array and the schematic periphery, and without mismatch
+The run below was made on 2026-12-26 on the files of commit 0a614ec,
+outside CI, with the extracted array and the schematic periphery, every
+periphery net carrying its wire estimate, and without mismatch
 (``--samples 0``). Its tables are build/crossings/diem/spec/table.md and
 build/crossings/diem_array/spec/table.md.
 
@@ -94,17 +95,17 @@ temperature ends).
    * - precharge
      - bitline_restore
      - at most 1 ns
-     - 0.668 ns
+     - 0.645 ns
      - ss_passives_low
    * - decoder
      - wl_rise
      - at most 0.8 ns
-     - 0.613 ns
+     - 0.730 ns
      - ss_passives_low
    * - decoder
      - wl_fall
      - at most 0.5 ns
-     - 0.302 ns
+     - 0.397 ns
      - ss_passives_low
    * - decoder
      - wrong_lines
@@ -114,22 +115,22 @@ temperature ends).
    * - write_driver
      - write_ok, write_time
      - 1, at most 1 ns
-     - 1, 0.146 ns
+     - 1, 0.145 ns
      - ss_passives_low
    * - sa_resolve
      - resolve_margin
      - at least 0 ns
-     - 0.098 ns
-     - ff_cold_high
+     - 0.005 ns
+     - ff_hot_low
    * - delay_chain
      - chain_reset
      - at most 1 ns
-     - 0.508 ns
+     - 0.526 ns
      - ss_passives_low
    * - standby
      - standby_current
      - at most 1000 nA
-     - 44.0 nA
+     - 28.6 nA
      - ff_passives_high
    * - array_split
      - split_time
@@ -147,21 +148,23 @@ without an error at every crossing. Its nominal figures follow.
      - Split at sae (mV)
      - Access (ns)
    * - ss_cold_high
-     - 1527
-     - 2.41
+     - 1860
+     - 2.43
    * - ff_hot_low
-     - 684
-     - 2.35
+     - 1532
+     - 2.49
    * - ff_cold_high
-     - 1298
-     - 1.63
+     - 1831
+     - 1.70
    * - ss_passives_low
-     - 876
-     - 3.75
+     - 1558
+     - 3.98
    * - ff_passives_high
-     - 1229
-     - 1.77
+     - 1807
+     - 1.81
 
-The smallest margins are the amplifier's resolve before done at fast and
-cold (0.098 ns) and the split at fast and hot with a low supply (684 mV
-nominal, against 578 mV at sf).
+The smallest margin is the amplifier's resolve before done at fast, hot
+and a low supply (0.005 ns). The run before, on 9d3ac1d, missed it there
+by 0.0015 ns, and the control's sense-enable gate was changed for it
+(design note 7.11). The split is near the full swing at every crossing,
+because the cell empties its bitline before the word line falls.

@@ -119,9 +119,9 @@ on its line raises the sense tap, which fires the eight amplifiers and
 closes the word line. The cell empties its bitline within about 0.25 ns of
 the word line's rise, faster than the word line can fall, so the split at
 sae is near the full swing. In macro_rw of the run of section 4, over the
-16 reads at every corner, the split at sae is 1,489 mV (fs) to 1,824 mV
+16 reads at every corner, the split at sae is 1,468 mV (fs) to 1,825 mV
 (ff), the falling bitline ends between -0.06 and -0.04 V and the other
-bitline dips 444 mV (ss) to 631 mV (ff) below vdd as the amplifiers fire.
+bitline dips 445 mV (ss) to 631 mV (ff) below vdd as the amplifiers fire.
 The precharge restores that swing in every read, which is part of the
 read energy of section 7.
 Each amplifier resolves into an SR stage of two kit nand2 cells. The output
@@ -178,7 +178,7 @@ the worst figure over the corners that the row names. Corners are tt
 (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf (1.62 V, -40 C)
 and fs (1.62 V, 85 C), and in the kit's models sf has the fast NMOS and
 the slow PMOS. Every figure of the table is from `signoff run
-signoff/diem.toml -j 4` on a clean clone of 63b3e0f, 2026-12-26, with every
+signoff/diem.toml` on the files of 0a614ec, 2026-12-26, with every
 periphery net carrying its wire estimate.
 
 .. list-table::
@@ -207,7 +207,7 @@ periphery net carrying its wire estimate.
      - extracted array
    * - Bitline split at sense enable
      - 110 mV min
-     - 1,489 mV
+     - 1,468 mV
      - fs
      - extracted array
    * - Sense amplifier offset, sigma of 100 samples
@@ -217,7 +217,7 @@ periphery net carrying its wire estimate.
      - schematic
    * - Split less 4 sigma of offset (goal)
      - 50 mV min
-     - 1,444 mV
+     - 1,423 mV
      - fs and ss
      - extracted array and schematic
    * - Read static noise margin
@@ -237,17 +237,17 @@ periphery net carrying its wire estimate.
      - schematic
    * - Standby current, pd high, clock stopped
      - 1000 nA max
-     - 29.2 nA
+     - 28.6 nA
      - ff
      - extracted array
    * - Standby current (stretch)
      - 300 nA max
-     - 29.2 nA
+     - 28.6 nA
      - ff
      - extracted array
    * - Supply current, read and write alternating at 50 MHz
      - 80 uA max
-     - 79.7 uA
+     - 79.6 uA
      - tt
      - extracted array
    * - Data kept with the supply at 1.0 V (stretch)
@@ -257,7 +257,7 @@ periphery net carrying its wire estimate.
      - extracted array
    * - Model access against the transistors
      - 15% max
-     - 0.84%
+     - 0.55%
      - tt
      - model and extracted array
    * - Self-test engine, bench failures
@@ -282,9 +282,7 @@ periphery net carrying its wire estimate.
      - routed engine
 
 The project's own rows below guard the timing and the blocks, from the same
-run, except resolve_margin, which is from `signoff sim signoff/diem.toml
-sa_resolve` at every corner on d05baa0, once the bench's sense-enable
-inverter matched the control's (design note 7.10).
+run.
 
 .. list-table::
    :header-rows: 1
@@ -312,7 +310,7 @@ inverter matched the control's (design note 7.10).
      - extracted array
    * - Split at sense enable, worst of 16 mismatch samples
      - 150 mV min
-     - 1,532 mV
+     - 1,533 mV
      - sf
      - extracted array
    * - Power-down, wake-up and input-timing cycles, bits wrong, cells flipped, glitches
@@ -357,7 +355,7 @@ inverter matched the control's (design note 7.10).
      - schematic
    * - Amplifier resolved before done
      - 0 ns min
-     - 0.0089 ns
+     - 0.011 ns
      - ff
      - schematic
    * - Delay chain reset
@@ -367,7 +365,7 @@ inverter matched the control's (design note 7.10).
      - schematic
    * - Power-down current with the clock running at 50 MHz
      - 1000 nA max
-     - 417 nA
+     - 416 nA
      - ff
      - extracted array
    * - Time for one cell to pull its bitline to a 110 mV split
@@ -400,7 +398,7 @@ that drawing the periphery will add, from the same run.
      - schematic
    * - Supply current, read and write alternating at 50 MHz
      - 76 uA max
-     - 79.7 uA, not met
+     - 79.6 uA, not met
      - tt
      - extracted array
 
@@ -415,7 +413,7 @@ square inside each lobe. The worst corner is sf at 85 C.
 
    Read butterfly of the bitcell at tt, 27 C (344 mV) and at sf, 85 C
    (241 mV). Schematic cell, made by `make plots` from `signoff sim
-   signoff/diem.toml snm` at each corner, 2026-12-25.
+   signoff/diem.toml snm` at each corner, 2026-12-26.
 
 Over 100 fixed-seed mismatch samples at tt the read SNM has a mean of
 323 mV and a sigma over mean of 0.076, so the mean less 4 sigma is 225 mV.
@@ -424,77 +422,75 @@ A 3-sigma cell at sf, 85 C keeps 150 mV.
 6 Read access against supply and temperature
 --------------------------------------------
 
-The curves of this section were made on the netlist before the wire
-estimates and the replica row (design note 7), and have not been remade;
-section 4 gives the access of the current netlist. The read access falls
-with the supply at every process corner, from 3.75 ns
-at ss, 1.62 V to 2.41 ns at ss, 1.98 V, and is almost flat with
-temperature: 3.75 ns at ss, 1.62 V, -40 C and 3.74 ns at 85 C. The delay
-chain's stages discharge through stacks like the cell's, so the sense point
-moves with the cell current and the access follows the chain, and the
-specification's worst case (ss, 1.62 V, either temperature end) lies 1.2 ns
-inside the 5 ns limit. These runs read every word once in 6 ns cycles,
-read_path's schedule on the date of the plot; read_path now reads at
-4.5 ns cycles (design note 3.8), which moved its access by at most 1 ps
-on ten sf samples. The access is the slowest clk-to-dout edge of any read
-that changes dout.
+The read access falls with the supply at every process corner, from
+3.98 ns at ss, 1.62 V to 2.43 ns at ss, 1.98 V, and changes little with
+temperature: at 1.62 V it goes from 3.98 ns at -40 C to 3.78 ns at 85 C at
+ss, and from 3.15 to 3.01 ns at tt. The delay chain's stages discharge
+through stacks like the cell's, and the sense section starts from the
+decoder's replica row, so the sense point moves with the cell current and
+the word line, and the access follows the chain. The specification's worst
+case (ss, 1.62 V, either temperature end) lies 1.0 ns inside the 5 ns
+limit. These runs read every word once at read_path's 4.5 ns cycles, on
+the files of 0a614ec with every periphery net carrying its wire estimate.
+The access is the slowest clk-to-dout edge of any read that changes dout.
 
 .. figure:: access_supply_temperature.png
 
    Read access against supply at tt (27 C), ss (-40 C) and ff (85 C), and
    against temperature at 1.62 V. Extracted array, made by `make plots`
    from `signoff sim signoff/diem.toml read_path --samples 0` with
-   `--at vdd=1.62,1.8,1.98` and `--at temp=-40,27,85`, 2026-12-25.
+   `--at vdd=1.62,1.8,1.98` and `--at temp=-40,27,85`, 2026-12-26.
 
 7 Supply current
 ----------------
 
-With reads and writes alternating at 50 MHz the macro draws 79.7 uA at tt
-(supply_current, extracted array), 2.87 pJ a cycle. By ``make power-split``
-on the design before its last two sizing steps (design note 7.5) the
-control draws 31.6 uA, the decoder with its replica row 15.3, the
-amplifiers 12.2, the chain 11.2 and the precharge 9.8. The current scales with the clock
+With reads and writes alternating at 50 MHz the macro draws 79.6 uA at tt
+(supply_current, extracted array), 2.87 pJ a cycle. ``make power-split``
+on the files of 0a614ec reads 80.1 uA in its own deck, of which the
+control draws 31.9 uA, the decoder with its replica row 13.6, the
+amplifiers 12.6, the chain 11.5, the precharge 10.2 and the write drivers
+0.5. The current scales with the clock
 frequency from the energy of one read and one write, which the model takes
 from a short run of the whole macro at each corner, plus the standby
 current.
 
 In the model the current is f (e_read + e_write) / (2 vdd) plus the standby
-current. On the netlist before the wire estimates the model gave 77.1 uA
-at tt, 50 MHz against 78.8 uA of the transistors then, and 89.6 uA at ff,
-with 3.16 pJ a read and 2.39 pJ a write at tt. ``make model-corners`` and
-the curve below have not been run on the current netlist.
+current. In ``make model-corners`` on the files of 0a614ec the model gives
+78.1 uA at tt, 50 MHz against 79.6 uA of the transistors, and 90.6 uA at
+ff, with 3.18 pJ a read and 2.44 pJ a write at tt.
 
 .. figure:: supply_frequency.png
 
    Supply current against clock frequency, reads and writes alternating, at
    tt, ss and ff. Model, with the energies of a short read and write of the
    whole macro on the extracted array, made by `make plots` from `signoff
-   sim signoff/diem.toml model_access --corner tt,ss,ff`, 2026-12-25.
+   sim signoff/diem.toml model_access --corner tt,ss,ff`, 2026-12-26.
 
 8 Standby current
 -----------------
 
-With pd high and the clock stopped low the macro draws 29.2 nA at ff,
+With pd high and the clock stopped low the macro draws 28.6 nA at ff,
 85 C (standby, extracted array), against the 1 uA limit and the 300 nA
 stretch limit. The PMOS pull-ups of the delay chain's stage inverters are
 drawn at L=0.18, which cut their leakage at ff, 85 C from 57 nA to 1.4 nA
 per um of width. The standby bench averages the supply current from 0.2 us
 to 1 us after pd rises, and below about 10 nA the figure still holds
-current of nodes that settle after power-down. The same decks averaged from 5 us to 6 us gave 2.4 nA and
-8.5 nA at tt, 27 C and 85 C and 42.0 nA at ff, 85 C, so the low end of the
-curve is uncertain by a few nA. The curve below and the 5 us to 6 us
-figures were made on the netlist before the wire estimates and the
-replica row.
+current of nodes that settle after power-down: the curve below falls with
+temperature at tt and is flat at ff below 55 C, where leakage alone would
+rise. On the netlist before the wire estimates the same decks averaged
+from 5 us to 6 us gave 2.4 nA and 8.5 nA at tt, 27 C and 85 C and 42.0 nA
+at ff, 85 C, so the low end of the curve is uncertain by a few nA; that
+later window has not been run on the current netlist.
 
 .. figure:: standby_temperature.png
 
    Standby current against temperature at ff (1.98 V) and tt (1.8 V).
    Extracted array, made by `make plots` from `signoff sim
    signoff/diem.toml standby --corner ff,tt --at temp=-40,0,27,55,85`,
-   2026-12-25.
+   2026-12-26.
 
 With the clock running at 50 MHz and pd high, clk_g stays low and the
-macro draws 417 nA at ff (standby_clocked, extracted array).
+macro draws 416 nA at ff (standby_clocked, extracted array).
 
 9 Sense amplifier offset
 ------------------------
@@ -504,15 +500,13 @@ is found by a bisection on floating, precharged bitlines carrying the
 column's own load, so the kickback of the latch is part of it. Over 100
 fixed-seed mismatch samples at ss the sigma is 11.3 mV against the 15 mV
 limit and the 12 mV margin row, with the input pair at 3.5/0.25 (design
-note 7.5), and the split at sense enable less 4 sigma is 1,444 mV. The
-histogram below is of the 4/0.25 pair (sigma 10.1 mV) and has not been
-remade.
+note 7.5), and the split at sense enable less 4 sigma is 1,423 mV.
 
 .. figure:: sa_offset_histogram.png
 
    Input offset of the sense amplifier, 100 mismatch samples at ss. Schematic
    amplifier with its column, made by `make plots` from `signoff sim
-   signoff/diem.toml sa_offset --corner ss --samples 100`, 2026-12-25.
+   signoff/diem.toml sa_offset --corner ss --samples 100`, 2026-12-26.
 
 10 Model
 --------
@@ -572,17 +566,15 @@ netlist of that corner, and the model stops when one is missing.
      - e_read, e_write, and the transistor access and split for comparison
 
 The table below gives the parameters and the model's figures at every
-corner from `make model-corners` of 2026-12-25 (build/model-corners), with
-the access and split of the short transistor read of the same run. That
-run was on the netlist before the wire estimates and the replica row, and
-has not been repeated. On the current netlist model_agreement at tt reads
-0.84% (section 4), and model/timing.sp now measures t_chain_sae through
-the decoder's replica row and t_chain_cut from tap_sae. The
-model's access is within 1% of the transistors' at every corner, because
-done sets the access and the model times done from the same chain. Its
-split at sae is within 23% of the transistors' (at sf), because one cell
-current and one bitline capacitance stand for a discharge whose current
-falls with the bitline and whose word line has finite edges.
+corner from `make model-corners` on the files of 0a614ec, 2026-12-26
+(build/model-corners), with the access and split of the short transistor
+read of the same run. model/timing.sp measures t_chain_sae through the
+decoder's replica row and t_chain_cut from tap_sae. The model's access is
+within 1% of the transistors' at every corner, because done sets the
+access and the model times done from the same chain. Its split at sae is
+within 16% of the transistors' (15.1% at fs), because one cell current and
+one bitline capacitance stand for a discharge whose current falls with the
+bitline and whose word line has finite edges.
 
 .. list-table::
    :header-rows: 1
@@ -607,29 +599,29 @@ falls with the bitline and whose word line has finite edges.
      - 0.246
      - 0.217
    * - t_chain_wl (ns)
-     - 0.759
-     - 1.209
-     - 0.570
-     - 0.982
-     - 0.994
+     - 0.645
+     - 1.053
+     - 0.474
+     - 0.863
+     - 0.834
    * - t_decode (ns)
-     - 0.387
-     - 0.613
-     - 0.286
-     - 0.548
-     - 0.503
+     - 0.457
+     - 0.730
+     - 0.333
+     - 0.635
+     - 0.600
    * - t_chain_cut (ns)
-     - 1.169
-     - 1.851
-     - 0.864
-     - 1.502
-     - 1.521
+     - 1.473
+     - 2.369
+     - 1.082
+     - 2.036
+     - 1.891
    * - t_wl_fall (ns)
-     - 0.210
-     - 0.302
-     - 0.169
-     - 0.270
-     - 0.251
+     - 0.266
+     - 0.397
+     - 0.204
+     - 0.369
+     - 0.308
    * - i_cell (uA)
      - 128.6
      - 85.7
@@ -637,101 +629,101 @@ falls with the bitline and whose word line has finite edges.
      - 133.8
      - 73.5
    * - c_bl (fF)
-     - 13.19
-     - 13.48
-     - 12.96
-     - 12.88
-     - 13.77
+     - 12.80
+     - 13.09
+     - 12.57
+     - 12.48
+     - 13.37
    * - t_chain_sae (ns)
-     - 1.049
-     - 1.618
-     - 0.779
-     - 1.272
-     - 1.399
+     - 1.263
+     - 2.023
+     - 0.934
+     - 1.717
+     - 1.639
    * - t_sae_buf (ns)
-     - 0.266
-     - 0.427
-     - 0.212
-     - 0.368
-     - 0.331
+     - 0.205
+     - 0.325
+     - 0.164
+     - 0.291
+     - 0.249
    * - tau_sa (ns)
-     - 0.0260
-     - 0.0263
-     - 0.0185
-     - 0.0235
-     - 0.0324
+     - 0.0282
+     - 0.0299
+     - 0.0194
+     - 0.0268
+     - 0.0348
    * - t_sr (ns)
-     - 0.224
-     - 0.364
-     - 0.175
-     - 0.304
-     - 0.306
-   * - t_done (ns)
-     - 1.855
-     - 2.863
-     - 1.363
-     - 2.262
-     - 2.455
-   * - t_latch (ns)
+     - 0.223
      - 0.358
-     - 0.603
-     - 0.263
-     - 0.527
-     - 0.437
+     - 0.178
+     - 0.300
+     - 0.303
+   * - t_done (ns)
+     - 1.888
+     - 3.019
+     - 1.381
+     - 2.564
+     - 2.421
+   * - t_latch (ns)
+     - 0.377
+     - 0.655
+     - 0.271
+     - 0.562
+     - 0.465
    * - e_read (pJ)
-     - 3.16
-     - 2.45
-     - 4.02
-     - 2.39
-     - 2.60
+     - 3.17
+     - 2.46
+     - 4.04
+     - 2.40
+     - 2.65
    * - e_write (pJ)
-     - 2.39
-     - 1.83
-     - 3.08
-     - 1.83
-     - 1.99
+     - 2.45
+     - 1.88
+     - 3.13
+     - 1.86
+     - 2.02
    * - i_leak (nA)
-     - 6.0
-     - 6.2
-     - 44.0
-     - 4.3
-     - 30.9
+     - 5.9
+     - 5.9
+     - 28.6
+     - 4.6
+     - 22.3
    * - Model access (ns)
-     - 2.389
-     - 3.747
-     - 1.771
-     - 3.035
-     - 3.109
+     - 2.441
+     - 3.955
+     - 1.796
+     - 3.372
+     - 3.103
    * - Transistor access (ns)
-     - 2.400
-     - 3.776
-     - 1.765
-     - 3.044
-     - 3.138
+     - 2.454
+     - 3.981
+     - 1.807
+     - 3.389
+     - 3.127
    * - Difference (%)
-     - 0.42
+     - 0.55
+     - 0.65
+     - 0.62
+     - 0.52
      - 0.78
-     - 0.33
-     - 0.28
-     - 0.92
    * - Model split (mV)
-     - 1080
-     - 946
-     - 1208
-     - 818
-     - 866
+     - 1567
+     - 1455
+     - 1736
+     - 1564
+     - 1272
    * - Transistor split (mV)
-     - 1196
-     - 966
-     - 1323
-     - 665
-     - 948
+     - 1686
+     - 1547
+     - 1811
+     - 1524
+     - 1499
    * - Model current at 50 MHz (uA)
-     - 77.1
-     - 66.0
-     - 89.6
-     - 65.0
-     - 70.9
+     - 78.1
+     - 67.0
+     - 90.6
+     - 65.9
+     - 72.0
 
 11 Self-test engine
 -------------------

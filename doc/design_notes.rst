@@ -829,9 +829,10 @@ Each note gives a failure met while designing, its cause and its fix.
      gated line): 79.3 uA
 
    Upsizing the decoder's address inverters and enable gates gained
-   0.11 ns at ss for 1.7 uA and was taken back. In the landing run
-   supply_current reads 79.7 uA, under the locked 80 uA and over the
-   76 uA of supply_current_margin, which is on signoff/pending.
+   0.11 ns at ss for 1.7 uA and was taken back. In the run on 63b3e0f
+   supply_current read 79.7 uA, and with the sense-enable gate of note
+   7.11 it reads 79.6 uA, under the locked 80 uA and over the 76 uA of
+   supply_current_margin, which is on signoff/pending.
 
 7.6 Read swing
    A read still empties the low bitline. At tt the cell pulls its bitline
@@ -868,14 +869,15 @@ Each note gives a failure met while designing, its cause and its fix.
    kept.
 
 7.8 Simulation time
-   In the run of README section 1, with diem and diem16 each running four
+   In the run on 63b3e0f, with diem and diem16 each running four
    benches at once beside the other, DIEM's benches took 120.5 minutes of
    ngspice time (``tclsh scripts/sim_cost.tcl build/signoff/diem``):
    macro_rw 30.3, sa_offset 22.2, read_path 17.1, modes 12.0,
    standby_clocked 7.0 and less than 4 minutes each for the rest. That is
    over the 100 minutes that would leave room for the periphery's
-   configuration inside the 120 of the plan's section 12.5. The chain's seven stages in place
-   of fourteen made each whole-macro run a little cheaper, and the slice
+   configuration inside the 120 of the plan's section 12.5. The chain's
+   seven stages in place of fourteen made each whole-macro run a little
+   cheaper, and the slice
    of note 7.7 was the one lever tried for read_path. README section 7
    gives the landing run.
 

@@ -40,11 +40,11 @@ section 8.
 ## 1 Results
 
 The table below gives the worst figure of each row over the corners that the
-row names, from `signoff run signoff/diem.toml -j 4` on a clean clone of
-63b3e0f, 2026-12-26 (report in build/signoff/diem/report.json), which ended
-SIGNOFF FAIL on supply_current_margin alone, a row of the project's own that
-is on signoff/pending, so a run of the whole CI ends SIGNOFF OPEN for diem.
-The commits since change only text and the pending list. The drawn array's
+row names, from `signoff run signoff/diem.toml` on the files of 0a614ec,
+2026-12-26 (report in build/signoff/diem/report.json), which ended SIGNOFF
+OPEN: the one row that failed, supply_current_margin, is a row of the
+project's own and is on signoff/pending. The commits since change only
+text, the datasheet's curves and the pending list. The drawn array's
 rows are from signoff/diem_array.toml, whose netlist has not changed since
 the run of section 7. The datasheet, doc/datasheet.rst, gives the same
 figures with the curves and the model's figures at every corner.
@@ -70,21 +70,21 @@ drawing the periphery will add (plan section 12.1).
 | read_access | at most 5 ns | 3.99 ns | ss, -40 C | extracted array | met |
 | read_access_hot | at most 5 ns | 3.81 ns | ss, 85 C | extracted array | met |
 | read_access_margin, read_access_hot_margin | at most 4.0 ns | 3.99 ns, 3.81 ns | ss, -40 C and 85 C | extracted array | met |
-| bitline_split | at least 110 mV | 1,489 mV | fs | extracted array | met |
+| bitline_split | at least 110 mV | 1,468 mV | fs | extracted array | met |
 | sa_offset_sigma | at most 15 mV | 11.3 mV | ss, sigma of 100 samples, floating bitlines | schematic | met |
 | sa_offset_sigma_margin | at most 12 mV | 11.3 mV | ss, sigma of 100 samples | schematic | met |
-| split_margin_mv (goal) | at least 50 mV | 1,444 mV | split less 4 sigma | both | met |
+| split_margin_mv (goal) | at least 50 mV | 1,423 mV | split less 4 sigma | both | met |
 | read_snm | at least 120 mV | 241 mV | sf, 85 C | schematic | met |
 | read_snm_mc_mean | at least 20 mV | 323 mV | tt, mean of 100 samples | schematic | met |
 | read_snm_mc_spread | at most 0.25 | 0.076 | tt, sigma over mean of 100 samples | schematic | met |
 | read_snm_mean_minus_4sigma_mv (goal) | at least 20 mV | 225 mV | tt | schematic | met |
 | write_margin | at least 300 mV | 483 mV | fs, -40 C | schematic | met |
-| standby_current | at most 1000 nA | 29.2 nA | ff | extracted array | met |
-| standby_current_stretch | at most 300 nA | 29.2 nA | ff | extracted array | stretch, met |
-| supply_current | at most 80 uA | 79.7 uA | tt | extracted array | met |
-| supply_current_margin | at most 76 uA | 79.7 uA | tt | extracted array | not met, in signoff/pending |
+| standby_current | at most 1000 nA | 28.6 nA | ff | extracted array | met |
+| standby_current_stretch | at most 300 nA | 28.6 nA | ff | extracted array | stretch, met |
+| supply_current | at most 80 uA | 79.6 uA | tt | extracted array | met |
+| supply_current_margin | at most 76 uA | 79.6 uA | tt | extracted array | not met, in signoff/pending |
 | retention_1v0 | 0 cells lost at 1.0 V | 0 | ss | extracted array | stretch, met |
-| model_agreement | at most 15% | 0.84% | tt, model against a short read | model and extracted array | met |
+| model_agreement | at most 15% | 0.55% | tt, model against a short read | model and extracted array | met |
 | bist_bench | 0 failures | 0 | tt, 15 fault cases and a user access | RTL around the model | met |
 | bist_reset | 0 unknown outputs | 0 | after reset, Icarus | RTL | met |
 | bist_setup_slack | at least 0 ns | 2.05 ns | slow and fast Liberty, 5% derate | routed engine | met |
@@ -93,7 +93,7 @@ drawing the periphery will add (plan section 12.1).
 | dout_glitches | 0 | 0 | every corner | extracted array | met |
 | precharge_overlap | 0 ns | 0 ns | every corner | extracted array | met |
 | en_wl_margin | at least 0 ns | 0.16 ns | ff | extracted array | met |
-| split_low_end | at least 150 mV | 1,532 mV | sf, worst of 16 samples | extracted array | met |
+| split_low_end | at least 150 mV | 1,533 mV | sf, worst of 16 samples | extracted array | met |
 | modes_read_errors, modes_flipped_cells | 0 | 0 | every corner | extracted array | met |
 | modes_dout_glitches, late_active, modes_precharge_overlap | 0 | 0 | every corner | extracted array | met |
 | cell_ratio_margin | at least 2 | 3.05 | ff | schematic | met |
@@ -105,25 +105,23 @@ drawing the periphery will add (plan section 12.1).
 | bitline_restore | at most 1 ns | 0.65 ns | ss | schematic | met |
 | write_ok | at least 1 | 1 | every corner | schematic | met |
 | write_time | at most 1 ns | 0.18 ns | fs | schematic | met |
-| resolve_margin | at least 0 ns | 0.0089 ns | ff | schematic | met |
+| resolve_margin | at least 0 ns | 0.011 ns | ff | schematic | met |
 | chain_reset | at most 1 ns | 0.53 ns | ss | schematic | met |
-| standby_clocked | at most 1000 nA | 417 nA | ff, clock at 50 MHz | extracted array | met |
+| standby_clocked | at most 1000 nA | 416 nA | ff, clock at 50 MHz | extracted array | met |
 | standby_clock_gated | 0 clk_g pulses | 0 | every corner, 1 MHz and 50 MHz | extracted array | met |
 | split_time (diem_array) | at most 0.5 ns | 0.053 ns | ss | extracted array | met |
 
-resolve_margin is from `signoff sim signoff/diem.toml sa_resolve` at every
-corner on d05baa0, which matched the bench's sense-enable inverter to the
-control's inv_4 (design note 7.10); the run above had an inv_6 there and read
-0.019 ns. read_access_margin holds by 6 ps and resolve_margin by 9 ps, so both will
+read_access_margin holds by 10 ps and resolve_margin by 11 ps at ff and
+5 ps at the crossing of ff, 1.62 V and 85 C (design note 7.11), so both will
 need room again once the drawn periphery's extraction replaces the
 estimates. A read swings the bitlines almost fully. In macro_rw of the same
-run the split at sae over every read is 1,489 mV (fs) to 1,824 mV (ff), the
+run the split at sae over every read is 1,468 mV (fs) to 1,825 mV (ff), the
 falling bitline ends between -0.06 and -0.04 V, and the other bitline dips
 444 mV (ss) to 631 mV (ff) below vdd as the amplifiers fire
 (read_split_max_mv, read_low_bitline_v and read_high_dip_mv). The energy of
 one cycle, a read and a write alternating at 50 MHz at tt, is 2.87 pJ
 (supply_current, energy_per_cycle_pj). In read_path at sf the word line
-reaches half supply 500 to 547 ps before sae over the 16 mismatch samples
+reaches half supply 491 to 551 ps before sae over the 16 mismatch samples
 (wl_to_sae_ps).
 
 The drawn array passes DRC (KLayout and Magic, zero errors) and LVS (600
@@ -139,7 +137,7 @@ raise the model's regeneration time constant tau_sa from 0.026 ns to
 launching on the rising edge (tests/faults/bist_rising_launch.patch) breaks
 the macro's hold time in every access and fails bist_bench. In the run
 above the first, second and fourth gave read_snm_hot_3sigma 46.6 mV,
-resolve_margin -2.37 ns at fs and 15 bist_bench failures, and the third
+resolve_margin -2.31 ns at fs and 15 bist_bench failures, and the third
 an LVS mismatch in the run of section 7.
 
 Every row of DIEM's specification is met, and every project row but
@@ -149,8 +147,10 @@ one row of DIEM16 (section 8) and the drawn periphery, which is not built
 yet. DIEM has no feedback amplifier and no self-biased block, so it has no
 stability or start-up figure. The block benches were run once at the
 crossings of process, supply and temperature that the locked corners leave
-out, and every row held there (doc/crossings.rst). That was before the wire
-estimates and the replica row, and the crossings have not been run since.
+out (`make crossings` on the files of 0a614ec), and every row held there
+(doc/crossings.rst). The thinnest is resolve_margin, 0.005 ns at ff with a
+1.62 V supply at 85 C, which the run before this control missed by
+0.0015 ns (design note 7.11).
 
 ## 2 Drawn array
 
@@ -258,74 +258,77 @@ One bench at one corner runs with
 
 ## 7 Simulation time
 
-The table is `make sim-cost` (scripts/sim_cost.tcl) of the runs that
-sections 1 and 8.1 name: diem on 63b3e0f and diem16 on 5a0d31b, each run
-by `signoff run` on a clean clone with other design runs beside it on the
-8-core AMD EPYC, and the two arrays from the run of `bash .ci/run` on
-e83e834, whose netlists have not changed. For each bench it sums the
-elapsed time that ngspice prints at the end of every deck (`rusage all`)
-over the bench's runs. Each run has one thread, so with every core busy
-this is close to its CPU time, and it counts a run that waits for a core
-as well. Command benches count the decks that they start, and the planted
-faults their reruns.
+The table is `make sim-cost` (scripts/sim_cost.tcl) as printed by the run
+of `bash .ci/run` on a clean clone of c797486, with an empty HOME and no
+other load on the 8-core AMD EPYC. For each bench it sums the elapsed time
+that ngspice prints at the end of every deck (`rusage all`) over the
+bench's runs. Each run has one thread, so with every core busy this is
+close to its CPU time, and it counts a run that waits for a core as well.
+Command benches count the decks that they start, and the planted faults
+their reruns. Since that run only sa_resolve's inverter and the control's
+sense-enable gate of DIEM have changed (design notes 7.10 and 7.11); each
+CI run prints the table again.
 
 | Configuration | Bench | Runs | CPU min | Longest run min | Peak MB |
 |---|---|---|---|---|---|
-| diem | bist_bench | 7 | 3.8 | 1.2 | 1231 |
-| diem | decoder | 5 | 1.7 | 0.4 | 800 |
+| diem | bist_bench | 7 | 3.9 | 1.2 | 1231 |
+| diem | decoder | 5 | 1.8 | 0.4 | 800 |
 | diem | delay_chain | 5 | 0.1 | 0.0 | 80 |
-| diem | disturb | 5 | 3.1 | 0.6 | 155 |
-| diem | faults/bist_rising_launch/bist_bench | 7 | 2.6 | 0.9 | 1231 |
-| diem | faults/latch_at_unit_length/sa_resolve | 5 | 1.9 | 0.4 | 329 |
-| diem | faults/pulldown_like_access/snm | 100 | 1.5 | 0.0 | 38 |
-| diem | macro_rw | 6 | 30.3 | 5.3 | 1248 |
-| diem | model_access | 7 | 3.7 | 1.3 | 1231 |
-| diem | modes | 5 | 12.0 | 2.7 | 1294 |
-| diem | precharge | 5 | 0.2 | 0.1 | 185 |
-| diem | read_path | 16 | 17.1 | 1.4 | 1230 |
-| diem | retention | 1 | 0.8 | 0.8 | 1303 |
-| diem | sa_offset | 100 | 22.2 | 0.5 | 295 |
-| diem | sa_resolve | 5 | 2.0 | 0.5 | 329 |
-| diem | snm | 210 | 3.4 | 0.0 | 38 |
-| diem | standby | 5 | 2.8 | 0.6 | 1229 |
-| diem | standby_clocked | 10 | 7.0 | 1.0 | 1229 |
-| diem | supply_current | 1 | 2.6 | 2.6 | 1229 |
+| diem | disturb | 5 | 2.9 | 0.6 | 155 |
+| diem | faults/bist_rising_launch/bist_bench | 7 | 2.1 | 0.8 | 1231 |
+| diem | faults/latch_at_unit_length/sa_resolve | 5 | 1.8 | 0.4 | 329 |
+| diem | faults/pulldown_like_access/snm | 100 | 1.3 | 0.0 | 38 |
+| diem | macro_rw | 6 | 22.9 | 4.4 | 1248 |
+| diem | model_access | 7 | 3.8 | 1.3 | 1231 |
+| diem | modes | 5 | 10.7 | 2.4 | 1294 |
+| diem | precharge | 5 | 0.3 | 0.1 | 185 |
+| diem | read_path | 16 | 16.7 | 1.5 | 1230 |
+| diem | retention | 1 | 0.7 | 0.7 | 1303 |
+| diem | sa_offset | 100 | 16.7 | 0.2 | 295 |
+| diem | sa_resolve | 5 | 1.8 | 0.4 | 329 |
+| diem | snm | 210 | 2.9 | 0.0 | 38 |
+| diem | standby | 5 | 3.0 | 0.7 | 1229 |
+| diem | standby_clocked | 10 | 6.3 | 0.8 | 1229 |
+| diem | supply_current | 1 | 2.5 | 2.5 | 1229 |
 | diem | write_driver | 5 | 0.1 | 0.0 | 113 |
 | diem | write_margin | 10 | 1.5 | 0.2 | 184 |
-| diem16 | decoder16 | 5 | 14.6 | 3.1 | 2109 |
-| diem16 | faults/clamp_gate_on_vss/header | 2 | 0.9 | 0.7 | 1600 |
-| diem16 | header | 10 | 5.2 | 0.9 | 1600 |
-| diem16 | macro16_rw | 6 | 63.2 | 12.5 | 2903 |
-| diem16 | modes16 | 5 | 44.8 | 11.2 | 2908 |
-| diem16 | precharge16 | 5 | 0.4 | 0.1 | 290 |
-| diem16 | read_slice16 | 16 | 31.9 | 2.4 | 1434 |
-| diem16 | retention16 | 15 | 18.6 | 3.1 | 2916 |
-| diem16 | sa_resolve16 | 5 | 5.1 | 1.2 | 658 |
-| diem16 | standby16 | 10 | 13.8 | 3.0 | 2916 |
-| diem16 | supply16 | 1 | 6.9 | 6.9 | 2852 |
+| diem16 | decoder16 | 5 | 15.1 | 3.1 | 2109 |
+| diem16 | faults/clamp_gate_on_vss/header | 2 | 0.7 | 0.6 | 1600 |
+| diem16 | header | 10 | 4.9 | 0.8 | 1600 |
+| diem16 | macro16_rw | 6 | 68.1 | 13.3 | 2904 |
+| diem16 | modes16 | 5 | 39.6 | 10.0 | 2908 |
+| diem16 | precharge16 | 5 | 0.5 | 0.1 | 290 |
+| diem16 | read_slice16 | 16 | 29.8 | 2.1 | 1434 |
+| diem16 | retention16 | 15 | 19.1 | 3.4 | 2916 |
+| diem16 | sa_resolve16 | 5 | 5.4 | 1.2 | 658 |
+| diem16 | standby16 | 10 | 13.5 | 2.9 | 2916 |
+| diem16 | supply16 | 1 | 6.1 | 6.1 | 2852 |
 | diem16 | write_driver16 | 5 | 0.4 | 0.1 | 272 |
-| diem16_array | array_split16 | 3 | 2.1 | 0.7 | 1624 |
+| diem16_array | array_split16 | 3 | 2.3 | 0.8 | 1624 |
 | diem_array | array_split | 3 | 0.4 | 0.1 | 540 |
 
-DIEM took 120.5 minutes there and DIEM16 205.8, 328.8 with the arrays,
-against the 240 CPU minutes that DIEM and DIEM16 may take together (DIEM
-architecture, section 5.5) and the 100 that DIEM's own sign-off should take
-to leave room for its periphery's configuration. Both runs are high,
-because design runs shared the cores with them: the run of `bash .ci/run`
-on e83e834, with no other load, gave DIEM 106.4 and DIEM16 184.8 minutes on
-the netlists before the wire estimates. No run took more than 12.5 minutes
-(macro16_rw, within the 20-minute limit) or held more than 2,916 MB.
+The bench rows add to 103.8 minutes for DIEM, 203.2 for DIEM16 and 2.7
+for the two arrays, 309.8 in all; the whole CI run took 49 min 46 s of
+wall time and 309.7 CPU minutes by the shell's count. That is 70 minutes
+over the 240 CPU minutes that DIEM and DIEM16 may take together (DIEM
+architecture, section 5.5), and DIEM alone is 3.8 minutes over the 100
+that its own sign-off should take to leave room for its periphery's
+configuration. No run took more than 13.3 minutes (macro16_rw, within the
+20-minute limit) or held more than 2,916 MB.
 
 What each lever gave: the split's 16 samples of DIEM16 run on
 read_slice16, about a sixth of what 16 whole-variant runs would take; a
 slice of DIEM for read_path saved about 40% of a run but read 99 mV more
 split than the whole macro at sf and was not kept (design note 7.7); the
 chain's seven stages in place of fourteen make each whole-macro run a
-little cheaper. Not tried yet: one settling run for standby16 and
-retention16, which each spend about 1.8 minutes a run on the same
-transient, cheaper schedules for macro16_rw and modes16, which hold 108
-minutes, and a shorter bisection in sa_offset (22.2 minutes for 100
-samples). Design notes 3.8, 3.10 and 7.8 give the earlier runs.
+little cheaper. In sa_offset a largest step of 40 ps in place of 20 ps cut
+a sample from 11.2 to 8.7 s but moved offsets by up to 0.56 mV, more than
+a bisection step, and 100 ps lost the decision at the ends of the range
+(design note 7.8); the step stays at 20 ps. Not tried yet: one settling
+run for standby16 and retention16, which each spend about 1.8 minutes a
+run on the same transient, cheaper schedules for macro16_rw and modes16,
+which hold 108 minutes, and fewer bisections in sa_offset (16.7 minutes
+for 100 samples). Design notes 3.8, 3.10 and 7.8 give the earlier runs.
 
 ## 8 DIEM16
 
