@@ -212,9 +212,8 @@ def standby_control(nodes, vdd):
     fed by the initial conditions rather than the supply. The header's
     switch then conducts with almost no voltage across it, so its channel
     current is no measure of the array's (-550 nA against a few nA for the
-    whole variant at tt); the
-    array's current in power-down comes from the header bench, where the
-    header has a supply of its own."""
+    whole variant at tt); the array's current in power-down comes from the
+    header bench, where the header has a supply of its own."""
     lines = [".control", "set num_threads=1"]
     lines += save_lines([(name, "") for name in ("pd", "ret", "xdut.vdda", "vdd_macro#branch")] + nodes)
     lines += ["alter @v_ret[pwl] = [ 0 0 1e-9 0 ]",

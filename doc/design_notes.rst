@@ -877,9 +877,8 @@ Each note gives a failure met while designing, its cause and its fix.
    over the 100 minutes that would leave room for the periphery's
    configuration inside the 120 of the plan's section 12.5. The chain's
    seven stages in place of fourteen made each whole-macro run a little
-   cheaper, and the slice
-   of note 7.7 was the one lever tried for read_path. README section 7
-   gives the landing run.
+   cheaper, and the slice of note 7.7 was the one lever tried for
+   read_path. README section 7 gives the landing run.
 
    The run of ``bash .ci/run`` on a clean clone of c797486, with no other
    load, gave DIEM 103.8 minutes (macro_rw 22.9, read_path 16.7,

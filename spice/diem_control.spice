@@ -74,9 +74,9 @@ xwen_buf  wen_raw      vss vss vdd vdd wen      sky130_fd_sc_hd__buf_2
 * Sense enable
 * -------------------------------------------------------------
 * two inversions from tap_sae, an inv_4 for eight amplifiers. tap_sae is
-* the last input to arrive, so it takes A, the device next to the output;
-* on C, at the foot of the stack, it met the amplifier's resolve about
-* 7 ps later at ff, 1.62 V, 85 C (design note 7.11).
+* the last input to arrive, so it takes A, the device next to the output.
+* On C of a nand3b_2, at the foot of the stack, sae rose about 7 ps later
+* at ff, 1.62 V, 85 C (design note 7.11).
 xsae_nand tap_sae act rd_q vss vss vdd vdd sae_n    sky130_fd_sc_hd__nand3_2
 xsae_inv  sae_n            vss vss vdd vdd sae      sky130_fd_sc_hd__inv_4
 
