@@ -5,10 +5,10 @@ CONFIG    := signoff/diem.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCHEDULES := macro_rw modes supply_current read_path model_read macro16_rw modes16 supply16 \
              retention16 retention16_wake read_slice16
-GENERATED := spice/diem_array.spice spice/diem.spice bench/checkerboard.ic \
+GENERATED := spice/diem_array.spice spice/diem_wordlines.spice spice/diem.spice bench/checkerboard.ic \
              bench/checkerboard_inverse.ic spice/diem16_array.spice spice/diem16.spice \
              bench/checkerboard16.ic bench/checkerboard16_inverse.ic \
-             spice/diem16_column.spice spice/diem16_slice.spice \
+             spice/diem16_column.spice spice/diem16_wordlines.spice spice/diem16_slice.spice \
              bench/checkerboard16_column.ic bench/checkerboard16_column_inverse.ic \
              $(SCHEDULES:%=bench/%.stim)
 
@@ -26,11 +26,17 @@ generated: $(GENERATED)
 spice/diem_array.spice: scripts/gen_array.tcl spice/diem_bitcell.spice
 	tclsh $< diem_array 8 8 vdd
 
+spice/diem_wordlines.spice: scripts/gen_array.tcl spice/diem_bitcell.spice
+	tclsh $< diem_wordlines 8 8 vdd lumped
+
 spice/diem16_array.spice: scripts/gen_array.tcl spice/diem_bitcell.spice
 	tclsh $< diem16_array 16 16 vdda
 
 spice/diem16_column.spice: scripts/gen_array.tcl spice/diem_bitcell.spice
 	tclsh $< diem16_column 16 1 vdda bare
+
+spice/diem16_wordlines.spice: scripts/gen_array.tcl spice/diem_bitcell.spice
+	tclsh $< diem16_wordlines 16 16 vdda lumped
 
 spice/diem.spice: scripts/gen_top.tcl
 	tclsh $< diem 8 8 3
@@ -56,8 +62,10 @@ bench/%.stim: bench/%.sched diem/schedule.py
 # The committed copies must be what the generators give.
 check-generated:
 	tclsh scripts/gen_array.tcl diem_array 8 8 vdd
+	tclsh scripts/gen_array.tcl diem_wordlines 8 8 vdd lumped
 	tclsh scripts/gen_array.tcl diem16_array 16 16 vdda
 	tclsh scripts/gen_array.tcl diem16_column 16 1 vdda bare
+	tclsh scripts/gen_array.tcl diem16_wordlines 16 16 vdda lumped
 	tclsh scripts/gen_top.tcl diem 8 8 3
 	tclsh scripts/gen_top.tcl diem16 16 16 4 header
 	tclsh scripts/gen_top.tcl diem16_slice 16 16 4 header slice diem16
@@ -74,17 +82,29 @@ pytest:
 	python3 -m pytest -q tests
 
 # Every configuration is run whole, and the target fails if any fails.
-# A DIEM16 macro run peaks near 3 GB, so six at once stay inside the
-# 24 GB of the smallest CI machine with room for the rest; the other
-# configurations keep signoff's default.
-JOBS_diem16 := -j 6
+# DIEM16 runs beside the others so that no core idles while its long
+# whole-variant runs finish. Its runs peak near 2.9 GB and DIEM's near
+# 1.3 GB, so five DIEM16 runs and three of the others hold at most about
+# 19 GB together. A machine with fewer cores keeps the same split. Each
+# lane's output is printed whole when the lane ends.
+CORES       := $(shell nproc)
+JOBS_diem16 := $(shell n=$$(( $(CORES) * 5 / 8 )); [ $$n -lt 1 ] && n=1; echo $$n)
+JOBS_rest   := $(shell n=$$(( $(CORES) - $(JOBS_diem16) )); [ $$n -lt 1 ] && n=1; [ $$n -gt 3 ] && n=3; echo $$n)
+REST        := $(filter signoff/diem_array.toml signoff/diem16_array.toml,$(CONFIGS)) \
+               $(filter-out signoff/diem16.toml signoff/diem_array.toml signoff/diem16_array.toml,$(CONFIGS))
+
+.PHONY: signoff-diem16 signoff-rest
 
 signoff: generated layout
+	$(MAKE) --no-print-directory --output-sync=target -k -j 2 signoff-diem16 signoff-rest
+
+signoff-diem16:
+	signoff run signoff/diem16.toml -j $(JOBS_diem16)
+
+signoff-rest:
 	status=0; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  jobs=$$( [ $$name = diem16 ] && echo "$(JOBS_diem16)" ); \
-	  signoff run $$config $$jobs || status=1; \
+	for config in $(REST); do \
+	  signoff run $$config -j $(JOBS_rest) || status=1; \
 	done; \
 	exit $$status
 

@@ -41,30 +41,22 @@ vprobe_addr addr0_drv addr0 0
 * -------------------------------------------------------------
 xdec addr0 addr1 addr2 en_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl_replica vdd vss diem_decoder
 
-.include $ROOT/spice/diem_array.spice
-xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
-+ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 vdd vss diem_array
+* Each word line carries its eight cells as one lumped cell of eight
+* fingers (scripts/gen_array.tcl), with its bitlines held at vdd as the
+* precharge holds them, and its drawn wire (design note 7.12).
+.include $ROOT/spice/diem_wordlines.spice
+xrows wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vdd vdd vdd vss diem_wordlines
 
-* word-line runs from the drivers to the array's edge
-cwire0 wl0 vss 1f
-cwire1 wl1 vss 1f
-cwire2 wl2 vss 1f
-cwire3 wl3 vss 1f
-cwire4 wl4 vss 1f
-cwire5 wl5 vss 1f
-cwire6 wl6 vss 1f
-cwire7 wl7 vss 1f
-
-* bitlines held at vdd by the column precharge
-xpreon vss vss vss vdd vdd pre_n sky130_fd_sc_hd__buf_2
-xpre0 pre_n bl0 blb0 vdd diem_precharge
-xpre1 pre_n bl1 blb1 vdd diem_precharge
-xpre2 pre_n bl2 blb2 vdd diem_precharge
-xpre3 pre_n bl3 blb3 vdd diem_precharge
-xpre4 pre_n bl4 blb4 vdd diem_precharge
-xpre5 pre_n bl5 blb5 vdd diem_precharge
-xpre6 pre_n bl6 blb6 vdd diem_precharge
-xpre7 pre_n bl7 blb7 vdd diem_precharge
+* word-line wire, extracted on wl0 of the drawn array (7.8 fF), and the
+* run from the driver to the array's edge (1 fF)
+cwire0 wl0 vss 8.8f
+cwire1 wl1 vss 8.8f
+cwire2 wl2 vss 8.8f
+cwire3 wl3 vss 8.8f
+cwire4 wl4 vss 8.8f
+cwire5 wl5 vss 8.8f
+cwire6 wl6 vss 8.8f
+cwire7 wl7 vss 8.8f
 
 * -------------------------------------------------------------
 * Idle decoders
@@ -82,15 +74,8 @@ xidle_low vss vss vss vss
 + idle_low0 idle_low1 idle_low2 idle_low3 idle_low4 idle_low5 idle_low6 idle_low7 idle_low_replica
 + vdd_low vss diem_decoder
 
-* checkerboard in the cells
-.ic v(xarray.xr0c0_q)=0 v(xarray.xr0c1_qb)=0 v(xarray.xr0c2_q)=0 v(xarray.xr0c3_qb)=0 v(xarray.xr0c4_q)=0 v(xarray.xr0c5_qb)=0 v(xarray.xr0c6_q)=0 v(xarray.xr0c7_qb)=0
-+ v(xarray.xr1c0_qb)=0 v(xarray.xr1c1_q)=0 v(xarray.xr1c2_qb)=0 v(xarray.xr1c3_q)=0 v(xarray.xr1c4_qb)=0 v(xarray.xr1c5_q)=0 v(xarray.xr1c6_qb)=0 v(xarray.xr1c7_q)=0
-+ v(xarray.xr2c0_q)=0 v(xarray.xr2c1_qb)=0 v(xarray.xr2c2_q)=0 v(xarray.xr2c3_qb)=0 v(xarray.xr2c4_q)=0 v(xarray.xr2c5_qb)=0 v(xarray.xr2c6_q)=0 v(xarray.xr2c7_qb)=0
-+ v(xarray.xr3c0_qb)=0 v(xarray.xr3c1_q)=0 v(xarray.xr3c2_qb)=0 v(xarray.xr3c3_q)=0 v(xarray.xr3c4_qb)=0 v(xarray.xr3c5_q)=0 v(xarray.xr3c6_qb)=0 v(xarray.xr3c7_q)=0
-+ v(xarray.xr4c0_q)=0 v(xarray.xr4c1_qb)=0 v(xarray.xr4c2_q)=0 v(xarray.xr4c3_qb)=0 v(xarray.xr4c4_q)=0 v(xarray.xr4c5_qb)=0 v(xarray.xr4c6_q)=0 v(xarray.xr4c7_qb)=0
-+ v(xarray.xr5c0_qb)=0 v(xarray.xr5c1_q)=0 v(xarray.xr5c2_qb)=0 v(xarray.xr5c3_q)=0 v(xarray.xr5c4_qb)=0 v(xarray.xr5c5_q)=0 v(xarray.xr5c6_qb)=0 v(xarray.xr5c7_q)=0
-+ v(xarray.xr6c0_q)=0 v(xarray.xr6c1_qb)=0 v(xarray.xr6c2_q)=0 v(xarray.xr6c3_qb)=0 v(xarray.xr6c4_q)=0 v(xarray.xr6c5_qb)=0 v(xarray.xr6c6_q)=0 v(xarray.xr6c7_qb)=0
-+ v(xarray.xr7c0_qb)=0 v(xarray.xr7c1_q)=0 v(xarray.xr7c2_qb)=0 v(xarray.xr7c3_q)=0 v(xarray.xr7c4_qb)=0 v(xarray.xr7c5_q)=0 v(xarray.xr7c6_qb)=0 v(xarray.xr7c7_q)=0
+* every cell holds a 0, so one access device of each sees a low node
+.ic v(xrows.xr0_q)=0 v(xrows.xr1_q)=0 v(xrows.xr2_q)=0 v(xrows.xr3_q)=0 v(xrows.xr4_q)=0 v(xrows.xr5_q)=0 v(xrows.xr6_q)=0 v(xrows.xr7_q)=0
 
 * -------------------------------------------------------------
 * Measures

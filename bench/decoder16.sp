@@ -52,49 +52,32 @@ xdec addr0 addr1 addr2 addr3 en_wl
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl_replica
 + vdd vss diem16_decoder
 
-* The array runs from vdda, which the header ties to vdd in every access.
-.include $ROOT/spice/diem16_array.spice
-xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
-+ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ vdd vss diem16_array
+* Each word line carries its sixteen cells as one lumped cell of
+* sixteen fingers (scripts/gen_array.tcl), with its bitlines held at vdd
+* as the precharge holds them, and its drawn wire. The whole extracted
+* array took six times as long for the same figures (design note 7.12).
+.include $ROOT/spice/diem16_wordlines.spice
+xrows wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd vdd vdd vss diem16_wordlines
 
-* word-line runs from the drivers to the array's edge
-cwire0  wl0  vss 1f
-cwire1  wl1  vss 1f
-cwire2  wl2  vss 1f
-cwire3  wl3  vss 1f
-cwire4  wl4  vss 1f
-cwire5  wl5  vss 1f
-cwire6  wl6  vss 1f
-cwire7  wl7  vss 1f
-cwire8  wl8  vss 1f
-cwire9  wl9  vss 1f
-cwire10 wl10 vss 1f
-cwire11 wl11 vss 1f
-cwire12 wl12 vss 1f
-cwire13 wl13 vss 1f
-cwire14 wl14 vss 1f
-cwire15 wl15 vss 1f
-
-* bitlines held at vdd by the column precharge
-xpreon vss vss vss vdd vdd pre_n sky130_fd_sc_hd__buf_8
-xpre0  pre_n bl0  blb0  vdd diem16_precharge
-xpre1  pre_n bl1  blb1  vdd diem16_precharge
-xpre2  pre_n bl2  blb2  vdd diem16_precharge
-xpre3  pre_n bl3  blb3  vdd diem16_precharge
-xpre4  pre_n bl4  blb4  vdd diem16_precharge
-xpre5  pre_n bl5  blb5  vdd diem16_precharge
-xpre6  pre_n bl6  blb6  vdd diem16_precharge
-xpre7  pre_n bl7  blb7  vdd diem16_precharge
-xpre8  pre_n bl8  blb8  vdd diem16_precharge
-xpre9  pre_n bl9  blb9  vdd diem16_precharge
-xpre10 pre_n bl10 blb10 vdd diem16_precharge
-xpre11 pre_n bl11 blb11 vdd diem16_precharge
-xpre12 pre_n bl12 blb12 vdd diem16_precharge
-xpre13 pre_n bl13 blb13 vdd diem16_precharge
-xpre14 pre_n bl14 blb14 vdd diem16_precharge
-xpre15 pre_n bl15 blb15 vdd diem16_precharge
+* word-line wire, extracted on wl0 of the drawn 16 x 16 array (15.6 fF),
+* and the run from the driver to the array's edge (1 fF)
+cwire0  wl0  vss 16.6f
+cwire1  wl1  vss 16.6f
+cwire2  wl2  vss 16.6f
+cwire3  wl3  vss 16.6f
+cwire4  wl4  vss 16.6f
+cwire5  wl5  vss 16.6f
+cwire6  wl6  vss 16.6f
+cwire7  wl7  vss 16.6f
+cwire8  wl8  vss 16.6f
+cwire9  wl9  vss 16.6f
+cwire10 wl10 vss 16.6f
+cwire11 wl11 vss 16.6f
+cwire12 wl12 vss 16.6f
+cwire13 wl13 vss 16.6f
+cwire14 wl14 vss 16.6f
+cwire15 wl15 vss 16.6f
 
 * -------------------------------------------------------------
 * Idle decoders
@@ -111,39 +94,9 @@ xidle_low vss vss vss vss vss
 + idle_low0 idle_low1 idle_low2 idle_low3 idle_low4 idle_low5 idle_low6 idle_low7 idle_low8 idle_low9 idle_low10 idle_low11 idle_low12 idle_low13 idle_low14 idle_low15 idle_low_replica
 + vdd_low vss diem16_decoder
 
-* checkerboard in the cells
-.ic v(xarray.xr0c0_q)=0 v(xarray.xr0c1_qb)=0 v(xarray.xr0c2_q)=0 v(xarray.xr0c3_qb)=0 v(xarray.xr0c4_q)=0 v(xarray.xr0c5_qb)=0 v(xarray.xr0c6_q)=0 v(xarray.xr0c7_qb)=0
-+ v(xarray.xr0c8_q)=0 v(xarray.xr0c9_qb)=0 v(xarray.xr0c10_q)=0 v(xarray.xr0c11_qb)=0 v(xarray.xr0c12_q)=0 v(xarray.xr0c13_qb)=0 v(xarray.xr0c14_q)=0 v(xarray.xr0c15_qb)=0
-+ v(xarray.xr1c0_qb)=0 v(xarray.xr1c1_q)=0 v(xarray.xr1c2_qb)=0 v(xarray.xr1c3_q)=0 v(xarray.xr1c4_qb)=0 v(xarray.xr1c5_q)=0 v(xarray.xr1c6_qb)=0 v(xarray.xr1c7_q)=0
-+ v(xarray.xr1c8_qb)=0 v(xarray.xr1c9_q)=0 v(xarray.xr1c10_qb)=0 v(xarray.xr1c11_q)=0 v(xarray.xr1c12_qb)=0 v(xarray.xr1c13_q)=0 v(xarray.xr1c14_qb)=0 v(xarray.xr1c15_q)=0
-+ v(xarray.xr2c0_q)=0 v(xarray.xr2c1_qb)=0 v(xarray.xr2c2_q)=0 v(xarray.xr2c3_qb)=0 v(xarray.xr2c4_q)=0 v(xarray.xr2c5_qb)=0 v(xarray.xr2c6_q)=0 v(xarray.xr2c7_qb)=0
-+ v(xarray.xr2c8_q)=0 v(xarray.xr2c9_qb)=0 v(xarray.xr2c10_q)=0 v(xarray.xr2c11_qb)=0 v(xarray.xr2c12_q)=0 v(xarray.xr2c13_qb)=0 v(xarray.xr2c14_q)=0 v(xarray.xr2c15_qb)=0
-+ v(xarray.xr3c0_qb)=0 v(xarray.xr3c1_q)=0 v(xarray.xr3c2_qb)=0 v(xarray.xr3c3_q)=0 v(xarray.xr3c4_qb)=0 v(xarray.xr3c5_q)=0 v(xarray.xr3c6_qb)=0 v(xarray.xr3c7_q)=0
-+ v(xarray.xr3c8_qb)=0 v(xarray.xr3c9_q)=0 v(xarray.xr3c10_qb)=0 v(xarray.xr3c11_q)=0 v(xarray.xr3c12_qb)=0 v(xarray.xr3c13_q)=0 v(xarray.xr3c14_qb)=0 v(xarray.xr3c15_q)=0
-+ v(xarray.xr4c0_q)=0 v(xarray.xr4c1_qb)=0 v(xarray.xr4c2_q)=0 v(xarray.xr4c3_qb)=0 v(xarray.xr4c4_q)=0 v(xarray.xr4c5_qb)=0 v(xarray.xr4c6_q)=0 v(xarray.xr4c7_qb)=0
-+ v(xarray.xr4c8_q)=0 v(xarray.xr4c9_qb)=0 v(xarray.xr4c10_q)=0 v(xarray.xr4c11_qb)=0 v(xarray.xr4c12_q)=0 v(xarray.xr4c13_qb)=0 v(xarray.xr4c14_q)=0 v(xarray.xr4c15_qb)=0
-+ v(xarray.xr5c0_qb)=0 v(xarray.xr5c1_q)=0 v(xarray.xr5c2_qb)=0 v(xarray.xr5c3_q)=0 v(xarray.xr5c4_qb)=0 v(xarray.xr5c5_q)=0 v(xarray.xr5c6_qb)=0 v(xarray.xr5c7_q)=0
-+ v(xarray.xr5c8_qb)=0 v(xarray.xr5c9_q)=0 v(xarray.xr5c10_qb)=0 v(xarray.xr5c11_q)=0 v(xarray.xr5c12_qb)=0 v(xarray.xr5c13_q)=0 v(xarray.xr5c14_qb)=0 v(xarray.xr5c15_q)=0
-+ v(xarray.xr6c0_q)=0 v(xarray.xr6c1_qb)=0 v(xarray.xr6c2_q)=0 v(xarray.xr6c3_qb)=0 v(xarray.xr6c4_q)=0 v(xarray.xr6c5_qb)=0 v(xarray.xr6c6_q)=0 v(xarray.xr6c7_qb)=0
-+ v(xarray.xr6c8_q)=0 v(xarray.xr6c9_qb)=0 v(xarray.xr6c10_q)=0 v(xarray.xr6c11_qb)=0 v(xarray.xr6c12_q)=0 v(xarray.xr6c13_qb)=0 v(xarray.xr6c14_q)=0 v(xarray.xr6c15_qb)=0
-+ v(xarray.xr7c0_qb)=0 v(xarray.xr7c1_q)=0 v(xarray.xr7c2_qb)=0 v(xarray.xr7c3_q)=0 v(xarray.xr7c4_qb)=0 v(xarray.xr7c5_q)=0 v(xarray.xr7c6_qb)=0 v(xarray.xr7c7_q)=0
-+ v(xarray.xr7c8_qb)=0 v(xarray.xr7c9_q)=0 v(xarray.xr7c10_qb)=0 v(xarray.xr7c11_q)=0 v(xarray.xr7c12_qb)=0 v(xarray.xr7c13_q)=0 v(xarray.xr7c14_qb)=0 v(xarray.xr7c15_q)=0
-+ v(xarray.xr8c0_q)=0 v(xarray.xr8c1_qb)=0 v(xarray.xr8c2_q)=0 v(xarray.xr8c3_qb)=0 v(xarray.xr8c4_q)=0 v(xarray.xr8c5_qb)=0 v(xarray.xr8c6_q)=0 v(xarray.xr8c7_qb)=0
-+ v(xarray.xr8c8_q)=0 v(xarray.xr8c9_qb)=0 v(xarray.xr8c10_q)=0 v(xarray.xr8c11_qb)=0 v(xarray.xr8c12_q)=0 v(xarray.xr8c13_qb)=0 v(xarray.xr8c14_q)=0 v(xarray.xr8c15_qb)=0
-+ v(xarray.xr9c0_qb)=0 v(xarray.xr9c1_q)=0 v(xarray.xr9c2_qb)=0 v(xarray.xr9c3_q)=0 v(xarray.xr9c4_qb)=0 v(xarray.xr9c5_q)=0 v(xarray.xr9c6_qb)=0 v(xarray.xr9c7_q)=0
-+ v(xarray.xr9c8_qb)=0 v(xarray.xr9c9_q)=0 v(xarray.xr9c10_qb)=0 v(xarray.xr9c11_q)=0 v(xarray.xr9c12_qb)=0 v(xarray.xr9c13_q)=0 v(xarray.xr9c14_qb)=0 v(xarray.xr9c15_q)=0
-+ v(xarray.xr10c0_q)=0 v(xarray.xr10c1_qb)=0 v(xarray.xr10c2_q)=0 v(xarray.xr10c3_qb)=0 v(xarray.xr10c4_q)=0 v(xarray.xr10c5_qb)=0 v(xarray.xr10c6_q)=0 v(xarray.xr10c7_qb)=0
-+ v(xarray.xr10c8_q)=0 v(xarray.xr10c9_qb)=0 v(xarray.xr10c10_q)=0 v(xarray.xr10c11_qb)=0 v(xarray.xr10c12_q)=0 v(xarray.xr10c13_qb)=0 v(xarray.xr10c14_q)=0 v(xarray.xr10c15_qb)=0
-+ v(xarray.xr11c0_qb)=0 v(xarray.xr11c1_q)=0 v(xarray.xr11c2_qb)=0 v(xarray.xr11c3_q)=0 v(xarray.xr11c4_qb)=0 v(xarray.xr11c5_q)=0 v(xarray.xr11c6_qb)=0 v(xarray.xr11c7_q)=0
-+ v(xarray.xr11c8_qb)=0 v(xarray.xr11c9_q)=0 v(xarray.xr11c10_qb)=0 v(xarray.xr11c11_q)=0 v(xarray.xr11c12_qb)=0 v(xarray.xr11c13_q)=0 v(xarray.xr11c14_qb)=0 v(xarray.xr11c15_q)=0
-+ v(xarray.xr12c0_q)=0 v(xarray.xr12c1_qb)=0 v(xarray.xr12c2_q)=0 v(xarray.xr12c3_qb)=0 v(xarray.xr12c4_q)=0 v(xarray.xr12c5_qb)=0 v(xarray.xr12c6_q)=0 v(xarray.xr12c7_qb)=0
-+ v(xarray.xr12c8_q)=0 v(xarray.xr12c9_qb)=0 v(xarray.xr12c10_q)=0 v(xarray.xr12c11_qb)=0 v(xarray.xr12c12_q)=0 v(xarray.xr12c13_qb)=0 v(xarray.xr12c14_q)=0 v(xarray.xr12c15_qb)=0
-+ v(xarray.xr13c0_qb)=0 v(xarray.xr13c1_q)=0 v(xarray.xr13c2_qb)=0 v(xarray.xr13c3_q)=0 v(xarray.xr13c4_qb)=0 v(xarray.xr13c5_q)=0 v(xarray.xr13c6_qb)=0 v(xarray.xr13c7_q)=0
-+ v(xarray.xr13c8_qb)=0 v(xarray.xr13c9_q)=0 v(xarray.xr13c10_qb)=0 v(xarray.xr13c11_q)=0 v(xarray.xr13c12_qb)=0 v(xarray.xr13c13_q)=0 v(xarray.xr13c14_qb)=0 v(xarray.xr13c15_q)=0
-+ v(xarray.xr14c0_q)=0 v(xarray.xr14c1_qb)=0 v(xarray.xr14c2_q)=0 v(xarray.xr14c3_qb)=0 v(xarray.xr14c4_q)=0 v(xarray.xr14c5_qb)=0 v(xarray.xr14c6_q)=0 v(xarray.xr14c7_qb)=0
-+ v(xarray.xr14c8_q)=0 v(xarray.xr14c9_qb)=0 v(xarray.xr14c10_q)=0 v(xarray.xr14c11_qb)=0 v(xarray.xr14c12_q)=0 v(xarray.xr14c13_qb)=0 v(xarray.xr14c14_q)=0 v(xarray.xr14c15_qb)=0
-+ v(xarray.xr15c0_qb)=0 v(xarray.xr15c1_q)=0 v(xarray.xr15c2_qb)=0 v(xarray.xr15c3_q)=0 v(xarray.xr15c4_qb)=0 v(xarray.xr15c5_q)=0 v(xarray.xr15c6_qb)=0 v(xarray.xr15c7_q)=0
-+ v(xarray.xr15c8_qb)=0 v(xarray.xr15c9_q)=0 v(xarray.xr15c10_qb)=0 v(xarray.xr15c11_q)=0 v(xarray.xr15c12_qb)=0 v(xarray.xr15c13_q)=0 v(xarray.xr15c14_qb)=0 v(xarray.xr15c15_q)=0
+* every cell holds a 0, so one access device of each sees a low node
+.ic v(xrows.xr0_q)=0 v(xrows.xr1_q)=0 v(xrows.xr2_q)=0 v(xrows.xr3_q)=0 v(xrows.xr4_q)=0 v(xrows.xr5_q)=0 v(xrows.xr6_q)=0 v(xrows.xr7_q)=0
++ v(xrows.xr8_q)=0 v(xrows.xr9_q)=0 v(xrows.xr10_q)=0 v(xrows.xr11_q)=0 v(xrows.xr12_q)=0 v(xrows.xr13_q)=0 v(xrows.xr14_q)=0 v(xrows.xr15_q)=0
 
 * -------------------------------------------------------------
 * Measures

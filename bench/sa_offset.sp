@@ -101,96 +101,119 @@ save v(vdd) v(sae) v(bl) v(blb) v(dout) v(xsa.outl) v(xsa.outr)
 * The search runs on the source step, and the split is read from the
 * bitlines as sae starts to rise, so the figure is the split at the flip.
 * Close to the flip the latch can take over 1 ns to resolve and dout
-* still shows the prior read, so inside the range the decision is read
-* from the latch outputs at the end of the run, 1.5 ns after sae. The step
-* sources are altered in place, so no trial pays for a reset. A range of
-* 0.2 V is about 50 mV of split at ss, five times the offset's sigma and
-* above the largest of the 100 samples (30 mV); a sample beyond it fails at
-* the ends of the range. 8 bisections bring the step to 0.4 V / 256, about
-* 0.4 mV of split.
+* still shows the prior read, so the decision is read from the latch
+* outputs at the end of the run, 1.5 ns after sae. The step sources are
+* altered in place, so no trial pays for a reset. A range of 0.2 V is
+* about 50 mV of split at ss, five times the offset's sigma and above the
+* largest of the 100 samples (34.5 mV).
+*
+* The first trial is at zero step. The search then steps away from it by
+* an eighth of the range, doubling the distance until the decision flips,
+* and bisects that bracket down to 0.4 V / 256, about 0.4 mV of split.
+* Every step tried lies on the grid of a bisection of the whole range, so
+* the bracket found is the one that 8 bisections from both ends find, in
+* 6 to 11 trials in place of 10. A sample whose flip lies beyond the range
+* fails, and so does a trial at an end of the range that does not resolve
+* to the right value at dout.
 set range = 0.2
+let scratch = 2*$range/256
+set resolution = "$&scratch"
+let scratch = $range/8
+set reach = "$&scratch"
+set probe = 0
 set failed = 0
-set trial = 0
+set searching = 1
+set havelow = 0
+set havehigh = 0
 set low = 0
 set high = 0
 set splitlow = 0
 set splithigh = 0
 
-repeat 10
-  if $trial = 0
-    let stepvalue = -$range
-  else
-    if $trial = 1
-      let stepvalue = $range
+* The search state lives in shell variables, because destroy all removes
+* every vector of the trials. 11 trials reach any flip inside the range.
+repeat 11
+  if $searching = 1
+    let stepvalue = $probe
+    * a positive step lowers blb, a negative one bl; the step is the last
+    * value of each source, index 5 of vstepbl and 13 of vstepblb
+    let pwlbl = @vstepbl[pwl]
+    let pwlblb = @vstepblb[pwl]
+    if stepvalue ge 0
+      let pwlbl[5] = 0
+      let pwlblb[13] = -stepvalue
     else
-      let stepvalue = ($low + $high)/2
+      let pwlbl[5] = stepvalue
+      let pwlblb[13] = 0
     end
-  end
-  set stepnow = "$&stepvalue"
-  * a positive step lowers blb, a negative one bl; the step is the last
-  * value of each source, index 5 of vstepbl and 13 of vstepblb
-  let pwlbl = @vstepbl[pwl]
-  let pwlblb = @vstepblb[pwl]
-  if stepvalue ge 0
-    let pwlbl[5] = 0
-    let pwlblb[13] = -stepvalue
-  else
-    let pwlbl[5] = stepvalue
-    let pwlblb[13] = 0
-  end
-  alter @vstepbl[pwl] = pwlbl
-  alter @vstepblb[pwl] = pwlblb
-  tran 20p 7n
+    alter @vstepbl[pwl] = pwlbl
+    alter @vstepblb[pwl] = pwlblb
+    tran 20p 7n
 
-  let half = v(vdd)[0]/2
-  let start = 0.1*v(vdd)[0]
-  let split = v(bl) - v(blb)
-  let splitnow = 1e3
-  let prior = -1
-  meas tran splitnow find split when v(sae)=start rise=2 >> meas.log
-  meas tran prior min v(dout) from=4n to=5.4n >> meas.log
-  if splitnow gt 1
-    set failed = 1
-  end
-  let last = length(time) - 1
-  let decision = v(xsa.outr)[last] gt v(xsa.outl)[last]
-  let read = v(dout)[last] gt half
-  let resolved = abs(v(xsa.outl)[last] - v(xsa.outr)[last]) gt half
-  if prior lt half
-    set failed = 1
-  end
-
-  * ends of the range, a 0 and then a 1
-  if $trial = 0
-    if (resolved = 0) | (read = 1) | (decision = 1)
+    let half = v(vdd)[0]/2
+    let start = 0.1*v(vdd)[0]
+    let split = v(bl) - v(blb)
+    let splitnow = 1e3
+    let prior = -1
+    meas tran splitnow find split when v(sae)=start rise=2 >> meas.log
+    meas tran prior min v(dout) from=4n to=5.4n >> meas.log
+    let last = length(time) - 1
+    let decision = v(xsa.outr)[last] gt v(xsa.outl)[last]
+    let read = v(dout)[last] gt half
+    let resolved = abs(v(xsa.outl)[last] - v(xsa.outr)[last]) gt half
+    let atend = abs($probe) ge $range - $resolution/4
+    let bad = (splitnow gt 1) | (prior lt half)
+    let badend = atend & ((resolved = 0) | (read ne decision))
+    set decided = "$&decision"
+    set splitthis = "$&splitnow"
+    set endtrial = "$&atend"
+    if (bad = 1) | (badend = 1)
       set failed = 1
+      set searching = 0
     end
-    set low = $stepnow
-    set splitlow = "$&splitnow"
-  end
-  if $trial = 1
-    if (resolved = 0) | (read = 0) | (decision = 0)
-      set failed = 1
-    end
-    set high = $stepnow
-    set splithigh = "$&splitnow"
-  end
+    destroy all
 
-  * bisection
-  if $trial gt 1
-    if decision = 1
-      set high = $stepnow
-      set splithigh = "$&splitnow"
+    if $decided = 1
+      set high = $probe
+      set havehigh = 1
+      set splithigh = $splitthis
     else
-      set low = $stepnow
-      set splitlow = "$&splitnow"
+      set low = $probe
+      set havelow = 1
+      set splitlow = $splitthis
+    end
+
+    * expand until the decision flips, then bisect
+    if $searching = 1
+      if ($havelow = 1) & ($havehigh = 1)
+        if $high - $low lt 1.5*$resolution
+          set searching = 0
+        else
+          let scratch = ($low + $high)/2
+          set probe = "$&scratch"
+        end
+      else
+        if $endtrial = 1
+          set failed = 1
+          set searching = 0
+        else
+          if $havehigh = 1
+            let scratch = -$reach
+          else
+            let scratch = $reach
+          end
+          set probe = "$&scratch"
+          let scratch = 2*$reach
+          set reach = "$&scratch"
+        end
+      end
     end
   end
-  destroy all
-  let next = $trial + 1
-  set trial = "$&next"
 end
 
+if $searching = 1
+  set failed = 1
+end
 if $failed = 0
   let offset_mv = 1000*($splitlow + $splithigh)/2
   echo "offset_mv = $&offset_mv"
