@@ -86,7 +86,9 @@ pytest:
 # whole-variant runs finish. Its runs peak near 2.9 GB and DIEM's near
 # 1.3 GB, so five DIEM16 runs and three of the others hold at most about
 # 19 GB together. A machine with fewer cores keeps the same split. Each
-# lane's output is printed whole when the lane ends.
+# lane's output is printed whole when the lane ends. bist_flow runs the
+# OpenROAD flow's own make, which must not inherit this make's parallel
+# jobs and -k, so the lanes clear MAKEFLAGS (design note 8.4).
 CORES       := $(shell nproc)
 JOBS_diem16 := $(shell n=$$(( $(CORES) * 5 / 8 )); [ $$n -lt 1 ] && n=1; echo $$n)
 JOBS_rest   := $(shell n=$$(( $(CORES) - $(JOBS_diem16) )); [ $$n -lt 1 ] && n=1; [ $$n -gt 3 ] && n=3; echo $$n)
@@ -99,12 +101,12 @@ signoff: generated layout
 	$(MAKE) --no-print-directory --output-sync=target -k -j 2 signoff-diem16 signoff-rest
 
 signoff-diem16:
-	signoff run signoff/diem16.toml -j $(JOBS_diem16)
+	MAKEFLAGS= signoff run signoff/diem16.toml -j $(JOBS_diem16)
 
 signoff-rest:
 	status=0; \
 	for config in $(REST); do \
-	  signoff run $$config -j $(JOBS_rest) || status=1; \
+	  MAKEFLAGS= signoff run $$config -j $(JOBS_rest) || status=1; \
 	done; \
 	exit $$status
 

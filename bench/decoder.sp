@@ -43,7 +43,7 @@ xdec addr0 addr1 addr2 en_wl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl_replica vdd vss 
 
 * Each word line carries its eight cells as one lumped cell of eight
 * fingers (scripts/gen_array.tcl), with its bitlines held at vdd as the
-* precharge holds them, and its drawn wire (design note 7.12).
+* precharge holds them, and its drawn wire (design note 8.2).
 .include $ROOT/spice/diem_wordlines.spice
 xrows wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vdd vdd vdd vss diem_wordlines
 

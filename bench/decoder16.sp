@@ -55,7 +55,7 @@ xdec addr0 addr1 addr2 addr3 en_wl
 * Each word line carries its sixteen cells as one lumped cell of
 * sixteen fingers (scripts/gen_array.tcl), with its bitlines held at vdd
 * as the precharge holds them, and its drawn wire. The whole extracted
-* array took six times as long for the same figures (design note 7.12).
+* array took six times as long for the same figures (design note 8.2).
 .include $ROOT/spice/diem16_wordlines.spice
 xrows wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd vdd vdd vss diem16_wordlines
