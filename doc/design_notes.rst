@@ -959,3 +959,67 @@ Each note gives a failure met while designing, its cause and its fix.
    earlier. DIEM16's control keeps its nand3b_4: its resolve_margin is
    0.033 ns at ff, and its crossings have not been run.
 
+
+8 Simulation budget
+-------------------
+
+8.1 Time-outs passed on a slower machine
+   A clean-clone ``bash .ci/run`` of 43c618f with an empty HOME, on
+   another 8-core machine of this project, ended SIGNOFF FAIL for diem16
+   and exited 1 after 90 minutes and 557 CPU minutes. Five of
+   macro16_rw's six runs passed their 20-minute time-out. That machine
+   is about 1.6 times slower (macro_rw at ss took 432 s there against
+   264 s), and its finished runs of macro16_rw, standby16, retention16
+   and modes16 took up to 18.5, 13.1, 10.8 and 15.9 minutes. The
+   time-outs had been set a little above the run times of one machine.
+   Each bench's time-out is now at least three times its longest run on
+   the machine of the landing run and twice its longest on the slower
+   one: macro16_rw 45 minutes, modes16 40, standby16 and retention16 30
+   (signoff's default), macro_rw and modes 20.
+
+8.2 Word-line loads of the decoder benches
+   decoder16 loaded its word lines with the whole extracted 16 x 16
+   array and sixteen precharges, 3 to 5 minutes a run. Each word line
+   now carries its sixteen cells as one lumped cell
+   (``scripts/gen_array.tcl diem16_wordlines 16 16 vdda lumped``) whose
+   devices have a finger for each column, so that the kit's model bins
+   each finger at the cell's own width. Its bitlines are held at vdd, as
+   the precharge holds them, and the line carries its extracted wire
+   (15.6 fF on wl0, 15.50 to 15.54 fF on wl1, wl8 and wl15) and the 1 fF
+   run to the array's edge. The kit's mult parameter is not passed to
+   the device inside the kit's subcircuit, so it cannot stand in for the
+   fingers. Against the same bench on 43c618f, run at every corner,
+   wl_rise moved by -0.6 to +1.5 ps and wl_fall by -0.1 to +0.4 ps, and
+   wrong_lines stayed 0. A run took 46 to 55 s against 302 to 315 s,
+   each beside seven other runs, and 38 s alone.
+
+   DIEM's decoder bench takes the same load from diem_wordlines, with
+   7.8 fF extracted on wl0. At every corner wl_rise moved by -0.8 to
+   +1.6 ps and wl_fall by -1.8 to +0.1 ps against 43c618f, and wrong_lines
+   stayed 0. A run took 8.3 s against 42.4 s.
+
+8.3 The offset search from a bracket
+   sa_offset bisected the whole range of the step, 0.4 V, from both of
+   its ends, ten transients a sample. The search now tries zero step
+   first, then steps away from it by an eighth of the range, doubling
+   the distance until the decision flips, and bisects that bracket. Every
+   step that it tries lies on the grid of the old bisection, so it ends
+   in the same bracket. On the 100 samples at ss every offset agreed with
+   the old search's within 0.1 uV and the sigma stayed 11.25192 mV, in
+   2,810 time points a sample on average against 4,120 (6.8 transients
+   against 10). An end of the range is now tried only by a sample whose
+   flip lies beyond the first steps, and a trial there must still resolve
+   to the right value at dout. The largest offset of the 100 is 34.5 mV
+   of split, inside the range's 50 mV.
+
+8.4 Configurations side by side
+   ``make test`` ran the configurations one after another, so most cores
+   idled while diem16's last whole-variant runs finished. DIEM16 now runs
+   in one lane five runs at a time, and the two arrays and DIEM in a
+   second lane three at a time. A whole-variant run holds up to 2.9 GB,
+   a whole-macro run 1.3 GB and an array run 1.6 GB, so the two lanes
+   hold at most about 19 GB. Each lane's output is printed whole when the
+   lane ends, and ``make test`` fails when any configuration fails.
+   ngspice's elapsed time, which ``make sim-cost`` sums, grows with the
+   runs that share the machine: the new decoder16 took 38 s alone and 46
+   to 55 s beside seven other runs.
