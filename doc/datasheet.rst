@@ -282,7 +282,10 @@ periphery net carrying its wire estimate.
      - routed engine
 
 The project's own rows below guard the timing and the blocks, from the same
-run.
+run, except the word-line rows. Those are from the run of README section 7
+on 53ce94b, in which the decoder bench loads each word line with its eight
+cells as one cell of eight fingers and with its extracted wire (design
+note 8.2).
 
 .. list-table::
    :header-rows: 1
@@ -337,12 +340,12 @@ run.
      - 0.8 ns max
      - 0.73 ns
      - ss
-     - extracted array
+     - schematic decoder, lumped cells, extracted wire
    * - Word-line fall after en_wl
      - 0.5 ns max
      - 0.40 ns
      - ss
-     - extracted array
+     - schematic decoder, lumped cells, extracted wire
    * - Bitline restore from 0 V
      - 1 ns max
      - 0.65 ns
@@ -942,7 +945,11 @@ from `signoff run signoff/diem16.toml -j 6` on a clean clone of 5a0d31b,
 power-down and retention currents, which are from standby16 and
 retention16 at every corner on the seeding of design note 7.9
 on the files of c81de85), and the drawn array's rows, from signoff/diem16_array.toml
-on e83e834. Corners are those of section 4.
+on e83e834. The word-line rows are from the run of README section 7 on
+53ce94b, in which decoder16 loads each word line with its sixteen cells
+as one cell of sixteen fingers and with its extracted wire (design note
+8.2). That run gave every other figure of the table unchanged. Corners
+are those of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -1032,12 +1039,12 @@ on e83e834. Corners are those of section 4.
      - 0.8 ns max
      - 0.73 ns
      - ss
-     - extracted array
+     - schematic decoder, lumped cells, extracted wire
    * - Word line fall after en_wl
      - 0.5 ns max
      - 0.49 ns
      - ss
-     - extracted array
+     - schematic decoder, lumped cells, extracted wire
    * - 16-row bitline restore from 0 V
      - 1 ns max
      - 0.53 ns

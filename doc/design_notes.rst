@@ -972,10 +972,13 @@ Each note gives a failure met while designing, its cause and its fix.
    264 s), and its finished runs of macro16_rw, standby16, retention16
    and modes16 took up to 18.5, 13.1, 10.8 and 15.9 minutes. The
    time-outs had been set a little above the run times of one machine.
-   Each bench's time-out is now at least three times its longest run on
-   the machine of the landing run and twice its longest on the slower
-   one: macro16_rw 45 minutes, modes16 40, standby16 and retention16 30
-   (signoff's default), macro_rw and modes 20.
+   Each bench's time-out is now at least three times its longest run in
+   the two clean-clone runs of notes 8.5 and 8.7, both on machines as
+   slow as that one or slower: macro16_rw 120 minutes, modes16 90,
+   standby16 65, retention16 60, supply16 40, macro_rw 35 and modes 20.
+   Every other bench keeps signoff's 30 minutes, and its runs took at
+   most 4.3 minutes. A time-out this long no longer ends a run that hangs
+   before CI's own 120 minutes do.
 
 8.2 Word-line loads of the decoder benches
    decoder16 loaded its word lines with the whole extracted 16 x 16
@@ -1023,3 +1026,68 @@ Each note gives a failure met while designing, its cause and its fix.
    ngspice's elapsed time, which ``make sim-cost`` sums, grows with the
    runs that share the machine: the new decoder16 took 38 s alone and 46
    to 55 s beside seven other runs.
+
+   In the first run with the lanes (note 8.5) bist_flow failed: the
+   OpenROAD flow's own make stopped with "No rule to make target
+   2_1_floorplan.sdc". It had inherited the lanes' parallel jobs, -k and
+   output sync through MAKEFLAGS, and the flow's makefile is written for
+   one job. The lanes now start signoff with MAKEFLAGS empty, and
+   bist_flow run that way under a two-job make gave the slacks of
+   43c618f (2.052 and 0.101 ns).
+
+8.5 The first clean-clone run with the levers
+   ``bash .ci/run`` on a clean clone of 8966843 with an empty HOME ended
+   SIGNOFF FAIL for diem, on bist_flow alone (note 8.4), SIGNOFF OPEN for
+   diem16 and SIGNOFF PASS for both arrays, after 77 min 58 s of wall
+   time and 515.8 minutes of ngspice time (DIEM 160.7, DIEM16 350.9,
+   arrays 4.2). Every other figure equalled the one that the README gave
+   for the circuits of 43c618f, the decoder rows within the 2 ps of note
+   8.2. The machine was as slow as the one
+   of note 8.1: macro_rw at ss took 382 s in the run and 425 s run alone
+   afterwards, against 264 s on the machine that ran c797486. Every
+   unchanged bench took 1.3 to 2.6 times its minutes in the table of
+   c797486, the single-cell benches 1.3 to 1.4 times and the
+   whole-variant benches 1.5 to 2.4 times, so the machine itself was
+   slower, and more so for the larger decks. Its longest runs were
+   modes16 23.4 minutes at sf, macro16_rw 22.2 at tt, retention16 13.2
+   and standby16 12.0 at sf, supply16 11.7 and macro_rw 7.9. The DIEM
+   lane ended after 55 minutes and the DIEM16 lane after 78, because
+   modes16's runs started last. signoff had started DIEM16's benches in the order
+   of the rows that read them, so modes16's rows now come first among the
+   project's rows.
+
+8.6 The operating point of a whole-variant deck
+   In that run the initial operating point of each whole DIEM16 deck took
+   29 to 529 s, the difference between its total and its transient
+   analysis time: macro16_rw 29 to 341 s, modes16 56 to 529 s, the
+   settling transient of standby16 and retention16 62 to 493 s. With the
+   operating points that standby16 and retention16 solve by design, they
+   took 88 of DIEM16's 351 minutes. It is longest where ngspice falls
+   back to gmin stepping (macro16_rw at sf and tt, modes16 at sf and fs,
+   the settling transient at sf). A copy of macro16_rw's sf deck that
+   stopped after its first 2 ps, run with the configuration's start-up
+   file and 400 Newton iterations allowed, converged without gmin
+   stepping in 138 iterations and 350 s, against the 290 s that the run
+   spent with gmin stepping. An iteration of the operating point
+   evaluates every device, about 2.5 s, where the transient's bypass
+   skips most of them. A seed for every storage node, as retention16
+   uses, is the lever that remains, and it is not tried yet.
+
+8.7 The landing run
+   ``bash .ci/run`` on a clean clone of 53ce94b with an empty HOME ended
+   SIGNOFF OPEN for diem and diem16, whose failing rows are the two on
+   signoff/pending, and SIGNOFF PASS for both arrays, and no step of it
+   failed. It
+   took 100 min 46 s of wall time and 690 CPU minutes by the shell's
+   count, 697.3 minutes of ngspice time (DIEM 211.3, DIEM16 476.1,
+   arrays 6.9). Every figure equalled that of note 8.5, bist_flow's
+   slacks equalled those of 43c618f, and each planted fault was caught.
+   The machine was slower again: macro16_rw at sf took 2,320 s against
+   1,232 s in note 8.5, with the same 41,829 Newton iterations and 6,836
+   time points, and macro_rw at ss 515 s against 382 s. The longest runs
+   were macro16_rw 38.7 minutes at sf, modes16 29.1, standby16 20.4 and
+   retention16 19.7 at sf, supply16 12.4 and macro_rw 10.1, which set
+   the time-outs of note 8.1 after the run. The DIEM lane ended after 75
+   minutes. DIEM16's supply16, one run of 12.4 minutes, had started last
+   and ended the run with the fault's header runs, so its row now comes
+   first among the project's rows with modes16's.

@@ -349,6 +349,7 @@ DR21 of signoff/diem16.toml.
        other configurations within about 19 GB. The decoder benches load
        their word lines with lumped cells and the extracted wire, and
        sa_offset's search starts from a bracket (design notes 8.1 to
-       8.4).
+       8.7). The budget of 300 CPU minutes is not met on the slow
+       machine, and README section 7 gives each lever's saving.
      - ``bash .ci/run`` on a clean clone: each bench's longest run against
        its time-out and ``make sim-cost`` in README section 7

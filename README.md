@@ -40,22 +40,25 @@ section 8.
 ## 1 Results
 
 The table below gives the worst figure of each row over the corners that the
-row names, from `signoff run signoff/diem.toml` on the files of 0a614ec,
-2026-12-26 (report in build/signoff/diem/report.json), which ended SIGNOFF
-OPEN: the one row that failed, supply_current_margin, is a row of the
-project's own and is on signoff/pending. The commits since change only
-text, the datasheet's curves and the pending list. The drawn array's
-rows are from signoff/diem_array.toml, whose netlist has not changed since
-the run of section 7. The datasheet, doc/datasheet.rst, gives the same
+row names, from `signoff run signoff/diem.toml` in the run of `bash
+.ci/run` of section 7, on a clean clone of 53ce94b, 2026-12-27 (report in
+build/signoff/diem/report.json), which ended SIGNOFF OPEN: the one row
+that failed, supply_current_margin, is a row of the project's own and is
+on signoff/pending. Every figure but the decoder's equals that of the run
+on 0a614ec, whose circuits are the same, and the decoder's moved by less
+than 2 ps (design note 8.2). The drawn array's rows are from
+signoff/diem_array.toml in the same run. The datasheet, doc/datasheet.rst, gives the same
 figures with the curves and the model's figures at every corner.
 Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf
 (1.62 V, -40 C) and fs (1.62 V, 85 C). In the kit's models sf has the fast
 NMOS and the slow PMOS.
 
 Every whole-macro bench (macro_rw, modes, read_path, standby,
-standby_clocked, supply_current, retention) and the decoder bench simulate
-the extracted array (Magic, capacitance only) with the schematic periphery,
-hand-written blocks and kit standard cells. Every net of the periphery
+standby_clocked, supply_current, retention) simulates the extracted array
+(Magic, capacitance only) with the schematic periphery, hand-written
+blocks and kit standard cells. The decoder bench loads each word line with
+its eight cells as one cell of eight fingers and with the word line's
+extracted wire (design note 8.2). Every net of the periphery
 carries a wire estimate from its planned length (design note 7.1), and
 each bitline and word line 1 fF for its bridge over the ring. The
 single-block benches simulate schematics, with 6.2 fF of bitline wire taken
@@ -99,9 +102,9 @@ drawing the periphery will add (plan section 12.1).
 | cell_ratio_margin | at least 2 | 3.05 | ff | schematic | met |
 | pullup_ratio_margin | at least 2 | 3.82 | fs | schematic | met |
 | read_snm_hot_3sigma | at least 120 mV | 150 mV | sf, 85 C, 3 sigma of 100 samples | schematic | met |
-| wl_rise | at most 0.8 ns | 0.73 ns | ss | extracted array | met |
-| wl_fall | at most 0.5 ns | 0.40 ns | ss | extracted array | met |
-| wrong_lines | 0 | 0 | every corner | extracted array | met |
+| wl_rise | at most 0.8 ns | 0.73 ns | ss | lumped cells, extracted wire | met |
+| wl_fall | at most 0.5 ns | 0.40 ns | ss | lumped cells, extracted wire | met |
+| wrong_lines | 0 | 0 | every corner | lumped cells, extracted wire | met |
 | bitline_restore | at most 1 ns | 0.65 ns | ss | schematic | met |
 | write_ok | at least 1 | 1 | every corner | schematic | met |
 | write_time | at most 1 ns | 0.18 ns | fs | schematic | met |
@@ -227,7 +230,7 @@ that every failing item is on the list in signoff/pending.
 |---|---|
 | `make` | Builds the generated netlists, draws the array and runs macro_rw at tt, printing its figures |
 | `make layout` | Draws DIEM's and DIEM16's arrays in Magic into build/layout (GDS and .mag, never committed) |
-| `make test` | What CI runs: checks the generated files, runs pytest, draws the arrays, then `signoff run` on every configuration in signoff/, diem16 six runs at a time |
+| `make test` | What CI runs: checks the generated files, runs pytest, draws the arrays, then `signoff run` on every configuration in signoff/, diem16 five runs at a time beside the others three at a time |
 | `bash .ci/run` | Installs the tools and packages, runs `make test`, prints the wall and CPU time and the table of `make sim-cost`, then signoff/pending |
 | `make sim-cost` | Tabulates ngspice's time, time points and memory for each bench and corner of the last sign-off run of each configuration (scripts/sim_cost.tcl) |
 | `make layout-plot` | Remakes doc/diem_array.png and doc/diem16_array.png from the GDS |
@@ -245,7 +248,7 @@ One bench at one corner runs with
 
 | Folder | Contents |
 |---|---|
-| spice/ | One subcircuit a file. The arrays (diem_array, diem16_array, diem16_column) and the tops (diem, diem16, diem16_slice) are typed by scripts/gen_array.tcl and scripts/gen_top.tcl with rows and columns as arguments |
+| spice/ | One subcircuit a file. The arrays (diem_array, diem16_array, diem16_column), the decoder benches' word-line loads (diem_wordlines, diem16_wordlines) and the tops (diem, diem16, diem16_slice) are typed by scripts/gen_array.tcl and scripts/gen_top.tcl with rows and columns as arguments |
 | layout/ | diem_array.tcl, the Magic script that draws either array from its rows and columns, and wire_cap.tcl, which extracts the capacitance per micrometre of the periphery's planned wires |
 | model/ | The real-number model, its access testbench and the block benches that only the model uses |
 | rtl/ | diem_bist.sv, the March C- self-test engine |
@@ -259,76 +262,97 @@ One bench at one corner runs with
 ## 7 Simulation time
 
 The table is `make sim-cost` (scripts/sim_cost.tcl) as printed by the run
-of `bash .ci/run` on a clean clone of c797486, with an empty HOME and no
-other load on the 8-core AMD EPYC. For each bench it sums the elapsed time
-that ngspice prints at the end of every deck (`rusage all`) over the
-bench's runs. Each run has one thread, so with every core busy this is
-close to its CPU time, and it counts a run that waits for a core as well.
-Command benches count the decks that they start, and the planted faults
-their reruns. Since that run only sa_resolve's inverter and the control's
-sense-enable gate of DIEM have changed (design notes 7.10 and 7.11); each
-CI run prints the table again.
+of `bash .ci/run` on a clean clone of 53ce94b, 2026-12-27, with an empty
+HOME and no other load, on an 8-core AMD EPYC of this project that ran
+macro_rw at ss in 515 s there, against 264 s on the machine that ran
+c797486 (design note 8.7). For each bench it sums the elapsed time that
+ngspice prints at the end of every deck (`rusage all`) over the bench's
+runs. Each run has one thread, so with every core busy this is close to
+its CPU time, and it counts a run that waits for a core as well. Command
+benches count the decks that they start, and the planted faults their
+reruns. A command bench's time-out covers every deck of one corner.
+Since that run only the time-outs and the order of DIEM16's project rows
+have changed (design note 8.7), and each CI run prints the table again.
 
-| Configuration | Bench | Runs | CPU min | Longest run min | Peak MB |
-|---|---|---|---|---|---|
-| diem | bist_bench | 7 | 3.9 | 1.2 | 1231 |
-| diem | decoder | 5 | 1.8 | 0.4 | 800 |
-| diem | delay_chain | 5 | 0.1 | 0.0 | 80 |
-| diem | disturb | 5 | 2.9 | 0.6 | 155 |
-| diem | faults/bist_rising_launch/bist_bench | 7 | 2.1 | 0.8 | 1231 |
-| diem | faults/latch_at_unit_length/sa_resolve | 5 | 1.8 | 0.4 | 329 |
-| diem | faults/pulldown_like_access/snm | 100 | 1.3 | 0.0 | 38 |
-| diem | macro_rw | 6 | 22.9 | 4.4 | 1248 |
-| diem | model_access | 7 | 3.8 | 1.3 | 1231 |
-| diem | modes | 5 | 10.7 | 2.4 | 1294 |
-| diem | precharge | 5 | 0.3 | 0.1 | 185 |
-| diem | read_path | 16 | 16.7 | 1.5 | 1230 |
-| diem | retention | 1 | 0.7 | 0.7 | 1303 |
-| diem | sa_offset | 100 | 16.7 | 0.2 | 295 |
-| diem | sa_resolve | 5 | 1.8 | 0.4 | 329 |
-| diem | snm | 210 | 2.9 | 0.0 | 38 |
-| diem | standby | 5 | 3.0 | 0.7 | 1229 |
-| diem | standby_clocked | 10 | 6.3 | 0.8 | 1229 |
-| diem | supply_current | 1 | 2.5 | 2.5 | 1229 |
-| diem | write_driver | 5 | 0.1 | 0.0 | 113 |
-| diem | write_margin | 10 | 1.5 | 0.2 | 184 |
-| diem16 | decoder16 | 5 | 15.1 | 3.1 | 2109 |
-| diem16 | faults/clamp_gate_on_vss/header | 2 | 0.7 | 0.6 | 1600 |
-| diem16 | header | 10 | 4.9 | 0.8 | 1600 |
-| diem16 | macro16_rw | 6 | 68.1 | 13.3 | 2904 |
-| diem16 | modes16 | 5 | 39.6 | 10.0 | 2908 |
-| diem16 | precharge16 | 5 | 0.5 | 0.1 | 290 |
-| diem16 | read_slice16 | 16 | 29.8 | 2.1 | 1434 |
-| diem16 | retention16 | 15 | 19.1 | 3.4 | 2916 |
-| diem16 | sa_resolve16 | 5 | 5.4 | 1.2 | 658 |
-| diem16 | standby16 | 10 | 13.5 | 2.9 | 2916 |
-| diem16 | supply16 | 1 | 6.1 | 6.1 | 2852 |
-| diem16 | write_driver16 | 5 | 0.4 | 0.1 | 272 |
-| diem16_array | array_split16 | 3 | 2.3 | 0.8 | 1624 |
-| diem_array | array_split | 3 | 0.4 | 0.1 | 540 |
+`make test` runs DIEM16 five runs at a time in one lane, and the two
+arrays and DIEM three at a time in a second lane beside it, within about
+19 GB (design note 8.4).
 
-The bench rows add to 103.8 minutes for DIEM, 203.2 for DIEM16 and 2.7
-for the two arrays, 309.8 in all; the whole CI run took 49 min 46 s of
-wall time and 309.7 CPU minutes by the shell's count. That is 70 minutes
-over the 240 CPU minutes that DIEM and DIEM16 may take together (DIEM
-architecture, section 5.5), and DIEM alone is 3.8 minutes over the 100
-that its own sign-off should take to leave room for its periphery's
-configuration. No run took more than 13.3 minutes (macro16_rw, within the
-20-minute limit) or held more than 2,916 MB.
+| Configuration | Bench | Runs | CPU min | Longest run min | Time-out min | Peak MB |
+|---|---|---|---|---|---|---|
+| diem | bist_bench | 7 | 6.5 | 2.3 | 40 | 1230 |
+| diem | decoder | 5 | 1.1 | 0.3 | 30 | 345 |
+| diem | delay_chain | 5 | 0.1 | 0.0 | 30 | 80 |
+| diem | disturb | 5 | 4.4 | 1.0 | 30 | 155 |
+| diem | faults/bist_rising_launch/bist_bench | 7 | 6.5 | 2.2 | 40 | 1230 |
+| diem | faults/latch_at_unit_length/sa_resolve | 5 | 5.4 | 1.4 | 30 | 325 |
+| diem | faults/pulldown_like_access/snm | 100 | 2.7 | 0.0 | 30 | 38 |
+| diem | macro_rw | 6 | 54.1 | 10.1 | 35 | 1246 |
+| diem | model_access | 7 | 6.8 | 2.7 | 40 | 1230 |
+| diem | modes | 5 | 26.8 | 5.7 | 20 | 1293 |
+| diem | precharge | 5 | 0.4 | 0.1 | 30 | 185 |
+| diem | read_path | 16 | 32.4 | 2.4 | 30 | 1229 |
+| diem | retention | 1 | 1.3 | 1.3 | 30 | 1301 |
+| diem | sa_offset | 100 | 29.7 | 0.4 | 30 | 295 |
+| diem | sa_resolve | 5 | 4.7 | 1.0 | 30 | 325 |
+| diem | snm | 210 | 4.4 | 0.0 | 30 | 38 |
+| diem | standby | 5 | 5.1 | 1.1 | 30 | 1228 |
+| diem | standby_clocked | 10 | 14.6 | 2.0 | 30 | 1228 |
+| diem | supply_current | 1 | 4.8 | 4.8 | 30 | 1228 |
+| diem | write_driver | 5 | 0.2 | 0.0 | 30 | 113 |
+| diem | write_margin | 10 | 2.3 | 0.3 | 30 | 184 |
+| diem16 | decoder16 | 5 | 4.5 | 1.0 | 30 | 609 |
+| diem16 | faults/clamp_gate_on_vss/header | 2 | 1.5 | 1.3 | 30 | 1600 |
+| diem16 | header | 10 | 7.5 | 1.3 | 30 | 1600 |
+| diem16 | macro16_rw | 6 | 162.8 | 38.7 | 120 | 2903 |
+| diem16 | modes16 | 5 | 96.3 | 29.1 | 90 | 2908 |
+| diem16 | precharge16 | 5 | 0.7 | 0.2 | 30 | 290 |
+| diem16 | read_slice16 | 16 | 59.3 | 4.3 | 30 | 1434 |
+| diem16 | retention16 | 15 | 59.5 | 13.9 | 60 | 2916 |
+| diem16 | sa_resolve16 | 5 | 12.2 | 2.6 | 30 | 658 |
+| diem16 | standby16 | 10 | 58.8 | 15.4 | 65 | 2916 |
+| diem16 | supply16 | 1 | 12.4 | 12.4 | 40 | 2852 |
+| diem16 | write_driver16 | 5 | 0.6 | 0.1 | 30 | 272 |
+| diem16_array | array_split16 | 3 | 5.6 | 1.9 | 30 | 1624 |
+| diem_array | array_split | 3 | 1.3 | 0.4 | 30 | 540 |
 
-What each lever gave: the split's 16 samples of DIEM16 run on
-read_slice16, about a sixth of what 16 whole-variant runs would take; a
-slice of DIEM for read_path saved about 40% of a run but read 99 mV more
-split than the whole macro at sf and was not kept (design note 7.7); the
-chain's seven stages in place of fourteen make each whole-macro run a
-little cheaper. In sa_offset a largest step of 40 ps in place of 20 ps cut
-a sample from 11.2 to 8.7 s but moved offsets by up to 0.56 mV, more than
-a bisection step, and 100 ps lost the decision at the ends of the range
-(design note 7.8); the step stays at 20 ps. Not tried yet: one settling
-run for standby16 and retention16, which each spend about 1.8 minutes a
-run on the same transient, cheaper schedules for macro16_rw and modes16,
-which hold 108 minutes, and fewer bisections in sa_offset (16.7 minutes
-for 100 samples). Design notes 3.8, 3.10 and 7.8 give the earlier runs.
+| Configuration | CPU min | Budget (plan section 5.5) |
+|---|---|---|
+| diem | 211.3 | 110 |
+| diem16 | 476.1 | 170 |
+| diem_array, diem16_array | 6.9 | 20 |
+| all | 697.3 | 300, aim 240 |
+
+The whole CI run took 100 min 46 s of wall time and 690 CPU minutes by
+the shell's count. The DIEM lane ended after 75 minutes. No run held more
+than 2,916 MB. Every run ended within a third of the time-out that its
+bench now has. The longest against its time-out were macro16_rw, 38.7 of
+120 minutes, macro_rw, 10.1 of 35, and standby16, whose decks took 20.4
+minutes together at sf, of 65. The time-outs were set from this run and
+the one before it (design note 8.5), because on this machine the same
+deck took up to 1.9 times as long from one run to the next.
+
+On this machine the budget is met by the arrays alone. The specification's 30-minute aim is not met either: the run
+took 101 minutes on 8 cores, 19 minutes inside CI's 120, and the run of
+design note 8.5 on the same machine took 78 minutes. A machine with 2
+cores cannot finish CI at this total, because 697 CPU minutes need at
+least 349 minutes of wall time there.
+
+What each lever gave, each against the same bench on 43c618f:
+
+| Lever | Saving | Figures moved | Design note |
+|---|---|---|---|
+| decoder16 on lumped word-line loads and the extracted wire | about 84% of each run (50 s against 305 s beside seven other runs) | wl_rise -0.6 to +1.5 ps, wl_fall -0.1 to +0.4 ps, wrong_lines none | 8.2 |
+| DIEM's decoder bench on the same loads | about 80% of each run (8.3 s against 42.4 s) | wl_rise -0.8 to +1.6 ps, wl_fall -1.8 to +0.1 ps, wrong_lines none | 8.2 |
+| sa_offset's search from a bracket | 32% of the time points (2,810 a sample against 4,120) | none: every offset within 0.1 uV, sigma 11.25192 mV | 8.3 |
+| DIEM16 beside the other configurations | wall time only | none | 8.4 |
+
+Not tried yet: seeding the initial operating point of every whole DIEM16
+deck, which took 88 of DIEM16's 351 minutes in the run of design note 8.5
+(design note 8.6), one settling run for standby16 and retention16, which
+benches that share no results cannot have, and cheaper schedules for
+macro16_rw and modes16 that keep every case. Design notes 3.8, 3.10, 7.8
+and 8.5 give the earlier runs.
 
 ## 8 DIEM16
 
@@ -375,21 +399,21 @@ of the two falls by t_wake_ret.
 ### 8.1 Results
 
 The table gives the worst figure of each row over the corners that it
-names, from `signoff run signoff/diem16.toml -j 6` on a clean clone of
-5a0d31b, 2026-12-26 (report in build/signoff/diem16/report.json), with
-every periphery net carrying its wire estimate. That run failed
-standby_current and standby_near_mid at tt and sf on an operating point
-that fell to gmin stepping (design note 7.9). The rows of standby16 and
-retention16 are therefore from `signoff sim signoff/diem16.toml
-standby16` and `retention16` at every corner on the seeding that mends
-it, on the files of c81de85. The drawn array's rows are from
-signoff/diem16_array.toml in the run of `bash .ci/run` on e83e834, whose
-netlist has not changed. Every
+names, from `signoff run signoff/diem16.toml -j 5` in the run of `bash
+.ci/run` of section 7, on a clean clone of 53ce94b, 2026-12-27 (report in
+build/signoff/diem16/report.json), with every periphery net carrying its
+wire estimate. Every figure but decoder16's equals those that this
+section gave before from the runs on 5a0d31b and c81de85 (design note
+7.9), and decoder16's moved by less than 2 ps (design note 8.2). The
+drawn array's rows are from signoff/diem16_array.toml in the same run.
+Every
 whole-variant bench simulates the extracted 16 x 16 array with the
 schematic periphery; the header bench the schematic header on the
 extracted array; read_slice16 the schematic column 0 with the extracted
 bitline wire (10.4 fF) and the other 15 columns' word-line load (15.6 fF a
-line); decoder16 the extracted array; the other block benches a
+line); decoder16 the schematic decoder with each word line's sixteen
+cells as one cell of sixteen fingers and its extracted wire (design note
+8.2); the other block benches a
 schematic 16-row column with the extracted bitline wire. Rows marked
 locked are the specification's (signoff/diem16.limits.toml).
 
@@ -419,9 +443,9 @@ locked are the specification's (signoff/diem16.limits.toml).
 | retention_level_ff | at most 1.68 V | 1.535 V | ff | header on the extracted array | met |
 | header_wake | at most 10 ns | 2.19 ns | sf | header on the extracted array | met |
 | array_retention_share | at most 0.333 | 0.712 | ff | header on the extracted array | not met, in signoff/pending |
-| wl_rise | at most 0.8 ns | 0.73 ns | ss | extracted array | met |
-| wl_fall | at most 0.5 ns | 0.49 ns | ss | extracted array | met |
-| wrong_lines | 0 | 0 | every corner | extracted array | met |
+| wl_rise | at most 0.8 ns | 0.73 ns | ss | lumped cells, extracted wire | met |
+| wl_fall | at most 0.5 ns | 0.49 ns | ss | lumped cells, extracted wire | met |
+| wrong_lines | 0 | 0 | every corner | lumped cells, extracted wire | met |
 | bitline_restore | at most 1 ns | 0.53 ns | ss | schematic, extracted wire | met |
 | write_ok | at least 1 | 1 | every corner | schematic, extracted wire | met |
 | write_time | at most 1 ns | 0.31 ns | fs | schematic, extracted wire | met |
