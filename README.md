@@ -39,32 +39,32 @@ section 8.
 
 ## 1 Results
 
-The table below gives the worst figure of each row over the corners that the
-row names, from `signoff run signoff/diem.toml` in the run of `bash
-.ci/run` of section 7, on a clean clone of 53ce94b, 2026-12-27 (report in
+The table below gives the worst figure of each row over the corners that
+the row names, from `signoff run signoff/diem.toml` in the run of `bash
+.ci/run` of section 7, on a clean clone of 53ce94b, 2026-12-26 (report in
 build/signoff/diem/report.json), which ended SIGNOFF OPEN: the one row
 that failed, supply_current_margin, is a row of the project's own and is
 on signoff/pending. Every figure but the decoder's equals that of the run
 on 0a614ec, whose circuits are the same, and the decoder's moved by less
 than 2 ps (design note 8.2). The drawn array's rows are from
-signoff/diem_array.toml in the same run. The datasheet, doc/datasheet.rst, gives the same
-figures with the curves and the model's figures at every corner.
-Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf
-(1.62 V, -40 C) and fs (1.62 V, 85 C). In the kit's models sf has the fast
-NMOS and the slow PMOS.
+signoff/diem_array.toml in the same run. The datasheet, doc/datasheet.rst,
+gives the same figures with the curves and the model's figures at every
+corner. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V,
+85 C), sf (1.62 V, -40 C) and fs (1.62 V, 85 C). In the kit's models sf
+has the fast NMOS and the slow PMOS.
 
 Every whole-macro bench (macro_rw, modes, read_path, standby,
 standby_clocked, supply_current, retention) simulates the extracted array
 (Magic, capacitance only) with the schematic periphery, hand-written
 blocks and kit standard cells. The decoder bench loads each word line with
 its eight cells as one cell of eight fingers and with the word line's
-extracted wire (design note 8.2). Every net of the periphery
-carries a wire estimate from its planned length (design note 7.1), and
-each bitline and word line 1 fF for its bridge over the ring. The
-single-block benches simulate schematics, with 6.2 fF of bitline wire taken
-from the extraction. The column "Netlist" says which. Rows marked margin
-are the project's own, with room under the locked limits for the wire that
-drawing the periphery will add (plan section 12.1).
+extracted wire (design note 8.2). Every net of the periphery carries a
+wire estimate from its planned length (design note 7.1), and each bitline
+and word line 1 fF for its bridge over the ring. The single-block benches
+simulate schematics, with 6.2 fF of bitline wire taken from the
+extraction. The column "Netlist" says which. Rows marked margin are the
+project's own, with room under the locked limits for the wire that drawing
+the periphery will add (plan section 12.1).
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -262,7 +262,7 @@ One bench at one corner runs with
 ## 7 Simulation time
 
 The table is `make sim-cost` (scripts/sim_cost.tcl) as printed by the run
-of `bash .ci/run` on a clean clone of 53ce94b, 2026-12-27, with an empty
+of `bash .ci/run` on a clean clone of 53ce94b, 2026-12-26, with an empty
 HOME and no other load, on an 8-core AMD EPYC of this project that ran
 macro_rw at ss in 515 s there, against 264 s on the machine that ran
 c797486 (design note 8.7). For each bench it sums the elapsed time that
@@ -400,22 +400,21 @@ of the two falls by t_wake_ret.
 
 The table gives the worst figure of each row over the corners that it
 names, from `signoff run signoff/diem16.toml -j 5` in the run of `bash
-.ci/run` of section 7, on a clean clone of 53ce94b, 2026-12-27 (report in
+.ci/run` of section 7, on a clean clone of 53ce94b, 2026-12-26 (report in
 build/signoff/diem16/report.json), with every periphery net carrying its
-wire estimate. Every figure but decoder16's equals those that this
-section gave before from the runs on 5a0d31b and c81de85 (design note
-7.9), and decoder16's moved by less than 2 ps (design note 8.2). The
-drawn array's rows are from signoff/diem16_array.toml in the same run.
-Every
+wire estimate. Every figure but decoder16's equals those that this section
+gave before from the runs on 5a0d31b and c81de85 (design note 7.9), and
+decoder16's moved by less than 2 ps (design note 8.2). The drawn array's
+rows are from signoff/diem16_array.toml in the same run. Every
 whole-variant bench simulates the extracted 16 x 16 array with the
 schematic periphery; the header bench the schematic header on the
 extracted array; read_slice16 the schematic column 0 with the extracted
 bitline wire (10.4 fF) and the other 15 columns' word-line load (15.6 fF a
-line); decoder16 the schematic decoder with each word line's sixteen
-cells as one cell of sixteen fingers and its extracted wire (design note
-8.2); the other block benches a
-schematic 16-row column with the extracted bitline wire. Rows marked
-locked are the specification's (signoff/diem16.limits.toml).
+line); decoder16 the schematic decoder with each word line's sixteen cells
+as one cell of sixteen fingers and its extracted wire (design note 8.2);
+the other block benches a schematic 16-row column with the extracted
+bitline wire. Rows marked locked are the specification's
+(signoff/diem16.limits.toml).
 
 | Row | Limit | Figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
