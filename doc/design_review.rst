@@ -15,17 +15,17 @@ built. A third round (DR18 to DR22) covered DIEM16, the 16 x 16 variant
 with its retention supply header, the simulation budget and a first start
 from a fresh clone. DR18 to DR21 belong to DIEM16, whose rows are in
 signoff/diem16.toml. A fourth round (DR23 to DR29) covered the drawn
-periphery. DR23 to DR26 are built on the schematic with every periphery
-net carrying its wire estimate. DR27 to DR29 belong to the drawing of the
-periphery and are not built yet, so their fixes are the plan's and no
-bench covers them. A fifth round (DR30 to DR35) covered the supply
-current, the sense point and the simulation budget, and a clean-clone
-run on a slower machine of this project. DR35 is built. DR30 to DR34
-belong to the energy account and the sense point of the plan's section
-13, which are not built yet, and stand on signoff/pending. Every finding below gives the failing case,
-its severity, the fix now in the design and the bench and row that cover it.
-Rows named in lower case are rows of signoff/diem.toml, and for DR18 to
-DR21 of signoff/diem16.toml.
+periphery. DR23 to DR26 are built on the schematic with every periphery net
+carrying its wire estimate. DR27 to DR29 belong to the drawing of the
+periphery and are not built yet, so their fixes are the plan's and no bench
+covers them. A fifth round (DR30 to DR35) covered the supply current, the
+sense point and the simulation budget, and a clean-clone run on a slower
+machine of this project. DR35 is built. DR30 to DR34 belong to the energy
+account and the sense point of the plan's section 13, which are not built
+yet, and stand on signoff/pending. Every finding below gives the failing
+case, its severity, the fix now in the design and the bench and row that
+cover it. Rows named in lower case are rows of signoff/diem.toml, and for
+DR18 to DR21 of signoff/diem16.toml.
 
 .. list-table::
    :header-rows: 1
@@ -344,8 +344,8 @@ DR21 of signoff/diem16.toml.
        set the time-outs: five of macro16_rw's six runs passed their
        20-minute limit, and the run took 90 minutes and 557 CPU minutes.
      - high
-     - Every bench's time-out is at least three times its longest run and
-       twice its longest on the slower machine. DIEM16 runs beside the
+     - Every bench's time-out is at least three times its longest run in
+       two clean-clone runs on machines as slow. DIEM16 runs beside the
        other configurations within about 19 GB. The decoder benches load
        their word lines with lumped cells and the extracted wire, and
        sa_offset's search starts from a bracket (design notes 8.1 to
