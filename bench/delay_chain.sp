@@ -16,13 +16,16 @@ vsense  clk_g in 0
 * Chain and its control loads
 * ------------------------------------------------------------
 * The decoder is left out, so the sense section starts from tap_wl.
-xchain  in tap_wl tap_wl tap_sae done vdd 0 diem_delay_chain
+xchain  in tap_wl tap_wl tap_sae tap_cut done vdd 0 diem_delay_chain
 xwlgate  tap_wl  clk_g 0 0 vdd vdd en_wl   sky130_fd_sc_hd__and2_1
 xsaegate tap_sae clk_g 0 0 vdd vdd sae_raw sky130_fd_sc_hd__and2_1
 xdoneinv done       0 0 vdd vdd done_n  sky130_fd_sc_hd__inv_1
+xcutgate vdd tap_cut 0 0 vdd vdd cut_n sky130_fd_sc_hd__nand2_1
 cwl     tap_wl  0 2f
 csae    tap_sae 0 2f
 cdone   done    0 2f
+* tap_cut carries its line, which sets stage 5's delay
+ccut    tap_cut 0 4.76f
 
 * KLU in place of ngspice's default Sparse solver: the same figures within
 * their accuracy, in less time (design note 3.8)

@@ -228,6 +228,25 @@ def bitline_swing(table, settings, cycles, half, vdd):
             "read_high_dip_mv": max(dip) * 1e3}
 
 
+def word_line_peak(table, settings, cycles):
+    """Lowest peak of the addressed word line over every read, which shows
+    that the read cut lets the word line reach the supply."""
+    time, _ = table
+    lowest = None
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "R":
+            continue
+        first = bisect.bisect_left(time, cycle.edge)
+        last = bisect.bisect_right(time, cycle_end(cycles, index, settings))
+        if last - first < 2:
+            raise BenchError(f"read cycle {index} holds fewer than two time points")
+        peak = max(signal(table, f"xdut.wl{cycle.address}")[first:last])
+        lowest = peak if lowest is None else min(lowest, peak)
+    if lowest is None:
+        raise BenchError("the schedule has no read")
+    return lowest
+
+
 # -------------------------------------------------------------
 # Timing of the access pulse
 # -------------------------------------------------------------
@@ -302,6 +321,7 @@ def macro_rw(table, settings, cycles, vdd):
     result.update(access(table, settings, cycles, half))
     result["split_mv"] = split(table, settings, cycles, half)
     result.update(bitline_swing(table, settings, cycles, half, vdd))
+    result["wl_peak_v"] = word_line_peak(table, settings, cycles)
     result["dout_glitches"] = dout_glitches(table, settings, cycles, half)
     result["precharge_overlap_ns"] = precharge_overlap(table, settings, vdd)
     result["en_wl_margin_ns"] = en_wl_margin(table, settings, cycles, vdd)
@@ -358,7 +378,8 @@ def read_path(table, settings, cycles, vdd):
     half = vdd / 2
     split_mv, wl_to_sae_ps = split_and_timing(table, settings, cycles, half)
     result = {"read_errors": read_errors(table, settings, cycles, half),
-              "split_mv": split_mv, "wl_to_sae_ps": wl_to_sae_ps}
+              "split_mv": split_mv, "wl_to_sae_ps": wl_to_sae_ps,
+              "wl_peak_v": word_line_peak(table, settings, cycles)}
     result.update(access(table, settings, cycles, half))
     return result
 

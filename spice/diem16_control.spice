@@ -3,7 +3,7 @@
 * =============================================================
 .subckt diem16_control clk cs pd ret we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ tap_wl tap_sae done
++ tap_wl tap_sae tap_cut done
 + sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15
 + clk_g pre_n en_wl wen sae addr_q0 addr_q1 addr_q2 addr_q3
 + din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15
@@ -77,12 +77,11 @@ xpre_buf  pre_raw           vss vss vdd vdd pre_n  sky130_fd_sc_hd__buf_8
 * -------------------------------------------------------------
 * Word-line enable and write enable
 * -------------------------------------------------------------
-* In a read the word line is closed by tap_sae, as the amplifiers open. A
-* write keeps the word line until act ends. wen follows en_wl, not act, so
-* it waits for we_q and din_q to settle. The cut takes three inversions
-* from tap_sae to en_wl, because the bitlines keep falling until the word
-* line is down.
-xwl_cut   rd_q tap_sae vss vss vdd vdd wl_keep  sky130_fd_sc_hd__nand2_1
+* In a read the word line is closed by tap_cut, which the chain raises a
+* stage after tap_sae so that the word line is fully up first. A write
+* keeps the word line until act ends. wen follows en_wl, not act, so it
+* waits for we_q and din_q to settle.
+xwl_cut   rd_q tap_cut vss vss vdd vdd wl_keep  sky130_fd_sc_hd__nand2_1
 xwl_and   wl_keep act tap_wl vss vss vdd vdd en_wl sky130_fd_sc_hd__and3_2
 xwen_and  en_wl we_q   vss vss vdd vdd wen_raw  sky130_fd_sc_hd__and2_1
 * buf_4 for sixteen write drivers

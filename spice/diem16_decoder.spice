@@ -202,8 +202,7 @@ xrow_pb15    row15_b   upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l
 
 * replica row
 * The chain's sense section starts from this row's line, so that sae
-* follows the word line through the same predecoded lines, row gate and
-* driver. Each input of its NAND is four parallel devices on the four
+* follows the word line through the same predecoded lines and row gate. Each input of its NAND is four parallel devices on the four
 * lines of one predecoder, one of which rises in each access, so the row
 * fires whatever the address. To the predecoded lines it is a fifth row.
 xrep_na0     rep_b     lower0    rep_x     vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ as a row gate
@@ -257,15 +256,13 @@ xdrive_p14   wl14      row14_b   vdd       vdd  sky130_fd_pr__pfet_01v8 w=8    l
 xdrive_n15   wl15      row15_b   vss       vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ word-line fall, 0.43 ns from en_wl at ss
 xdrive_p15   wl15      row15_b   vdd       vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.25 ad=2.32  as=2.32  pd=16.6 ps=16.6 $ 32 access gates and their wire, long for leakage
 
-xdrive_n_rep wl_replica rep_b    vss       vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58 $ as a word-line driver
-xdrive_p_rep wl_replica rep_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=10   l=0.25 ad=2.9   as=2.9   pd=20.6 ps=20.6 $ a quarter wider than a row's, for the slower replica NAND
-
-* replica line load
-* The access devices of a row of sixteen cells: in every cell one turns on
-* with its storage node low, here with source and drain on vss, and the
-* other sees both terminals high and stays off.
-xrep_on      vss       wl_replica vss      vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=22.7 ps=22.7 $ sixteen access gates
-xrep_off     vdd       wl_replica vdd      vss  sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=22.7 ps=22.7 $ sixteen access gates
+* replica driver
+* The replica line carries only its wire and the chain's sense stage, so it
+* rises ahead of the word lines by the drivers' latency, and sae's path
+* starts that far ahead of the word line while still following the
+* predecoded lines and the row gate.
+xdrive_n_rep wl_replica rep_b    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the line low between accesses
+xdrive_p_rep wl_replica rep_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ a quarter of a row driver for a tenth of its load, long for leakage
 
 * ------------------------------------------------------------
 * Wire estimates
@@ -355,5 +352,5 @@ cw_rep_l2    rep_l2    vss   0.13f $ 1 um li1, inside the stack
 cw_rep_u0    rep_u0    vss   0.13f $ 1 um li1, inside the stack
 cw_rep_u1    rep_u1    vss   0.13f $ 1 um li1, inside the stack
 cw_rep_u2    rep_u2    vss   0.13f $ 1 um li1, inside the stack
-cw_replica   wl_replica vss 16.60f $ the word line's extracted 15.6 fF and its 1 fF bridge
+cw_replica   wl_replica vss  0.74f $ 5 um metal1, to the chain's sense stage
 .ends diem16_decoder

@@ -3,7 +3,7 @@
 * =============================================================
 .subckt diem_control clk cs pd we addr0 addr1 addr2
 + din0 din1 din2 din3 din4 din5 din6 din7
-+ tap_wl tap_sae done sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
++ tap_wl tap_sae tap_cut done sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
 + clk_g pre_n en_wl wen sae addr_q0 addr_q1 addr_q2
 + din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vss
@@ -60,12 +60,11 @@ xpre_buf  pre_raw           vss vss vdd vdd pre_n  sky130_fd_sc_hd__buf_4
 * -------------------------------------------------------------
 * Word-line enable and write enable
 * -------------------------------------------------------------
-* In a read the word line is closed by tap_sae, as the amplifiers open. A
-* write keeps the word line until act ends. wen follows en_wl, not act, so
-* it waits for we_q and din_q to settle. The cut takes three inversions
-* from tap_sae to en_wl, because the bitlines keep falling until the word
-* line is down.
-xwl_cut   rd_q tap_sae vss vss vdd vdd wl_keep  sky130_fd_sc_hd__nand2_1
+* In a read the word line is closed by tap_cut, which the chain raises a
+* stage after tap_sae so that the word line is fully up first. A write
+* keeps the word line until act ends. wen follows en_wl, not act, so it
+* waits for we_q and din_q to settle.
+xwl_cut   rd_q tap_cut vss vss vdd vdd wl_keep  sky130_fd_sc_hd__nand2_1
 xwl_and   wl_keep act tap_wl vss vss vdd vdd en_wl sky130_fd_sc_hd__and3_2
 xwen_and  en_wl we_q   vss vss vdd vdd wen_raw  sky130_fd_sc_hd__and2_1
 xwen_buf  wen_raw      vss vss vdd vdd wen      sky130_fd_sc_hd__buf_2
@@ -73,12 +72,13 @@ xwen_buf  wen_raw      vss vss vdd vdd wen      sky130_fd_sc_hd__buf_2
 * -------------------------------------------------------------
 * Sense enable
 * -------------------------------------------------------------
-* two inversions from tap_sae, an inv_4 for eight amplifiers. tap_sae is
-* the last input to arrive, so it takes A, the device next to the output.
+* two inversions from tap_sae, an inv_8 for eight amplifiers, which raises
+* sae about 60 ps sooner than an inv_4 at sf. tap_sae is the last input to
+* arrive, so it takes A, the device next to the output.
 * On C of a nand3b_2, at the foot of the stack, sae rose about 7 ps later
 * at ff, 1.62 V, 85 C (design note 7.11).
-xsae_nand tap_sae act rd_q vss vss vdd vdd sae_n    sky130_fd_sc_hd__nand3_2
-xsae_inv  sae_n            vss vss vdd vdd sae      sky130_fd_sc_hd__inv_4
+xsae_nand tap_sae act rd_q vss vss vdd vdd sae_n    sky130_fd_sc_hd__nand3_4
+xsae_inv  sae_n            vss vss vdd vdd sae      sky130_fd_sc_hd__inv_8
 
 * -------------------------------------------------------------
 * Output latches

@@ -112,7 +112,7 @@ xrow_p7c     row7_b    gated2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l
 
 * replica row
 * The chain's sense section starts from this row's line, so that sae
-* follows the word line through the same gated lines, row gate and driver.
+* follows the word line through the same gated lines and row gate.
 * Each input of its NAND is a pair on both lines of one address bit, and
 * one line of every pair rises in each access, so the row fires whatever
 * the address. To the gated lines it is a ninth row.
@@ -147,15 +147,13 @@ xdrive_p6    wl6       row6_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l
 xdrive_n7    wl7       row7_b    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ word-line fall, 0.33 ns at ss
 xdrive_p7    wl7       row7_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.25 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ word-line rise, 0.56 ns at ss, long for leakage
 
-xdrive_n_rep wl_replica rep_b    vss       vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as a word-line driver
-xdrive_p_rep wl_replica rep_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=5    l=0.25 ad=1.45  as=1.45  pd=10.6 ps=10.6 $ a quarter wider than a row's, for the slower replica NAND
-
-* replica line load
-* The access devices of a row of eight cells: in every cell one turns on
-* with its storage node low, here with source and drain on vss, and the
-* other sees both terminals high and stays off.
-xrep_on      vss       wl_replica vss      vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=11.4 ps=11.4 $ eight access gates
-xrep_off     vdd       wl_replica vdd      vss  sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=11.4 ps=11.4 $ eight access gates
+* replica driver
+* The replica line carries only its wire and the chain's sense stage, so it
+* rises ahead of the word lines by the drivers' latency, and sae's path
+* starts that far ahead of the word line while still following the gated
+* lines and the row gate.
+xdrive_n_rep wl_replica rep_b    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the line low between accesses
+xdrive_p_rep wl_replica rep_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ half a row driver for a tenth of its load, long for leakage
 
 * ------------------------------------------------------------
 * Wire estimates
@@ -207,5 +205,5 @@ cw_rep_y     rep_y     vss   0.13f $ 1 um li1, inside the stack
 cw_rep_p0    rep_p0    vss   0.13f $ 1 um li1, inside the stack
 cw_rep_p1    rep_p1    vss   0.13f $ 1 um li1, inside the stack
 cw_rep_p2    rep_p2    vss   0.13f $ 1 um li1, inside the stack
-cw_replica   wl_replica vss  8.80f $ the word line's extracted 7.8 fF and its 1 fF bridge
+cw_replica   wl_replica vss  0.74f $ 5 um metal1, to the chain's sense stage
 .ends diem_decoder

@@ -1,7 +1,7 @@
 * =============================================================
 * diem_delay_chain.spice  Self-timing chain with cell-tracking stages
 * =============================================================
-.subckt diem_delay_chain in wl_replica tap_wl tap_sae done vdd vss
+.subckt diem_delay_chain in wl_replica tap_wl tap_sae tap_cut done vdd vss
 
 * ------------------------------------------------------------
 * Input buffer
@@ -61,15 +61,13 @@ xinvp3      tap_wl   track3   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 * Sense section
 * ------------------------------------------------------------
 
-* One tracking stage on the decoder's replica line, which rises with the
-* word line through the same gated lines, row gate and driver, so that
-* wire on the decoder delays sae as much as the word line. Its stack has
-* the cell's shape at twice the cell's width, so it fires once the split
-* has grown to about half the swing of a bitline of twice its node's
-* capacitance. tap_sae opens the amplifiers and closes the word line in a
-* read. The replica line falls with en_wl, so a keeper pair holds the
-* stage until run falls: the n keeper closes the stack around the access
-* device and the weak p keeper stands in for the input's hold device.
+* One stage on the decoder's replica line, which rises through the same
+* gated lines and row gate as the word line but ahead of it, because its
+* driver carries a tenth of a word line's load. tap_sae opens the
+* amplifiers and starts the done section. The replica line falls with
+* en_wl, so a keeper pair holds the stage until run falls: the n keeper
+* closes the stack around the access device and the weak p keeper stands in
+* for the input's hold device.
 
 * stage 4
 xaccess4    track4   wl_replica stack4 vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -78,9 +76,9 @@ xpulldown4  stack4   run      vss      vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.1
 xreset4     track4   run      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 0.42/1 keeper, a twentieth of the stack's current
 xkeep4      track4   tap_sae  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 1.26/1.68 drives the tap's 6 fF of wire
+* 3.36 um pull-up drives the tap's 6 fF of wire in about 90 ps at sf
 xinvn4      tap_sae  track4   vss      vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xinvp4      tap_sae  track4   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xinvp4      tap_sae  track4   vdd      vdd  sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.97 as=0.97 pd=7.3  ps=7.3
 
 * ------------------------------------------------------------
 * Done section, P-weighted
@@ -90,6 +88,8 @@ xinvp4      tap_sae  track4   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.1
 * output, so its delay is set by the PMOS. The sense-enable gate and the SR
 * stage switch through PMOS too. Note that the kit's sf corner has fast
 * NMOS and slow PMOS, and without this stage done runs ahead of dout there.
+* Its output is tap_cut, which closes the word line in a read, and the
+* line to the control is the load that sets its delay.
 
 * stage 5
 * 0.84/0.15 pair, strong so the stack is a small share of the delay
@@ -97,11 +97,9 @@ xaccess5    track5   tap_sae  stack5   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.1
 xpulldown5  stack5   run      vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xreset5     track5   run      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold5      track5   tap_sae  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 0.9/1 MOS capacitor sets the stage delay
-xload5      vss      stage5   vss      vss  sky130_fd_pr__nfet_01v8 w=0.9  l=1    ad=0.26 as=0.26 pd=2.38 ps=2.38
-xinvn5      stage5   track5   vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinvn5      tap_cut  track5   vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * 0.42/0.18 weak pull-up carries the delay
-xinvp5      stage5   track5   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvp5      tap_cut  track5   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------
 * Done section, cell-tracking
@@ -110,12 +108,12 @@ xinvp5      stage5   track5   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.1
 * Two tracking stages cover the amplifier and the output-latch setup.
 
 * stage 6
-xaccess6    track6   stage5   stack6   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xaccess6    track6   tap_cut  stack6   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpulldown6  stack6   run      vss      vss  sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
 xreset6     track6   run      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhold6      track6   stage5   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhold6      track6   tap_cut  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 0.5/1 MOS capacitor sets the stage delay
-xload6      vss      track6   vss      vss  sky130_fd_pr__nfet_01v8 w=0.85 l=1    ad=0.25 as=0.25 pd=2.28 ps=2.28
+xload6      vss      track6   vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=1    ad=0.15 as=0.15 pd=1.6  ps=1.6
 xinvn6      stage6   track6   vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xinvp6      stage6   track6   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
@@ -124,7 +122,7 @@ xaccess7    track7   stage6   stack7   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 xpulldown7  stack7   run      vss      vss  sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
 xreset7     track7   run      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold7      track7   stage6   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xload7      vss      track7   vss      vss  sky130_fd_pr__nfet_01v8 w=0.85 l=1    ad=0.25 as=0.25 pd=2.28 ps=2.28
+xload7      vss      track7   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinvn7      done     track7   vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xinvp7      done     track7   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
@@ -150,7 +148,7 @@ cw_stack4    stack4    vss  0.13f $ 1 um li1, inside the stack
 cw_tap_sae   tap_sae   vss  1.18f $ 8 um metal1, to the chain's edge and the next stage
 cw_track5    track5    vss  0.25f $ 2 um li1, stack, reset and inverter
 cw_stack5    stack5    vss  0.13f $ 1 um li1, inside the stack
-cw_stage5    stage5    vss  0.38f $ 3 um li1, to the next stage
+cw_tap_cut   tap_cut   vss  1.18f $ 8 um metal1, to the chain's edge and the next stage
 cw_track6    track6    vss  0.25f $ 2 um li1, stack, reset and inverter
 cw_stack6    stack6    vss  0.13f $ 1 um li1, inside the stack
 cw_stage6    stage6    vss  0.38f $ 3 um li1, to the next stage
