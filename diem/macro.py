@@ -10,6 +10,7 @@ from diem.waves import BenchError, crossings, first_crossing, read_table, signal
 
 PMOS_THRESHOLD = 0.4
 SAMPLE_BEFORE_EDGE = 0.3e-9
+SLOPE_SPAN = 20e-12
 ACCESS = ("W", "R")
 
 
@@ -198,16 +199,20 @@ def split(table, settings, cycles, half):
 
 
 def split_and_timing(table, settings, cycles, half):
-    """Smallest bitline split at sae, and the time from the word line of that
+    """Smallest bitline split at sae, the time from the word line of that
     read at half supply to sae at half supply, so that a move of the split
-    can be told from a move of the timing."""
+    can be told from a move of the timing, and the split's slope at sae,
+    which turns a spread of that time into a spread of the split."""
     time, _ = table
-    smallest, (index, edge, stop, fire, _, _) = worst_read(table, settings, cycles, half)
+    smallest, (index, edge, stop, fire, high, low) = worst_read(table, settings, cycles, half)
     line = signal(table, f"xdut.wl{cycles[index].address}")
     rise = first_crossing(time, line, half, edge, stop, +1)
     if rise is None:
         raise BenchError(f"word line {cycles[index].address} never rose in read cycle {index}")
-    return 1e3 * smallest, 1e12 * (fire - rise)
+    before, after = fire - SLOPE_SPAN, fire + SLOPE_SPAN
+    change = ((value_at(time, high, after) - value_at(time, low, after))
+              - (value_at(time, high, before) - value_at(time, low, before)))
+    return 1e3 * smallest, 1e12 * (fire - rise), 1e3 * change / (2e12 * SLOPE_SPAN)
 
 
 def bitline_swing(table, settings, cycles, half, vdd):
@@ -376,9 +381,9 @@ def modes(table, settings, cycles, vdd):
 
 def read_path(table, settings, cycles, vdd):
     half = vdd / 2
-    split_mv, wl_to_sae_ps = split_and_timing(table, settings, cycles, half)
+    split_mv, wl_to_sae_ps, slope = split_and_timing(table, settings, cycles, half)
     result = {"read_errors": read_errors(table, settings, cycles, half),
-              "split_mv": split_mv, "wl_to_sae_ps": wl_to_sae_ps,
+              "split_mv": split_mv, "wl_to_sae_ps": wl_to_sae_ps, "split_slope_mv_ps": slope,
               "wl_peak_v": word_line_peak(table, settings, cycles)}
     result.update(access(table, settings, cycles, half))
     return result

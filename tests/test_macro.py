@@ -294,6 +294,24 @@ def test_word_line_to_sae_of_the_worst_read(first, second, expected):
     assert result["wl_to_sae_ps"] == pytest.approx(expected, abs=5)
 
 
+def test_split_slope_at_sae_of_the_worst_read():
+    # the falling bitline drops split/1.5 ns, 0.1 V in the second read
+    bench = Macro(split_r0=0.2, split_r1=0.1)
+    result = macro.read_path(bench.table(), bench.settings, bench.cycles, VDD)
+    assert result["split_slope_mv_ps"] == pytest.approx(100 / 1500, rel=0.02)
+
+
+def test_word_line_peak_is_the_lowest_over_reads():
+    bench = Macro()
+    time, columns = bench.table()
+    edge = bench.cycles[3].edge
+    row = bench.cycles[3].address
+    columns[f"xdut.wl{row}"] = [min(value, 1.5) if t >= edge else value
+                                for t, value in zip(time, columns[f"xdut.wl{row}"])]
+    result = macro.read_path((time, columns), bench.settings, bench.cycles, VDD)
+    assert result["wl_peak_v"] == pytest.approx(1.5, abs=1e-6)
+
+
 def test_word_line_that_never_rises_fails():
     bench = Macro(split_r1=0.1)
     time, columns = bench.table()
