@@ -33,7 +33,7 @@ xdut clk cs pd ret we addr0 addr1 addr2 addr3
 .control
 set num_threads=1
 save clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ xdut.clk_g xdut.pre_n xdut.en_wl xdut.sae xdut.wen xdut.vdda xdut.sleep
++ xdut.clk_g xdut.pre_n xdut.en_wl xdut.sae xdut.wen xdut.vdda xdut.sleep xdut.xcontrol.q_open
 + xdut.wl0 xdut.wl1 xdut.wl2 xdut.wl3 xdut.wl4 xdut.wl5 xdut.wl6 xdut.wl7 xdut.wl8 xdut.wl9 xdut.wl10 xdut.wl11 xdut.wl12 xdut.wl13 xdut.wl14 xdut.wl15
 + xdut.bl0 xdut.bl1 xdut.bl2 xdut.bl3 xdut.bl4 xdut.bl5 xdut.bl6 xdut.bl7 xdut.bl8 xdut.bl9 xdut.bl10 xdut.bl11 xdut.bl12 xdut.bl13 xdut.bl14 xdut.bl15
 + xdut.blb0 xdut.blb1 xdut.blb2 xdut.blb3 xdut.blb4 xdut.blb5 xdut.blb6 xdut.blb7 xdut.blb8 xdut.blb9 xdut.blb10 xdut.blb11 xdut.blb12 xdut.blb13 xdut.blb14 xdut.blb15

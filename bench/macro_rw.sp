@@ -27,7 +27,7 @@ vss       vss       0 0
 .control
 set num_threads=1
 save clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
-+ xdut.clk_g xdut.pre_n xdut.en_wl xdut.sae xdut.wen
++ xdut.clk_g xdut.pre_n xdut.en_wl xdut.sae xdut.wen xdut.xcontrol.q_open
 + xdut.wl0 xdut.wl1 xdut.wl2 xdut.wl3 xdut.wl4 xdut.wl5 xdut.wl6 xdut.wl7
 + xdut.bl0 xdut.bl1 xdut.bl2 xdut.bl3 xdut.bl4 xdut.bl5 xdut.bl6 xdut.bl7
 + xdut.blb0 xdut.blb1 xdut.blb2 xdut.blb3 xdut.blb4 xdut.blb5 xdut.blb6 xdut.blb7

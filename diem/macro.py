@@ -228,6 +228,30 @@ def bitline_swing(table, settings, cycles, half, vdd):
             "read_high_dip_mv": max(dip) * 1e3}
 
 
+def latch_setup(table, settings, cycles, half):
+    """Smallest time over the reads from the last SR stage output to move to
+    the fall of the output latches' gate, from the read's edge where none
+    moves. Each read's time goes to stderr."""
+    time, _ = table
+    gate = signal(table, "xdut.xcontrol.q_open")
+    outputs = [signal(table, f"xdut.sa{i}") for i in range(settings["bits"])]
+    smallest = None
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "R":
+            continue
+        stop = cycle_end(cycles, index, settings)
+        close = first_crossing(time, gate, half, cycle.edge, stop, -1)
+        if close is None:
+            raise BenchError(f"q_open never fell in read cycle {index}")
+        moves = [edge for output in outputs for edge in crossings(time, output, half, cycle.edge, close)]
+        setup = close - max(moves, default=cycle.edge)
+        print(f"cycle {index}: last SR output to q_open fall {setup * 1e9:.3f} ns", file=sys.stderr)
+        smallest = setup if smallest is None else min(smallest, setup)
+    if smallest is None:
+        raise BenchError("the schedule has no read")
+    return smallest * 1e9
+
+
 # -------------------------------------------------------------
 # Timing of the access pulse
 # -------------------------------------------------------------
@@ -303,6 +327,7 @@ def macro_rw(table, settings, cycles, vdd):
     result["split_mv"] = split(table, settings, cycles, half)
     result.update(bitline_swing(table, settings, cycles, half, vdd))
     result["dout_glitches"] = dout_glitches(table, settings, cycles, half)
+    result["latch_setup_ns"] = latch_setup(table, settings, cycles, half)
     result["precharge_overlap_ns"] = precharge_overlap(table, settings, vdd)
     result["en_wl_margin_ns"] = en_wl_margin(table, settings, cycles, vdd)
     return result

@@ -7,7 +7,7 @@ import pytest
 
 from diem import macro
 from diem.schedule import read_schedule, stimulus
-from diem.waves import BenchError, crossings, read_table
+from diem.waves import BenchError, crossings, read_table, value_at
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 # The settings that every schedule needs, for the schedule cases below.
@@ -35,19 +35,20 @@ class Macro:
     """Waveforms of a well-behaved macro running tests/cases/short.sched."""
 
     def __init__(self, split_r0=0.2, split_r1=0.15, pre_n_fall=3.5, late_addr=0.4,
-                 wl_r0=1.0, wl_r1=1.0):
+                 wl_r0=1.0, wl_r1=1.0, gate_fall=7.0):
         self.settings, self.cycles = read_schedule(os.path.join(CASES, "short.sched"))
         self.split = {2: split_r0, 3: split_r1}
         self.wl_rise = {2: wl_r0 * NS, 3: wl_r1 * NS}
         self.pre_n_fall = pre_n_fall * NS
         self.late_addr = late_addr * NS
         self.dout_delay = {2: 2.0 * NS, 3: 2.5 * NS}
+        self.gate_fall = gate_fall * NS
 
     def table(self):
         count = int(57.9 * NS / STEP)
         time = [index * STEP for index in range(count + 1)]
         names = (["clk", "xdut.clk_g", "xdut.sae", "xdut.pre_n", "xdut.en_wl", "xdut.wen",
-                  "xdut.xcontrol.we_q"]
+                  "xdut.xcontrol.we_q", "xdut.xcontrol.q_open"]
                  + [f"dout{i}" for i in range(8)] + [f"xdut.sa{i}" for i in range(8)]
                  + [f"xdut.bl{i}" for i in range(8)] + [f"xdut.blb{i}" for i in range(8)]
                  + [f"xdut.wl{r}" for r in range(8)] + [f"xdut.addr_q{i}" for i in range(3)]
@@ -82,6 +83,8 @@ class Macro:
             return pulse(t, edge + 0.8 * NS, edge + 3.0 * NS) if cycle.op == "W" else 0.0
         if name == "xdut.sae":
             return pulse(t, edge + 1.5 * NS, edge + 3.0 * NS) if cycle.op == "R" else 0.0
+        if name == "xdut.xcontrol.q_open":
+            return pulse(t, edge + 2.2 * NS, edge + self.gate_fall) if cycle.op == "R" else 0.0
         if name.startswith("xdut.wl"):
             row = int(name[-1])
             rise = edge + self.wl_rise.get(index, 1.0 * NS)
@@ -321,6 +324,52 @@ def test_bitline_swing():
     assert result["read_split_max_mv"] == pytest.approx(100, abs=3)
     assert result["read_low_bitline_v"] == pytest.approx(VDD - 0.8, abs=0.02)
     assert result["read_high_dip_mv"] == pytest.approx(300, abs=1)
+
+
+def test_latch_setup_is_the_later_read(clean):
+    # The SR outputs move 2.0 and 2.5 ns after the edges and the gate falls
+    # 7.0 ns after each.
+    assert clean["latch_setup_ns"] == pytest.approx(4.5, abs=0.015)
+
+
+def test_latch_setup_counts_from_the_edge_without_a_move(capsys):
+    bench = Macro(gate_fall=3.0)
+    time, columns = bench.table()
+    second = bench.cycles[3].edge
+    for i in range(8):
+        held = value_at(time, columns[f"xdut.sa{i}"], second)
+        columns[f"xdut.sa{i}"] = [held if t >= second else value
+                                  for t, value in zip(time, columns[f"xdut.sa{i}"])]
+    result = macro.latch_setup((time, columns), bench.settings, bench.cycles, VDD / 2)
+    printed = dict(line.split(": last SR output to q_open fall ")
+                   for line in capsys.readouterr().err.splitlines())
+    # 1.0 ns after the first read's move, 3.0 ns after the second read's edge
+    assert float(printed["cycle 2"].split()[0]) == pytest.approx(1.0, abs=0.015)
+    assert float(printed["cycle 3"].split()[0]) == pytest.approx(3.0, abs=0.015)
+    assert result == pytest.approx(1.0, abs=0.015)
+
+
+def test_latch_setup_ignores_moves_after_the_gate_falls():
+    bench = Macro(gate_fall=2.3)
+    # The second read's move at 2.5 ns comes after its gate falls.
+    result = macro.latch_setup(bench.table(), bench.settings, bench.cycles, VDD / 2)
+    assert result == pytest.approx(0.3, abs=0.015)
+
+
+def test_wide_macro_gives_the_latch_setup():
+    bench = Macro()
+    time, columns = bench.table()
+    columns["xdut.vdda"] = [VDD] * len(time)
+    result = macro.macro16_rw((time, columns), bench.settings, bench.cycles, VDD)
+    assert result["latch_setup_ns"] == pytest.approx(4.5, abs=0.015)
+
+
+def test_gate_that_never_falls_fails():
+    bench = Macro()
+    time, columns = bench.table()
+    columns["xdut.xcontrol.q_open"] = [0.0] * len(time)
+    with pytest.raises(BenchError):
+        macro.latch_setup((time, columns), bench.settings, bench.cycles, VDD / 2)
 
 
 def test_en_wl_margin():
