@@ -13,7 +13,7 @@ GENERATED := spice/diem_array.spice spice/diem_wordlines.spice spice/diem.spice 
              $(SCHEDULES:%=bench/%.stim)
 
 .PHONY: all generated check-generated pytest signoff test clean layout layout-plot wire-cap power-split crossings plots \
-        model-corners sim-cost
+        model-corners sim-cost standby-late
 
 all: generated layout
 	signoff sim $(CONFIG) macro_rw --corner tt
@@ -182,6 +182,11 @@ crossings: generated layout
 # the transistor access of the same run beside them.
 model-corners: generated layout
 	signoff sim $(CONFIG) model_access --corner tt,ss,ff,sf,fs -j 2 --out build/model-corners
+
+# Standby current averaged from 5 us to 6 us, at tt (27 C and 85 C) and ff.
+standby-late: generated layout
+	signoff sim bench/standby_late.toml standby_late --corner tt --at temp=27,85 -j 2 --out build/standby-late/tt
+	signoff sim bench/standby_late.toml standby_late --corner ff -j 1 --out build/standby-late/ff
 
 # Datasheet curves in doc, from runs in build/plots (needs matplotlib).
 plots: generated layout
