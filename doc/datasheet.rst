@@ -126,7 +126,13 @@ The precharge restores that swing in every read, which is part of the
 read energy of section 7.
 Each amplifier resolves into an SR stage of two kit nand2 cells. The output
 latches open when done rises, after the SR stages have settled, and close
-when the chain resets, so dout moves at most once in a read. In a write the
+when the chain resets, so dout moves at most once in a read. Their gate
+falls 1.48 ns after the last SR stage output at ss and 2.21 ns after it at
+tt (latch_setup, extracted array, from ``signoff sim signoff/diem.toml
+macro_rw`` on the files of 8f78fa0). That holds the 0.48 ns setup of
+dlxtp_1 in the kit's Liberty at ss, 1.60 V, but not the 1.773 ns of its
+slowest corner, ss, 1.28 V, which the row latch_setup asks for (design
+note 9.1). In a write the
 write drivers pull bl or blb of each column low while the word line is up,
 and the amplifiers are not fired. When done rises, act falls, the word line
 falls, and the precharge restores the bitlines during the low phase of the
@@ -480,10 +486,15 @@ per um of width. The standby bench averages the supply current from 0.2 us
 to 1 us after pd rises, and below about 10 nA the figure still holds
 current of nodes that settle after power-down: the curve below falls with
 temperature at tt and is flat at ff below 55 C, where leakage alone would
-rise. On the netlist before the wire estimates the same decks averaged
-from 5 us to 6 us gave 2.4 nA and 8.5 nA at tt, 27 C and 85 C and 42.0 nA
-at ff, 85 C, so the low end of the curve is uncertain by a few nA; that
-later window has not been run on the current netlist.
+rise. A copy of the deck run for 6 us and averaged from 5 us to 6 us gives
+2.25 nA at tt, 27 C, 6.65 nA at tt, 85 C and 34.9 nA at ff, 85 C
+(standby_late, extracted array, from ``signoff sim bench/standby_late.toml
+standby_late`` at those corners on the files of 2eae7f9, as
+``make standby-late`` runs it).
+The low end of the curve is uncertain by a few nA, and at ff,
+85 C the later window reads 6 nA above the sign-off figure, well inside
+both limits. On the netlist before the wire estimates the later window
+gave 2.4 nA, 8.5 nA and 42.0 nA.
 
 .. figure:: standby_temperature.png
 

@@ -1091,3 +1091,96 @@ Each note gives a failure met while designing, its cause and its fix.
    minutes. DIEM16's supply16, one run of 12.4 minutes, had started last
    and ended the run with the fault's header runs, so its row now comes
    first among the project's rows with modes16's.
+
+9 Output latches and standby
+----------------------------
+
+9.1 The output latches' setup at the kit's slowest corner
+   The output latches open on done and close when the chain resets after
+   clk_g falls, so the SR stage must be settled a setup time before q_open
+   falls. macro_rw and macro16_rw now save q_open and print, for each
+   read, the time from the last SR stage output to cross half supply to
+   q_open's fall, counted from the read's edge where no output moves.
+   latch_setup_ns is the smallest of these, and the row latch_setup holds
+   it against dlxtp_1's setup of D before GATE falls in
+   sky130_fd_sc_hd__ss_n40C_1v28.lib, the slowest corner of the kit's
+   Liberty: 1.773 ns for a rising D at the table's 10 ps slews (0.103 ns
+   for a falling D). At the edges that the macro gives at ss, a rising
+   sa of 110 ps and a falling q_open of 60 ps (20 to 80%), the table
+   gives 1.79 ns.
+
+   ``signoff sim signoff/diem.toml macro_rw --corner CORNER`` on the files
+   of 8f78fa0 (extracted array, schematic periphery) gave the figures
+   below for tt, ss, sf and fs, each of which also runs at 85 C for the
+   read_access_hot row (fs is at 85 C already). ff was not run. The reads
+   that repeat the last word move no output and give 4.3 ns at tt and 4.8
+   ns at ss.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 20 20
+
+      * - Corner
+        - latch_setup_ns
+        - Row
+      * - tt, 27 C
+        - 2.212
+        - met
+      * - tt, 85 C
+        - 2.155
+        - met
+      * - ss, -40 C
+        - 1.482
+        - not met
+      * - ss, 85 C
+        - 1.476
+        - not met
+      * - sf, -40 C
+        - 1.897
+        - met
+      * - sf, 85 C
+        - 1.990
+        - met
+      * - fs, 85 C
+        - 1.676
+        - not met
+
+   At ss the SR stage settles 3.03 ns after the clock and q_open falls
+   about 4.5 ns after it, with the clock high for 3.5 ns, so the row
+   misses by 0.29 ns there and by 0.10 ns at fs. Against the Liberty at
+   the macro's own slow supply, sky130_fd_sc_hd__ss_n40C_1v60.lib (0.478
+   ns at 10 ps slews), the same reads hold with at least 1.0 ns to spare.
+   The closing edge stays at the chain's reset, so the time can grow only
+   with an earlier SR stage, which the earlier sense point of the plan's
+   section 13 brings (0.2 to 0.4 ns), or with a later reset of the chain,
+   which chain_reset bounds at 1 ns after clk_g falls. macro16_rw carries
+   the same row and was not run.
+
+9.2 The first read after power-up with the SR stages opposite the latches
+   A write never fires the amplifiers, so the SR stage keeps its
+   power-up state until the first read, and a latch open before the
+   stage resolves would pass that state to dout before the data. The
+   modes bench now starts the output latches at 0f, by their storage
+   nodes a_560_47# and a_713_21# and dout, and each SR stage at the
+   opposite value, by sa and doutb. Its first read is of 3c, after four
+   writes, so bits 2, 3, 6 and 7 must hold while their SR stages move,
+   and bits 0, 1, 4 and 5 must move once. ``signoff sim
+   signoff/diem.toml modes --corner tt`` on the files of 91ebce5
+   (extracted array, schematic periphery) gave modes_read_errors 0 and
+   modes_dout_glitches 0, and modes_flipped_cells, late_active and
+   modes_precharge_overlap 0. In that read the SR stages of bits 2, 3, 6
+   and 7 moved 2.03 to 2.08 ns after the edge with their dout still, and
+   dout of bits 0, 1, 4 and 5 moved once, 2.54 to 2.57 ns after it.
+   modes16 starts as before.
+
+9.3 Standby current late after power-down
+   The standby bench averages from 0.2 us to 1 us, where the figure
+   below about 10 nA still holds current of nodes that settle after
+   power-down. ``make standby-late`` runs a copy of the deck,
+   bench/standby_late.sp, for 6 us and averages from 5 us to 6 us,
+   through bench/standby_late.toml, which adds the bench to DIEM's
+   configuration outside sign-off. On the files of 2eae7f9 (extracted
+   array, schematic periphery) it gave 2.25 nA at tt, 27 C, 6.65 nA at
+   tt, 85 C and 34.9 nA at ff, 85 C, against 2.4, 8.5 and 42.0 nA on the
+   netlist before the wire estimates. At ff, 85 C the later window reads
+   6 nA above the 28.6 nA of standby, inside the 300 nA stretch limit.
