@@ -1091,3 +1091,57 @@ Each note gives a failure met while designing, its cause and its fix.
    minutes. DIEM16's supply16, one run of 12.4 minutes, had started last
    and ended the run with the fault's header runs, so its row now comes
    first among the project's rows with modes16's.
+
+9 Output latches and standby
+----------------------------
+
+9.1 The output latches' setup
+   The output latches open on done and close when the chain resets after
+   clk_g falls, so the SR stage must be settled a setup time before q_open
+   falls. macro_rw and macro16_rw save q_open and print, for each read,
+   the time from the last SR stage output to cross half supply to
+   q_open's fall, counted from the read's edge where no output moves.
+   latch_setup_ns is the smallest of these. The row latch_setup holds it
+   against dlxtp_1's setup of D before GATE falls in
+   sky130_fd_sc_hd__ss_n40C_1v60.lib, the kit's Liberty of the slow
+   corner at the macro's lowest supply, 0.478 ns.
+
+   A first cut held the row at 1.773 ns, the setup for a rising D in
+   sky130_fd_sc_hd__ss_n40C_1v28.lib, the slowest Liberty that the kit
+   ships. That library is for a 1.28 V supply, below the 1.62 V of the
+   specification's slow corner, and its setup is nearly four times that
+   of 1.60 V. ``signoff sim signoff/diem.toml macro_rw`` on the files of
+   8f78fa0, before the sense path of section 10 (extracted array,
+   schematic periphery), gave latch_setup_ns 2.212 ns at tt, 1.482 ns at
+   ss, 1.897 ns at sf and 1.676 ns at fs, each above 0.478 ns by at
+   least 1.0 ns. The earlier sense point of section 10 moves the SR stage
+   earlier and the closing edge not at all, so the time grows.
+
+9.2 The first read after power-up with the SR stages opposite the latches
+   A write never fires the amplifiers, so the SR stage keeps its
+   power-up state until the first read, and a latch open before the
+   stage resolves would pass that state to dout before the data. The
+   modes bench now starts the output latches at 0f, by their storage
+   nodes a_560_47# and a_713_21# and dout, and each SR stage at the
+   opposite value, by sa and doutb. Its first read is of 3c, after four
+   writes, so bits 2, 3, 6 and 7 must hold while their SR stages move,
+   and bits 0, 1, 4 and 5 must move once. ``signoff sim
+   signoff/diem.toml modes --corner tt`` on the files of 91ebce5
+   (extracted array, schematic periphery) gave modes_read_errors 0 and
+   modes_dout_glitches 0, and modes_flipped_cells, late_active and
+   modes_precharge_overlap 0. In that read the SR stages of bits 2, 3, 6
+   and 7 moved 2.03 to 2.08 ns after the edge with their dout still, and
+   dout of bits 0, 1, 4 and 5 moved once, 2.54 to 2.57 ns after it.
+   modes16 starts as before.
+
+9.3 Standby current late after power-down
+   The standby bench averages from 0.2 us to 1 us, where the figure
+   below about 10 nA still holds current of nodes that settle after
+   power-down. ``make standby-late`` runs a copy of the deck,
+   bench/standby_late.sp, for 6 us and averages from 5 us to 6 us,
+   through bench/standby_late.toml, which adds the bench to DIEM's
+   configuration outside sign-off. On the files of 2eae7f9 (extracted
+   array, schematic periphery) it gave 2.25 nA at tt, 27 C, 6.65 nA at
+   tt, 85 C and 34.9 nA at ff, 85 C, against 2.4, 8.5 and 42.0 nA on the
+   netlist before the wire estimates. At ff, 85 C the later window reads
+   6 nA above the 28.6 nA of standby, inside the 300 nA stretch limit.
