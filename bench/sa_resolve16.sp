@@ -22,7 +22,7 @@ xchain   clk_g tap_wl tap_wl tap_sae done vdd 0 diem_delay_chain
 xwlgate  tap_wl  clk_g 0 0 vdd vdd en_wl   sky130_fd_sc_hd__and2_1
 xdoneinv done          0 0 vdd vdd done_n  sky130_fd_sc_hd__inv_1
 * the control's sense-enable gate, and the lines from the chain to the control
-xsaegate 0 clk_g tap_sae 0 0 vdd vdd sae_n sky130_fd_sc_hd__nand3b_4
+xsaegate tap_sae clk_g vdd 0 0 vdd vdd sae_n sky130_fd_sc_hd__nand3_4
 xsaebuf  sae_n           0 0 vdd vdd sae_drive sky130_fd_sc_hd__inv_8
 ctapwire tap_sae 0 8.78f
 cdonewire done 0 8.78f

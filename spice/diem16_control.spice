@@ -91,8 +91,10 @@ xwen_buf  wen_raw      vss vss vdd vdd wen      sky130_fd_sc_hd__buf_4
 * -------------------------------------------------------------
 * Sense enable
 * -------------------------------------------------------------
-* two inversions from tap_sae, an inv_8 for sixteen amplifiers
-xsae_nand we_q act tap_sae vss vss vdd vdd sae_n    sky130_fd_sc_hd__nand3b_4
+* two inversions from tap_sae, an inv_8 for sixteen amplifiers. tap_sae
+* is the last input to arrive, so it takes A, the device next to the
+* output, as in DIEM's control (design note 7.12).
+xsae_nand tap_sae act rd_q vss vss vdd vdd sae_n    sky130_fd_sc_hd__nand3_4
 xsae_inv  sae_n            vss vss vdd vdd sae      sky130_fd_sc_hd__inv_8
 
 * -------------------------------------------------------------
