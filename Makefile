@@ -164,11 +164,14 @@ build/extracted/diem_array.spice: build/layout/diem_array.gds spice/diem_array.s
 power-split: generated build/extracted/diem_array.spice
 	tclsh scripts/power_split.tcl
 
-# Each block's shortest bench once at the crossings of bench/crossings.toml.
-# The tables land in build/crossings and are recorded in doc/crossings.rst.
-CROSSINGS       := ss_cold_high,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high
-CROSSING_BENCHES := snm write_margin disturb precharge decoder write_driver sa_resolve \
-                    delay_chain read_path standby
+# Each block's shortest bench once at the crossings of bench/crossings.toml,
+# and DIEM16's block benches and slice at the same crossings. DIEM16's
+# whole-variant benches take 20 to 40 minutes a run and stay out. The
+# tables land in build/crossings and are recorded in doc/crossings.rst.
+CROSSINGS          := ss_cold_high,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high
+CROSSING_BENCHES   := snm write_margin disturb precharge decoder write_driver sa_resolve \
+                      delay_chain read_path standby
+CROSSING_BENCHES16 := decoder16 precharge16 write_driver16 sa_resolve16 read_slice16 header
 
 crossings: generated layout
 	status=0; \
@@ -176,6 +179,8 @@ crossings: generated layout
 	    --corner $(CROSSINGS) --out build/crossings/diem || status=1; \
 	signoff sim bench/crossings_array.toml array_split \
 	    --corner ss_cold_high,ff_hot_low,ss_passives_low --out build/crossings/diem_array || status=1; \
+	signoff sim bench/crossings16.toml $(CROSSING_BENCHES16) --samples 0 -j 2 \
+	    --corner $(CROSSINGS) --out build/crossings/diem16 || status=1; \
 	exit $$status
 
 # The model's parameters, access, split and current at every corner, with
