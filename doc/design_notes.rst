@@ -959,6 +959,53 @@ Each note gives a failure met while designing, its cause and its fix.
    earlier. DIEM16's control keeps its nand3b_4: its resolve_margin is
    0.033 ns at ff, and its crossings have not been run.
 
+7.12 DIEM16's sense-enable gate as DIEM's
+   DIEM16's control now builds sae_n as DIEM's does (note 7.11), with a
+   nand3_4 in place of the nand3b_4: tap_sae on A, act on B and rd_q on
+   C. sa_resolve16's gate follows the control's. The table below gives
+   resolve_margin from ``signoff sim signoff/diem16.toml sa_resolve16
+   --corner tt,ss,ff,sf,fs -j 2`` on 4552a42 (nand3b_4) and on 1ed39ed
+   (nand3_4), schematic column with the extracted bitline wire.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - nand3b_4 (ns)
+        - nand3_4 (ns)
+        - Change (ps)
+      * - tt
+        - 0.1044
+        - 0.1050
+        - +0.7
+      * - ss
+        - 0.2283
+        - 0.2309
+        - +2.7
+      * - ff
+        - 0.0334
+        - 0.0314
+        - -2.0
+      * - sf
+        - 0.1835
+        - 0.1827
+        - -0.8
+      * - fs
+        - 0.0954
+        - 0.1015
+        - +6.2
+
+   Unlike DIEM's, sae did not come earlier. It rose 4 to 11 ps later at
+   tt, ss, ff and sf and 1.5 ps earlier at fs. done, which the chain
+   takes from tap_sae, rose 4.5 to 10 ps later at every corner, so tap_sae
+   itself is slower. The likely cause is the input next to the output,
+   whose gate-to-drain charge swings with sae_n, on the tap stage that
+   also drives 8.8 fF of line. The worst margin stays at ff and is met
+   with 31 ps, which the crossings leave the worst too (DIEM and DIEM16
+   corner crossings, section 3). The whole-variant benches have not been run on the new
+   gate, so the access, split and supply current of README section 8.1
+   (supply_current 159.6 uA against 160 uA) are those of the nand3b_4.
+
 
 8 Simulation budget
 -------------------

@@ -234,7 +234,7 @@ that every failing item is on the list in signoff/pending.
 | `bash .ci/run` | Installs the tools and packages, runs `make test`, prints the wall and CPU time and the table of `make sim-cost`, then signoff/pending |
 | `make sim-cost` | Tabulates ngspice's time, time points and memory for each bench and corner of the last sign-off run of each configuration (scripts/sim_cost.tcl) |
 | `make layout-plot` | Remakes doc/diem_array.png and doc/diem16_array.png from the GDS |
-| `make crossings` | Runs the block benches at the corner crossings of bench/crossings.toml (doc/crossings.rst) |
+| `make crossings` | Runs DIEM's and DIEM16's block benches at the corner crossings of bench/crossings.toml and bench/crossings16.toml (doc/crossings.rst) |
 | `make power-split` | Splits the supply current at tt and the standby current at ff by block, on the extracted array |
 | `make wire-cap` | Extracts a test wire of each planned periphery layer in Magic and prints its capacitance per micrometre, from which the wire estimates are set |
 | `make model-corners` | Runs model_access at every corner into build/model-corners |
@@ -466,6 +466,17 @@ margin holds at ss. At ff the periphery draws 41.7 nA in retention
 header), and 41.6 nA in power-down (standby16's 65.8 nA less the array's
 24.2 nA on the header bench), so the seeded operating points leave no
 latch at mid-supply (DR20).
+
+Since that run the sense-enable gate has become DIEM's nand3 with tap_sae
+next to the output (design note 7.12). On it sa_resolve16 reads
+resolve_margin 0.031 ns at ff, against the 0.033 ns above, and the
+whole-variant benches have not been run again. The block benches, the
+header bench and the read slice were run once at DIEM's crossings of
+process, supply and temperature (the DIEM16 step of `make crossings` on
+the files of 9df9b45, DIEM and DIEM16 corner crossings, section 3). Every row held there but
+array_retention_share (0.761 at ff with a 1.62 V supply at 85 C), and the
+slice's 4.5 ns clock is shorter than DIEM16's access at ss, 1.62 V, -40 C,
+so its 16 reads there settled after the check.
 
 ### 8.2 Drawn array
 
