@@ -1002,9 +1002,12 @@ Each note gives a failure met while designing, its cause and its fix.
    whose gate-to-drain charge swings with sae_n, on the tap stage that
    also drives 8.8 fF of line. The worst margin stays at ff and is met
    with 31 ps, which the crossings leave the worst too (DIEM and DIEM16
-   corner crossings, section 3). The whole-variant benches have not been run on the new
-   gate, so the access, split and supply current of README section 8.1
-   (supply_current 159.6 uA against 160 uA) are those of the nand3b_4.
+   corner crossings, section 3). supply16 at tt reads 159.69 uA against
+   its 160 uA limit (``signoff sim signoff/diem16.toml supply16 --corner
+   tt`` on 9728be2, extracted array), against 159.6 uA with the nand3b_4
+   in the run of README section 8.1. macro16_rw, modes16, standby16 and
+   retention16 have not been run on the new gate, so the access and split
+   of that section are those of the nand3b_4.
 
 
 8 Simulation budget

@@ -469,8 +469,9 @@ latch at mid-supply (DR20).
 
 Since that run the sense-enable gate has become DIEM's nand3 with tap_sae
 next to the output (design note 7.12). On it sa_resolve16 reads
-resolve_margin 0.031 ns at ff, against the 0.033 ns above, and the
-whole-variant benches have not been run again. The block benches, the
+resolve_margin 0.031 ns at ff, against the 0.033 ns above, and supply16
+at tt reads 159.69 uA. The other whole-variant benches have not been run
+again. The block benches, the
 header bench and the read slice were run once at DIEM's crossings of
 process, supply and temperature (the DIEM16 step of `make crossings` on
 the files of 9df9b45, DIEM and DIEM16 corner crossings, section 3). Every row held there but
