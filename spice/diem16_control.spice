@@ -92,8 +92,9 @@ xwen_buf  wen_raw      vss vss vdd vdd wen      sky130_fd_sc_hd__buf_4
 * Sense enable
 * -------------------------------------------------------------
 * two inversions from tap_sae, an inv_8 for sixteen amplifiers. tap_sae
-* is the last input to arrive, so it takes A, the device next to the
-* output, as in DIEM's control (design note 7.12).
+* takes A, next to the output, as in DIEM's control. On sixteen amplifiers
+* that input loads the tap a little more, so sae is no earlier than from
+* C of a nand3b_4 (design note 7.12).
 xsae_nand tap_sae act rd_q vss vss vdd vdd sae_n    sky130_fd_sc_hd__nand3_4
 xsae_inv  sae_n            vss vss vdd vdd sae      sky130_fd_sc_hd__inv_8
 
