@@ -12,7 +12,7 @@ GENERATED := spice/diem_array.spice spice/diem_wordlines.spice spice/diem.spice 
              bench/checkerboard16_column.ic bench/checkerboard16_column_inverse.ic \
              $(SCHEDULES:%=bench/%.stim)
 
-.PHONY: all generated check-generated pytest signoff test clean layout layout-plot wire-cap power-split crossings plots \
+.PHONY: all generated check-generated pytest signoff test clean layout layout-plot wire-cap power-split energy-floor crossings plots \
         model-corners sim-cost
 
 all: generated layout
@@ -163,6 +163,11 @@ build/extracted/diem_array.spice: build/layout/diem_array.gds spice/diem_array.s
 
 power-split: generated build/extracted/diem_array.spice
 	tclsh scripts/power_split.tcl
+
+# Needs build/power from power-split. Its own run of the supply deck saves
+# every node and takes a few minutes.
+energy-floor:
+	/usr/bin/python3 scripts/energy_floor.py
 
 # Each block's shortest bench once at the crossings of bench/crossings.toml.
 # The tables land in build/crossings and are recorded in doc/crossings.rst.
