@@ -30,9 +30,9 @@ xff_we  clk_g we    vss vss vdd vdd we_q     sky130_fd_sc_hd__dfxtp_1
 * Only a write needs din, so the data registers get a second gate that
 * samples we while clk_g is low. It hangs on clk_g rather than clk, which
 * stops in power-down, so it adds nothing to the power-down current with
-* the clock running. The _2 drive keeps clk_w close behind clk_g, because
-* the din hold time grows by its delay.
-xclkgate_w clk_g we vss vss vdd vdd clk_w  sky130_fd_sc_hd__dlclkp_2
+* the clock running. The din hold time grows by its delay, so the macro's
+* 1.0 ns hold must cover clk_g and clk_w together.
+xclkgate_w clk_g we vss vss vdd vdd clk_w  sky130_fd_sc_hd__dlclkp_1
 xff_d0  clk_w din0  vss vss vdd vdd din_q0   sky130_fd_sc_hd__dfxtp_1
 xff_d1  clk_w din1  vss vss vdd vdd din_q1   sky130_fd_sc_hd__dfxtp_1
 xff_d2  clk_w din2  vss vss vdd vdd din_q2   sky130_fd_sc_hd__dfxtp_1
@@ -41,7 +41,7 @@ xff_d4  clk_w din4  vss vss vdd vdd din_q4   sky130_fd_sc_hd__dfxtp_1
 xff_d5  clk_w din5  vss vss vdd vdd din_q5   sky130_fd_sc_hd__dfxtp_1
 xff_d6  clk_w din6  vss vss vdd vdd din_q6   sky130_fd_sc_hd__dfxtp_1
 xff_d7  clk_w din7  vss vss vdd vdd din_q7   sky130_fd_sc_hd__dfxtp_1
-xrd     we_q        vss vss vdd vdd rd_q     sky130_fd_sc_hd__inv_2
+xrd     we_q        vss vss vdd vdd rd_q     sky130_fd_sc_hd__inv_1
 
 * -------------------------------------------------------------
 * Access pulse
@@ -68,7 +68,7 @@ xpre_buf  pre_raw           vss vss vdd vdd pre_n  sky130_fd_sc_hd__buf_4
 xwl_cut   rd_q tap_sae vss vss vdd vdd wl_keep  sky130_fd_sc_hd__nand2_1
 xwl_and   wl_keep act tap_wl vss vss vdd vdd en_wl sky130_fd_sc_hd__and3_2
 xwen_and  en_wl we_q   vss vss vdd vdd wen_raw  sky130_fd_sc_hd__and2_1
-xwen_buf  wen_raw      vss vss vdd vdd wen      sky130_fd_sc_hd__buf_2
+xwen_buf  wen_raw      vss vss vdd vdd wen      sky130_fd_sc_hd__buf_1
 
 * -------------------------------------------------------------
 * Sense enable
