@@ -191,6 +191,8 @@ def net_rise(names, values):
 
 
 def run_waves():
+    if not os.path.exists(os.path.join(FOLDER, "supply.sp")):
+        sys.exit("error: build/power/supply.sp is missing, run make power-split first")
     with open(os.path.join(FOLDER, "supply.sp")) as source:
         deck = source.read()
     deck = deck.replace(f"{FOLDER}/diem_control.spice", f"{ROOT}/spice/diem_control.spice")
