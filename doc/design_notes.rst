@@ -1091,3 +1091,315 @@ Each note gives a failure met while designing, its cause and its fix.
    minutes. DIEM16's supply16, one run of 12.4 minutes, had started last
    and ended the run with the fault's header runs, so its row now comes
    first among the project's rows with modes16's.
+
+9 Supply current
+----------------
+
+9.1 Energy account
+   The account sets each block's current from ``make power-split`` beside
+   the floor that its switched capacitance gives. ``make energy-floor``
+   (scripts/energy_floor.py) flattens the macro from its netlists, the
+   kit's cell netlists and the extracted array, and gives every net the
+   capacitance of the gates and junctions on it and of its wire estimates
+   and extracted capacitors. Each distinct gate and junction is ramped from
+   0 V to 1.8 V in an ngspice run of the kit's tt models, and the charge
+   that its source delivers is its capacitance. A gate whose device has
+   its source or drain on a rail is taken with its channel formed, and any other
+   gate (stacks, pass gates, the input pair) with overlap and depletion
+   charge alone, which gives the bitline 13.5 fF. The power split's
+   supply deck, run again with every node saved, gives each net's rises in the 8
+   cycles from 50 to 210 ns: a rise counts once a net has gone from below
+   30% to above 70% of vdd, so a bump that coupling puts on a net and
+   takes back is left out. The floor of a net is its capacitance times the
+   sum of its rises in volts, over the 160 ns, and it is charged to the block whose PMOS
+   drives it, as the power split charges it. The kit's cells are counted
+   by their own transistors, internal nodes included.
+
+   Both columns below come from ``make power-split`` and ``make
+   energy-floor`` at tt on the circuits of 4552a42, the schematic
+   periphery with its wire estimates on the extracted array. The power
+   split's deck uses ngspice's default solver and reads 80.10 uA in all,
+   against the bench's 79.6 uA:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 16 16 16
+
+      * - Block
+        - Current (uA)
+        - Floor (uA)
+        - Excess (uA)
+      * - Control
+        - 31.85
+        - 26.08
+        - 5.77
+      * - Decoder
+        - 13.57
+        - 11.23
+        - 2.34
+      * - Amplifiers, eight
+        - 12.59
+        - 9.62
+        - 2.96
+      * - Delay chain
+        - 11.45
+        - 9.90
+        - 1.55
+      * - Precharge, eight
+        - 10.16
+        - 10.50
+        - -0.34
+      * - Write drivers, eight
+        - 0.48
+        - 0.44
+        - 0.05
+      * - Array
+        - 0.00
+        - 0.04
+        - -0.04
+      * - Total
+        - 80.10
+        - 67.81
+        - 12.29
+
+   The control's share is split by cell group in the table below:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 16 16 16
+
+      * - Control cells
+        - Current (uA)
+        - Floor (uA)
+        - Excess (uA)
+      * - Clock gate (xclkgate)
+        - 3.00
+        - 2.71
+        - 0.29
+      * - Address and we registers
+        - 4.28
+        - 3.46
+        - 0.82
+      * - Write-data clock gate and registers
+        - 6.87
+        - 5.46
+        - 1.41
+      * - act, act_late, rd_q
+        - 2.33
+        - 2.05
+        - 0.28
+      * - Precharge logic (xpre_or, xpre_buf)
+        - 4.47
+        - 3.26
+        - 1.21
+      * - Word-line and write enables
+        - 3.48
+        - 2.93
+        - 0.55
+      * - Sense enable (xsae_nand, xsae_inv)
+        - 2.94
+        - 2.47
+        - 0.47
+      * - Output latches and their gate
+        - 4.48
+        - 3.74
+        - 0.74
+
+   The floor is 85% of the current, so the macro spends most of its
+   current on capacitance that it switches by design, and crowbar current
+   is the smaller part. The floors of the plan's section 13 (about 10,
+   6 to 7, 5 to 6 and 6 uA for the bitlines, decoder, chain and
+   amplifiers) counted the nets inside each block but not the loads that
+   a block drives in the others or the kit cells' internal nodes. The
+   heaviest nets a cycle are:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 20 14 14 14
+
+      * - Net
+        - Driven by
+        - Capacitance (fF)
+        - Rises a cycle
+        - Floor (uA)
+      * - bitlines, sixteen
+        - precharge
+        - 13.5 each
+        - 0.54
+        - 10.50
+      * - pre_n
+        - xpre_buf
+        - 26.4
+        - 1.04
+        - 2.47
+      * - wl_replica
+        - decoder
+        - 21.5
+        - 1.04
+        - 2.02
+      * - sae
+        - xsae_inv
+        - 42.8
+        - 0.52
+        - 2.01
+      * - clk_g
+        - xclkgate
+        - 21.5
+        - 1.03
+        - 1.98
+      * - word lines, one an access
+        - decoder
+        - 17.0 each
+        - 1.0 in all
+        - 1.61
+      * - gated lines, six
+        - decoder
+        - 11.0 to 13.3
+        - 0.13 to 0.91
+        - 3.33
+      * - tap_sae
+        - chain, stage 4
+        - 16.1
+        - 1.05
+        - 1.52
+      * - run
+        - chain input
+        - 16.1
+        - 1.04
+        - 1.51
+      * - en_wl_b
+        - decoder
+        - 13.5
+        - 1.05
+        - 1.27
+      * - en_wl
+        - xwl_and
+        - 12.7
+        - 1.04
+        - 1.19
+      * - rep_b
+        - decoder, replica row
+        - 11.7
+        - 1.02
+        - 1.07
+
+   Where each block's current goes:
+
+   - Precharge is at its floor. A read and a write each empty one bitline
+     a column, and the high bitline's dip under the input pair's coupling
+     comes back without charge from the supply. Its only lever is the
+     swing, which design note 7.6 weighed.
+   - Decoder. The gated lines rise in 0.3 to 0.4 ns through their
+     transmission gates, against about 0.1 ns for their fall through the
+     clamps (10 to 90%, from the saved waveforms), so the row NAND gates
+     and the replica NAND conduct through both networks while the lines
+     rise, and the row drivers (4/0.25 PMOS over 1.5 um NMOS) switch on a
+     row_b that falls in about 0.2 ns. The switched part is the replica
+     line and its driver's gate (3.1 uA), the gated lines
+     and en_wl_b (4.6 uA) and the selected word line (1.6 uA).
+   - Amplifiers. sae carries 42.8 fF, of which 20 fF are the eight
+     2/0.15 tail devices, and its 2.0 uA is charged to the control. Each
+     amplifier's own 1.2 uA of floor is its latch and buffer nodes. The
+     excess of 0.37 uA an amplifier lies in the latch, which draws
+     through both pairs while it regenerates, and in the buf_1 inputs,
+     whose outl and outr move in 0.1 to 0.22 ns.
+   - Delay chain. Every node of every stage rises once a cycle in reads
+     and writes. The done section's three MOS loads (5.4 to 5.7 fF each)
+     pad its delay and take 1.5 uA, run takes 1.5 uA for its seven stack
+     feet and reset pull-ups, and tap_sae 1.5 uA. stage5 rises in about
+     0.3 ns through its weak pull-up, so stage 6's hold device and stack
+     are both on during that edge, and the tracking stages' hold devices
+     overlap their stacks in the same way on their rising inputs.
+   - Control. The excess is the cells' own crowbar: the pre_n buffer (a
+     buf_4 on 26 fF, 0.97 uA above its floor), the write-data registers
+     and their clock gate (1.41 uA), the address and we registers
+     (0.82 uA) and the output latches (0.63 uA). The registers' clock and
+     data nodes count in the floor, because the address and we registers
+     must take every cycle and the data registers already take only
+     writes (design note 2.5).
+
+   The excess is 12.3 uA in all, and only part of it can go, because
+   every edge of finite slope draws some. 72 uA needs 8.1 uA less than
+   the split's total, so most of it must come from switched capacitance,
+   whose largest blocks are the sixteen bitlines (10.5 uA), the chain
+   (9.9 uA), the sense-enable and replica nets (sae, tap_sae, rep_b and
+   wl_replica, 6.6 uA) and the clocked registers.
+
+9.2 Cuts
+   Each attempt below changed only the parts named, in DIEM's own
+   control, precharge and decoder. The chain, the amplifier and the write
+   driver are shared with DIEM16, whose whole-variant runs take 20 to 40
+   minutes each, so no cut was tried in them yet. Currents are
+   supply_current at tt and the access is macro_rw's at ss, both by
+   ``signoff sim signoff/diem.toml BENCH --corner CORNER`` on the
+   schematic periphery with its wire estimates and the extracted array,
+   each on b9b005a with the attempt's changes. Attempt 4 is 58c41e7. The
+   starting point reads 79.6 uA and 3.99 ns at ss, -40 C (3.81 ns at
+   85 C) in the landing run of note 8.7.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 14 52
+
+      * - Attempt
+        - supply_current
+        - Other figures
+      * - 1. pre_n buffer buf_2 in place of buf_4
+        - 78.91 uA
+        - taken back: precharge_overlap 0.12 ns at ff, 85 C, with 2 and 3
+      * - 2. write-data clock gate dlclkp_1 in place of dlclkp_2, with 1
+        - 78.74 uA
+        - access 3.9895 ns at ss, -40 C and 3.7995 ns at 85 C, en_wl_margin
+          0.285 ns at ss
+      * - 3. wen buffer buf_1, rd_q inverter inv_1, precharge pull-ups
+          0.55 um and equaliser 0.42 um, with 1 and 2
+        - 77.87 uA
+        - access 3.9908 ns at ss, -40 C and 3.8007 ns at 85 C, split
+          1,530.7 mV and en_wl_margin 0.289 ns at ss, bitline_restore
+          0.84 ns at ss (0.65 ns before), 0.54 at tt, 0.40 at ff, 0.79 at
+          sf and 0.54 at fs
+      * - 4. attempts 2 and 3 without 1, kept
+        - 78.58 uA
+        - precharge_overlap 0, en_wl_margin 0.152 ns, access 1.810 ns and
+          no read errors at ff, 85 C
+      * - 5. decoder enable-gate pull-ups 0.6/0.25 in place of 1/0.25,
+          with 4
+        - 78.16 uA
+        - taken back: access 4.174 ns at ss, -40 C and 3.895 ns at 85 C
+
+   Attempt 4 is what the netlists now hold, 1.0 uA under the starting
+   point. Its ss figures are those of attempt 3, whose only other change
+   was the pre_n buffer, and at ss attempt 2 still read 3.99 ns because
+   en_wl waits for tap_wl there and not for pre_n. modes at ss, whose
+   writes take din that moves at the 1.0 ns hold behind the slower
+   write-data clock gate, read no errors, flipped cells, glitches, late
+   activity or precharge overlap on 58c41e7. sa_offset and write_driver
+   were not run with the narrower precharge, nor any bench at sf or fs
+   but the precharge bench.
+
+   Attempt 1 slowed pre_n's rise as well as its fall. At ff, 85 C the
+   word line rises 0.96 ns after the clock, and pre_n was still below vdd
+   less the PMOS threshold when the word line passed half vdd, so the
+   precharge conducted into the read for 0.12 ns in all. en_wl_margin
+   fell from 0.16 to 0.115 ns there. The buffer stays a buf_4.
+
+   Attempt 5 took about 3.5 fF off en_wl_b and 0.4 uA off the current,
+   but above the level that the enable gate's NMOS passes, the gated
+   lines rose through a weaker PMOS. At ss, -40 C the word line came
+   169 ps later (2.256 against 2.087 ns) and the access with it, so the
+   enable gates keep their 1/0.25 pull-ups.
+
+   In attempt 3 the narrower precharge leaves less junction on each
+   bitline, so the input pair's coupling dips the high bitline 11 mV more
+   at ss (459 against 448 mV) and the SR stage resolves 21 ps later, but
+   the access, set by done and the output latch, moved by 1.2 ps.
+
+   The cuts that DIEM's own blocks allow without moving the read path are
+   worth about 1 uA, because their nets are light beside the shared ones.
+   The 72 uA target needs about 6.6 uA more, and the account places it in
+   the shared and the sense-path blocks: the done section's three MOS loads (1.5 uA), whose
+   delay could come from a weaker current into a smaller load, run's
+   16 fF (1.5 uA), the eight 2/0.15 tail devices on sae (about 1 uA), the
+   replica line and its driver (3.1 uA), and the bitlines' swing
+   (10.5 uA). Each of these moves DIEM16's rows as well, or the sense
+   path, and is left to those changes.
