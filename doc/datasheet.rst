@@ -15,11 +15,13 @@ starts on the rising clock edge and runs as one self-timed pulse that ends
 by itself. A delay chain whose stages discharge through NMOS stacks shaped
 like the bitcell's read path times the word-line enable and the output
 latch. The sense enable starts from a replica row in the decoder, which
-rises through the same gated address lines, row gate and driver as the
-word line and drives a dummy line with a word line's load and wire, so the
-sense point follows the word line when the decoder's wiring grows. In a
-read the sense enable also closes the word line, but the bitlines still
-swing far beyond the 110 mV split that the amplifiers need (section 3). The array has no column
+fires through the same gated address lines and row gate as the word line
+and drives a light line of its own, so the sense point follows the word
+line when the decoder's wiring grows and comes about 0.2 ns after it. The
+split at sae is held against the whole error budget of amplifier offset
+and timing spread (section 4). A stage later the chain closes the word
+line in a read, but the bitlines still swing far beyond that budget
+(section 3). The array has no column
 multiplexer, and each of the 8 columns has its own precharge, write driver
 and latch-type sense amplifier. Section 13 gives DIEM16, the 16 x 16
 variant with a retention header on its array's supply.
@@ -31,10 +33,10 @@ The block diagram shows the signal flow of one access.
                  +-------------+ clk_g  +--------------+ act  +-----------------+  pre_n  +---------------+
   clk ---------->| clock gate  |---+--->| act, pre_n,  |----->| precharge x8    |-------->| bl, blb x8    |
          cs, pd >| (cs & !pd)  |   |    | en_wl, wen,  |      +-----------------+         +-------+-------+
-                 +-------------+   |    | sae          |<---- tap_wl, tap_sae, done             |
+                 +-------------+   |    | sae          |<---- tap_wl, tap_sae, tap_cut, done    |
                                    |    +--+------+----+      (delay chain: 3 word-line stages,   |
                                    |       | en_wl|            1 sense stage, 3 done stages)      |
-                                   |       |      |                  ^ wl_replica                 |
+                                   |       |      |                  ^ wl_replica (light line)    |
                                    v       |      |           +------+------------+               |
     addr, we, din -> flops on clk_g, clk_w +----> TG enable -->| NAND3 x8 + replica| +-----------+---+
                                    |              + clamps     | WL drivers x9     |->| 8x8 6T array  |

@@ -1507,3 +1507,142 @@ Each note gives a failure met while designing, its cause and its fix.
    replica line and its driver (3.1 uA), and the bitlines' swing
    (10.5 uA). Each of these moves DIEM16's rows as well, or the sense
    path, and is left to those changes.
+
+11 Sense point
+--------------
+
+11.1 The sense path
+   sae now starts from a light replica line. The replica row's NAND still
+   sits on the six gated lines, so it follows the gated lines and the row
+   gate as before, but its driver (2/0.25 over 0.42/0.15) charges only
+   5 um of wire and the chain's sense stage, where it charged eight cells'
+   access gates and the word line's extracted wire. The line therefore
+   rises ahead of the word lines by the drivers' latency. The sense
+   stage's inverter pulls tap_sae up through 3.36 um, and the control's
+   sense-enable gate is a nand3_4 and an inv_8 for the 43 fF of the sae
+   rail. The word-line cut of a read moved off tap_sae, which now fires
+   about 50 ps after the word line's midpoint, to tap_cut, the output of
+   the done section's P-weighted stage (stage 5). Its 32 um line to the
+   control's nand2 takes the place of the stage's 0.9/1 MOS load. The
+   done section's two cell-tracking stages carry 0.5/1 and 0.42/0.5 MOS
+   loads in place of 0.85/1 each (section 11.5).
+
+   The timing below is the first read of read_path at sf without
+   mismatch, on the first cut (replica driver 1/0.25, inv_4, sense-stage
+   pull-up 1.68 um), each node at half supply, in ns after the clock's
+   edge.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 15 55
+
+      * - Node
+        - Time
+        - Stage
+      * - gated0_b
+        - 1.35
+        - gated line through its transmission gate
+      * - rep_b
+        - 1.54
+        - replica row's NAND
+      * - wl_replica
+        - 1.65
+        - light replica driver
+      * - wl0
+        - 1.75
+        - word-line driver
+      * - tap_sae
+        - 1.84
+        - sense stage and its 6 fF line
+      * - sae_n
+        - 1.92
+        - nand3_2
+      * - sae
+        - 2.12
+        - inv_4 on the sae rail
+
+   The word-line driver gives the replica path a lead of only about
+   0.2 ns, and the three inversions after the replica's NAND take
+   0.45 ns, so sae stays about 0.2 ns behind the word line. The inv_4 on
+   the rail alone took 0.21 ns. Copies of that deck, run by hand, gave sae
+   earlier by 93 ps with the 2 um replica driver, the 3.36 um pull-up and
+   an inv_8, and by 125 ps with a nand3_4 as well, which the design took.
+   Taking sae's gate straight from the replica line, with no sense stage,
+   gained another 23 to 42 ps but needs the line run 32 um to the
+   control, and sae would then fall when the cut takes the word line
+   down, before act ends. It was not taken.
+
+11.2 The error budget
+   The split at sae must cover four sigma of the amplifier's offset,
+   50 mV, and four sigma of the word line to sae time times the split's
+   slope at sae. read_path prints that slope (split_slope_mv_ps) beside
+   the time (wl_to_sae_ps) for the read with the smallest split.
+   ``signoff sim signoff/diem.toml read_path --corner sf,fs --samples 16``
+   on 3b4bb31 (extracted array, schematic periphery) gave the figures
+   below.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 16 28 28 28
+
+      * - Corner
+        - split_mv over 16 samples
+        - wl_to_sae_ps, sigma
+        - split_slope_mv_ps
+      * - sf
+        - 924 to 1,249
+        - 185 to 243, 16.8
+        - 3.5 to 5.2
+      * - fs
+        - 545 to 780
+        - 197 to 257, 17.8
+        - 2.4 to 3.3
+
+   With sa_offset_sigma at 11.3 mV and the timing spread held at 19 ps
+   by the row wl_to_sae_sigma, the budget is 45 + 50 + 4 x 19 x 5.2 =
+   490 mV at sf and 45 + 50 + 4 x 19 x 3.3 = 346 mV at fs. split_low_end
+   holds the sf samples at 490 mV and split_low_end_fs the fs samples at
+   350 mV. The spread of the word line to sae time did not shrink with
+   the shorter path (18 ps before the replica row, design note 2.9),
+   because most of it is the word line's own driver against the replica
+   driver. DIEM16's rows take DIEM's budget, whose slopes bound those of
+   its 22 fF bitline: read_slice16 without mismatch on 3b4bb31 gave
+   1,490 mV at 1.4 mV/ps at sf and 870 mV at 2.5 mV/ps at fs, against
+   DIEM's 3.6 mV/ps at fs.
+
+11.3 1 fF more on each gated line
+   1 fF more on each of the six gated lines (cw_gated0 to cw_gated2_b at
+   4.97 fF in a copy of the tree) was run against the same tree without
+   it, with ``signoff sim signoff/diem.toml read_path --corner fs
+   --samples 0`` on 0adc1b0 (extracted array, schematic periphery). fs
+   gives the smallest split, and there the bitline is still falling at
+   sae (3.6 mV/ps).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 23 23 24
+
+      * - Figure
+        - Before
+        - With 1 fF
+        - Change
+      * - split_mv
+        - 813.1
+        - 808.1
+        - -5.0 mV
+      * - wl_to_sae_ps
+        - 220.9
+        - 219.3
+        - -1.6 ps
+      * - stage_wl_ns
+        - 1.6620
+        - 1.6789
+        - +16.9 ps
+      * - stage_sae_ns
+        - 1.8987
+        - 1.9154
+        - +16.7 ps
+
+   The replica row loads the same gated lines as the word lines, so sae
+   moves with the word line and the split by 5 mV, under the 40 mV that
+   the plan allows.

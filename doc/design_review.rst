@@ -20,9 +20,8 @@ carrying its wire estimate. DR27 to DR29 belong to the drawing of the
 periphery and are not built yet, so their fixes are the plan's and no bench
 covers them. A fifth round (DR30 to DR35) covered the supply current, the
 sense point and the simulation budget, and a clean-clone run on a slower
-machine of this project. DR35 is built. DR30 to DR34 belong to the energy
-account and the sense point of the plan's section 13, which are not built
-yet, and stand on signoff/pending. Every finding below gives the failing
+machine of this project. DR30 to DR35 are built, and the figures that
+they set and that are not met yet stand on signoff/pending. Every finding below gives the failing
 case, its severity, the fix now in the design and the bench and row that
 cover it. Rows named in lower case are rows of signoff/diem.toml, and for
 DR18 to DR21 of signoff/diem16.toml.
@@ -302,18 +301,19 @@ DR18 to DR21 of signoff/diem16.toml.
        paths, the amplifier's input pair and the decoder's row gates are
        smaller (design notes 7.1 and 7.5).
      - supply_current at tt (locked, 80 uA) and supply_current_margin
-       (76 uA, on signoff/pending with three recorded attempts)
+       (72 uA since the energy account, on signoff/pending with three
+       recorded attempts)
    * - DR25
      - split_low_end had 18 ps of room against the decoder's wire, because
        the chain started from clk_g and saw none of it.
      - high
      - The chain's sense section starts from the decoder's replica row,
-       which rises through the same gated lines as the word line and
-       drives a dummy line with the word line's load and wire. read_path
-       prints the time from the word line to sae of its worst read
-       (wl_to_sae_ps).
-     - split_low_end at sf, 16 samples, at least 150 mV; 1 fF more on each
-       gated line before and after (design note 7.4)
+       which rises through the same gated lines and row gate as the word
+       line. read_path prints the time from the word line to sae of its
+       worst read (wl_to_sae_ps). Since DR31 the replica line is light
+       and leads the word line.
+     - split_low_end at sf, 16 samples; 1 fF more on each gated line
+       before and after (design notes 7.4 and 11.3)
    * - DR26
      - The CPU budget has no room for the extracted periphery.
      - medium
@@ -339,6 +339,55 @@ DR18 to DR21 of signoff/diem16.toml.
      - low
      - Not built yet. The plan's budgets hold until the blocks are drawn.
      - not built yet
+   * - DR30
+     - Output latches opened early can move twice and close inside their
+       setup time.
+     - high
+     - The latches still open on done and close at the chain's reset
+       after clk_g falls. macro_rw prints the time from the last SR stage
+       output to the latch gate's fall (latch_setup_ns), and modes starts
+       every SR stage opposite its latch before its first read (design
+       notes 9.1 and 9.2).
+     - latch_setup at every corner, at least the 0.48 ns setup of
+       dlxtp_1 at ss, 1.60 V; modes_dout_glitches and modes_read_errors
+   * - DR31
+     - A tracking delay after the replica row cannot bring sae earlier.
+     - high
+     - The replica row drives a light line, which leads the word line by
+       the drivers' latency, and sae follows it through the sense stage,
+       a nand3_4 and an inv_8. The read cut moved to tap_cut, a stage
+       later, so the word line is up first. sae still comes about 0.2 ns
+       after the word line, because three inversions follow the replica's
+       row gate (design note 11.1).
+     - bitline_split and wl_peak_v of macro_rw at every corner; the 1 fF
+       run of design note 11.3
+   * - DR32
+     - The sense point's budget leaves out the timing spread, and the
+       smallest split is at fs.
+     - high
+     - read_path prints the split's slope at sae. The budget is four sigma
+       of offset, 50 mV and four sigma of the word line to sae time at
+       that slope, 490 mV at sf and 350 mV at fs, and the spread has its
+       own row. DIEM16 takes the same budget on its slice (design note
+       11.2).
+     - split_low_end at sf and split_low_end_fs at fs, 16 samples each;
+       wl_to_sae_sigma at both; the same rows of signoff/diem16.toml
+   * - DR33
+     - A 200 CPU-minute budget cannot hold without dropping coverage.
+     - high
+     - One budget of 300 CPU minutes (aim 240), with every lever's
+       saving measured and recorded (design notes 8.1 to 8.8). The budget
+       is not met on the slower machines of this project.
+     - ``make sim-cost`` of the landing run in README section 7
+   * - DR34
+     - A 3.0 ns access is below the sum of the stages that remain.
+     - medium
+     - The row is 3.6 ns (aim 3.3 ns), set from the stage table at ss.
+       The earlier sense point gave 0.25 ns, and the rest of the 1.0 ns
+       from the SR stage to dout is done's margin, the latch gate and
+       the latch itself (design note 11.4).
+     - read_access_margin and read_access_hot_margin at ss, with the
+       stage times of macro_rw in README section 4
    * - DR35
      - CI failed on an 8-core machine 1.6 times slower than the one that
        set the time-outs: five of macro16_rw's six runs passed their

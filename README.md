@@ -8,13 +8,16 @@ self-timed pulse, act, that ends by itself. A delay chain whose stages
 discharge through NMOS stacks shaped like the bitcell's read path times the
 word-line enable, and the sense enable is started by a replica row in the
 decoder: a ninth row that fires in every access through the same gated
-address lines, row gate and driver as the word line, and charges a dummy
-line with a word line's access gates and wire. sae therefore follows the
-word line when the decoder's wiring grows, which matters because the
-periphery is still a schematic with wire estimates on every net (design
-note 7.1). sae also closes the word line in a read, but the cell empties its
-bitline within about 0.25 ns, faster than the word line can fall, so the
-bitlines still swing almost fully (design note 7.6). DIEM16, a 16 x 16
+address lines and row gate as the word line, and drives a light line of
+its own that leads the word lines by their drivers' latency. sae therefore
+follows the word line when the decoder's wiring grows, which matters
+because the periphery is still a schematic with wire estimates on every
+net (design note 7.1), and it fires about 0.2 ns after the word line, with
+the split at sae set against the whole error budget of offset and timing
+spread (design notes 11.1 and 11.2). A stage later the chain's tap_cut
+closes the word line in a read, but the cell empties its bitline within
+about 0.25 ns, faster than the word line can fall, so the bitlines still
+swing almost fully (design note 7.6). DIEM16, a 16 x 16
 variant with a retention header on its array's supply, is given in
 section 8.
 
@@ -22,10 +25,10 @@ section 8.
                 +-------------+ clk_g  +--------------+ act  +-----------------+  pre_n  +---------------+
  clk ---------->| clock gate  |---+--->| act, pre_n,  |----->| precharge x8    |-------->| bl, blb x8    |
         cs, pd >| (cs & !pd)  |   |    | en_wl, wen,  |      +-----------------+         +-------+-------+
-                +-------------+   |    | sae          |<---- tap_wl, tap_sae, done             |
+                +-------------+   |    | sae          |<---- tap_wl, tap_sae, tap_cut, done    |
                                   |    +--+------+----+      (delay chain: 3 word-line stages,   |
                                   |       | en_wl|            1 sense stage, 3 done stages)      |
-                                  |       |      |                  ^ wl_replica                 |
+                                  |       |      |                  ^ wl_replica (light line)    |
                                   v       |      |           +------+------------+               |
    addr, we, din -> flops on clk_g, clk_w +----> TG enable -->| NAND3 x8 + replica| +-----------+---+
                                   |              + clamps     | WL drivers x9     |->| 8x8 6T array  |
