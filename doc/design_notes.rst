@@ -1646,3 +1646,55 @@ Each note gives a failure met while designing, its cause and its fix.
    The replica row loads the same gated lines as the word lines, so sae
    moves with the word line and the split by 5 mV, under the 40 mV that
    the plan allows.
+
+11.4 Read access at ss
+   The earlier sae brought the SR stage 0.31 ns earlier at ss, but dout
+   follows done, not the SR stage. The trials below ran on the sense path
+   of note 11.1. Each access at ss is the slowest read of read_path's
+   second read at ss in a copy of the deck run by hand, except where
+   macro_rw is named, and each resolve_margin is from ``signoff sim
+   signoff/diem.toml sa_resolve`` (schematic).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 46 18 36
+
+      * - Change
+        - Access at ss
+        - resolve_margin
+      * - 1. light replica, cut on tap_cut, whose line replaces stage 5's
+          0.9/1 MOS load
+        - 3.873 ns in macro_rw (3.670 ns at 85 C)
+        - 0.096 ns at ff, 0.390 ns at ss
+      * - 2. with the cell-tracking stages' loads at 0.5/1
+        - 3.730 ns
+        - 0.045 ns at ff, 0.059 ns at ff, 1.62 V, 85 C, 0.276 ns at sf
+      * - 3. with stage 7's load at 0.42/0.5, kept
+        - 3.721 ns, 3.740 ns in macro_rw (3.525 ns at 85 C)
+        - 0.025 ns at ff, 0.035 ns at ff, 1.62 V, 85 C
+      * - 4. with stage 5's pull-up at 0.84/0.18
+        - 3.524 ns
+        - -0.043 ns at ff, 0.036 ns at sf: taken back
+      * - 5. with active-low latches (dlxtn_1 or dlxtn_2) from a nand2_2
+        - 3.711 and 3.719 ns
+        - no gain, taken back
+
+   In the kept design the second read at ss reaches the SR stage at
+   2.72 ns, done 0.34 ns later, the latch gate 0.27 ns after done and
+   dout 0.39 ns after that. done's delay after sae grows from ff to ss
+   faster than the amplifier's resolve: on the first trial it was
+   0.262 ns at ff and 0.824 ns at ss, against 0.237 and 0.434 ns for the
+   amplifier from a 50 mV split. A done section that holds ff is
+   therefore about 0.4 ns late at ss, and trimming it further fails
+   resolve_margin at ff first. Two levers remain and were not tried: a
+   completion signal from all eight columns, each when exactly one of
+   setn and resetn is low, ORed with done and cleared by the chain's
+   reset (DR30), which would open the latches about 0.25 ns sooner at ss
+   for roughly 2.5 uA of switched capacitance, or a replica amplifier
+   that times done. read_access_margin stays on signoff/pending at
+   3.74 ns, and read_access_hot_margin is met at 3.53 ns.
+
+   DIEM16 shares the chain. ``signoff sim signoff/diem16.toml
+   sa_resolve16 --corner ff,ss`` on 1f4baaf gave resolve_margin 0.058 ns
+   at ff and 0.397 ns at ss, against 0.031 ns at ff with the former done
+   section (note 7.12).

@@ -219,6 +219,20 @@ The low time must cover the bitline restore (at most 1 ns, the bitline_restore
 row) and the reset of the delay chain (the chain_reset row). dout holds the last
 word read through writes and power-down.
 
+The slowest read at ss passes through the stages below, each at half supply
+and counted from the clock edge (macro_rw's stage figures in the run of
+section 1, extracted array). From the SR stage to dout the read spends
+about 0.34 ns until done, 0.27 ns until the latch gate rises and 0.39 ns
+in the latch (design note 11.4).
+
+| Stage | ss, -40 C | ss, 85 C |
+|---|---|---|
+| clk_g | 0.281 ns | 0.273 ns |
+| Word line | 2.078 ns | 1.984 ns |
+| sae | 2.348 ns | 2.260 ns |
+| SR stage | 2.719 ns | 2.636 ns |
+| dout | 3.740 ns | 3.525 ns |
+
 ## 5 Getting started
 
 The project needs ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys,
