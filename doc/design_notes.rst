@@ -1508,6 +1508,61 @@ Each note gives a failure met while designing, its cause and its fix.
    (10.5 uA). Each of these moves DIEM16's rows as well, or the sense
    path, and is left to those changes.
 
+10.3 The account after the cuts
+   With the kept cuts of note 10.2 and the sense path of section 11 (light
+   replica line, lighter done section, nand3_4 and inv_8 for sae), ``make
+   power-split`` and ``make energy-floor`` at tt on e7c72e7 gave the table
+   below (schematic periphery on the extracted array). The bench itself
+   read 77.64 uA (``signoff sim signoff/diem.toml supply_current --corner
+   tt`` on the same files).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 16 16 16
+
+      * - Block
+        - Current (uA)
+        - Floor (uA)
+        - Excess (uA)
+      * - Control
+        - 32.27
+        - 27.54
+        - 4.74
+      * - Decoder
+        - 11.47
+        - 8.99
+        - 2.48
+      * - Amplifiers
+        - 12.69
+        - 8.83
+        - 3.86
+      * - Chain
+        - 11.38
+        - 9.86
+        - 1.52
+      * - Precharge
+        - 9.98
+        - 10.25
+        - -0.27
+      * - Write drivers
+        - 0.53
+        - 0.44
+        - 0.09
+      * - Total
+        - 78.33
+        - 65.96
+        - 12.37
+
+   The decoder fell by 2.1 uA, nearly all of it the replica line and its
+   driver. The chain kept its current, because the MOS loads that it lost
+   came back as the sense stage's wider pull-up and tap_cut's line. The
+   control rose by 0.4 uA, the sae gate and inverter taking 0.5 uA more
+   than the cuts of note 10.2 saved. The floor is now 66.0 uA, so the
+   72 uA target needs the excess nearly gone or the switched capacitance
+   itself cut: the bitlines' swing (10.2 uA of precharge), the sae rail
+   and its tails, the registers clocked every cycle. supply_current_margin
+   stays on signoff/pending.
+
 11 Sense point
 --------------
 
