@@ -1142,6 +1142,52 @@ Each note gives a failure met while designing, its cause and its fix.
    and ended the run with the fault's header runs, so its row now comes
    first among the project's rows with modes16's.
 
+8.8 A seed for DIEM16's operating point
+   The lever of note 8.6 was tried on macro16_rw. A script settled the
+   macro's schematic switch by switch from the bench's input levels and
+   typed a nodeset at 0 or {vdd} for every periphery node, which ngspice
+   accepts at every corner. ``signoff sim signoff/diem16.toml macro16_rw
+   --corner sf`` on the sense path of section 11 (extracted array,
+   schematic periphery) gave the figures below.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 22 22 22
+
+      * - Figure
+        - No seed
+        - Every node
+        - Free latches left out
+      * - Operating point
+        - 259 iterations, gmin stepping, 754 s
+        - 44 iterations, 252 s
+        - 57 iterations, 276 s
+      * - Run
+        - 2,020 s
+        - 1,510 s
+        - 1,562 s
+      * - access_ns
+        - 3.7362
+        - 3.7369
+        - 3.7328
+      * - stage_sr_ns
+        - 2.6779
+        - 2.6178
+        - 2.6401
+      * - split_mv
+        - 1375.2
+        - 1372.0
+        - 1371.5
+
+   Without a seed the operating point leaves each amplifier's output
+   latch balanced at 0.60 V, and a seed that puts it at a rail moved the
+   slowest read's SR stage by 60 ps. Leaving those latches free still
+   moved it by 38 ps, because the data and we registers, rd_q and the
+   output latches start in other states. At tt the unseeded point took 42
+   iterations without gmin stepping, so the seed gains nothing there. The
+   lever saves about 8 minutes a run where gmin stepping happens and
+   moves figures, so it was not kept.
+
 9 Output latches and standby
 ----------------------------
 
