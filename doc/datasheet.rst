@@ -208,12 +208,12 @@ periphery net carrying its wire estimate.
      - extracted array
    * - Read access, clk to dout
      - 5 ns max
-     - 3.99 ns and 3.81 ns
+     - 3.74 ns and 3.53 ns
      - ss, -40 C and 85 C
      - extracted array
    * - Bitline split at sense enable
      - 110 mV min
-     - 1,468 mV
+     - 804 mV
      - fs
      - extracted array
    * - Sense amplifier offset, sigma of 100 samples
@@ -223,7 +223,7 @@ periphery net carrying its wire estimate.
      - schematic
    * - Split less 4 sigma of offset (goal)
      - 50 mV min
-     - 1,423 mV
+     - 759 mV
      - fs and ss
      - extracted array and schematic
    * - Read static noise margin
@@ -253,7 +253,7 @@ periphery net carrying its wire estimate.
      - extracted array
    * - Supply current, read and write alternating at 50 MHz
      - 80 uA max
-     - 79.6 uA
+     - 77.6 uA
      - tt
      - extracted array
    * - Data kept with the supply at 1.0 V (stretch)
@@ -314,13 +314,23 @@ note 8.2).
      - extracted array
    * - en_wl after the last register edge and precharge turn-off
      - 0 ns min
-     - 0.16 ns
+     - 0.14 ns
      - ff
      - extracted array
-   * - Split at sense enable, worst of 16 mismatch samples
-     - 150 mV min
-     - 1,533 mV
+   * - Split at sense enable, worst of 16 mismatch samples, against the error budget
+     - 490 mV min
+     - 924 mV
      - sf
+     - extracted array
+   * - Split at sense enable, worst of 16 mismatch samples, at the corner of the smallest nominal split
+     - 350 mV min
+     - 545 mV
+     - fs
+     - extracted array
+   * - Word line to sae time, sigma of 16 mismatch samples
+     - 19 ps max
+     - 17.8 ps
+     - fs
      - extracted array
    * - Power-down, wake-up and input-timing cycles, bits wrong, cells flipped, glitches
      - 0
@@ -354,7 +364,7 @@ note 8.2).
      - schematic decoder, lumped cells, extracted wire
    * - Bitline restore from 0 V
      - 1 ns max
-     - 0.65 ns
+     - 0.84 ns
      - ss
      - schematic
    * - Write time, word line to the cell's nodes crossing
@@ -364,7 +374,7 @@ note 8.2).
      - schematic
    * - Amplifier resolved before done
      - 0 ns min
-     - 0.011 ns
+     - 0.025 ns
      - ff
      - schematic
    * - Delay chain reset
@@ -396,8 +406,8 @@ that drawing the periphery will add, from the same run.
      - Corner
      - Source
    * - Read access, clk to dout
-     - 4.0 ns max
-     - 3.99 ns and 3.81 ns
+     - 3.6 ns max
+     - 3.74 ns, not met, and 3.53 ns
      - ss, -40 C and 85 C
      - extracted array
    * - Sense amplifier offset, sigma of 100 samples
@@ -406,8 +416,8 @@ that drawing the periphery will add, from the same run.
      - ss
      - schematic
    * - Supply current, read and write alternating at 50 MHz
-     - 76 uA max
-     - 79.6 uA, not met
+     - 72 uA max
+     - 77.6 uA, not met
      - tt
      - extracted array
 
@@ -442,6 +452,9 @@ case (ss, 1.62 V, either temperature end) lies 1.0 ns inside the 5 ns
 limit. These runs read every word once at read_path's 4.5 ns cycles, on
 the files of 0a614ec with every periphery net carrying its wire estimate.
 The access is the slowest clk-to-dout edge of any read that changes dout.
+The curves and the figures of this paragraph predate the sense path of
+design note 11.1 and were not rerun on it. On the current netlist
+macro_rw reads 3.74 ns at ss, -40 C and 3.53 ns at 85 C (section 4).
 
 .. figure:: access_supply_temperature.png
 
@@ -453,20 +466,22 @@ The access is the slowest clk-to-dout edge of any read that changes dout.
 7 Supply current
 ----------------
 
-With reads and writes alternating at 50 MHz the macro draws 79.6 uA at tt
-(supply_current, extracted array), 2.87 pJ a cycle. ``make power-split``
-on the files of 0a614ec reads 80.1 uA in its own deck, of which the
-control draws 31.9 uA, the decoder with its replica row 13.6, the
-amplifiers 12.6, the chain 11.5, the precharge 10.2 and the write drivers
-0.5. The current scales with the clock
+With reads and writes alternating at 50 MHz the macro draws 77.6 uA at tt
+(supply_current, extracted array), 2.79 pJ a cycle. ``make power-split``
+on the files of e7c72e7 reads 78.3 uA in its own deck, of which the
+control draws 32.3 uA, the amplifiers 12.7, the decoder with its replica
+row 11.5, the chain 11.4, the precharge 10.0 and the write drivers 0.5.
+``make energy-floor`` puts the floor of the switched capacitance at
+66.0 uA (design note 10.3). The current scales with the clock
 frequency from the energy of one read and one write, which the model takes
 from a short run of the whole macro at each corner, plus the standby
 current.
 
 In the model the current is f (e_read + e_write) / (2 vdd) plus the standby
-current. In ``make model-corners`` on the files of 0a614ec the model gives
-78.1 uA at tt, 50 MHz against 79.6 uA of the transistors, and 90.6 uA at
-ff, with 3.18 pJ a read and 2.44 pJ a write at tt.
+current. In ``make model-corners`` on the files of 0a614ec, before the
+sense path of design note 11.1, the model gave 78.1 uA at tt, 50 MHz
+against 79.6 uA of the transistors then, and 90.6 uA at ff, with 3.18 pJ
+a read and 2.44 pJ a write at tt. The curve below is from that run.
 
 .. figure:: supply_frequency.png
 
