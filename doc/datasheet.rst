@@ -116,27 +116,18 @@ edge as clk_g, which starts the access pulse act = clk_g & !done. act turns
 the precharge off and, after a matched delay, raises the decoder enable, so
 one word line rises.
 
-In a read the replica row rises with the word line, and one tracking stage
-on its line raises the sense tap, which fires the eight amplifiers and
-closes the word line. The cell empties its bitline within about 0.25 ns of
-the word line's rise, faster than the word line can fall, so the split at
-sae is near the full swing. In macro_rw of the run of section 4, over the
-16 reads at every corner, the split at sae is 1,468 mV (fs) to 1,825 mV
-(ff), the falling bitline ends between -0.06 and -0.04 V and the other
-bitline dips 445 mV (ss) to 631 mV (ff) below vdd as the amplifiers fire.
-The precharge restores that swing in every read, which is part of the
-read energy of section 7.
-Each amplifier resolves into an SR stage of two kit nand2 cells. The output
-latches open when done rises, after the SR stages have settled, and close
-when the chain resets, so dout moves at most once in a read. Their gate
-falls 1.48 ns after the last SR stage output at ss and 2.21 ns after it at
-tt (latch_setup, extracted array, from ``signoff sim signoff/diem.toml
-macro_rw`` on the files of 8f78fa0), well over the 0.48 ns setup of
-dlxtp_1 in the kit's Liberty at ss, 1.60 V (design note 9.1). In a write the
-write drivers pull bl or blb of each column low while the word line is up,
-and the amplifiers are not fired. When done rises, act falls, the word line
-falls, and the precharge restores the bitlines during the low phase of the
-clock.
+In a read the replica row's light line rises ahead of the word line, and
+one stage on it raises the sense tap, which fires the eight amplifiers
+about 0.2 ns after the word line. A stage later tap_cut closes the word
+line. The cell empties its bitline within about 0.25 ns of the word
+line's rise, faster than the word line can fall, so the bitline ends near
+0 V although sae fires at about two thirds of the swing. In macro_rw of
+the run of section 4, over the 16 reads at every corner, the split at sae
+is 804 mV (fs) to 1,459 mV (ff), the falling bitline ends between
+-0.05 and -0.04 V and the other bitline dips 448 mV (ss) to 632 mV (ff)
+below vdd as the amplifiers fire. The split is held against the whole
+error budget of section 4: four sigma of the amplifier's offset, 50 mV and
+four sigma of the word line to sae time at the split's slope.
 
 Power-down is sampled by the clock gate, so clk_g stays low from the first
 rising edge with pd high. The word lines are held low by clamps, the sense
@@ -169,7 +160,7 @@ bench named beside it.
      - 5 ns min
      - modes
    * - Read access, clk to dout
-     - 5 ns max, 3.99 ns at ss
+     - 5 ns max, 3.74 ns at ss
      - macro_rw
 
 The clock high time must cover the access pulse, which ends with done

@@ -73,13 +73,14 @@ the periphery will add (plan section 12.1).
 |---|---|---|---|---|---|
 | function_tt, function | 0 bits read wrong | 0 | every corner | extracted array | met |
 | read_disturb | 0 cells flipped | 0 | every corner | extracted array | met |
-| read_access | at most 5 ns | 3.99 ns | ss, -40 C | extracted array | met |
-| read_access_hot | at most 5 ns | 3.81 ns | ss, 85 C | extracted array | met |
-| read_access_margin, read_access_hot_margin | at most 4.0 ns | 3.99 ns, 3.81 ns | ss, -40 C and 85 C | extracted array | met |
-| bitline_split | at least 110 mV | 1,468 mV | fs | extracted array | met |
+| read_access | at most 5 ns | 3.74 ns | ss, -40 C | extracted array | met |
+| read_access_hot | at most 5 ns | 3.53 ns | ss, 85 C | extracted array | met |
+| read_access_margin | at most 3.6 ns | 3.74 ns | ss, -40 C | extracted array | not met, in signoff/pending |
+| read_access_hot_margin | at most 3.6 ns | 3.53 ns | ss, 85 C | extracted array | met |
+| bitline_split | at least 110 mV | 804 mV | fs | extracted array | met |
 | sa_offset_sigma | at most 15 mV | 11.3 mV | ss, sigma of 100 samples, floating bitlines | schematic | met |
 | sa_offset_sigma_margin | at most 12 mV | 11.3 mV | ss, sigma of 100 samples | schematic | met |
-| split_margin_mv (goal) | at least 50 mV | 1,423 mV | split less 4 sigma | both | met |
+| split_margin_mv (goal) | at least 50 mV | 759 mV | split less 4 sigma | both | met |
 | read_snm | at least 120 mV | 241 mV | sf, 85 C | schematic | met |
 | read_snm_mc_mean | at least 20 mV | 323 mV | tt, mean of 100 samples | schematic | met |
 | read_snm_mc_spread | at most 0.25 | 0.076 | tt, sigma over mean of 100 samples | schematic | met |
@@ -87,8 +88,8 @@ the periphery will add (plan section 12.1).
 | write_margin | at least 300 mV | 483 mV | fs, -40 C | schematic | met |
 | standby_current | at most 1000 nA | 28.6 nA | ff | extracted array | met |
 | standby_current_stretch | at most 300 nA | 28.6 nA | ff | extracted array | stretch, met |
-| supply_current | at most 80 uA | 79.6 uA | tt | extracted array | met |
-| supply_current_margin | at most 76 uA | 79.6 uA | tt | extracted array | not met, in signoff/pending |
+| supply_current | at most 80 uA | 77.6 uA | tt | extracted array | met |
+| supply_current_margin | at most 72 uA | 77.6 uA | tt | extracted array | not met, in signoff/pending |
 | retention_1v0 | 0 cells lost at 1.0 V | 0 | ss | extracted array | stretch, met |
 | model_agreement | at most 15% | 0.55% | tt, model against a short read | model and extracted array | met |
 | bist_bench | 0 failures | 0 | tt, 15 fault cases and a user access | RTL around the model | met |
@@ -98,8 +99,11 @@ the periphery will add (plan section 12.1).
 | bist_route_violations | 0 | 0 | stock flow, sky130hd | routed engine | met |
 | dout_glitches | 0 | 0 | every corner | extracted array | met |
 | precharge_overlap | 0 ns | 0 ns | every corner | extracted array | met |
-| en_wl_margin | at least 0 ns | 0.16 ns | ff | extracted array | met |
-| split_low_end | at least 150 mV | 1,533 mV | sf, worst of 16 samples | extracted array | met |
+| en_wl_margin | at least 0 ns | 0.14 ns | ff | extracted array | met |
+| latch_setup | at least 0.48 ns | 1.69 ns | ss, 85 C | extracted array | met |
+| wl_to_sae_sigma | at most 19 ps | 17.8 ps | fs, sigma of 16 samples | extracted array | met |
+| split_low_end | at least 490 mV | 924 mV | sf, worst of 16 samples | extracted array | met |
+| split_low_end_fs | at least 350 mV | 545 mV | fs, worst of 16 samples | extracted array | met |
 | modes_read_errors, modes_flipped_cells | 0 | 0 | every corner | extracted array | met |
 | modes_dout_glitches, late_active, modes_precharge_overlap | 0 | 0 | every corner | extracted array | met |
 | cell_ratio_margin | at least 2 | 3.05 | ff | schematic | met |
@@ -108,27 +112,33 @@ the periphery will add (plan section 12.1).
 | wl_rise | at most 0.8 ns | 0.73 ns | ss | lumped cells, extracted wire | met |
 | wl_fall | at most 0.5 ns | 0.40 ns | ss | lumped cells, extracted wire | met |
 | wrong_lines | 0 | 0 | every corner | lumped cells, extracted wire | met |
-| bitline_restore | at most 1 ns | 0.65 ns | ss | schematic | met |
+| bitline_restore | at most 1 ns | 0.84 ns | ss | schematic | met |
 | write_ok | at least 1 | 1 | every corner | schematic | met |
 | write_time | at most 1 ns | 0.18 ns | fs | schematic | met |
-| resolve_margin | at least 0 ns | 0.011 ns | ff | schematic | met |
+| resolve_margin | at least 0 ns | 0.025 ns | ff | schematic | met |
 | chain_reset | at most 1 ns | 0.53 ns | ss | schematic | met |
 | standby_clocked | at most 1000 nA | 416 nA | ff, clock at 50 MHz | extracted array | met |
 | standby_clock_gated | 0 clk_g pulses | 0 | every corner, 1 MHz and 50 MHz | extracted array | met |
 | split_time (diem_array) | at most 0.5 ns | 0.053 ns | ss | extracted array | met |
 
-read_access_margin holds by 10 ps and resolve_margin by 11 ps at ff and
-5 ps at the crossing of ff, 1.62 V and 85 C (design note 7.11), so both will
-need room again once the drawn periphery's extraction replaces the
-estimates. A read swings the bitlines almost fully. In macro_rw of the same
-run the split at sae over every read is 1,468 mV (fs) to 1,825 mV (ff), the
-falling bitline ends between -0.06 and -0.04 V, and the other bitline dips
-444 mV (ss) to 631 mV (ff) below vdd as the amplifiers fire
-(read_split_max_mv, read_low_bitline_v and read_high_dip_mv). The energy of
-one cycle, a read and a write alternating at 50 MHz at tt, is 2.87 pJ
-(supply_current, energy_per_cycle_pj). In read_path at sf the word line
-reaches half supply 491 to 551 ps before sae over the 16 mismatch samples
-(wl_to_sae_ps).
+read_access_margin misses its 3.6 ns by 0.14 ns at ss, -40 C, and its
+three attempts are on signoff/pending (design note 11.4). resolve_margin
+holds by 25 ps at ff and 35 ps at the crossing of ff, 1.62 V and 85 C.
+sae fires about 0.2 ns after the word line reaches half supply: in
+read_path's 16 mismatch samples the time is 185 to 243 ps at sf and 197
+to 257 ps at fs, 16.8 and 17.8 ps sigma (wl_to_sae_ps), and the split at
+sae grows by 2.4 to 5.2 mV a picosecond (split_slope_mv_ps). The error
+budget at sae is 4 x 11.3 mV of offset, 50 mV and 4 x 19 ps at that slope,
+490 mV at sf and 350 mV at fs, which split_low_end and split_low_end_fs
+hold (design note 11.2). A read still swings the bitlines almost fully. In
+macro_rw of the same run the split at sae over every read is 804 mV (fs)
+to 1,459 mV (ff), the falling bitline ends between -0.05 and -0.04 V, and
+the other bitline dips 448 mV (ss) to 632 mV (ff) below vdd as the
+amplifiers fire (read_split_max_mv, read_low_bitline_v and
+read_high_dip_mv). The word line reaches at least vdd in every read at
+every corner (wl_peak_v), so tap_cut closes it only after it is up. The
+energy of one cycle, a read and a write alternating at 50 MHz at tt, is
+2.79 pJ (supply_current, energy_per_cycle_pj).
 
 The drawn array passes DRC (KLayout and Magic, zero errors) and LVS (600
 devices and 26 ports match). Its area and pitch are given in section 2.
