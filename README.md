@@ -44,12 +44,10 @@ section 8.
 
 The table below gives the worst figure of each row over the corners that
 the row names, from `signoff run signoff/diem.toml` in the run of `bash
-.ci/run` of section 7, on a clean clone of 53ce94b, 2026-12-26 (report in
-build/signoff/diem/report.json), which ended SIGNOFF OPEN: the one row
-that failed, supply_current_margin, is a row of the project's own and is
-on signoff/pending. Every figure but the decoder's equals that of the run
-on 0a614ec, whose circuits are the same, and the decoder's moved by less
-than 2 ps (design note 8.2). The drawn array's rows are from
+.ci/run` of section 7, on a clean clone of 5928fff, 2026-12-27 (report in
+build/signoff/diem/report.json), which ended SIGNOFF OPEN: the rows that
+failed, supply_current_margin and read_access_margin, are rows of the
+project's own and are on signoff/pending. The drawn array's rows are from
 signoff/diem_array.toml in the same run. The datasheet, doc/datasheet.rst,
 gives the same figures with the curves and the model's figures at every
 corner. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V,
@@ -157,16 +155,18 @@ resolve_margin -2.31 ns at fs and 15 bist_bench failures, and the third
 an LVS mismatch in the run of section 7.
 
 Every row of DIEM's specification is met, and every project row but
-supply_current_margin, which is on signoff/pending with its three
-recorded attempts (design notes 7.5 and 7.6). The pending list also holds
-one row of DIEM16 (section 8) and the drawn periphery, which is not built
-yet. DIEM has no feedback amplifier and no self-biased block, so it has no
-stability or start-up figure. The block benches were run once at the
-crossings of process, supply and temperature that the locked corners leave
-out (`make crossings` on the files of 0a614ec), and every row held there
-(doc/crossings.rst). The thinnest is resolve_margin, 0.005 ns at ff with a
-1.62 V supply at 85 C, which the run before this control missed by
-0.0015 ns (design note 7.11).
+supply_current_margin and read_access_margin, which are on
+signoff/pending with their three recorded attempts (design notes 10.2,
+10.3 and 11.4). The pending list also holds two rows of DIEM16 (section 8)
+and the drawn periphery, which is not built yet. DIEM has no feedback
+amplifier and no self-biased block, so it has no stability or start-up
+figure. The block benches were run once at the crossings of process,
+supply and temperature that the locked corners leave out (`make
+crossings` on the files of 0a614ec, before the sense path of design note
+11.1), and every row held there (doc/crossings.rst). The sense path's
+resolve_margin at the thinnest crossing, ff with a 1.62 V supply at 85 C,
+is 0.035 ns (`signoff sim bench/crossings.toml sa_resolve`); DIEM's other
+block benches were not rerun at the crossings.
 
 ## 2 Drawn array
 
