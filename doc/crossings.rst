@@ -180,6 +180,9 @@ write_driver16 sa_resolve16 read_slice16 header --samples 0 -j 2 --corner
 ss_cold_high,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high
 --out build/crossings/diem16``, on the files of commit 9df9b45, outside
 CI and without mismatch. Its table is build/crossings/diem16/spec/table.md.
+Those files predate the light replica line and the re-timed done section
+of design note 11.1, which change sae's timing, the read cut and the done
+section of both variants, and the crossings were not run again on them.
 The netlists are those of README section 8.1: decoder16 holds the
 schematic decoder with lumped cells and the extracted word-line wire, the
 header bench the schematic header on the extracted array, read_slice16 the
