@@ -374,12 +374,14 @@ What each lever gave, each against the same bench on 43c618f:
 | sa_offset's search from a bracket | 32% of the time points (2,810 a sample against 4,120) | none: every offset within 0.1 uV, sigma 11.25192 mV | 8.3 |
 | DIEM16 beside the other configurations | wall time only | none | 8.4 |
 
-Not tried yet: seeding the initial operating point of every whole DIEM16
-deck, which took 88 of DIEM16's 351 minutes in the run of design note 8.5
-(design note 8.6), one settling run for standby16 and retention16, which
-benches that share no results cannot have, and cheaper schedules for
-macro16_rw and modes16 that keep every case. Design notes 3.8, 3.10, 7.8
-and 8.5 give the earlier runs.
+A seed for the initial operating point of macro16_rw was tried and not
+kept: where ngspice falls back to gmin stepping (sf) it saved about 8
+minutes a run, at tt nothing, and it moved the SR stage's timing by 38 to
+60 ps because the registers and latches start in other states (design
+note 8.8). Not tried yet: one settling run for standby16 and retention16,
+which benches that share no results cannot have, and cheaper schedules
+for macro16_rw and modes16 that keep every case. Design notes 3.8, 3.10,
+7.8 and 8.5 give the earlier runs.
 
 ## 8 DIEM16
 
