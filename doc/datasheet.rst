@@ -123,8 +123,8 @@ line. The cell empties its bitline within about 0.25 ns of the word
 line's rise, faster than the word line can fall, so the bitline ends near
 0 V although sae fires at about two thirds of the swing. In macro_rw of
 the run of section 4, over the 16 reads at every corner, the split at sae
-is 804 mV (fs) to 1,459 mV (ff), the falling bitline ends between
--0.05 and -0.04 V and the other bitline dips 448 mV (ss) to 632 mV (ff)
+is 806 mV (fs) to 1,455 mV (ff), the falling bitline ends between
+-0.05 and -0.04 V and the other bitline dips 460 mV (ss) to 651 mV (ff)
 below vdd as the amplifiers fire. The split is held against the whole
 error budget of section 4: four sigma of the amplifier's offset, 50 mV and
 four sigma of the word line to sae time at the split's slope.
@@ -204,7 +204,7 @@ periphery net carrying its wire estimate.
      - extracted array
    * - Bitline split at sense enable
      - 110 mV min
-     - 804 mV
+     - 806 mV
      - fs
      - extracted array
    * - Sense amplifier offset, sigma of 100 samples
@@ -214,7 +214,7 @@ periphery net carrying its wire estimate.
      - schematic
    * - Split less 4 sigma of offset (goal)
      - 50 mV min
-     - 759 mV
+     - 761 mV
      - fs and ss
      - extracted array and schematic
    * - Read static noise margin
@@ -305,7 +305,7 @@ note 8.2).
      - extracted array
    * - en_wl after the last register edge and precharge turn-off
      - 0 ns min
-     - 0.14 ns
+     - 0.15 ns
      - ff
      - extracted array
    * - Split at sense enable, worst of 16 mismatch samples, against the error budget

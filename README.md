@@ -75,10 +75,10 @@ the periphery will add (plan section 12.1).
 | read_access_hot | at most 5 ns | 3.53 ns | ss, 85 C | extracted array | met |
 | read_access_margin | at most 3.6 ns | 3.74 ns | ss, -40 C | extracted array | not met, in signoff/pending |
 | read_access_hot_margin | at most 3.6 ns | 3.53 ns | ss, 85 C | extracted array | met |
-| bitline_split | at least 110 mV | 804 mV | fs | extracted array | met |
+| bitline_split | at least 110 mV | 806 mV | fs | extracted array | met |
 | sa_offset_sigma | at most 15 mV | 11.3 mV | ss, sigma of 100 samples, floating bitlines | schematic | met |
 | sa_offset_sigma_margin | at most 12 mV | 11.3 mV | ss, sigma of 100 samples | schematic | met |
-| split_margin_mv (goal) | at least 50 mV | 759 mV | split less 4 sigma | both | met |
+| split_margin_mv (goal) | at least 50 mV | 761 mV | split less 4 sigma | both | met |
 | read_snm | at least 120 mV | 241 mV | sf, 85 C | schematic | met |
 | read_snm_mc_mean | at least 20 mV | 323 mV | tt, mean of 100 samples | schematic | met |
 | read_snm_mc_spread | at most 0.25 | 0.076 | tt, sigma over mean of 100 samples | schematic | met |
@@ -97,8 +97,8 @@ the periphery will add (plan section 12.1).
 | bist_route_violations | 0 | 0 | stock flow, sky130hd | routed engine | met |
 | dout_glitches | 0 | 0 | every corner | extracted array | met |
 | precharge_overlap | 0 ns | 0 ns | every corner | extracted array | met |
-| en_wl_margin | at least 0 ns | 0.14 ns | ff | extracted array | met |
-| latch_setup | at least 0.48 ns | 1.69 ns | ss, 85 C | extracted array | met |
+| en_wl_margin | at least 0 ns | 0.15 ns | ff | extracted array | met |
+| latch_setup | at least 0.48 ns | 1.70 ns | ss, 85 C | extracted array | met |
 | wl_to_sae_sigma | at most 19 ps | 17.8 ps | fs, sigma of 16 samples | extracted array | met |
 | split_low_end | at least 490 mV | 924 mV | sf, worst of 16 samples | extracted array | met |
 | split_low_end_fs | at least 350 mV | 545 mV | fs, worst of 16 samples | extracted array | met |
@@ -129,9 +129,9 @@ sae grows by 2.4 to 5.2 mV a picosecond (split_slope_mv_ps). The error
 budget at sae is 4 x 11.3 mV of offset, 50 mV and 4 x 19 ps at that slope,
 490 mV at sf and 350 mV at fs, which split_low_end and split_low_end_fs
 hold (design note 11.2). A read still swings the bitlines almost fully. In
-macro_rw of the same run the split at sae over every read is 804 mV (fs)
-to 1,459 mV (ff), the falling bitline ends between -0.05 and -0.04 V, and
-the other bitline dips 448 mV (ss) to 632 mV (ff) below vdd as the
+macro_rw of the same run the split at sae over every read is 806 mV (fs)
+to 1,455 mV (ff), the falling bitline ends between -0.05 and -0.04 V, and
+the other bitline dips 460 mV (ss) to 651 mV (ff) below vdd as the
 amplifiers fire (read_split_max_mv, read_low_bitline_v and
 read_high_dip_mv). The word line reaches at least vdd in every read at
 every corner (wl_peak_v), so tap_cut closes it only after it is up. The
@@ -237,11 +237,11 @@ in the latch (design note 11.4).
 
 | Stage | ss, -40 C | ss, 85 C |
 |---|---|---|
-| clk_g | 0.281 ns | 0.273 ns |
-| Word line | 2.078 ns | 1.984 ns |
-| sae | 2.348 ns | 2.260 ns |
-| SR stage | 2.719 ns | 2.636 ns |
-| dout | 3.740 ns | 3.525 ns |
+| clk_g | 0.282 ns | 0.273 ns |
+| Word line | 2.078 ns | 1.983 ns |
+| sae | 2.344 ns | 2.258 ns |
+| SR stage | 2.685 ns | 2.633 ns |
+| dout | 3.738 ns | 3.523 ns |
 
 ## 5 Getting started
 
