@@ -199,7 +199,7 @@ periphery net carrying its wire estimate.
      - extracted array
    * - Read access, clk to dout
      - 5 ns max
-     - 3.74 ns and 3.53 ns
+     - 3.74 ns and 3.52 ns
      - ss, -40 C and 85 C
      - extracted array
    * - Bitline split at sense enable
@@ -398,7 +398,7 @@ that drawing the periphery will add, from the same run.
      - Source
    * - Read access, clk to dout
      - 3.6 ns max
-     - 3.74 ns, not met, and 3.53 ns
+     - 3.74 ns, not met, and 3.52 ns
      - ss, -40 C and 85 C
      - extracted array
    * - Sense amplifier offset, sigma of 100 samples
@@ -445,7 +445,7 @@ the files of 0a614ec with every periphery net carrying its wire estimate.
 The access is the slowest clk-to-dout edge of any read that changes dout.
 The curves and the figures of this paragraph predate the sense path of
 design note 11.1 and were not rerun on it. On the current netlist
-macro_rw reads 3.74 ns at ss, -40 C and 3.53 ns at 85 C (section 4).
+macro_rw reads 3.74 ns at ss, -40 C and 3.52 ns at 85 C (section 4).
 
 .. figure:: access_supply_temperature.png
 

@@ -1793,7 +1793,7 @@ Each note gives a failure met while designing, its cause and its fix.
    reset (DR30), which would open the latches about 0.25 ns sooner at ss
    for roughly 2.5 uA of switched capacitance, or a replica amplifier
    that times done. read_access_margin stays on signoff/pending at
-   3.74 ns, and read_access_hot_margin is met at 3.53 ns.
+   3.74 ns, and read_access_hot_margin is met at 3.52 ns.
 
    DIEM16 shares the chain. ``signoff sim signoff/diem16.toml
    sa_resolve16 --corner ff,ss`` on 1f4baaf gave resolve_margin 0.058 ns

@@ -72,9 +72,9 @@ the periphery will add (plan section 12.1).
 | function_tt, function | 0 bits read wrong | 0 | every corner | extracted array | met |
 | read_disturb | 0 cells flipped | 0 | every corner | extracted array | met |
 | read_access | at most 5 ns | 3.74 ns | ss, -40 C | extracted array | met |
-| read_access_hot | at most 5 ns | 3.53 ns | ss, 85 C | extracted array | met |
+| read_access_hot | at most 5 ns | 3.52 ns | ss, 85 C | extracted array | met |
 | read_access_margin | at most 3.6 ns | 3.74 ns | ss, -40 C | extracted array | not met, in signoff/pending |
-| read_access_hot_margin | at most 3.6 ns | 3.53 ns | ss, 85 C | extracted array | met |
+| read_access_hot_margin | at most 3.6 ns | 3.52 ns | ss, 85 C | extracted array | met |
 | bitline_split | at least 110 mV | 806 mV | fs | extracted array | met |
 | sa_offset_sigma | at most 15 mV | 11.3 mV | ss, sigma of 100 samples, floating bitlines | schematic | met |
 | sa_offset_sigma_margin | at most 12 mV | 11.3 mV | ss, sigma of 100 samples | schematic | met |
