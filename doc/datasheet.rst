@@ -309,18 +309,18 @@ note 8.2).
      - ff
      - extracted array
    * - Split at sense enable, worst of 16 mismatch samples, against the error budget
-     - 490 mV min
-     - 924 mV
+     - 560 mV min
+     - 907 mV
      - sf
      - extracted array
    * - Split at sense enable, worst of 16 mismatch samples, at the corner of the smallest nominal split
-     - 350 mV min
-     - 545 mV
+     - 375 mV min
+     - 518 mV
      - fs
      - extracted array
    * - Word line to sae time, sigma of 16 mismatch samples
      - 19 ps max
-     - 17.8 ps
+     - 21.0 ps, not met
      - fs
      - extracted array
    * - Power-down, wake-up and input-timing cycles, bits wrong, cells flipped, glitches

@@ -1699,14 +1699,36 @@ Each note gives a failure met while designing, its cause and its fix.
         - 197 to 257, 17.8
         - 2.4 to 3.3
 
-   With sa_offset_sigma at 11.3 mV and the timing spread held at 19 ps
-   by the row wl_to_sae_sigma, the budget is 45 + 50 + 4 x 19 x 5.2 =
-   490 mV at sf and 45 + 50 + 4 x 19 x 3.3 = 346 mV at fs. split_low_end
-   holds the sf samples at 490 mV and split_low_end_fs the fs samples at
-   350 mV. The spread of the word line to sae time did not shrink with
-   the shorter path (18 ps before the replica row, design note 2.9),
-   because most of it is the word line's own driver against the replica
-   driver. DIEM16's rows take DIEM's budget, whose slopes bound those of
+   The clean-clone run on 5928fff, whose circuits add the cuts of note
+   10.2, read the same samples as below.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 16 28 28 28
+
+      * - Corner
+        - split_mv over 16 samples
+        - wl_to_sae_ps, sigma
+        - split_slope_mv_ps
+      * - sf
+        - 907 to 1,235
+        - 177 to 236, 16.7
+        - 3.4 to 5.5
+      * - fs
+        - 518 to 771
+        - 184 to 258, 21.0
+        - 2.4 to 3.3
+
+   The rows were set from the first run with the spread held at 19 ps
+   (wl_to_sae_sigma), which the second run misses at fs, so that row is
+   on signoff/pending. The split rows take the larger spread: with
+   sa_offset_sigma at 11.3 mV the budget is 45 + 50 + 4 x 21.1 x 5.5 =
+   560 mV at sf and 45 + 50 + 4 x 21.1 x 3.3 = 375 mV at fs, which
+   split_low_end and split_low_end_fs hold. The spread did not shrink
+   with the shorter path (18 ps before the replica row, design note 2.9),
+   which suggests that most of it lies in the word-line driver against the
+   replica driver rather than in the stages after them. That was not
+   measured. DIEM16's rows take DIEM's budget, whose slopes bound those of
    its 22 fF bitline: read_slice16 without mismatch on 3b4bb31 gave
    1,490 mV at 1.4 mV/ps at sf and 870 mV at 2.5 mV/ps at fs, against
    DIEM's 3.6 mV/ps at fs.

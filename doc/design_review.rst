@@ -367,9 +367,10 @@ DR18 to DR21 of signoff/diem16.toml.
      - high
      - read_path prints the split's slope at sae. The budget is four sigma
        of offset, 50 mV and four sigma of the word line to sae time at
-       that slope, 490 mV at sf and 350 mV at fs, and the spread has its
-       own row. DIEM16 takes the same budget on its slice (design note
-       11.2).
+       that slope, 560 mV at sf and 375 mV at fs with the largest spread
+       measured, 21.1 ps. The spread has its own row at 19 ps, which fs
+       misses and which stands on signoff/pending. DIEM16 takes the same
+       budget on its slice (design note 11.2).
      - split_low_end at sf and split_low_end_fs at fs, 16 samples each;
        wl_to_sae_sigma at both; the same rows of signoff/diem16.toml
    * - DR33

@@ -99,9 +99,9 @@ the periphery will add (plan section 12.1).
 | precharge_overlap | 0 ns | 0 ns | every corner | extracted array | met |
 | en_wl_margin | at least 0 ns | 0.15 ns | ff | extracted array | met |
 | latch_setup | at least 0.48 ns | 1.70 ns | ss, 85 C | extracted array | met |
-| wl_to_sae_sigma | at most 19 ps | 17.8 ps | fs, sigma of 16 samples | extracted array | met |
-| split_low_end | at least 490 mV | 924 mV | sf, worst of 16 samples | extracted array | met |
-| split_low_end_fs | at least 350 mV | 545 mV | fs, worst of 16 samples | extracted array | met |
+| wl_to_sae_sigma | at most 19 ps | 21.0 ps | fs, sigma of 16 samples | extracted array | not met, in signoff/pending |
+| split_low_end | at least 560 mV | 907 mV | sf, worst of 16 samples | extracted array | met |
+| split_low_end_fs | at least 375 mV | 518 mV | fs, worst of 16 samples | extracted array | met |
 | modes_read_errors, modes_flipped_cells | 0 | 0 | every corner | extracted array | met |
 | modes_dout_glitches, late_active, modes_precharge_overlap | 0 | 0 | every corner | extracted array | met |
 | cell_ratio_margin | at least 2 | 3.05 | ff | schematic | met |
@@ -123,12 +123,14 @@ read_access_margin misses its 3.6 ns by 0.14 ns at ss, -40 C, and its
 three attempts are on signoff/pending (design note 11.4). resolve_margin
 holds by 25 ps at ff and 35 ps at the crossing of ff, 1.62 V and 85 C.
 sae fires about 0.2 ns after the word line reaches half supply: in
-read_path's 16 mismatch samples the time is 185 to 243 ps at sf and 197
-to 257 ps at fs, 16.8 and 17.8 ps sigma (wl_to_sae_ps), and the split at
-sae grows by 2.4 to 5.2 mV a picosecond (split_slope_mv_ps). The error
-budget at sae is 4 x 11.3 mV of offset, 50 mV and 4 x 19 ps at that slope,
-490 mV at sf and 350 mV at fs, which split_low_end and split_low_end_fs
-hold (design note 11.2). A read still swings the bitlines almost fully. In
+read_path's 16 mismatch samples the time is 177 to 236 ps at sf and 184
+to 258 ps at fs, 16.7 and 21.0 ps sigma (wl_to_sae_ps), and the split at
+sae grows by 2.4 to 5.5 mV a picosecond (split_slope_mv_ps). The spread at
+fs is over the 19 ps that wl_to_sae_sigma holds and is on
+signoff/pending. The error budget at sae takes the larger spread, 4 x
+11.3 mV of offset, 50 mV and 4 x 21.1 ps at that slope, 560 mV at sf and
+375 mV at fs, which split_low_end and split_low_end_fs hold (design note
+11.2). A read still swings the bitlines almost fully. In
 macro_rw of the same run the split at sae over every read is 806 mV (fs)
 to 1,455 mV (ff), the falling bitline ends between -0.05 and -0.04 V, and
 the other bitline dips 460 mV (ss) to 651 mV (ff) below vdd as the
