@@ -23,7 +23,7 @@ vss       vss       0 0
 .control
 set num_threads=1
 save clk vdd_macro vdd_macro#branch dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
-+ xdut.clk_g xdut.sae xdut.wl1 xdut.sa0 xdut.sa1 xdut.sa2 xdut.sa3 xdut.sa4 xdut.sa5 xdut.sa6 xdut.sa7
++ xdut.clk_g xdut.sae xdut.wl0 xdut.wl1 xdut.sa0 xdut.sa1 xdut.sa2 xdut.sa3 xdut.sa4 xdut.sa5 xdut.sa6 xdut.sa7
 + xdut.bl0 xdut.bl1 xdut.bl2 xdut.bl3 xdut.bl4 xdut.bl5 xdut.bl6 xdut.bl7
 + xdut.blb0 xdut.blb1 xdut.blb2 xdut.blb3 xdut.blb4 xdut.blb5 xdut.blb6 xdut.blb7
 run
