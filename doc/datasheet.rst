@@ -209,12 +209,12 @@ periphery net carrying its wire estimate.
      - extracted array
    * - Sense amplifier offset, sigma of 100 samples
      - 15 mV max
-     - 11.3 mV
+     - 11.0 mV
      - ss
      - schematic
    * - Split less 4 sigma of offset (goal)
      - 50 mV min
-     - 761 mV
+     - 762 mV
      - fs and ss
      - extracted array and schematic
    * - Read static noise margin
@@ -360,7 +360,7 @@ note 8.2).
      - schematic
    * - Write time, word line to the cell's nodes crossing
      - 1 ns max
-     - 0.18 ns
+     - 0.17 ns
      - fs
      - schematic
    * - Amplifier resolved before done
@@ -370,12 +370,12 @@ note 8.2).
      - schematic
    * - Delay chain reset
      - 1 ns max
-     - 0.53 ns
+     - 0.60 ns
      - ss
      - schematic
    * - Power-down current with the clock running at 50 MHz
      - 1000 nA max
-     - 416 nA
+     - 419 nA
      - ff
      - extracted array
    * - Time for one cell to pull its bitline to a 110 mV split
@@ -403,7 +403,7 @@ that drawing the periphery will add, from the same run.
      - extracted array
    * - Sense amplifier offset, sigma of 100 samples
      - 12 mV max
-     - 11.3 mV
+     - 11.0 mV
      - ss
      - schematic
    * - Supply current, read and write alternating at 50 MHz
@@ -510,7 +510,7 @@ gave 2.4 nA, 8.5 nA and 42.0 nA.
    2026-12-26.
 
 With the clock running at 50 MHz and pd high, clk_g stays low and the
-macro draws 416 nA at ff (standby_clocked, extracted array).
+macro draws 419 nA at ff (standby_clocked, extracted array).
 
 9 Sense amplifier offset
 ------------------------
@@ -518,7 +518,7 @@ macro draws 416 nA at ff (standby_clocked, extracted array).
 The sense amplifiers' offsets are untrimmed. Each amplifier's input offset
 is found by a bisection on floating, precharged bitlines carrying the
 column's own load, so the kickback of the latch is part of it. Over 100
-fixed-seed mismatch samples at ss the sigma is 11.3 mV against the 15 mV
+fixed-seed mismatch samples at ss the sigma is 11.0 mV against the 15 mV
 limit and the 12 mV margin row, with the input pair at 3.5/0.25 (design
 note 7.5), and the split at sense enable less 4 sigma is 1,423 mV.
 

@@ -1722,8 +1722,8 @@ Each note gives a failure met while designing, its cause and its fix.
    The rows were set from the first run with the spread held at 19 ps
    (wl_to_sae_sigma), which the second run misses at fs, so that row is
    on signoff/pending. The split rows take the larger spread: with
-   sa_offset_sigma at 11.3 mV the budget is 45 + 50 + 4 x 21.1 x 5.5 =
-   560 mV at sf and 45 + 50 + 4 x 21.1 x 3.3 = 375 mV at fs, which
+   sa_offset_sigma at 11.0 mV the budget is 44 + 50 + 4 x 21.1 x 5.5 =
+   560 mV at sf and 44 + 50 + 4 x 21.1 x 3.3 = 375 mV at fs, which
    split_low_end and split_low_end_fs hold. The spread did not shrink
    with the shorter path (18 ps before the replica row, design note 2.9),
    which suggests that most of it lies in the word-line driver against the

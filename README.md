@@ -76,9 +76,9 @@ the periphery will add (plan section 12.1).
 | read_access_margin | at most 3.6 ns | 3.74 ns | ss, -40 C | extracted array | not met, in signoff/pending |
 | read_access_hot_margin | at most 3.6 ns | 3.52 ns | ss, 85 C | extracted array | met |
 | bitline_split | at least 110 mV | 806 mV | fs | extracted array | met |
-| sa_offset_sigma | at most 15 mV | 11.3 mV | ss, sigma of 100 samples, floating bitlines | schematic | met |
-| sa_offset_sigma_margin | at most 12 mV | 11.3 mV | ss, sigma of 100 samples | schematic | met |
-| split_margin_mv (goal) | at least 50 mV | 761 mV | split less 4 sigma | both | met |
+| sa_offset_sigma | at most 15 mV | 11.0 mV | ss, sigma of 100 samples, floating bitlines | schematic | met |
+| sa_offset_sigma_margin | at most 12 mV | 11.0 mV | ss, sigma of 100 samples | schematic | met |
+| split_margin_mv (goal) | at least 50 mV | 762 mV | split less 4 sigma | both | met |
 | read_snm | at least 120 mV | 241 mV | sf, 85 C | schematic | met |
 | read_snm_mc_mean | at least 20 mV | 323 mV | tt, mean of 100 samples | schematic | met |
 | read_snm_mc_spread | at most 0.25 | 0.076 | tt, sigma over mean of 100 samples | schematic | met |
@@ -98,7 +98,7 @@ the periphery will add (plan section 12.1).
 | dout_glitches | 0 | 0 | every corner | extracted array | met |
 | precharge_overlap | 0 ns | 0 ns | every corner | extracted array | met |
 | en_wl_margin | at least 0 ns | 0.15 ns | ff | extracted array | met |
-| latch_setup | at least 0.48 ns | 1.70 ns | ss, 85 C | extracted array | met |
+| latch_setup | at least 0.48 ns | 1.74 ns | ss | extracted array | met |
 | wl_to_sae_sigma | at most 19 ps | 21.0 ps | fs, sigma of 16 samples | extracted array | not met, in signoff/pending |
 | split_low_end | at least 560 mV | 907 mV | sf, worst of 16 samples | extracted array | met |
 | split_low_end_fs | at least 375 mV | 518 mV | fs, worst of 16 samples | extracted array | met |
@@ -112,10 +112,10 @@ the periphery will add (plan section 12.1).
 | wrong_lines | 0 | 0 | every corner | lumped cells, extracted wire | met |
 | bitline_restore | at most 1 ns | 0.84 ns | ss | schematic | met |
 | write_ok | at least 1 | 1 | every corner | schematic | met |
-| write_time | at most 1 ns | 0.18 ns | fs | schematic | met |
+| write_time | at most 1 ns | 0.17 ns | fs | schematic | met |
 | resolve_margin | at least 0 ns | 0.025 ns | ff | schematic | met |
-| chain_reset | at most 1 ns | 0.53 ns | ss | schematic | met |
-| standby_clocked | at most 1000 nA | 416 nA | ff, clock at 50 MHz | extracted array | met |
+| chain_reset | at most 1 ns | 0.60 ns | ss | schematic | met |
+| standby_clocked | at most 1000 nA | 419 nA | ff, clock at 50 MHz | extracted array | met |
 | standby_clock_gated | 0 clk_g pulses | 0 | every corner, 1 MHz and 50 MHz | extracted array | met |
 | split_time (diem_array) | at most 0.5 ns | 0.053 ns | ss | extracted array | met |
 
@@ -153,7 +153,7 @@ raise the model's regeneration time constant tau_sa from 0.026 ns to
 launching on the rising edge (tests/faults/bist_rising_launch.patch) breaks
 the macro's hold time in every access and fails bist_bench. In the run
 above the first, second and fourth gave read_snm_hot_3sigma 46.6 mV,
-resolve_margin -2.31 ns at fs and 15 bist_bench failures, and the third
+resolve_margin -2.41 ns at fs and 15 bist_bench failures, and the third
 an LVS mismatch in the run of section 7.
 
 Every row of DIEM's specification is met, and every project row but
