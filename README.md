@@ -128,7 +128,7 @@ to 258 ps at fs, 16.7 and 21.0 ps sigma (wl_to_sae_ps), and the split at
 sae grows by 2.4 to 5.5 mV a picosecond (split_slope_mv_ps). The spread at
 fs is over the 19 ps that wl_to_sae_sigma holds and is on
 signoff/pending. The error budget at sae takes the larger spread, 4 x
-11.3 mV of offset, 50 mV and 4 x 21.1 ps at that slope, 560 mV at sf and
+11.0 mV of offset, 50 mV and 4 x 21.1 ps at that slope, 560 mV at sf and
 375 mV at fs, which split_low_end and split_low_end_fs hold (design note
 11.2). A read still swings the bitlines almost fully. In
 macro_rw of the same run the split at sae over every read is 806 mV (fs)
