@@ -291,17 +291,14 @@ One bench at one corner runs with
 ## 7 Simulation time
 
 The table is `make sim-cost` (scripts/sim_cost.tcl) as printed by the run
-of `bash .ci/run` on a clean clone of 53ce94b, 2026-12-26, with an empty
-HOME and no other load, on an 8-core AMD EPYC of this project that ran
-macro_rw at ss in 515 s there, against 264 s on the machine that ran
-c797486 (design note 8.7). For each bench it sums the elapsed time that
-ngspice prints at the end of every deck (`rusage all`) over the bench's
-runs. Each run has one thread, so with every core busy this is close to
-its CPU time, and it counts a run that waits for a core as well. Command
-benches count the decks that they start, and the planted faults their
-reruns. A command bench's time-out covers every deck of one corner.
-Since that run only the time-outs and the order of DIEM16's project rows
-have changed (design note 8.7), and each CI run prints the table again.
+of `bash .ci/run` on a clean clone of 5928fff, 2026-12-27, with an empty
+HOME and no other load, on the same 8-core machine as the run of design
+note 8.7. For each bench it sums the elapsed time that ngspice prints at
+the end of every deck (`rusage all`) over the bench's runs. Each run has
+one thread, so with every core busy this is close to its CPU time, and it
+counts a run that waits for a core as well. Command benches count the
+decks that they start, and the planted faults their reruns. A command
+bench's time-out covers every deck of one corner.
 
 `make test` runs DIEM16 five runs at a time in one lane, and the two
 arrays and DIEM three at a time in a second lane beside it, within about
@@ -309,63 +306,63 @@ arrays and DIEM three at a time in a second lane beside it, within about
 
 | Configuration | Bench | Runs | CPU min | Longest run min | Time-out min | Peak MB |
 |---|---|---|---|---|---|---|
-| diem | bist_bench | 7 | 6.5 | 2.3 | 40 | 1230 |
-| diem | decoder | 5 | 1.1 | 0.3 | 30 | 345 |
-| diem | delay_chain | 5 | 0.1 | 0.0 | 30 | 80 |
-| diem | disturb | 5 | 4.4 | 1.0 | 30 | 155 |
-| diem | faults/bist_rising_launch/bist_bench | 7 | 6.5 | 2.2 | 40 | 1230 |
-| diem | faults/latch_at_unit_length/sa_resolve | 5 | 5.4 | 1.4 | 30 | 325 |
-| diem | faults/pulldown_like_access/snm | 100 | 2.7 | 0.0 | 30 | 38 |
-| diem | macro_rw | 6 | 54.1 | 10.1 | 35 | 1246 |
-| diem | model_access | 7 | 6.8 | 2.7 | 40 | 1230 |
-| diem | modes | 5 | 26.8 | 5.7 | 20 | 1293 |
+| diem | bist_bench | 7 | 6.4 | 2.5 | 40 | 1237 |
+| diem | decoder | 5 | 0.9 | 0.2 | 30 | 340 |
+| diem | delay_chain | 5 | 0.2 | 0.0 | 30 | 82 |
+| diem | disturb | 5 | 4.4 | 0.9 | 30 | 155 |
+| diem | faults/bist_rising_launch/bist_bench | 7 | 5.8 | 2.2 | 40 | 1237 |
+| diem | faults/latch_at_unit_length/sa_resolve | 5 | 4.5 | 1.3 | 30 | 340 |
+| diem | faults/pulldown_like_access/snm | 100 | 2.6 | 0.1 | 30 | 38 |
+| diem | macro_rw | 6 | 56.5 | 10.5 | 35 | 1254 |
+| diem | model_access | 7 | 6.3 | 2.6 | 40 | 1237 |
+| diem | modes | 5 | 24.9 | 5.4 | 20 | 1300 |
 | diem | precharge | 5 | 0.4 | 0.1 | 30 | 185 |
-| diem | read_path | 16 | 32.4 | 2.4 | 30 | 1229 |
-| diem | retention | 1 | 1.3 | 1.3 | 30 | 1301 |
-| diem | sa_offset | 100 | 29.7 | 0.4 | 30 | 295 |
-| diem | sa_resolve | 5 | 4.7 | 1.0 | 30 | 325 |
-| diem | snm | 210 | 4.4 | 0.0 | 30 | 38 |
-| diem | standby | 5 | 5.1 | 1.1 | 30 | 1228 |
-| diem | standby_clocked | 10 | 14.6 | 2.0 | 30 | 1228 |
-| diem | supply_current | 1 | 4.8 | 4.8 | 30 | 1228 |
-| diem | write_driver | 5 | 0.2 | 0.0 | 30 | 113 |
-| diem | write_margin | 10 | 2.3 | 0.3 | 30 | 184 |
-| diem16 | decoder16 | 5 | 4.5 | 1.0 | 30 | 609 |
-| diem16 | faults/clamp_gate_on_vss/header | 2 | 1.5 | 1.3 | 30 | 1600 |
-| diem16 | header | 10 | 7.5 | 1.3 | 30 | 1600 |
-| diem16 | macro16_rw | 6 | 162.8 | 38.7 | 120 | 2903 |
-| diem16 | modes16 | 5 | 96.3 | 29.1 | 90 | 2908 |
-| diem16 | precharge16 | 5 | 0.7 | 0.2 | 30 | 290 |
-| diem16 | read_slice16 | 16 | 59.3 | 4.3 | 30 | 1434 |
-| diem16 | retention16 | 15 | 59.5 | 13.9 | 60 | 2916 |
-| diem16 | sa_resolve16 | 5 | 12.2 | 2.6 | 30 | 658 |
-| diem16 | standby16 | 10 | 58.8 | 15.4 | 65 | 2916 |
-| diem16 | supply16 | 1 | 12.4 | 12.4 | 40 | 2852 |
-| diem16 | write_driver16 | 5 | 0.6 | 0.1 | 30 | 272 |
-| diem16_array | array_split16 | 3 | 5.6 | 1.9 | 30 | 1624 |
-| diem_array | array_split | 3 | 1.3 | 0.4 | 30 | 540 |
+| diem | read_path | 32 | 59.5 | 2.4 | 30 | 1236 |
+| diem | retention | 1 | 1.3 | 1.3 | 30 | 1309 |
+| diem | sa_offset | 100 | 25.8 | 0.4 | 30 | 295 |
+| diem | sa_resolve | 5 | 5.1 | 1.2 | 30 | 340 |
+| diem | snm | 210 | 4.5 | 0.0 | 30 | 38 |
+| diem | standby | 5 | 4.5 | 1.0 | 30 | 1235 |
+| diem | standby_clocked | 10 | 14.5 | 2.0 | 30 | 1235 |
+| diem | supply_current | 1 | 4.8 | 4.8 | 30 | 1235 |
+| diem | write_driver | 5 | 0.2 | 0.1 | 30 | 113 |
+| diem | write_margin | 10 | 2.1 | 0.2 | 30 | 184 |
+| diem16 | decoder16 | 5 | 5.5 | 1.2 | 30 | 605 |
+| diem16 | faults/clamp_gate_on_vss/header | 2 | 1.4 | 1.2 | 30 | 1600 |
+| diem16 | header | 10 | 11.0 | 2.2 | 30 | 1600 |
+| diem16 | macro16_rw | 6 | 148.8 | 31.8 | 120 | 2900 |
+| diem16 | modes16 | 5 | 89.0 | 28.5 | 90 | 2904 |
+| diem16 | precharge16 | 5 | 1.0 | 0.2 | 30 | 290 |
+| diem16 | read_slice16 | 32 | 125.2 | 4.5 | 30 | 1430 |
+| diem16 | retention16 | 15 | 51.0 | 6.2 | 60 | 2912 |
+| diem16 | sa_resolve16 | 5 | 12.7 | 2.6 | 30 | 658 |
+| diem16 | standby16 | 10 | 45.5 | 7.4 | 65 | 2912 |
+| diem16 | supply16 | 1 | 13.9 | 13.9 | 40 | 2849 |
+| diem16 | write_driver16 | 5 | 0.6 | 0.2 | 30 | 272 |
+| diem16_array | array_split16 | 3 | 5.9 | 2.0 | 30 | 1624 |
+| diem_array | array_split | 3 | 1.4 | 0.5 | 30 | 540 |
 
 | Configuration | CPU min | Budget (plan section 5.5) |
 |---|---|---|
-| diem | 211.3 | 110 |
-| diem16 | 476.1 | 170 |
-| diem_array, diem16_array | 6.9 | 20 |
-| all | 697.3 | 300, aim 240 |
+| diem | 235.2 | 110 |
+| diem16 | 505.6 | 170 |
+| diem_array, diem16_array | 7.3 | 20 |
+| all | 748.1 | 300, aim 240 |
 
-The whole CI run took 100 min 46 s of wall time and 690 CPU minutes by
-the shell's count. The DIEM lane ended after 75 minutes. No run held more
-than 2,916 MB. Every run ended within a third of the time-out that its
-bench now has. The longest against its time-out were macro16_rw, 38.7 of
-120 minutes, macro_rw, 10.1 of 35, and standby16, whose decks took 20.4
-minutes together at sf, of 65. The time-outs were set from this run and
-the one before it (design note 8.5), because on this machine the same
-deck took up to 1.9 times as long from one run to the next.
+The whole CI run took 103 min 7 s of wall time and 718 CPU minutes by the
+shell's count. No run held more than 2,912 MB, and every run but supply16's ended
+within a third of its bench's time-out: the longest against its time-out were
+macro16_rw, 31.8 of 120 minutes, modes16, 28.5 of 90, and macro_rw, 10.5
+of 35. split_low_end's second corner added 16 runs to read_path (26.3
+minutes at fs) and 16 to read_slice16, which with the sf samples now
+takes 125.2 minutes against 59.3. supply16's one run took 13.9 minutes,
+over a third of its 40-minute time-out, which is now 45 minutes.
 
-On this machine the budget is met by the arrays alone. The specification's 30-minute aim is not met either: the run
-took 101 minutes on 8 cores, 19 minutes inside CI's 120, and the run of
-design note 8.5 on the same machine took 78 minutes. A machine with 2
-cores cannot finish CI at this total, because 697 CPU minutes need at
-least 349 minutes of wall time there.
+On this machine the budget is met by the arrays alone. The specification's
+30-minute aim is not met either: the run took 103 minutes on 8 cores,
+17 minutes inside CI's 120. A machine with 2 cores cannot finish CI at
+this total, because 748 CPU minutes need at least 374 minutes of wall time
+there.
 
 What each lever gave, each against the same bench on 43c618f:
 
