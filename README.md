@@ -428,11 +428,10 @@ of the two falls by t_wake_ret.
 
 The table gives the worst figure of each row over the corners that it
 names, from `signoff run signoff/diem16.toml -j 5` in the run of `bash
-.ci/run` of section 7, on a clean clone of 53ce94b, 2026-12-26 (report in
+.ci/run` of section 7, on a clean clone of 5928fff, 2026-12-27 (report in
 build/signoff/diem16/report.json), with every periphery net carrying its
-wire estimate. Every figure but decoder16's equals those that this section
-gave before from the runs on 5a0d31b and c81de85 (design note 7.9), and
-decoder16's moved by less than 2 ps (design note 8.2). The drawn array's
+wire estimate, the light replica line, tap_cut and the sense-enable gate
+of design notes 7.12 and 11.1. The drawn array's
 rows are from signoff/diem16_array.toml in the same run. Every
 whole-variant bench simulates the extracted 16 x 16 array with the
 schematic periphery; the header bench the schematic header on the
@@ -448,18 +447,22 @@ bitline wire. Rows marked locked are the specification's
 |---|---|---|---|---|---|
 | function_tt, function (locked) | 0 bits read wrong | 0 | every corner | extracted array | met |
 | read_disturb (locked) | 0 cells flipped | 0 | every corner | extracted array | met |
-| read_access (locked) | at most 5 ns | 4.33 ns | ss, -40 C | extracted array | met |
-| read_access_hot (locked) | at most 5 ns | 4.07 ns | ss, 85 C | extracted array | met |
-| bitline_split (locked) | at least 110 mV | 1,248 mV | fs | extracted array | met |
-| standby_current (locked) | at most 1000 nA | 65.8 nA | ff | extracted array | met |
-| standby_current_stretch (locked) | at most 300 nA | 65.8 nA | ff | extracted array | stretch, met |
+| read_access (locked) | at most 5 ns | 4.23 ns | ss, -40 C | extracted array | met |
+| read_access_hot (locked) | at most 5 ns | 3.91 ns | ss, 85 C | extracted array | met |
+| bitline_split (locked) | at least 110 mV | 758 mV | fs | extracted array | met |
+| standby_current (locked) | at most 1000 nA | 65.0 nA | ff | extracted array | met |
+| standby_current_stretch (locked) | at most 300 nA | 65.0 nA | ff | extracted array | stretch, met |
 | retention_mode (locked) | 0 cells lost | 0 | every corner | extracted array | met |
-| retention_current_stretch (locked) | at most 300 nA | 58.9 nA | ff | extracted array | stretch, met |
+| retention_current_stretch (locked) | at most 300 nA | 58.1 nA | ff | extracted array | stretch, met |
 | dout_glitches, precharge_overlap | 0 | 0 | every corner | extracted array | met |
 | en_wl_margin | at least 0 ns | 0.13 ns | ff | extracted array | met |
-| vdda_droop | at most 50 mV | 40.9 mV | ff | extracted array | met |
-| split_low_end | at least 110 mV | 1,614 mV | sf, worst of 16 samples | slice: schematic column, extracted wire | met |
-| supply_current | at most 160 uA | 159.6 uA | tt | extracted array | met |
+| latch_setup | at least 0.48 ns | 1.41 ns | ss | extracted array | met |
+| vdda_droop | at most 50 mV | 41.0 mV | ff | extracted array | met |
+| wl_to_sae_sigma | at most 19 ps | 10.4 ps | fs, sigma of 16 samples | slice: schematic column, extracted wire | met |
+| split_low_end | at least 560 mV | 1,265 mV | sf, worst of 16 samples | slice: schematic column, extracted wire | met |
+| split_low_end_fs | at least 375 mV | 603 mV | fs, worst of 16 samples | slice: schematic column, extracted wire | met |
+| supply_current | at most 160 uA | 154.7 uA | tt | extracted array | met |
+| supply_current_margin | at most 144 uA | 154.7 uA | tt | extracted array | not met, in signoff/pending |
 | modes_read_errors, modes_flipped_cells, modes_dout_glitches | 0 | 0 | every corner | extracted array | met |
 | late_active, modes_precharge_overlap | 0 ns | 0 ns | every corner | extracted array | met |
 | wake_droop | at most 50 mV | 14.2 mV | ff | extracted array | met |
@@ -475,8 +478,8 @@ bitline wire. Rows marked locked are the specification's
 | wrong_lines | 0 | 0 | every corner | lumped cells, extracted wire | met |
 | bitline_restore | at most 1 ns | 0.53 ns | ss | schematic, extracted wire | met |
 | write_ok | at least 1 | 1 | every corner | schematic, extracted wire | met |
-| write_time | at most 1 ns | 0.31 ns | fs | schematic, extracted wire | met |
-| resolve_margin | at least 0 ns | 0.033 ns | ff | schematic, extracted wire | met |
+| write_time | at most 1 ns | 0.30 ns | fs | schematic, extracted wire | met |
+| resolve_margin | at least 0 ns | 0.058 ns | ff | schematic, extracted wire | met |
 | split_time (diem16_array) | at most 0.5 ns | 0.070 ns | ss | extracted array | met |
 | array_area (diem16_array) | at most 3400 um2 | 3378.1 um2 | drawn | layout | met |
 
@@ -486,26 +489,27 @@ gate tied to vss (tests/faults/clamp_gate_on_vss.patch) holds vdda at
 1.98 V at ff and fails retention_level_ff, and DIEM's bitline via left out
 of the drawn cell fails LVS on the 16 x 16 array too.
 
-array_retention_share is the one row not met: the array draws 17.2 nA on
-the clamp at ff against 24.2 nA at vdd. Design note 6.10 gives the three
-clamps tried and why no clamp from vdd can meet it while the retention
-margin holds at ss. At ff the periphery draws 41.7 nA in retention
-(retention16: 58.9 nA from vdd less the array's 17.2 nA through the
-header), and 41.6 nA in power-down (standby16's 65.8 nA less the array's
-24.2 nA on the header bench), so the seeded operating points leave no
-latch at mid-supply (DR20).
+array_retention_share and supply_current_margin are the rows not met.
+For the first the array draws 17.2 nA on the clamp at ff against 24.2 nA
+at vdd, and design note 6.10 gives the three clamps tried and why no clamp
+from vdd can meet it while the retention margin holds at ss. At ff the
+periphery draws 40.9 nA in retention (retention16: 58.1 nA from vdd less
+the array's 17.2 nA through the header), and 40.8 nA in power-down
+(standby16's 65.0 nA less the array's 24.2 nA on the header bench), so the
+seeded operating points leave no latch at mid-supply (DR20). The light
+replica line took the supply current at tt from 159.7 to 154.7 uA, against
+the 144 uA of supply_current_margin (design note 11.1).
 
-Since that run the sense-enable gate has become DIEM's nand3 with tap_sae
-next to the output (design note 7.12). On it sa_resolve16 reads
-resolve_margin 0.031 ns at ff, against the 0.033 ns above, and supply16
-at tt reads 159.69 uA. The other whole-variant benches have not been run
-again. The block benches, the
-header bench and the read slice were run once at DIEM's crossings of
-process, supply and temperature (the DIEM16 step of `make crossings` on
-the files of 9df9b45, DIEM and DIEM16 corner crossings, section 3). Every row held there but
+The sense path shares DIEM's chain. Its split at sae is 758 mV at fs and
+its word line to sae spread 10.4 ps over the slice's samples there, half
+of DIEM's, because the slice reads the cells of one column against one
+amplifier. The block benches, the header bench and the read slice were run
+once at DIEM's crossings of process, supply and temperature (the DIEM16
+step of `make crossings` on the files of 9df9b45, before the sense path,
+DIEM and DIEM16 corner crossings, section 3). Every row held there but
 array_retention_share (0.761 at ff with a 1.62 V supply at 85 C), and the
-slice's 4.5 ns clock is shorter than DIEM16's access at ss, 1.62 V, -40 C,
-so its 16 reads there settled after the check.
+slice's 4.5 ns clock was shorter than DIEM16's access at ss, 1.62 V,
+-40 C, so its 16 reads there settled after the check.
 
 ### 8.2 Drawn array
 
