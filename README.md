@@ -502,8 +502,9 @@ the 144 uA of supply_current_margin (design note 11.1).
 
 The sense path shares DIEM's chain. Its split at sae is 758 mV at fs and
 its word line to sae spread 10.4 ps over the slice's samples there, half
-of DIEM's, because the slice reads the cells of one column against one
-amplifier. The block benches, the header bench and the read slice were run
+of DIEM's. The slice reads one column's cells against one amplifier,
+while DIEM's worst read can fall in any column, which may account for the
+difference; that was not measured. The block benches, the header bench and the read slice were run
 once at DIEM's crossings of process, supply and temperature (the DIEM16
 step of `make crossings` on the files of 9df9b45, before the sense path,
 DIEM and DIEM16 corner crossings, section 3). Every row held there but
