@@ -957,16 +957,11 @@ flip-flops through a dlclkp_4. A 1 ns low time is run at sf only.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives the worst figure over the corners that each row names,
-from `signoff run signoff/diem16.toml -j 6` on a clean clone of 5a0d31b,
-2026-12-26, with every periphery net carrying its wire estimate, except the
-power-down and retention currents, which are from standby16 and
-retention16 at every corner on the seeding of design note 7.9
-on the files of c81de85), and the drawn array's rows, from signoff/diem16_array.toml
-on e83e834. The word-line rows are from the run of README section 7 on
-53ce94b, in which decoder16 loads each word line with its sixteen cells
-as one cell of sixteen fingers and with its extracted wire (design note
-8.2). That run gave every other figure of the table unchanged. Corners
-are those of section 4.
+from `signoff run signoff/diem16.toml -j 5` in the run of `bash .ci/run`
+on a clean clone of 5928fff, 2026-12-27, with every periphery net carrying
+its wire estimate and the sense path of design note 11.1, and the drawn
+array's rows from signoff/diem16_array.toml in the same run. Corners are
+those of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -989,18 +984,28 @@ are those of section 4.
      - extracted array
    * - Read access, clk to dout
      - 5 ns max
-     - 4.33 ns
+     - 4.23 ns and 3.91 ns
      - ss, -40 C and 85 C
      - extracted array
    * - Bitline split at sense enable
      - 110 mV min
-     - 1,248 mV
-     - sf
+     - 758 mV
+     - fs
      - extracted array
-   * - Bitline split, worst of 16 mismatch samples
-     - 110 mV min
-     - 1,614 mV
+   * - Bitline split, worst of 16 mismatch samples, against the error budget
+     - 560 mV min
+     - 1,265 mV
      - sf
+     - read slice
+   * - Bitline split, worst of 16 mismatch samples, at the corner of the smallest nominal split
+     - 375 mV min
+     - 603 mV
+     - fs
+     - read slice
+   * - Word line to sae time, sigma of 16 mismatch samples
+     - 19 ps max
+     - 10.4 ps
+     - fs
      - read slice
    * - Word-line enable after the registers and precharge
      - 0 ns min
@@ -1009,22 +1014,22 @@ are those of section 4.
      - extracted array
    * - vdda below vdd through every access
      - 50 mV max
-     - 40.9 mV
+     - 41.0 mV
      - ff
      - extracted array
    * - Average supply current, read and write at 50 MHz
-     - 160 uA max
-     - 159.6 uA
+     - 160 uA max (144 uA project row, not met)
+     - 154.7 uA
      - tt
      - extracted array
    * - Standby current, power-down
      - 1000 nA max (300 nA stretch)
-     - 65.8 nA
+     - 65.0 nA
      - ff, 85 C
      - extracted array
    * - Supply current in retention
      - 300 nA max (stretch)
-     - 58.9 nA
+     - 58.1 nA
      - ff, 85 C
      - extracted array
    * - Cells lost in retention and after the wake-up
@@ -1069,12 +1074,12 @@ are those of section 4.
      - schematic, extracted wire
    * - Write time on a 16-row column
      - 1 ns max
-     - 0.31 ns
+     - 0.30 ns
      - fs
      - schematic, extracted wire
    * - Amplifier resolved before done, 50 mV split
      - 0 ns min
-     - 0.033 ns
+     - 0.058 ns
      - ff
      - schematic, extracted wire
    * - Word line to a 110 mV split, drawn array
