@@ -1188,6 +1188,20 @@ Each note gives a failure met while designing, its cause and its fix.
    lever saves about 8 minutes a run where gmin stepping happens and
    moves figures, so it was not kept.
 
+8.9 The run of the sense path
+   ``bash .ci/run`` on a clean clone of 5928fff with an empty HOME took
+   103 min 7 s of wall time and 748.1 minutes of ngspice time (DIEM 235.2,
+   DIEM16 505.6, arrays 7.3). The second corner of split_low_end added 16
+   runs of read_path (26.3 minutes) and 16 of read_slice16 (about 62
+   minutes). The arrays ended SIGNOFF PASS and DIEM16 SIGNOFF OPEN on its
+   two pending rows. DIEM ended SIGNOFF FAIL on two rows that were not on
+   the pending list. model_agreement gave no value, because read_path's
+   new word-line peak reads every read's word line and model_read saved
+   only wl1 (it now saves wl0 as well). wl_to_sae_sigma read 21.0 ps at fs
+   against 19 ps and is now on signoff/pending (note 11.2). supply16's one
+   run took 13.9 minutes against a 40-minute time-out, and its time-out is
+   now 45 minutes.
+
 9 Output latches and standby
 ----------------------------
 
