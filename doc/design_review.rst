@@ -377,7 +377,7 @@ DR18 to DR21 of signoff/diem16.toml.
      - A 200 CPU-minute budget cannot hold without dropping coverage.
      - high
      - One budget of 300 CPU minutes (aim 240), with every lever's
-       saving measured and recorded (design notes 8.1 to 8.8). The budget
+       saving measured and recorded (design notes 8.1 to 8.9). The budget
        is not met on the slower machines of this project.
      - ``make sim-cost`` of the landing run in README section 7
    * - DR34
