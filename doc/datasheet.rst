@@ -254,7 +254,7 @@ periphery net carrying its wire estimate.
      - extracted array
    * - Model access against the transistors
      - 15% max
-     - 0.55%
+     - 0.65%
      - tt
      - model and extracted array
    * - Self-test engine, bench failures

@@ -1200,7 +1200,10 @@ Each note gives a failure met while designing, its cause and its fix.
    only wl1 (it now saves wl0 as well). wl_to_sae_sigma read 21.0 ps at fs
    against 19 ps and is now on signoff/pending (note 11.2). supply16's one
    run took 13.9 minutes against a 40-minute time-out, and its time-out is
-   now 45 minutes.
+   now 45 minutes. ``signoff run signoff/diem.toml -j 6`` on a clean clone
+   of 246ecf4, which holds both fixes, ended SIGNOFF OPEN in 37 minutes:
+   its three failing rows are on signoff/pending, model_agreement read
+   0.65%, and every other figure equalled the run on 5928fff.
 
 9 Output latches and standby
 ----------------------------

@@ -45,9 +45,14 @@ section 8.
 The table below gives the worst figure of each row over the corners that
 the row names, from `signoff run signoff/diem.toml` in the run of `bash
 .ci/run` of section 7, on a clean clone of 5928fff, 2026-12-27 (report in
-build/signoff/diem/report.json), which ended SIGNOFF OPEN: the rows that
+build/signoff/diem/report.json), in which the rows that
 failed, supply_current_margin and read_access_margin, are rows of the
-project's own and are on signoff/pending. The drawn array's rows are from
+project's own and are on signoff/pending. That run also failed
+model_agreement, which gave no value, and wl_to_sae_sigma, a new row. The
+first is mended and the second is now on signoff/pending, and `signoff run
+signoff/diem.toml` on a clean clone of 246ecf4 ended SIGNOFF OPEN with
+model_agreement at 0.65% and every other figure unchanged (design note
+8.9). The drawn array's rows are from
 signoff/diem_array.toml in the same run. The datasheet, doc/datasheet.rst,
 gives the same figures with the curves and the model's figures at every
 corner. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V,
@@ -89,7 +94,7 @@ the periphery will add (plan section 12.1).
 | supply_current | at most 80 uA | 77.6 uA | tt | extracted array | met |
 | supply_current_margin | at most 72 uA | 77.6 uA | tt | extracted array | not met, in signoff/pending |
 | retention_1v0 | 0 cells lost at 1.0 V | 0 | ss | extracted array | stretch, met |
-| model_agreement | at most 15% | 0.55% | tt, model against a short read | model and extracted array | met |
+| model_agreement | at most 15% | 0.65% | tt, model against a short read (run on 246ecf4) | model and extracted array | met |
 | bist_bench | 0 failures | 0 | tt, 15 fault cases and a user access | RTL around the model | met |
 | bist_reset | 0 unknown outputs | 0 | after reset, Icarus | RTL | met |
 | bist_setup_slack | at least 0 ns | 2.05 ns | slow and fast Liberty, 5% derate | routed engine | met |
