@@ -202,7 +202,8 @@ xrow_pb15    row15_b   upper3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.5  l
 
 * replica row
 * The chain's sense section starts from this row's line, so that sae
-* follows the word line through the same predecoded lines and row gate. Each input of its NAND is four parallel devices on the four
+* follows the word line through the same predecoded lines and row gate.
+* Each input of its NAND is four parallel devices on the four
 * lines of one predecoder, one of which rises in each access, so the row
 * fires whatever the address. To the predecoded lines it is a fifth row.
 xrep_na0     rep_b     lower0    rep_x     vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.217 pd=3.58 ps=1.79 $ as a row gate
@@ -262,7 +263,7 @@ xdrive_p15   wl15      row15_b   vdd       vdd  sky130_fd_pr__pfet_01v8 w=8    l
 * starts that far ahead of the word line while still following the
 * predecoded lines and the row gate.
 xdrive_n_rep wl_replica rep_b    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the line low between accesses
-xdrive_p_rep wl_replica rep_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ a quarter of a row driver for a tenth of its load, long for leakage
+xdrive_p_rep wl_replica rep_b    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ a quarter of a row driver for under a tenth of its load, long for leakage
 
 * ------------------------------------------------------------
 * Wire estimates

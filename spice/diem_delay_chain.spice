@@ -76,7 +76,7 @@ xpulldown4  stack4   run      vss      vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.1
 xreset4     track4   run      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 0.42/1 keeper, a twentieth of the stack's current
 xkeep4      track4   tap_sae  vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 3.36 um pull-up drives the tap's 6 fF of wire in about 90 ps at sf
+* 3.36 um pull-up drives the tap's 6 fF of wire in about 100 ps at sf
 xinvn4      tap_sae  track4   vss      vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xinvp4      tap_sae  track4   vdd      vdd  sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.97 as=0.97 pd=7.3  ps=7.3
 
@@ -122,6 +122,7 @@ xaccess7    track7   stage6   stack7   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 xpulldown7  stack7   run      vss      vss  sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
 xreset7     track7   run      vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold7      track7   stage6   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.42/0.5 MOS capacitor, trimmed until resolve_margin held 25 ps at ff
 xload7      vss      track7   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinvn7      done     track7   vss      vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xinvp7      done     track7   vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
