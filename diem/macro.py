@@ -215,6 +215,15 @@ def split_and_timing(table, settings, cycles, half):
     return 1e3 * smallest, 1e12 * (fire - rise), 1e3 * change / (2e12 * SLOPE_SPAN)
 
 
+def read_window(time, index, start, stop):
+    """Indices of the time points of read cycle index, from start to stop."""
+    first = bisect.bisect_left(time, start)
+    last = bisect.bisect_right(time, stop)
+    if last - first < 2:
+        raise BenchError(f"read cycle {index} holds fewer than two time points")
+    return first, last
+
+
 def bitline_swing(table, settings, cycles, half, vdd):
     """How far the bitlines swing in a read, over every read and column: the
     largest split at sae, the lowest level of the falling bitline and the
@@ -222,10 +231,7 @@ def bitline_swing(table, settings, cycles, half, vdd):
     time, _ = table
     largest, lowest, dip = [], [], []
     for index, edge, stop, fire, high, low in read_columns(table, settings, cycles, half):
-        first = bisect.bisect_left(time, edge)
-        last = bisect.bisect_right(time, stop)
-        if last - first < 2:
-            raise BenchError(f"read cycle {index} holds fewer than two time points")
+        first, last = read_window(time, index, edge, stop)
         largest.append(value_at(time, high, fire) - value_at(time, low, fire))
         lowest.append(min(low[first:last]))
         dip.append(vdd - min(high[first:last]))
@@ -241,10 +247,7 @@ def word_line_peak(table, settings, cycles):
     for index, cycle in enumerate(cycles):
         if cycle.op != "R":
             continue
-        first = bisect.bisect_left(time, cycle.edge)
-        last = bisect.bisect_right(time, cycle_end(cycles, index, settings))
-        if last - first < 2:
-            raise BenchError(f"read cycle {index} holds fewer than two time points")
+        first, last = read_window(time, index, cycle.edge, cycle_end(cycles, index, settings))
         peak = max(signal(table, f"xdut.wl{cycle.address}")[first:last])
         lowest = peak if lowest is None else min(lowest, peak)
     if lowest is None:
