@@ -13,9 +13,9 @@ GENERATED := spice/diem_array.spice spice/diem_wordlines.spice spice/diem.spice 
              $(SCHEDULES:%=bench/%.stim)
 
 .PHONY: all generated check-generated pytest signoff test clean layout layout-plot wire-cap power-split energy-floor crossings plots \
-        model-corners sim-cost standby-late
+        model-corners sim-cost standby-late kit-cells
 
-all: generated layout
+all: generated layout kit-cells
 	signoff sim $(CONFIG) macro_rw --corner tt
 
 # -------------------------------------------------------------
@@ -97,7 +97,7 @@ REST        := $(filter signoff/diem_array.toml signoff/diem16_array.toml,$(CONF
 
 .PHONY: signoff-diem16 signoff-rest
 
-signoff: generated layout
+signoff: generated layout kit-cells
 	$(MAKE) --no-print-directory --output-sync=target -k -j 2 signoff-diem16 signoff-rest
 
 signoff-diem16:
@@ -156,12 +156,27 @@ doc/%_array.png: build/layout/%_array.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
 
 # -------------------------------------------------------------
+# Kit standard cells
+# -------------------------------------------------------------
+# Every kit cell that a netlist or bench places is extracted in Magic from
+# the kit's own layout (junction areas and internal wiring, capacitance
+# only), and every configuration includes these netlists ahead of the
+# kit's plain ones.
+KIT_CELLS    := $(sort $(shell grep -ohE 'sky130_fd_sc_hd__[a-z0-9_]+' spice/*.spice bench/*.sp bench/*.spice model/*.sp))
+KIT_NETLISTS := $(KIT_CELLS:%=build/extracted/%.spice)
+
+kit-cells: $(KIT_NETLISTS)
+
+$(KIT_NETLISTS) &:
+	signoff extract signoff/diem.toml $(KIT_CELLS)
+
+# -------------------------------------------------------------
 # Design figures outside sign-off
 # -------------------------------------------------------------
 build/extracted/diem_array.spice: build/layout/diem_array.gds spice/diem_array.spice
 	signoff extract signoff/diem_array.toml diem_array
 
-power-split: generated build/extracted/diem_array.spice
+power-split: generated build/extracted/diem_array.spice kit-cells
 	tclsh scripts/power_split.tcl
 
 # Needs build/power from power-split. Its own run of the supply deck saves
@@ -178,7 +193,7 @@ CROSSING_BENCHES   := snm write_margin disturb precharge decoder write_driver sa
                       delay_chain read_path standby
 CROSSING_BENCHES16 := decoder16 precharge16 write_driver16 sa_resolve16 read_slice16 header
 
-crossings: generated layout
+crossings: generated layout kit-cells
 	status=0; \
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --samples 0 \
 	    --corner $(CROSSINGS) --out build/crossings/diem || status=1; \
@@ -190,14 +205,14 @@ crossings: generated layout
 
 # The model's parameters, access, split and current at every corner, with
 # the transistor access of the same run beside them.
-model-corners: generated layout
+model-corners: generated layout kit-cells
 	signoff sim $(CONFIG) model_access --corner tt,ss,ff,sf,fs -j 2 --out build/model-corners
 
 # Standby current averaged from 5 us to 6 us, at tt (27 C and 85 C) and ff.
-standby-late: generated layout
+standby-late: generated layout kit-cells
 	signoff sim bench/standby_late.toml standby_late --corner tt --at temp=27,85 -j 2 --out build/standby-late/tt
 	signoff sim bench/standby_late.toml standby_late --corner ff -j 1 --out build/standby-late/ff
 
 # Datasheet curves in doc, from runs in build/plots (needs matplotlib).
-plots: generated layout
+plots: generated layout kit-cells
 	python3 scripts/plots.py
