@@ -2,6 +2,7 @@
 # energy_floor.py  switched-capacitance floor of each block at tt
 # =============================================================
 import collections
+import glob
 import os
 import re
 import subprocess
@@ -12,7 +13,7 @@ import numpy
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FOLDER = os.path.join(ROOT, "build", "power")
 PDK = os.path.join(os.environ["PDK_ROOT"], "sky130A")
-CELLS = os.path.join(PDK, "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+CELLS = os.path.join(ROOT, "build", "extracted", "sky130_fd_sc_hd__*.spice")
 VDD = 1.8
 START, STOP, CYCLES = 50e-9, 210e-9, 8
 SUPPLIES = {"0", "vss", "vdd", "vdd_macro", "vdd_drv", "vgnd", "vpwr", "vnb", "vpb"}
@@ -210,7 +211,11 @@ def run_waves():
 # -------------------------------------------------------------
 def main():
     subckts = {}
-    read_subckts(CELLS, subckts)
+    cells = sorted(glob.glob(CELLS))
+    if not cells:
+        sys.exit("error: the extracted kit cells are missing (make kit-cells)")
+    for path in cells:
+        read_subckts(path, subckts)
     read_subckts(os.path.join(ROOT, "build", "extracted", "diem_array.spice"), subckts)
     for block in BLOCKS:
         read_subckts(os.path.join(ROOT, "spice", block + ".spice"), subckts)

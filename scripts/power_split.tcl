@@ -4,8 +4,9 @@
 # =============================================================
 # Copies of diem.spice and diem_control.spice are typed into build/power
 # with a zero-volt source in the supply of every instance, and the
-# supply_current and standby decks are run on them with plain ngspice and
-# the extracted array. The figures are for design work and gate nothing.
+# supply_current and standby decks are run on them with plain ngspice, the
+# extracted array and the extracted kit cells. The figures are for design
+# work and gate nothing.
 set top    [file normalize [file join [file dirname [info script]] ..]]
 set folder [file join $top build power]
 set pdk    $env(PDK_ROOT)/sky130A
@@ -13,6 +14,9 @@ file mkdir $folder
 if {![file exists $top/build/extracted/diem_array.spice]} {
     error "build/extracted/diem_array.spice is missing: make layout, then\
            signoff extract signoff/diem_array.toml diem_array"
+}
+if {![llength [glob -nocomplain $top/build/extracted/sky130_fd_sc_hd__*.spice]]} {
+    error "the extracted kit cells are missing: make kit-cells"
 }
 
 # -------------------------------------------------------------
@@ -79,7 +83,9 @@ proc deck {name corner temp vdd stimulus ic start stop} {
     set out [open [file join $folder $name.sp] w]
     puts $out "DIEM $name split by block"
     puts $out ".lib $pdk/libs.tech/combined/sky130.lib.spice $corner"
-    puts $out ".include $pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    foreach cell [lsort [glob $top/build/extracted/sky130_fd_sc_hd__*.spice]] {
+        puts $out ".include $cell"
+    }
     puts $out ".temp $temp"
     puts $out ".param vdd=$vdd"
     foreach block {diem_precharge diem_write_driver diem_sense_amp diem_decoder diem_delay_chain} {
