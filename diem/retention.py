@@ -12,12 +12,13 @@ from diem.waves import BenchError, read_table, signal
 SETTLE = ("retention16", "bench/retention16.sp", "bench/retention16.sched")
 WAKE = ("retention16_wake", "bench/retention16_wake.sp", "bench/retention16_wake.sched")
 
-# The latch nodes of the kit's storage cells, both sides of each loop
+# The latch nodes of the kit's storage cells as Magic extracts them, both
+# sides of each loop
 LATCHES = {
-    "sky130_fd_sc_hd__dfxtp_1": ("a_466_413#", "a_634_159#", "a_891_413#", "a_1059_315#"),
-    "sky130_fd_sc_hd__dlxtp_1": ("a_560_47#", "a_713_21#"),
-    "sky130_fd_sc_hd__dlclkp_2": ("a_477_413#", "a_643_307#"),
-    "sky130_fd_sc_hd__dlclkp_4": ("a_477_413#", "a_627_153#"),
+    "sky130_fd_sc_hd__dfxtp_1": ("a_466_413", "a_634_159", "a_891_413", "a_1059_315"),
+    "sky130_fd_sc_hd__dlxtp_1": ("a_560_47", "a_713_21"),
+    "sky130_fd_sc_hd__dlclkp_2": ("a_477_413", "a_643_307"),
+    "sky130_fd_sc_hd__dlclkp_4": ("a_477_413", "a_627_153"),
 }
 
 # A storage node closer than this share of its supply to mid-supply is

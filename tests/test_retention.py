@@ -43,8 +43,8 @@ def test_cell_guesses_set_the_cells_alone():
 def test_storage_nodes_of_cells_latches_and_sr_stages():
     nodes = retention.storage_nodes(os.path.join(CASES, "header_netlist.spice"), 2, 2)
     assert ("xdut.xarray.xr1c1_qb", "vdda") in nodes
-    assert ("xdut.xcontrol.xff_a0.a_891_413#", "vdd") in nodes
-    assert ("xdut.xcontrol.xq0.a_713_21#", "vdd") in nodes
+    assert ("xdut.xcontrol.xff_a0.a_891_413", "vdd") in nodes
+    assert ("xdut.xcontrol.xq0.a_713_21", "vdd") in nodes
     assert ("xdut.xsense1.doutb", "vdd") in nodes
     assert not any(".xinv." in node for node, _ in nodes)
     assert len(nodes) == 8 + 4 + 2 + 4
