@@ -160,15 +160,22 @@ doc/%_array.png: build/layout/%_array.gds scripts/plot_layout.py
 # -------------------------------------------------------------
 # Every kit cell that a netlist or bench places is extracted in Magic from
 # the kit's own layout (junction areas and internal wiring, capacitance
-# only), and every configuration includes these netlists ahead of the
-# kit's plain ones.
-KIT_CELLS    := $(sort $(shell grep -ohE 'sky130_fd_sc_hd__[a-z0-9_]+' spice/*.spice bench/*.sp bench/*.spice model/*.sp))
-KIT_NETLISTS := $(KIT_CELLS:%=build/extracted/%.spice)
+# only). Each instance ties the cell's bodies to its rails, so the
+# capacitors to a body pin join those to its rail, which takes about
+# half of the capacitors out of every run. Every configuration includes
+# the netlists of build/kit ahead of the kit's plain ones.
+KIT_CELLS     := $(sort $(shell grep -ohE 'sky130_fd_sc_hd__[a-z0-9_]+' spice/*.spice bench/*.sp bench/*.spice model/*.sp))
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+KIT_NETLISTS  := $(KIT_CELLS:%=build/kit/%.spice)
 
 kit-cells: $(KIT_NETLISTS)
 
-$(KIT_NETLISTS) &:
+$(KIT_EXTRACTED) &:
 	signoff extract signoff/diem.toml $(KIT_CELLS)
+
+build/kit/%.spice: build/extracted/%.spice diem/kit_cells.py
+	@mkdir -p build/kit
+	python3 -m diem.kit_cells $< $@
 
 # -------------------------------------------------------------
 # Design figures outside sign-off

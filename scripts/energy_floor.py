@@ -13,7 +13,7 @@ import numpy
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FOLDER = os.path.join(ROOT, "build", "power")
 PDK = os.path.join(os.environ["PDK_ROOT"], "sky130A")
-CELLS = os.path.join(ROOT, "build", "extracted", "sky130_fd_sc_hd__*.spice")
+CELLS = os.path.join(ROOT, "build", "kit", "sky130_fd_sc_hd__*.spice")
 VDD = 1.8
 START, STOP, CYCLES = 50e-9, 210e-9, 8
 SUPPLIES = {"0", "vss", "vdd", "vdd_macro", "vdd_drv", "vgnd", "vpwr", "vnb", "vpb"}

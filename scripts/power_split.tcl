@@ -15,7 +15,7 @@ if {![file exists $top/build/extracted/diem_array.spice]} {
     error "build/extracted/diem_array.spice is missing: make layout, then\
            signoff extract signoff/diem_array.toml diem_array"
 }
-if {![llength [glob -nocomplain $top/build/extracted/sky130_fd_sc_hd__*.spice]]} {
+if {![llength [glob -nocomplain $top/build/kit/sky130_fd_sc_hd__*.spice]]} {
     error "the extracted kit cells are missing: make kit-cells"
 }
 
@@ -83,7 +83,7 @@ proc deck {name corner temp vdd stimulus ic start stop} {
     set out [open [file join $folder $name.sp] w]
     puts $out "DIEM $name split by block"
     puts $out ".lib $pdk/libs.tech/combined/sky130.lib.spice $corner"
-    foreach cell [lsort [glob $top/build/extracted/sky130_fd_sc_hd__*.spice]] {
+    foreach cell [lsort [glob $top/build/kit/sky130_fd_sc_hd__*.spice]] {
         puts $out ".include $cell"
     }
     puts $out ".temp $temp"
