@@ -27,6 +27,8 @@ xdut clk cs pd ret we addr0 addr1 addr2 addr3
 set num_threads=1
 save clk dout0 xdut.clk_g xdut.sae xdut.sa0 xdut.bl0 xdut.blb0
 + xdut.wl0 xdut.wl1 xdut.wl2 xdut.wl3 xdut.wl4 xdut.wl5 xdut.wl6 xdut.wl7 xdut.wl8 xdut.wl9 xdut.wl10 xdut.wl11 xdut.wl12 xdut.wl13 xdut.wl14 xdut.wl15
++ xdut.xarray.xr0c0_q xdut.xarray.xr1c0_q xdut.xarray.xr2c0_q xdut.xarray.xr3c0_q xdut.xarray.xr4c0_q xdut.xarray.xr5c0_q xdut.xarray.xr6c0_q xdut.xarray.xr7c0_q
++ xdut.xarray.xr8c0_q xdut.xarray.xr9c0_q xdut.xarray.xr10c0_q xdut.xarray.xr11c0_q xdut.xarray.xr12c0_q xdut.xarray.xr13c0_q xdut.xarray.xr14c0_q xdut.xarray.xr15c0_q
 run
 linearize
 set wr_singlescale

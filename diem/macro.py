@@ -417,9 +417,16 @@ def read_path(table, settings, cycles, vdd):
     return result
 
 
+def read_path_and_cells(table, settings, cycles, vdd):
+    """read_path with the cells checked after the reads."""
+    result = read_path(table, settings, cycles, vdd)
+    result["flipped_cells"] = flipped_cells(table, settings, cycles, vdd / 2)
+    return result
+
+
 def read_slice16(table, settings, cycles, vdd):
     """read_path on the slice, which holds the cells of column 0 alone."""
-    return read_path(table, dict(settings, bits=1), cycles, vdd)
+    return read_path_and_cells(table, dict(settings, bits=1), cycles, vdd)
 
 
 def modes16(table, settings, cycles, vdd):
@@ -428,7 +435,7 @@ def modes16(table, settings, cycles, vdd):
     return result
 
 
-BENCHES = {"macro_rw": macro_rw, "modes": modes, "read_path": read_path, "model_read": read_path,
+BENCHES = {"macro_rw": macro_rw, "modes": modes, "read_path": read_path_and_cells, "model_read": read_path,
            "macro16_rw": macro16_rw, "read_slice16": read_slice16, "modes16": modes16}
 
 

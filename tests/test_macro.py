@@ -418,6 +418,36 @@ def test_flipped_cell_is_found():
     assert macro.flipped_cells((time, columns), bench.settings, bench.cycles, VDD / 2) == 1
 
 
+def test_read_path_checks_the_cells():
+    bench = Macro()
+    assert macro.BENCHES["read_path"](bench.table(), bench.settings, bench.cycles, VDD)["flipped_cells"] == 0
+    time, columns = bench.table()
+    columns["xdut.xarray.xr0c2_q"] = [VDD - value for value in columns["xdut.xarray.xr0c2_q"]]
+    result = macro.BENCHES["read_path"]((time, columns), bench.settings, bench.cycles, VDD)
+    assert result["flipped_cells"] == 1
+    assert result["read_errors"] == 0
+
+
+@pytest.mark.parametrize("row", [0, 1])
+def test_slice_counts_column_0_of_either_row(row):
+    bench = Macro()
+    time, columns = bench.table()
+    for name in (f"xdut.xarray.xr{row}c0_q", f"xdut.xarray.xr{row}c5_q"):
+        columns[name] = [VDD - value for value in columns[name]]
+    # the slice holds column 0 alone, so column 5 is not looked at
+    assert macro.read_slice16((time, columns), bench.settings, bench.cycles, VDD)["flipped_cells"] == 1
+
+
+def test_read_path_without_the_cells_fails():
+    bench = Macro()
+    time, columns = bench.table()
+    del columns["xdut.xarray.xr1c3_q"]
+    with pytest.raises(BenchError):
+        macro.BENCHES["read_path"]((time, columns), bench.settings, bench.cycles, VDD)
+    # the model's short read saves no cell and still gives its figures
+    assert "flipped_cells" not in macro.BENCHES["model_read"]((time, columns), bench.settings, bench.cycles, VDD)
+
+
 def test_missing_waveform_fails():
     bench = Macro()
     time, columns = bench.table()
