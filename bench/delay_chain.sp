@@ -16,7 +16,7 @@ vsense  clk_g in 0
 * Chain and its control loads
 * ------------------------------------------------------------
 * The decoder is left out, so the sense section starts from tap_wl.
-xchain  in tap_wl tap_wl tap_sae tap_cut done vdd 0 diem_delay_chain
+xchain  in tap_wl tap_wl tap_sae tap_cut done replica_b vdd 0 diem_delay_chain
 xwlgate  tap_wl  clk_g 0 0 vdd vdd en_wl   sky130_fd_sc_hd__and2_1
 xsaegate tap_sae clk_g 0 0 vdd vdd sae_raw sky130_fd_sc_hd__and2_1
 xdoneinv done       0 0 vdd vdd done_n  sky130_fd_sc_hd__inv_1

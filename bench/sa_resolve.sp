@@ -16,7 +16,7 @@ cclk    clk_g 0 10f
 * Delay chain and sense enable
 * ------------------------------------------------------------
 * The decoder is left out, so the sense section starts from tap_wl.
-xchain   clk_g tap_wl tap_wl tap_sae tap_cut done vdd 0 diem_delay_chain
+xchain   clk_g tap_wl tap_wl tap_sae tap_cut done replica_b vdd 0 diem_delay_chain
 xwlgate  tap_wl  clk_g 0 0 vdd vdd en_wl   sky130_fd_sc_hd__and2_1
 xdoneinv done          0 0 vdd vdd done_n  sky130_fd_sc_hd__inv_1
 xcutgate vdd tap_cut   0 0 vdd vdd cut_n   sky130_fd_sc_hd__nand2_1

@@ -30,11 +30,11 @@ xb_din  low_in  vss vss vdd vdd din    sky130_fd_sc_hd__buf_2
 * -------------------------------------------------------------
 xcontrol clk cs pd we addr0 addr1 addr2
 + din din din din din din din din
-+ tap_wl tap_sae tap_cut done sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
++ tap_wl tap_sae tap_cut done wl_replica_b sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
 + clk_g pre_n en_wl wen sae addr_q0 addr_q1 addr_q2
 + din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vss diem_control
-xchain clk_g wl_replica tap_wl tap_sae tap_cut done vdd vss diem_delay_chain
+xchain clk_g wl_replica tap_wl tap_sae tap_cut done wl_replica_b vdd vss diem_delay_chain
 
 * wire estimates as in the top level
 cw_pre_n   pre_n   vss 10.47f
@@ -48,6 +48,7 @@ cw_tap_wl  tap_wl  vss 4.76f
 cw_tap_sae tap_sae vss 4.76f
 cw_tap_cut tap_cut vss 4.76f
 cw_done    done    vss 4.76f
+cw_replica_b wl_replica_b vss 4.76f
 cw_clk     clk_g   vss 10f
 
 * -------------------------------------------------------------

@@ -100,11 +100,11 @@ puts $out ""
 puts $out "* control and timing"
 puts $out "xcontrol clk cs $mode we [seq addr $address_bits]"
 puts $out "+ [seq din $columns]"
-puts $out "+ tap_wl tap_sae tap_cut done [seq sa $columns]"
+puts $out "+ tap_wl tap_sae tap_cut done wl_replica_b [seq sa $columns]"
 puts $out "+ clk_g pre_n en_wl wen sae [seq addr_q $address_bits]"
 puts $out "+ [seq din_q $columns]"
 puts $out "+ [seq dout $columns][expr {$header ? " sleep" : ""}] vdd vss [block control]"
-puts $out "xchain clk_g wl_replica tap_wl tap_sae tap_cut done vdd vss [block delay_chain]"
+puts $out "xchain clk_g wl_replica tap_wl tap_sae tap_cut done wl_replica_b vdd vss [block delay_chain]"
 
 if {$header} {
     puts $out ""
@@ -162,7 +162,7 @@ puts $out [wire cw_en_wl en_wl [dict get $wire_length en_wl]]
 for {set b 0} {$b < $address_bits} {incr b} {
     puts $out [wire cw_addr_q$b addr_q$b [dict get $wire_length addr_q]]
 }
-foreach net {tap_wl tap_sae tap_cut done} {
+foreach net {tap_wl tap_sae tap_cut done wl_replica_b} {
     puts $out [wire cw_$net $net [dict get $wire_length tap]]
 }
 for {set c 0} {$c < $columns} {incr c} {

@@ -3,7 +3,7 @@
 * =============================================================
 .subckt diem16_control clk cs pd ret we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ tap_wl tap_sae tap_cut done
++ tap_wl tap_sae tap_cut done wl_replica_b
 + sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15
 + clk_g pre_n en_wl wen sae addr_q0 addr_q1 addr_q2 addr_q3
 + din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15
@@ -60,19 +60,15 @@ xrd     we_q        vss vss vdd vdd rd_q     sky130_fd_sc_hd__inv_2
 * no word line, write driver or amplifier on.
 xact      done clk_g vss vss vdd vdd act         sky130_fd_sc_hd__and2b_2
 
-* act_late holds the precharge off after act falls until the word line is
-* down. A write's word line on 32 gates falls 0.1 ns later than one
-* dlygate4sd1 at ff, so two are in series: 0.21 ns at ff, 85 C and
-* 0.50 ns at ss, -40 C, inside the 1 ns low time.
-xact_mid  act        vss vss vdd vdd act_mid     sky130_fd_sc_hd__dlygate4sd1_1
-xact_late act_mid    vss vss vdd vdd act_late    sky130_fd_sc_hd__dlygate4sd1_1
-
 * -------------------------------------------------------------
 * Precharge
 * -------------------------------------------------------------
-* buf_8 for the 48 precharge gates of sixteen columns
-xpre_or   act act_late pd vss vss vdd vdd pre_raw  sky130_fd_sc_hd__or3_1
-xpre_buf  pre_raw           vss vss vdd vdd pre_n  sky130_fd_sc_hd__buf_8
+* Off from the rising act until the word line is down, and in power-down,
+* as in DIEM's control. buf_8 for the 48 precharge gates of sixteen
+* columns.
+xpre_close act wl_keep pd             vss vss vdd vdd wl_closed sky130_fd_sc_hd__a21oi_1
+xpre_nand  wl_replica_b wl_closed     vss vss vdd vdd pre_raw   sky130_fd_sc_hd__nand2_1
+xpre_buf   pre_raw                    vss vss vdd vdd pre_n     sky130_fd_sc_hd__buf_8
 
 * -------------------------------------------------------------
 * Word-line enable and write enable
@@ -125,10 +121,10 @@ xq15 sa15 q_open vss vss vdd vdd dout15  sky130_fd_sc_hd__dlxtp_1
 * -------------------------------------------------------------
 * Retention
 * -------------------------------------------------------------
-* sleep opens the array's header. It waits for act and act_late to fall,
-* so pd and ret rising inside an access leave the word line, the write
-* and the precharge's turn-off on the full supply. Either pd or ret
-* falling closes the header at once.
-xidle     act act_late     vss vss vdd vdd idle     sky130_fd_sc_hd__nor2_1
+* sleep opens the array's header. It waits for act to fall and for the
+* replica line to fall after the word line, so pd and ret rising inside
+* an access leave the word line and the write on the full supply. Either
+* pd or ret falling closes the header at once.
+xidle     act wl_replica_b vss vss vdd vdd idle     sky130_fd_sc_hd__and2b_1
 xsleep    pd ret idle      vss vss vdd vdd sleep    sky130_fd_sc_hd__and3_2
 .ends diem16_control

@@ -3,7 +3,7 @@
 * =============================================================
 .subckt diem_control clk cs pd we addr0 addr1 addr2
 + din0 din1 din2 din3 din4 din5 din6 din7
-+ tap_wl tap_sae tap_cut done sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
++ tap_wl tap_sae tap_cut done wl_replica_b sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
 + clk_g pre_n en_wl wen sae addr_q0 addr_q1 addr_q2
 + din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vss
@@ -49,13 +49,17 @@ xrd     we_q        vss vss vdd vdd rd_q     sky130_fd_sc_hd__inv_1
 * act = clk_g & !done ends by itself, so a clock parked high leaves
 * no word line, write driver or amplifier on.
 xact      done clk_g vss vss vdd vdd act         sky130_fd_sc_hd__and2b_2
-xact_late act        vss vss vdd vdd act_late    sky130_fd_sc_hd__dlygate4sd1_1
 
 * -------------------------------------------------------------
 * Precharge
 * -------------------------------------------------------------
-xpre_or   act act_late pd vss vss vdd vdd pre_raw  sky130_fd_sc_hd__or3_1
-xpre_buf  pre_raw           vss vss vdd vdd pre_n  sky130_fd_sc_hd__buf_4
+* Off from the rising act until the word line is down, and in power-down.
+* wl_closed rises as en_wl falls, at tap_cut in a read and with act in a
+* write. The decoder's replica line falls after every word line, so its
+* complement turns the precharge on once the line is down.
+xpre_close act wl_keep pd             vss vss vdd vdd wl_closed sky130_fd_sc_hd__a21oi_1
+xpre_nand  wl_replica_b wl_closed     vss vss vdd vdd pre_raw   sky130_fd_sc_hd__nand2_1
+xpre_buf   pre_raw                    vss vss vdd vdd pre_n     sky130_fd_sc_hd__buf_4
 
 * -------------------------------------------------------------
 * Word-line enable and write enable

@@ -1,7 +1,7 @@
 * =============================================================
 * diem_delay_chain.spice  Self-timing chain with cell-tracking stages
 * =============================================================
-.subckt diem_delay_chain in wl_replica tap_wl tap_sae tap_cut done vdd vss
+.subckt diem_delay_chain in wl_replica tap_wl tap_sae tap_cut done wl_replica_b vdd vss
 
 * ------------------------------------------------------------
 * Input buffer
@@ -81,6 +81,17 @@ xinvn4      tap_sae  track4   vss      vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.1
 xinvp4      tap_sae  track4   vdd      vdd  sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.97 as=0.97 pd=7.3  ps=7.3
 
 * ------------------------------------------------------------
+* Precharge release
+* ------------------------------------------------------------
+
+* The replica line falls after every word line, so its complement lets the
+* control turn the precharge on once the word line is down.
+* minimum n device to keep the replica line light, p twice as wide so the
+* output rises early in the line's fall and drives the line to the control
+xreplica_n  wl_replica_b wl_replica vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xreplica_p  wl_replica_b wl_replica vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ------------------------------------------------------------
 * Done section, P-weighted
 * ------------------------------------------------------------
 
@@ -156,4 +167,5 @@ cw_stage6    stage6    vss  0.38f $ 3 um li1, to the next stage
 cw_track7    track7    vss  0.25f $ 2 um li1, stack, reset and inverter
 cw_stack7    stack7    vss  0.13f $ 1 um li1, inside the stack
 cw_done      done      vss  1.18f $ 8 um metal1, to the chain's edge and the next stage
+cw_replica_b wl_replica_b vss 0.38f $ 3 um li1, to the chain's edge
 .ends diem_delay_chain
