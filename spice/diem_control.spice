@@ -55,8 +55,9 @@ xact      done clk_g vss vss vdd vdd act         sky130_fd_sc_hd__and2b_2
 * -------------------------------------------------------------
 * Off from the rising act until the word line is down, and in power-down.
 * wl_closed rises as en_wl falls, at tap_cut in a read and with act in a
-* write. The decoder's replica line falls after every word line, so its
-* complement turns the precharge on once the line is down.
+* write. The decoder's replica line falls after every word line, as little
+* as 10 ps after it at ff, and the chain's inverter on that line, this
+* nand2 and the buffer take 0.2 ns more before the precharge conducts.
 xpre_close act wl_keep pd             vss vss vdd vdd wl_closed sky130_fd_sc_hd__a21oi_1
 xpre_nand  wl_replica_b wl_closed     vss vss vdd vdd pre_raw   sky130_fd_sc_hd__nand2_1
 xpre_buf   pre_raw                    vss vss vdd vdd pre_n     sky130_fd_sc_hd__buf_4
