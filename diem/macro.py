@@ -54,7 +54,12 @@ def read_errors(table, settings, cycles, half):
             continue
         if words[index] is None:
             raise BenchError(f"cycle {index} reads a word never written")
-        when = cycle_end(cycles, index, settings) - SAMPLE_BEFORE_EDGE
+        if "sample_ns" in settings:
+            when = cycle.edge + settings["sample_ns"] * 1e-9
+        else:
+            when = cycle_end(cycles, index, settings) - SAMPLE_BEFORE_EDGE
+        if when > time[-1]:
+            raise BenchError(f"cycle {index}: dout is read at {when * 1e9:.2f} ns, after the run")
         wrong = [i for i in range(settings["bits"]) if (value_at(time, dout[i], when) > half) != bit(words[index], i)]
         if wrong:
             print(f"cycle {index}: read of word {cycle.address} wrong in bits {wrong}", file=sys.stderr)

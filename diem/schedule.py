@@ -38,8 +38,9 @@ def read_schedule(path):
     Settings beyond the required ones: words and bits (the macro's
     organisation, 8 and 8 unless given), retention (1 where the macro has
     the ret input), start_retained (1 to start with pd and ret high),
-    act_limit_ns (read by diem.macro) and max_step_ps
-    (ngspice's largest time step). Lines 'S addr data' ahead of the first
+    act_limit_ns and sample_ns (read by diem.macro: dout is read this long
+    after each read's edge, in place of just before the next edge) and
+    max_step_ps (ngspice's largest time step). Lines 'S addr data' ahead of the first
     cycle name the words that the bench's initial conditions store; they
     take no time and go in settings["stored"].
     """

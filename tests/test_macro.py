@@ -411,6 +411,24 @@ def test_wrong_data_counts_bits():
     assert errors == 2
 
 
+def test_late_dout_is_read_at_the_sample_time():
+    bench = Macro()
+    bench.dout_delay[2] = 11.8 * NS
+    table = bench.table()
+    assert macro.read_errors(table, bench.settings, bench.cycles, VDD / 2) == 4
+    settings = dict(bench.settings, sample_ns=11.85)
+    assert macro.read_errors(table, settings, bench.cycles, VDD / 2) == 0
+    settings = dict(bench.settings, sample_ns=11.75)
+    assert macro.read_errors(table, settings, bench.cycles, VDD / 2) == 4
+
+
+def test_sample_after_the_run_fails():
+    bench = Macro()
+    settings = dict(bench.settings, sample_ns=12.0)
+    with pytest.raises(BenchError):
+        macro.read_errors(bench.table(), settings, bench.cycles, VDD / 2)
+
+
 def test_flipped_cell_is_found():
     bench = Macro()
     time, columns = bench.table()
