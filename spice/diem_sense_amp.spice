@@ -43,15 +43,40 @@ xrxr   xr   sae  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * SR hold stage
 * ------------------------------------------------------------
 
-* Buffers isolate the latch from the SR stage. Without them the NAND that
+* Inverters isolate the latch from the SR stage. Without them the gate that
 * switches kicks its input through the gate capacitance and biases the
-* amplifier toward the last result by up to 80 mV.
-xbufs  outl vss vss vdd vdd setn   sky130_fd_sc_hd__buf_1
-xbufr  outr vss vss vdd vdd resetn sky130_fd_sc_hd__buf_1
+* amplifier toward the last result by up to 80 mV. Both sides are the same,
+* and both rest low after every reset whatever dout holds.
 
-xsrs   setn   doutb vss vss vdd vdd dout  sky130_fd_sc_hd__nand2_1
-xsrr   resetn dout  vss vss vdd vdd doutb sky130_fd_sc_hd__nand2_1
+* isolation inverters
+* 1/0.18 pull-up, since set and reset rise on it. It is off in power-down,
+* so it is 0.18 long (design note 2.8).
+xsetinvn     set    outl   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsetinvp     set    outl   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xresetinvn   reset  outr   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xresetinvp   reset  outr   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* set inversion
+* 0.84/0.15 pull-down, since only the fall of setn is timed
+xsetninvn    setn   set    vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsetninvp    setn   set    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output drivers
+* Each side drives dout on its own, so a 0 passes two gates after the
+* latch and a 1 three, against four and three through a NAND pair.
+* 2/0.18 pull-up, since a 1 is the later edge at ff and fs
+xpullup      dout   setn   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpulldown    dout   reset  vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* keeper
+* The driver that switches also cuts the keeper's opposing half, so the
+* drivers never fight it and the keeper can be of minimum size.
+xkeepinvn    doutb  dout   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeepinvp    doutb  dout   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeepn       dout   doutb  keepn  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeepgaten   keepn  setn   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeepp       dout   doutb  keepp  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeepgatep   keepp  reset  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------
 * Wire estimates
@@ -61,10 +86,14 @@ xsrr   resetn dout  vss vss vdd vdd doutb sky130_fd_sc_hd__nand2_1
 * when the amplifier is drawn, because LVS refuses ideal elements.
 cw_xl        xl        vss  0.25f $ 2 um li1, input drain to latch
 cw_xr        xr        vss  0.25f $ 2 um li1, input drain to latch
-cw_outl      outl      vss  0.50f $ 4 um li1, latch, resets and buffer
-cw_outr      outr      vss  0.50f $ 4 um li1, latch, resets and buffer
+cw_outl      outl      vss  0.50f $ 4 um li1, latch, resets and inverter
+cw_outr      outr      vss  0.50f $ 4 um li1, latch, resets and inverter
 cw_tail      tail      vss  0.38f $ 3 um li1, tail to input sources
-cw_setn      setn      vss  0.25f $ 2 um li1, buffer to NAND
-cw_resetn    resetn    vss  0.25f $ 2 um li1, buffer to NAND
-cw_doutb     doutb     vss  0.25f $ 2 um li1, NAND to NAND
+cw_set       set       vss  0.25f $ 2 um li1, inverter to inverter
+cw_setn      setn      vss  0.38f $ 3 um li1, inverter to pull-up and keeper
+cw_reset     reset     vss  0.38f $ 3 um li1, inverter to pull-down and keeper
+cw_dout      dout      vss  0.25f $ 2 um li1, drivers and keeper
+cw_doutb     doutb     vss  0.13f $ 1 um li1, inside the keeper
+cw_keepn     keepn     vss  0.13f $ 1 um li1, inside the stack
+cw_keepp     keepp     vss  0.13f $ 1 um li1, inside the stack
 .ends diem_sense_amp
