@@ -48,35 +48,38 @@ xrxr   xr   sae  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * amplifier toward the last result by up to 80 mV. Both sides are the same,
 * and both rest low after every reset whatever dout holds.
 
+* Every pull-up that is off in power-down is the kit cells' high-threshold
+* pfet, which leaks 0.09 nA per um at ff, 85 C against 1.4 nA for
+* pfet_01v8 at 0.18, and keeps more drive than pfet_01v8 at 0.2.
+
 * isolation inverters
-* 1/0.18 pull-up, since set and reset rise on it. It is off in power-down,
-* so it is 0.18 long (design note 2.8).
-xsetinvn     set    outl   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsetinvp     set    outl   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xresetinvn   reset  outr   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xresetinvp   reset  outr   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/0.15 pull-up, since set and reset rise on it
+xsetinvn     set    outl   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsetinvp     set    outl   vdd    vdd  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xresetinvn   reset  outr   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xresetinvp   reset  outr   vdd    vdd  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * set inversion
 * 0.84/0.15 pull-down, since only the fall of setn is timed
-xsetninvn    setn   set    vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsetninvp    setn   set    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsetninvn    setn   set    vss    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsetninvp    setn   set    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output drivers
 * Each side drives dout on its own, so a 0 passes two gates after the
 * latch and a 1 three, against four and three through a NAND pair.
-* 2/0.18 pull-up, since a 1 is the later edge at ff and fs
-xpullup      dout   setn   vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpulldown    dout   reset  vss    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 3/0.15 pull-up, since a 1 is the later edge at ff and fs
+xpullup      dout   setn   vdd    vdd  sky130_fd_pr__pfet_01v8_hvt w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpulldown    dout   reset  vss    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * keeper
 * The driver that switches also cuts the keeper's opposing half, so the
 * drivers never fight it and the keeper can be of minimum size.
-xkeepinvn    doutb  dout   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkeepinvp    doutb  dout   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkeepn       dout   doutb  keepn  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkeepgaten   keepn  setn   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkeepp       dout   doutb  keepp  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkeepgatep   keepp  reset  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeepinvn    doutb  dout   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeepinvp    doutb  dout   vdd    vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeepn       dout   doutb  keepn  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeepgaten   keepn  setn   vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeepp       dout   doutb  keepp  vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkeepgatep   keepp  reset  vdd    vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------
 * Wire estimates
