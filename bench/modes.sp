@@ -11,23 +11,23 @@ DIEM modes: power-down, wake-up, input timing and short low time
 * The latches start at 0f and each SR stage at the opposite value, which it
 * keeps through the writes until the first read (of 3c). Bits 2, 3, 6 and 7
 * must then hold and bits 0, 1, 4 and 5 move once, so a latch that passes
-* on the SR stage's start state shows as a glitch. a_560_47# and a_713_21#
+* on the SR stage's start state shows as a glitch. a_560_47 and a_713_21
 * are dlxtp_1's storage node and its complement.
-.ic v(dout0)={vdd} v(xdut.xcontrol.xq0.a_560_47#)={vdd} v(xdut.xcontrol.xq0.a_713_21#)=0
+.ic v(dout0)={vdd} v(xdut.xcontrol.xq0.a_560_47)={vdd} v(xdut.xcontrol.xq0.a_713_21)=0
 + v(xdut.sa0)=0 v(xdut.xsense0.doutb)={vdd}
-.ic v(dout1)={vdd} v(xdut.xcontrol.xq1.a_560_47#)={vdd} v(xdut.xcontrol.xq1.a_713_21#)=0
+.ic v(dout1)={vdd} v(xdut.xcontrol.xq1.a_560_47)={vdd} v(xdut.xcontrol.xq1.a_713_21)=0
 + v(xdut.sa1)=0 v(xdut.xsense1.doutb)={vdd}
-.ic v(dout2)={vdd} v(xdut.xcontrol.xq2.a_560_47#)={vdd} v(xdut.xcontrol.xq2.a_713_21#)=0
+.ic v(dout2)={vdd} v(xdut.xcontrol.xq2.a_560_47)={vdd} v(xdut.xcontrol.xq2.a_713_21)=0
 + v(xdut.sa2)=0 v(xdut.xsense2.doutb)={vdd}
-.ic v(dout3)={vdd} v(xdut.xcontrol.xq3.a_560_47#)={vdd} v(xdut.xcontrol.xq3.a_713_21#)=0
+.ic v(dout3)={vdd} v(xdut.xcontrol.xq3.a_560_47)={vdd} v(xdut.xcontrol.xq3.a_713_21)=0
 + v(xdut.sa3)=0 v(xdut.xsense3.doutb)={vdd}
-.ic v(dout4)=0 v(xdut.xcontrol.xq4.a_560_47#)=0 v(xdut.xcontrol.xq4.a_713_21#)={vdd}
+.ic v(dout4)=0 v(xdut.xcontrol.xq4.a_560_47)=0 v(xdut.xcontrol.xq4.a_713_21)={vdd}
 + v(xdut.sa4)={vdd} v(xdut.xsense4.doutb)=0
-.ic v(dout5)=0 v(xdut.xcontrol.xq5.a_560_47#)=0 v(xdut.xcontrol.xq5.a_713_21#)={vdd}
+.ic v(dout5)=0 v(xdut.xcontrol.xq5.a_560_47)=0 v(xdut.xcontrol.xq5.a_713_21)={vdd}
 + v(xdut.sa5)={vdd} v(xdut.xsense5.doutb)=0
-.ic v(dout6)=0 v(xdut.xcontrol.xq6.a_560_47#)=0 v(xdut.xcontrol.xq6.a_713_21#)={vdd}
+.ic v(dout6)=0 v(xdut.xcontrol.xq6.a_560_47)=0 v(xdut.xcontrol.xq6.a_713_21)={vdd}
 + v(xdut.sa6)={vdd} v(xdut.xsense6.doutb)=0
-.ic v(dout7)=0 v(xdut.xcontrol.xq7.a_560_47#)=0 v(xdut.xcontrol.xq7.a_713_21#)={vdd}
+.ic v(dout7)=0 v(xdut.xcontrol.xq7.a_560_47)=0 v(xdut.xcontrol.xq7.a_713_21)={vdd}
 + v(xdut.sa7)={vdd} v(xdut.xsense7.doutb)=0
 
 * A largest step of 1 ns (max_step_ps in modes.sched) at the default
