@@ -82,7 +82,7 @@ def group(name):
     parts = name.split(".")
     if parts[0] != "xdut":
         return "bench"
-    if parts[1] == "xcontrol" and len(parts) > 3:
+    if parts[1] == "xcontrol" and len(parts) > 2:
         return "xcontrol." + re.sub(r"[0-9]+$", "", parts[2])
     return re.sub(r"[0-9]+$", "", parts[1]) if len(parts) > 2 else "top"
 

@@ -1,6 +1,121 @@
 * =============================================================
 * diem_control.spice  clock gate, input registers and access timing
 * =============================================================
+
+* -------------------------------------------------------------
+* Flip-flop
+* -------------------------------------------------------------
+* C2MOS master and slave, each a clocked inverter with a clocked keeper.
+* A clocked stage can only pull one way while both clock lines sit at
+* the same level, so the skew between clk and clk_b cannot race the
+* master's value through the slave. held is the master's latched input.
+.subckt diem_control_flop clk clk_b d held q_b q vdd vss
+
+* master, open while clk is low
+xmpd       mp        d         vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.145 as=0.29  pd=1.29 ps=2.58 $ two hvt in series must lift m well inside the 0.5 ns setup at ss and sf
+xmpc       m         clk       mp        vdd  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ as pd, narrower on the clock
+xmnc       m         clk_b     mn        vss  sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.186 as=0.093 pd=1.86 ps=0.93 $ as nd, narrower on the clock
+xmnd       mn        d         vss       vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ pulls m down inside the setup at ss
+xhn        held      m         vss       vss  sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ closes the keeper loop before the edge
+xhp        held      m         vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ held also drives the write gate
+xmkpd      mkp       held      vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xmkpc      m         clk_b     mkp       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+xmknc      m         clk       mkn       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+xmknd      mkn       held      vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
+
+* slave, open while clk is high
+xspd       sp        m         vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xspc       s         clk_b     sp        vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+xsnc       s         clk       sn        vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+xsnd       sn        m         vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xqbn       q_b       s         vss       vss  sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ q_b of the we flop drives rd_q's four gates
+xqbp       q_b       s         vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as n, hvt
+xskpd      skp       q_b       vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xskpc      s         clk       skp       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+xsknc      s         clk_b     skn       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+xsknd      skn       q_b       vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
+
+* output
+xqn        q         q_b       vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ we_q drives one gate
+xqp        q         q_b       vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ as n, hvt
+
+* wire estimates
+cw_mp          mp           vss   0.13f $ 1 um li1, inside the stack
+cw_mn          mn           vss   0.13f $ 1 um li1, inside the stack
+cw_mkp         mkp          vss   0.13f $ 1 um li1, inside the stack
+cw_mkn         mkn          vss   0.13f $ 1 um li1, inside the stack
+cw_sp          sp           vss   0.13f $ 1 um li1, inside the stack
+cw_sn          sn           vss   0.13f $ 1 um li1, inside the stack
+cw_skp         skp          vss   0.13f $ 1 um li1, inside the stack
+cw_skn         skn          vss   0.13f $ 1 um li1, inside the stack
+cw_m           m            vss   0.25f $ 2 um li1, master to keeper and slave
+cw_held        held         vss   0.25f $ 2 um li1, inverter to keeper
+cw_s           s            vss   0.25f $ 2 um li1, slave to keeper
+cw_q_b         q_b          vss   0.25f $ 2 um li1, inverter to keeper and output
+.ends diem_control_flop
+
+* -------------------------------------------------------------
+* Latch
+* -------------------------------------------------------------
+* Open while gate is low.
+.subckt diem_control_latch gate gate_b d q vdd vss
+xipd       ip        d         vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xipc       x         gate      ip        vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+xinc       x         gate_b    in        vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+xind       in        d         vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xqn        q         x         vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ din_q carries up to 9 fF
+xqp        q         x         vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as n, hvt
+xkpd       kp        q         vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xkpc       x         gate_b    kp        vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+xknc       x         gate      kn        vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+xknd       kn        q         vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
+
+* wire estimates
+cw_ip          ip           vss   0.13f $ 1 um li1, inside the stack
+cw_in          in           vss   0.13f $ 1 um li1, inside the stack
+cw_kp          kp           vss   0.13f $ 1 um li1, inside the stack
+cw_kn          kn           vss   0.13f $ 1 um li1, inside the stack
+cw_x           x            vss   0.25f $ 2 um li1, input stage to keeper and inverter
+.ends diem_control_latch
+
+* -------------------------------------------------------------
+* Address latch
+* -------------------------------------------------------------
+* Open while clk is low. While the clock gate is disabled (deselected or
+* powered down) the input NAND is held high, so addr_q rests low and the
+* decoder sees no address toggle. enable is still during accesses, so its
+* devices switch nothing.
+.subckt diem_control_address clk clk_b enable d q vdd vss
+
+* input, d_b = !(d & enable)
+xipd       d_b       d         vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ hvt, lifts d_b inside the setup at ss
+xipe       d_b       enable    vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, its gate is still
+xind       d_b       d         dx        vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.183 pd=3.1  ps=1.55 $ two in series
+xine       dx        enable    vss       vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1  $ as nd, its gate is still
+
+* pass gate, open while clk is low
+xpn        m         clk_b     d_b       vss  sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ as the flop's clocked devices
+xpp        m         clk       d_b       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as the flop's clocked devices
+xqn        q         m         vss       vss  sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ addr_q carries 9 fF, sharp edges for the decoder's inverters
+xqp        q         m         vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ as n, hvt
+
+* keeper, on while clk is high
+xkpd       kp        q         vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
+xkpc       m         clk_b     kp        vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+xknc       m         clk       kn        vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+xknd       kn        q         vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
+
+* wire estimates
+cw_dx          dx           vss   0.13f $ 1 um li1, inside the stack
+cw_kp          kp           vss   0.13f $ 1 um li1, inside the stack
+cw_kn          kn           vss   0.13f $ 1 um li1, inside the stack
+cw_d_b         d_b          vss   0.25f $ 2 um li1, NAND to pass gate
+cw_m           m            vss   0.25f $ 2 um li1, pass gate to keeper and inverter
+.ends diem_control_address
+
+* -------------------------------------------------------------
+* Control
+* -------------------------------------------------------------
 .subckt diem_control clk cs pd we addr0 addr1 addr2
 + din0 din1 din2 din3 din4 din5 din6 din7
 + tap_wl tap_sae tap_cut done sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7
@@ -13,43 +128,65 @@
 * -------------------------------------------------------------
 * pd and cs are sampled by the gate's latch while clk is low, so clk_g
 * stays low from the first rising edge with pd high.
-xgate_en  pd cs vss vss vdd vdd gate_en       sky130_fd_sc_hd__and2b_1
-xclkgate  clk gate_en vss vss vdd vdd clk_g   sky130_fd_sc_hd__dlclkp_2
+xgate_en   pd cs vss vss vdd vdd gate_en  sky130_fd_sc_hd__and2b_1
+xclk_bn    clk_b     clk       vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ two gates of the latch
+xclk_bp    clk_b     clk       vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ hvt, about as fast as n
+xgate_latch clk clk_b gate_en enable vdd vss diem_control_latch
+
+* clk_g_b = !(clk & enable), with clk at the foot so that a clock
+* running in power-down charges no node inside the gate
+xgnand_ne  clk_g_b   enable    gate_x    vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.183 pd=3.1  ps=1.55 $ two in series pull 12 fF down at clk's rise
+xgnand_nc  gate_x    clk       vss       vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1  $ as ne
+xgnand_pe  clk_g_b   enable    vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls up at clk's fall
+xgnand_pc  clk_g_b   clk       vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ clk's own driver charges its gate
+xclk_gn    clk_g     clk_g_b   vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ chain reset on the falling edge
+xclk_gp    clk_g     clk_g_b   vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ clk_g carries 22 fF
 
 * -------------------------------------------------------------
 * Input registers
 * -------------------------------------------------------------
-* Clocked by clk_g so that nothing toggles in power-down. The macro's
-* hold time therefore includes the clock-gate delay.
-xff_a0  clk_g addr0 vss vss vdd vdd addr_q0  sky130_fd_sc_hd__dfxtp_1
-xff_a1  clk_g addr1 vss vss vdd vdd addr_q1  sky130_fd_sc_hd__dfxtp_1
-xff_a2  clk_g addr2 vss vss vdd vdd addr_q2  sky130_fd_sc_hd__dfxtp_1
-xff_we  clk_g we    vss vss vdd vdd we_q     sky130_fd_sc_hd__dfxtp_1
+* we flop
+xff_we     clk_g clk_g_b we we_held rd_q we_q vdd vss diem_control_flop
 
-* write-data clock
-* Only a write needs din, so the data registers get a second gate that
-* samples we while clk_g is low. It hangs on clk_g rather than clk, which
-* stops in power-down, so it adds nothing to the power-down current with
-* the clock running. The din hold time grows by its delay, so the macro's
-* 1.0 ns hold must cover clk_g and clk_w together.
-xclkgate_w clk_g we vss vss vdd vdd clk_w  sky130_fd_sc_hd__dlclkp_1
-xff_d0  clk_w din0  vss vss vdd vdd din_q0   sky130_fd_sc_hd__dfxtp_1
-xff_d1  clk_w din1  vss vss vdd vdd din_q1   sky130_fd_sc_hd__dfxtp_1
-xff_d2  clk_w din2  vss vss vdd vdd din_q2   sky130_fd_sc_hd__dfxtp_1
-xff_d3  clk_w din3  vss vss vdd vdd din_q3   sky130_fd_sc_hd__dfxtp_1
-xff_d4  clk_w din4  vss vss vdd vdd din_q4   sky130_fd_sc_hd__dfxtp_1
-xff_d5  clk_w din5  vss vss vdd vdd din_q5   sky130_fd_sc_hd__dfxtp_1
-xff_d6  clk_w din6  vss vss vdd vdd din_q6   sky130_fd_sc_hd__dfxtp_1
-xff_d7  clk_w din7  vss vss vdd vdd din_q7   sky130_fd_sc_hd__dfxtp_1
-xrd     we_q        vss vss vdd vdd rd_q     sky130_fd_sc_hd__inv_1
+* address latches
+* The decoder's enable gates open a word line only after tap_wl, so the
+* address may reach the decoder while clk_g is low. The latches close when
+* clk_g rises, as the flop's master does.
+xaddr0     clk_g clk_g_b enable addr0 addr_q0 vdd vss diem_control_address
+xaddr1     clk_g clk_g_b enable addr1 addr_q1 vdd vss diem_control_address
+xaddr2     clk_g clk_g_b enable addr2 addr_q2 vdd vss diem_control_address
+
+* write-data latches
+* The data latches only need to hold din through a write, so they follow
+* din until a write's clk_g rises and hold it until clk_g falls. clk_w is
+* gated by we_held, the we flop's master, which is still while clk_g is
+* high. din_q settles before the edge, and the latches close one NAND and
+* one inverter after clk_g, inside the 1.0 ns hold.
+xwnand_nw  clk_w_b   we_held   write_x   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ two in series pull 11 fF down
+xwnand_nc  write_x   clk_g     vss       vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ as nw
+xwnand_pw  clk_w_b   we_held   vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the rise only opens the latches
+xwnand_pc  clk_w_b   clk_g     vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as pw
+xclk_wn    clk_w     clk_w_b   vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the fall only opens the latches
+xclk_wp    clk_w     clk_w_b   vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ hvt, closes eight latches
+xdata0     clk_w clk_w_b din0 din_q0 vdd vss diem_control_latch
+xdata1     clk_w clk_w_b din1 din_q1 vdd vss diem_control_latch
+xdata2     clk_w clk_w_b din2 din_q2 vdd vss diem_control_latch
+xdata3     clk_w clk_w_b din3 din_q3 vdd vss diem_control_latch
+xdata4     clk_w clk_w_b din4 din_q4 vdd vss diem_control_latch
+xdata5     clk_w clk_w_b din5 din_q5 vdd vss diem_control_latch
+xdata6     clk_w clk_w_b din6 din_q6 vdd vss diem_control_latch
+xdata7     clk_w clk_w_b din7 din_q7 vdd vss diem_control_latch
 
 * -------------------------------------------------------------
 * Access pulse
 * -------------------------------------------------------------
 * act = clk_g & !done ends by itself, so a clock parked high leaves
 * no word line, write driver or amplifier on.
-xact      done clk_g vss vss vdd vdd act         sky130_fd_sc_hd__and2b_2
-xact_late act        vss vss vdd vdd act_late    sky130_fd_sc_hd__dlygate4sd1_1
+xact_pd    act_x     done      vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.183 as=0.365 pd=1.55 ps=3.1  $ two in series charge act's 10 fF
+xact_pc    act       clk_g_b   act_x     vdd  sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.183 pd=3.1  ps=1.55 $ as pd, next to act as the later input
+xact_nd    act       done      vss       vss  sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ ends the pulse
+xact_nc    act       clk_g_b   vss       vss  sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ as nd
+xact_late  act        vss vss vdd vdd act_late    sky130_fd_sc_hd__dlygate4sd1_1
 
 * -------------------------------------------------------------
 * Precharge
@@ -64,21 +201,41 @@ xpre_buf  pre_raw           vss vss vdd vdd pre_n  sky130_fd_sc_hd__buf_4
 * stage after tap_sae so that the word line is fully up first. A write
 * keeps the word line until act ends. wen follows en_wl, not act, so it
 * waits for we_q and din_q to settle.
-xwl_cut   rd_q tap_cut vss vss vdd vdd wl_keep  sky130_fd_sc_hd__nand2_1
-xwl_and   wl_keep act tap_wl vss vss vdd vdd en_wl sky130_fd_sc_hd__and3_2
-xwen_and  en_wl we_q   vss vss vdd vdd wen_raw  sky130_fd_sc_hd__and2_1
-xwen_buf  wen_raw      vss vss vdd vdd wen      sky130_fd_sc_hd__buf_1
+xcut_nc    wl_keep   tap_cut   cut_x     vss  sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.186 as=0.093 pd=1.86 ps=0.93 $ cuts the read's word line
+xcut_nr    cut_x     rd_q      vss       vss  sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.093 as=0.186 pd=0.93 ps=1.86 $ as nc
+xcut_pc    wl_keep   tap_cut   vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xcut_pr    wl_keep   rd_q      vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+
+* en_wl = wl_keep & act & tap_wl, tap_wl last and next to the output
+xwl_nt     en_wl_b   tap_wl    wl_x      vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.145 pd=2.58 ps=1.29 $ three in series pull 5 fF down
+xwl_na     wl_x      act       wl_y      vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ as nt
+xwl_nk     wl_y      wl_keep   vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.145 as=0.29  pd=1.29 ps=2.58 $ as nt
+xwl_pt     en_wl_b   tap_wl    vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xwl_pa     en_wl_b   act       vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ closes a write's word line
+xwl_pk     en_wl_b   wl_keep   vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ closes a read's word line
+xwl_n      en_wl     en_wl_b   vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ as and3_2's output
+xwl_p      en_wl     en_wl_b   vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ as and3_2's output
+
+* wen = en_wl & we_q
+xwen_ne    wen_b     en_wl     wen_x     vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ two in series
+xwen_nw    wen_x     we_q      vss       vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ as ne
+xwen_pe    wen_b     en_wl     vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xwen_pw    wen_b     we_q      vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xwen_n     wen       wen_b     vss       vss  sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ as buf_1's output
+xwen_p     wen       wen_b     vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ wen carries 18 fF
 
 * -------------------------------------------------------------
 * Sense enable
 * -------------------------------------------------------------
-* two inversions from tap_sae, an inv_8 for eight amplifiers, which raises
-* sae about 60 ps sooner than an inv_4 at sf. tap_sae is the last input to
-* arrive, so it takes A, the device next to the output.
-* On C of a nand3b_2, at the foot of the stack, sae rose about 7 ps later
-* at ff, 1.62 V, 85 C (design note 7.11).
-xsae_nand tap_sae act rd_q vss vss vdd vdd sae_n    sky130_fd_sc_hd__nand3_4
-xsae_inv  sae_n            vss vss vdd vdd sae      sky130_fd_sc_hd__inv_8
+* sae = tap_sae & act & rd_q, tap_sae last and next to the output
+xsae_nt    sae_b     tap_sae   sae_x     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ its load on tap_sae holds sae and done late enough for the split at fs
+xsae_na    sae_x     act       sae_y     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ three in series pull 10 fF down
+xsae_nr    sae_y     rd_q      vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.145 as=0.29  pd=1.29 ps=2.58 $ as na
+xsae_pt    sae_b     tap_sae   vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ as nt, ends sae when the chain resets
+xsae_pa    sae_b     act       vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ ends sae when act falls
+xsae_pr    sae_b     rd_q      vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xsae_n     sae       sae_b     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ resets eight amplifiers in the low time
+xsae_p     sae       sae_b     vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ fires eight amplifiers, 44 fF
 
 * -------------------------------------------------------------
 * Output latches
@@ -87,7 +244,12 @@ xsae_inv  sae_n            vss vss vdd vdd sae      sky130_fd_sc_hd__inv_8
 * stage have resolved, until the chain resets on the falling clock. The SR
 * stage does not move in that window, so dout moves at most once in a read
 * and never shows the SR stage's power-up state.
-xq_and    rd_q done vss vss vdd vdd q_open  sky130_fd_sc_hd__and2_2
+xopen_nd   q_open_b  done      open_x    vss  sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.186 as=0.093 pd=1.86 ps=0.93 $ two in series
+xopen_nr   open_x    rd_q      vss       vss  sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.093 as=0.186 pd=0.93 ps=1.86 $ as nd
+xopen_pd   q_open_b  done      vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xopen_pr   q_open_b  rd_q      vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xopen_n    q_open    q_open_b  vss       vss  sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ closes eight latches
+xopen_p    q_open    q_open_b  vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ q_open carries 20 fF
 xq0  sa0 q_open vss vss vdd vdd dout0  sky130_fd_sc_hd__dlxtp_1
 xq1  sa1 q_open vss vss vdd vdd dout1  sky130_fd_sc_hd__dlxtp_1
 xq2  sa2 q_open vss vss vdd vdd dout2  sky130_fd_sc_hd__dlxtp_1
@@ -96,4 +258,40 @@ xq4  sa4 q_open vss vss vdd vdd dout4  sky130_fd_sc_hd__dlxtp_1
 xq5  sa5 q_open vss vss vdd vdd dout5  sky130_fd_sc_hd__dlxtp_1
 xq6  sa6 q_open vss vss vdd vdd dout6  sky130_fd_sc_hd__dlxtp_1
 xq7  sa7 q_open vss vss vdd vdd dout7  sky130_fd_sc_hd__dlxtp_1
+
+* -------------------------------------------------------------
+* Wire estimates
+* -------------------------------------------------------------
+* Each net's planned length times the extracted capacitance per um of its
+* layer (make wire-cap: li1 0.126, metal1 0.147 fF/um). clk_g, the address
+* lines and din_q carry their lines to the other blocks in diem.spice. The
+* group and those of the flop and latches go when the control is drawn,
+* because LVS refuses ideal elements.
+cw_gate_en     gate_en      vss   0.25f $ 2 um li1, gate to latch
+cw_clk_b       clk_b        vss   0.25f $ 2 um li1, inverter to latch
+cw_enable      enable       vss   1.47f $ 10 um metal1, to the NAND and three address latches
+cw_gate_x      gate_x       vss   0.13f $ 1 um li1, inside the stack
+cw_clk_g_b     clk_g_b      vss   2.94f $ 20 um metal1, past four registers and act
+cw_clk_g       clk_g        vss   2.94f $ 20 um metal1, past four registers and the write gate
+cw_we_held     we_held      vss   0.50f $ 4 um li1, we flop to write gate
+cw_write_x     write_x      vss   0.13f $ 1 um li1, inside the stack
+cw_clk_w_b     clk_w_b      vss   4.41f $ 30 um metal1, past eight latches
+cw_clk_w       clk_w        vss   4.41f $ 30 um metal1, past eight latches
+cw_rd_q        rd_q         vss   1.47f $ 10 um metal1, to three gates and we_q
+cw_we_q        we_q         vss   0.38f $ 3 um li1, to the wen gate
+cw_act_x       act_x        vss   0.13f $ 1 um li1, inside the stack
+cw_act         act          vss   1.47f $ 10 um metal1, to the delay, OR and two gates
+cw_cut_x       cut_x        vss   0.13f $ 1 um li1, inside the stack
+cw_wl_keep     wl_keep      vss   0.25f $ 2 um li1, to the en_wl gate
+cw_wl_x        wl_x         vss   0.13f $ 1 um li1, inside the stack
+cw_wl_y        wl_y         vss   0.13f $ 1 um li1, inside the stack
+cw_en_wl_b     en_wl_b      vss   0.25f $ 2 um li1, NAND to inverter
+cw_wen_x       wen_x        vss   0.13f $ 1 um li1, inside the stack
+cw_wen_b       wen_b        vss   0.25f $ 2 um li1, NAND to inverter
+cw_sae_x       sae_x        vss   0.13f $ 1 um li1, inside the stack
+cw_sae_y       sae_y        vss   0.13f $ 1 um li1, inside the stack
+cw_sae_b       sae_b        vss   0.25f $ 2 um li1, NAND to inverter
+cw_open_x      open_x       vss   0.13f $ 1 um li1, inside the stack
+cw_q_open_b    q_open_b     vss   0.25f $ 2 um li1, NAND to inverter
+cw_q_open      q_open       vss   5.44f $ 37 um metal1, past eight output latches
 .ends diem_control
