@@ -13,12 +13,17 @@ SETTLE = ("retention16", "bench/retention16.sp", "bench/retention16.sched")
 WAKE = ("retention16_wake", "bench/retention16_wake.sp", "bench/retention16_wake.sched")
 
 # The latch nodes of the kit's storage cells as Magic extracts them, both
-# sides of each loop
+# sides of each loop, and the inner node of each loop of the control's own
+# flop and latches. The other side of those loops is a port, which ngspice
+# names by the net outside the instance.
 LATCHES = {
     "sky130_fd_sc_hd__dfxtp_1": ("a_466_413", "a_634_159", "a_891_413", "a_1059_315"),
     "sky130_fd_sc_hd__dlxtp_1": ("a_560_47", "a_713_21"),
     "sky130_fd_sc_hd__dlclkp_2": ("a_477_413", "a_643_307"),
     "sky130_fd_sc_hd__dlclkp_4": ("a_477_413", "a_627_153"),
+    "diem16_control_flop": ("m", "s"),
+    "diem16_control_latch": ("x",),
+    "diem16_control_address": ("m",),
 }
 
 # A storage node closer than this share of its supply to mid-supply is
@@ -70,8 +75,8 @@ def subcircuits(netlist):
 
 def storage_nodes(netlist, words, bits):
     """(node, supply) of every storage node of the macro: the cells on vdda,
-    the control's kit latches and flip-flops and the amplifiers' SR stages
-    on vdd."""
+    the control's latches and flip-flops and the amplifiers' SR stages on
+    vdd."""
     cells = subcircuits(netlist)
     nodes = []
     for row in range(words):
@@ -84,7 +89,7 @@ def storage_nodes(netlist, words, bits):
         for node in LATCHES.get(device[-1], ()):
             nodes.append((f"xdut.xcontrol.{device[0]}.{node}", "vdd"))
     if not any(supply == "vdd" for _, supply in nodes):
-        raise BenchError("no kit latch or flip-flop found in the control")
+        raise BenchError("no latch or flip-flop found in the control")
     for column in range(bits):
         nodes.append((f"xdut.sa{column}", "vdd"))
         nodes.append((f"xdut.xsense{column}.doutb", "vdd"))

@@ -47,7 +47,17 @@ def test_storage_nodes_of_cells_latches_and_sr_stages():
     assert ("xdut.xcontrol.xq0.a_713_21", "vdd") in nodes
     assert ("xdut.xsense1.doutb", "vdd") in nodes
     assert not any(".xinv." in node for node, _ in nodes)
-    assert len(nodes) == 8 + 4 + 2 + 4
+    assert len(nodes) == 8 + 4 + 2 + 4 + 4
+
+
+def test_storage_nodes_of_the_controls_own_registers():
+    nodes = retention.storage_nodes(os.path.join(CASES, "header_netlist.spice"), 2, 2)
+    assert ("xdut.xcontrol.xff_we.m", "vdd") in nodes
+    assert ("xdut.xcontrol.xff_we.s", "vdd") in nodes
+    assert ("xdut.xcontrol.xdata0.x", "vdd") in nodes
+    assert ("xdut.xcontrol.xaddr0.m", "vdd") in nodes
+    # ports are named by the net outside the instance
+    assert not any(node.endswith((".held", ".q", ".q_b")) for node, _ in nodes)
 
 
 # -------------------------------------------------------------

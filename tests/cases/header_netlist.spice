@@ -10,4 +10,7 @@ xdecap  vss vdda vss vss sky130_fd_pr__nfet_01v8 w=4 l=4
 xff_a0 clk pd vss vss vdd vdd q sky130_fd_sc_hd__dfxtp_1
 xq0 pd clk vss vss vdd vdd d sky130_fd_sc_hd__dlxtp_1
 xinv pd vss vss vdd vdd pdb sky130_fd_sc_hd__inv_1
+xff_we clk clk_b pd held rd_q we_q vdd vss diem16_control_flop
+xdata0 clk clk_b pd din_q0 vdd vss diem16_control_latch
+xaddr0 clk clk_b pd pd addr_q0 vdd vss diem16_control_address
 .ends diem16_control
