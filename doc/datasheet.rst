@@ -17,7 +17,8 @@ like the bitcell's read path times the word-line enable and the output
 latch. The sense enable starts from a replica row in the decoder, which
 fires through the same gated address lines and row gate as the word line
 and drives a light line of its own, so the sense point follows the word
-line when the decoder's wiring grows and comes about 0.2 ns after it. The
+line when the decoder's wiring grows and comes 0.16 ns (ff) to 0.28 ns
+(ss) after it. The
 split at sae is held against the whole error budget of amplifier offset
 and timing spread (section 4). A stage later the chain closes the word
 line in a read, but the bitlines still swing far beyond that budget
@@ -38,7 +39,7 @@ The block diagram shows the signal flow of one access.
                                    |       | en_wl|            1 sense stage, 3 done stages)      |
                                    |       |      |                  ^ wl_replica (light line)    |
                                    v       |      |           +------+------------+               |
-    addr, we, din -> flops on clk_g, clk_w +----> TG enable -->| NAND3 x8 + replica| +-----------+---+
+    addr, we, din -> latches, flop, clk_g  +----> TG enable -->| NAND3 x8 + replica| +-----------+---+
                                    |              + clamps     | WL drivers x9     |->| 8x8 6T array  |
                                    |                           +-------------------+  +-----------+---+
                                    +--> din_q, wen --> write drivers x8 ------------------------->|
@@ -52,7 +53,11 @@ plot says which. Extracted array means the whole macro in ngspice with the
 array extracted from its drawn layout (Magic, capacitance only) and the
 periphery as schematic, with a wire estimate on every periphery net from
 its planned length and 1 fF for each bitline's and word line's bridge over
-the ring. Schematic means one block's
+the ring, and every kit standard cell (the control's enable and precharge
+gates, the output latches, and the benches' drivers and loads) as Magic
+extracts it from the kit's own layout, with each device's junction areas
+and the cell's internal wiring (capacitance only), not as the kit's SPICE
+netlist, which carries neither. Schematic means one block's
 schematic with its real loads. Model means the real-number model of
 section 10, with parameters measured by block benches at the same corner.
 
@@ -109,23 +114,26 @@ CMOS levels of the macro's own supply.
 3 Operation
 -----------
 
-At the rising edge of clk with cs high and pd low, kit flip-flops capture
-addr and we, and a second clock gate enabled by we clocks the din
-flip-flops, so din is captured in a write only. The clock gate passes the
-edge as clk_g, which starts the access pulse act = clk_g & !done. act turns
+At the rising edge of clk with cs high and pd low, the clock gate passes
+the edge as clk_g. A flip-flop captures we, latches that follow addr
+while clk_g is low close as it rises, and latches on a second clock, clk_g
+gated by we, hold din in a write only. clk_g starts the access pulse
+act = clk_g & !done. act turns
 the precharge off and, after a matched delay, raises the decoder enable, so
 one word line rises.
 
 In a read the replica row's light line rises ahead of the word line, and
 one stage on it raises the sense tap, which fires the eight amplifiers
-about 0.2 ns after the word line. A stage later tap_cut closes the word
+0.16 to 0.28 ns after the word line. A stage later tap_cut closes the word
 line. The cell empties its bitline within about 0.25 ns of the word
 line's rise, faster than the word line can fall, so the bitline ends near
 0 V although sae fires at about two thirds of the swing. In macro_rw of
 the run of section 4, over the 16 reads at every corner, the split at sae
-is 806 mV (fs) to 1,455 mV (ff), the falling bitline ends between
--0.05 and -0.04 V and the other bitline dips 460 mV (ss) to 651 mV (ff)
-below vdd as the amplifiers fire. The split is held against the whole
+is 901 mV (fs) to 1,422 mV (ff), the falling bitline ends between
+-0.05 and -0.04 V and the other bitline dips 454 mV (ss) to 645 mV (ff)
+below vdd as the amplifiers fire. After a read the precharge waits for
+the decoder's replica line to fall, so it never meets a word line that
+is still up. The split is held against the whole
 error budget of section 4: four sigma of the amplifier's offset, 50 mV and
 four sigma of the word line to sae time at the split's slope.
 
@@ -159,13 +167,22 @@ bench named beside it.
    * - pd low before the next access edge (t_wake)
      - 5 ns min
      - modes
-   * - Read access, clk to dout
-     - 5 ns max, 3.74 ns at ss
+   * - Read access, clk to dout, each dout into one kit inv_1 input and no
+       wire
+     - 5 ns max, 4.04 ns at ss
      - macro_rw
 
 The clock high time must cover the access pulse, which ends with done
 before the clock falls at ss, -40 C (read_path, macro_rw). The low time
 must cover the bitline restore and the reset of the delay chain.
+read_path reads words of opposite data back to back at 3.5 ns high and
+1.0 ns low at every corner and reads dout 5 ns after each edge, after the
+next edge at ss, with no bit wrong and no cell flipped. A heavier load
+on dout lengthens the access: at ss, -40 C, with the kit cells'
+junctions and wiring simulated, 72 fF more on each dout, about the
+output latch's own Liberty limit (max_capacitance 0.076 pF for dlxtp_1
+in the kit's ss, -40 C, 1.60 V Liberty), takes macro_rw's access to
+5.01 ns, over the 5 ns limit.
 
 4 Electrical characteristics
 ----------------------------
@@ -175,8 +192,9 @@ the worst figure over the corners that the row names. Corners are tt
 (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf (1.62 V, -40 C)
 and fs (1.62 V, 85 C), and in the kit's models sf has the fast NMOS and
 the slow PMOS. Every figure of the table is from `signoff run
-signoff/diem.toml` on the files of 0a614ec, 2026-12-26, with every
-periphery net carrying its wire estimate.
+signoff/diem.toml -j 3` on a clean clone of 5de244c, 2026-12-27, with
+every periphery net carrying its wire estimate and the kit cells
+extracted (section 1).
 
 .. list-table::
    :header-rows: 1
@@ -197,24 +215,25 @@ periphery net carrying its wire estimate.
      - 0
      - every corner
      - extracted array
-   * - Read access, clk to dout
+   * - Read access, clk to dout, each dout into one kit inv_1 input and no
+       wire
      - 5 ns max
-     - 3.74 ns and 3.52 ns
+     - 4.04 ns and 3.72 ns
      - ss, -40 C and 85 C
      - extracted array
    * - Bitline split at sense enable
      - 110 mV min
-     - 806 mV
+     - 901 mV
      - fs
      - extracted array
    * - Sense amplifier offset, sigma of 100 samples
      - 15 mV max
-     - 11.0 mV
+     - 10.5 mV
      - ss
      - schematic
    * - Split less 4 sigma of offset (goal)
      - 50 mV min
-     - 762 mV
+     - 859 mV
      - fs and ss
      - extracted array and schematic
    * - Read static noise margin
@@ -234,17 +253,20 @@ periphery net carrying its wire estimate.
      - schematic
    * - Standby current, pd high, clock stopped
      - 1000 nA max
-     - 28.6 nA
+     - 24.3 nA
      - ff
      - extracted array
-   * - Standby current (stretch)
+   * - Standby current (stretch), with the clock stopped; with the clock
+       running at 50 MHz the figure is 229 nA, also inside it (section 8)
      - 300 nA max
-     - 28.6 nA
-     - ff
+     - 24.3 nA
+     - ff, clock stopped
      - extracted array
-   * - Supply current, read and write alternating at 50 MHz
+   * - Supply current, read and write alternating at 50 MHz: checkerboard
+       words written over themselves, each read of a word of opposite
+       data, so that dout turns over in every read and no cell flips
      - 80 uA max
-     - 77.6 uA
+     - 76.4 uA
      - tt
      - extracted array
    * - Data kept with the supply at 1.0 V (stretch)
@@ -254,7 +276,7 @@ periphery net carrying its wire estimate.
      - extracted array
    * - Model access against the transistors
      - 15% max
-     - 0.65%
+     - 1.0%
      - tt
      - model and extracted array
    * - Self-test engine, bench failures
@@ -279,10 +301,8 @@ periphery net carrying its wire estimate.
      - routed engine
 
 The project's own rows below guard the timing and the blocks, from the same
-run, except the word-line rows. Those are from the run of README section 7
-on 53ce94b, in which the decoder bench loads each word line with its eight
-cells as one cell of eight fingers and with its extracted wire (design
-note 8.2).
+run. The decoder bench loads each word line with its eight cells as one
+cell of eight fingers and with its extracted wire (design note 8.2).
 
 .. list-table::
    :header-rows: 1
@@ -303,24 +323,30 @@ note 8.2).
      - 0 ns
      - every corner
      - extracted array
+   * - Reads at 3.5 ns high and 1.0 ns low, dout read 5 ns after each
+       edge: bits wrong and cells flipped
+     - 0
+     - 0
+     - every corner
+     - extracted array
    * - en_wl after the last register edge and precharge turn-off
      - 0 ns min
-     - 0.15 ns
+     - 0.16 ns
      - ff
      - extracted array
    * - Split at sense enable, worst of 16 mismatch samples, against the error budget
      - 560 mV min
-     - 907 mV
+     - 1,095 mV
      - sf
      - extracted array
    * - Split at sense enable, worst of 16 mismatch samples, at the corner of the smallest nominal split
      - 375 mV min
-     - 518 mV
+     - 641 mV
      - fs
      - extracted array
    * - Word line to sae time, sigma of 16 mismatch samples
      - 19 ps max
-     - 21.0 ps, not met
+     - 10.2 ps
      - fs
      - extracted array
    * - Power-down, wake-up and input-timing cycles, bits wrong, cells flipped, glitches
@@ -345,7 +371,7 @@ note 8.2).
      - schematic
    * - Word line to 50% after en_wl
      - 0.8 ns max
-     - 0.73 ns
+     - 0.74 ns
      - ss
      - schematic decoder, lumped cells, extracted wire
    * - Word-line fall after en_wl
@@ -355,27 +381,27 @@ note 8.2).
      - schematic decoder, lumped cells, extracted wire
    * - Bitline restore from 0 V
      - 1 ns max
-     - 0.84 ns
+     - 0.85 ns
      - ss
      - schematic
    * - Write time, word line to the cell's nodes crossing
      - 1 ns max
-     - 0.17 ns
+     - 0.18 ns
      - fs
      - schematic
    * - Amplifier resolved before done
      - 0 ns min
-     - 0.025 ns
+     - 0.053 ns
      - ff
      - schematic
    * - Delay chain reset
      - 1 ns max
-     - 0.60 ns
+     - 0.61 ns
      - ss
      - schematic
    * - Power-down current with the clock running at 50 MHz
      - 1000 nA max
-     - 419 nA
+     - 229 nA
      - ff
      - extracted array
    * - Time for one cell to pull its bitline to a 110 mV split
@@ -398,17 +424,18 @@ that drawing the periphery will add, from the same run.
      - Source
    * - Read access, clk to dout
      - 3.6 ns max
-     - 3.74 ns, not met, and 3.52 ns
+     - 4.04 ns and 3.72 ns, not met
      - ss, -40 C and 85 C
      - extracted array
    * - Sense amplifier offset, sigma of 100 samples
      - 12 mV max
-     - 11.0 mV
+     - 10.5 mV
      - ss
      - schematic
-   * - Supply current, read and write alternating at 50 MHz
+   * - Supply current, read and write alternating at 50 MHz, the pattern
+       above
      - 72 uA max
-     - 77.6 uA, not met
+     - 76.4 uA, not met
      - tt
      - extracted array
 
@@ -444,8 +471,9 @@ limit. These runs read every word once at read_path's 4.5 ns cycles, on
 the files of 0a614ec with every periphery net carrying its wire estimate.
 The access is the slowest clk-to-dout edge of any read that changes dout.
 The curves and the figures of this paragraph predate the sense path of
-design note 11.1 and were not rerun on it. On the current netlist
-macro_rw reads 3.74 ns at ss, -40 C and 3.52 ns at 85 C (section 4).
+design note 11.1 and the extracted kit cells of section 1, and were not
+rerun on them. On the current netlist macro_rw reads 4.04 ns at ss,
+-40 C and 3.72 ns at 85 C (section 4).
 
 .. figure:: access_supply_temperature.png
 
@@ -457,22 +485,26 @@ macro_rw reads 3.74 ns at ss, -40 C and 3.52 ns at 85 C (section 4).
 7 Supply current
 ----------------
 
-With reads and writes alternating at 50 MHz the macro draws 77.6 uA at tt
-(supply_current, extracted array), 2.79 pJ a cycle. ``make power-split``
-on the files of e7c72e7 reads 78.3 uA in its own deck, of which the
-control draws 32.3 uA, the amplifiers 12.7, the decoder with its replica
-row 11.5, the chain 11.4, the precharge 10.0 and the write drivers 0.5.
-``make energy-floor`` puts the floor of the switched capacitance at
-66.0 uA (design note 10.3). The current scales with the clock
+With reads and writes alternating at 50 MHz, checkerboard words written
+over themselves and each read of a word of opposite data, so that dout
+turns over in every read and no cell flips, the macro draws 76.4 uA at tt
+(supply_current, extracted array), 2.75 pJ a cycle. Data that flips its
+word in every write draws more. ``make power-split`` on 5de244c reads
+76.9 uA in its own deck, of which the control draws 30.0 uA (6.3 uA of
+it in the eight output latches), the amplifiers 13.0, the chain 11.8,
+the decoder with its replica row 11.7, the precharge 9.9 and the write
+drivers 0.5. ``make energy-floor`` puts the floor of the switched
+capacitance at 64.3 uA (design note 12.6). The current scales with the clock
 frequency from the energy of one read and one write, which the model takes
 from a short run of the whole macro at each corner, plus the standby
 current.
 
 In the model the current is f (e_read + e_write) / (2 vdd) plus the standby
-current. In ``make model-corners`` on the files of 0a614ec, before the
-sense path of design note 11.1, the model gave 78.1 uA at tt, 50 MHz
-against 79.6 uA of the transistors then, and 90.6 uA at ff, with 3.18 pJ
-a read and 2.44 pJ a write at tt. The curve below is from that run.
+current. In ``make model-corners`` on 5de244c the model gives 75.9 uA at
+tt, 50 MHz against the 76.4 uA of supply_current, and 87.0 uA at ff (the
+energies are in section 10). The curve below is from a run on the files
+of 0a614ec, before the sense path of design note 11.1 and the extracted
+kit cells, when the model gave 78.1 uA at tt, and was not remade.
 
 .. figure:: supply_frequency.png
 
@@ -484,7 +516,7 @@ a read and 2.44 pJ a write at tt. The curve below is from that run.
 8 Standby current
 -----------------
 
-With pd high and the clock stopped low the macro draws 28.6 nA at ff,
+With pd high and the clock stopped low the macro draws 24.3 nA at ff,
 85 C (standby, extracted array), against the 1 uA limit and the 300 nA
 stretch limit. The PMOS pull-ups of the delay chain's stage inverters are
 drawn at L=0.18, which cut their leakage at ff, 85 C from 57 nA to 1.4 nA
@@ -496,7 +528,8 @@ rise. A copy of the deck run for 6 us and averaged from 5 us to 6 us gives
 2.25 nA at tt, 27 C, 6.65 nA at tt, 85 C and 34.9 nA at ff, 85 C
 (standby_late, extracted array, from ``signoff sim bench/standby_late.toml
 standby_late`` at those corners on the files of 2eae7f9, as
-``make standby-late`` runs it).
+``make standby-late`` runs it, with the kit's netlists and the control
+before design note 12.6; not rerun).
 The low end of the curve is uncertain by a few nA, and at ff,
 85 C the later window reads 6 nA above the sign-off figure, well inside
 both limits. On the netlist before the wire estimates the later window
@@ -510,7 +543,9 @@ gave 2.4 nA, 8.5 nA and 42.0 nA.
    2026-12-26.
 
 With the clock running at 50 MHz and pd high, clk_g stays low and the
-macro draws 419 nA at ff (standby_clocked, extracted array).
+macro draws 229 nA at ff (standby_clocked, extracted array), inside the
+1 uA limit. The 300 nA stretch is met with the clock stopped (the
+standby row) and, by this figure, with the clock running as well.
 
 9 Sense amplifier offset
 ------------------------
@@ -518,9 +553,12 @@ macro draws 419 nA at ff (standby_clocked, extracted array).
 The sense amplifiers' offsets are untrimmed. Each amplifier's input offset
 is found by a bisection on floating, precharged bitlines carrying the
 column's own load, so the kickback of the latch is part of it. Over 100
-fixed-seed mismatch samples at ss the sigma is 11.0 mV against the 15 mV
+fixed-seed mismatch samples at ss the sigma is 10.5 mV against the 15 mV
 limit and the 12 mV margin row, with the input pair at 3.5/0.25 (design
-note 7.5), and the split at sense enable less 4 sigma is 1,423 mV.
+note 7.5), and the smallest split at sense enable in macro_rw less 4 sigma
+is 859 mV (split_margin_mv, at fs). The histogram below is from the
+amplifier before the SR stage of design note 12.5, with 11.0 mV sigma,
+and was not remade.
 
 .. figure:: sa_offset_histogram.png
 
@@ -586,15 +624,16 @@ netlist of that corner, and the model stops when one is missing.
      - e_read, e_write, and the transistor access and split for comparison
 
 The table below gives the parameters and the model's figures at every
-corner from `make model-corners` on the files of 0a614ec, 2026-12-26
+corner from `make model-corners` on 5de244c, 2026-12-27
 (build/model-corners), with the access and split of the short transistor
 read of the same run. model/timing.sp measures t_chain_sae through the
 decoder's replica row and t_chain_cut from tap_sae. The model's access is
-within 1% of the transistors' at every corner, because done sets the
-access and the model times done from the same chain. Its split at sae is
-within 16% of the transistors' (15.1% at fs), because one cell current and
-one bitline capacitance stand for a discharge whose current falls with the
-bitline and whose word line has finite edges.
+within 2.2% of the transistors' at every corner (1.0% at tt, where
+model_agreement takes it), because done sets the access and the model
+times done from the same chain. Its split at sae is 11% to 15% below the
+transistors', because one cell current and one bitline capacitance stand
+for a discharge whose current falls with the bitline and whose word line
+has finite edges.
 
 .. list-table::
    :header-rows: 1
@@ -613,35 +652,35 @@ bitline and whose word line has finite edges.
      - 1.62
      - 1.62
    * - t_gate (ns)
-     - 0.176
-     - 0.281
-     - 0.145
-     - 0.246
-     - 0.217
-   * - t_chain_wl (ns)
-     - 0.645
-     - 1.053
-     - 0.474
-     - 0.863
-     - 0.834
-   * - t_decode (ns)
-     - 0.457
-     - 0.730
-     - 0.333
-     - 0.635
-     - 0.600
-   * - t_chain_cut (ns)
-     - 1.473
-     - 2.369
-     - 1.082
-     - 2.036
-     - 1.891
-   * - t_wl_fall (ns)
+     - 0.189
+     - 0.289
+     - 0.158
      - 0.266
-     - 0.397
-     - 0.204
-     - 0.369
-     - 0.308
+     - 0.225
+   * - t_chain_wl (ns)
+     - 0.601
+     - 0.972
+     - 0.449
+     - 0.823
+     - 0.757
+   * - t_decode (ns)
+     - 0.460
+     - 0.739
+     - 0.338
+     - 0.644
+     - 0.604
+   * - t_chain_cut (ns)
+     - 1.610
+     - 2.632
+     - 1.183
+     - 2.309
+     - 2.003
+   * - t_wl_fall (ns)
+     - 0.268
+     - 0.399
+     - 0.206
+     - 0.378
+     - 0.310
    * - i_cell (uA)
      - 128.6
      - 85.7
@@ -649,101 +688,101 @@ bitline and whose word line has finite edges.
      - 133.8
      - 73.5
    * - c_bl (fF)
-     - 12.80
-     - 13.09
-     - 12.57
-     - 12.48
-     - 13.37
+     - 12.61
+     - 12.89
+     - 12.37
+     - 12.28
+     - 13.17
    * - t_chain_sae (ns)
-     - 1.263
-     - 2.023
-     - 0.934
-     - 1.717
-     - 1.639
+     - 1.086
+     - 1.735
+     - 0.811
+     - 1.478
+     - 1.400
    * - t_sae_buf (ns)
-     - 0.205
-     - 0.325
-     - 0.164
-     - 0.291
-     - 0.249
+     - 0.156
+     - 0.234
+     - 0.132
+     - 0.204
+     - 0.197
    * - tau_sa (ns)
-     - 0.0282
-     - 0.0299
-     - 0.0194
-     - 0.0268
-     - 0.0348
+     - 0.0276
+     - 0.0283
+     - 0.0191
+     - 0.0253
+     - 0.0341
    * - t_sr (ns)
-     - 0.223
-     - 0.358
-     - 0.178
-     - 0.300
-     - 0.303
+     - 0.153
+     - 0.251
+     - 0.121
+     - 0.208
+     - 0.213
    * - t_done (ns)
-     - 1.888
-     - 3.019
-     - 1.381
-     - 2.564
-     - 2.421
+     - 1.660
+     - 2.685
+     - 1.214
+     - 2.326
+     - 2.090
    * - t_latch (ns)
-     - 0.377
-     - 0.655
-     - 0.271
-     - 0.562
-     - 0.465
+     - 0.565
+     - 1.024
+     - 0.409
+     - 0.903
+     - 0.668
    * - e_read (pJ)
-     - 3.17
-     - 2.46
-     - 4.04
-     - 2.40
-     - 2.65
+     - 3.34
+     - 2.63
+     - 4.21
+     - 2.55
+     - 2.80
    * - e_write (pJ)
-     - 2.45
-     - 1.88
-     - 3.13
-     - 1.86
-     - 2.02
+     - 2.12
+     - 1.65
+     - 2.68
+     - 1.62
+     - 1.78
    * - i_leak (nA)
-     - 5.9
-     - 5.9
-     - 28.6
-     - 4.6
-     - 22.3
+     - 6.2
+     - 5.2
+     - 24.3
+     - 4.4
+     - 20.3
    * - Model access (ns)
-     - 2.441
-     - 3.955
-     - 1.796
-     - 3.372
-     - 3.103
+     - 2.414
+     - 3.999
+     - 1.781
+     - 3.496
+     - 2.983
    * - Transistor access (ns)
-     - 2.454
-     - 3.981
-     - 1.807
-     - 3.389
-     - 3.127
+     - 2.438
+     - 4.034
+     - 1.791
+     - 3.521
+     - 3.049
    * - Difference (%)
-     - 0.55
-     - 0.65
-     - 0.62
-     - 0.52
-     - 0.78
+     - 1.00
+     - 0.86
+     - 0.56
+     - 0.71
+     - 2.17
    * - Model split (mV)
-     - 1567
-     - 1455
-     - 1736
-     - 1564
-     - 1272
+     - 1155
+     - 1056
+     - 1350
+     - 1240
+     - 903
    * - Transistor split (mV)
-     - 1686
-     - 1547
-     - 1811
-     - 1524
-     - 1499
+     - 1353
+     - 1227
+     - 1535
+     - 1389
+     - 1046
    * - Model current at 50 MHz (uA)
-     - 78.1
-     - 67.0
-     - 90.6
-     - 65.9
-     - 72.0
+     - 75.9
+     - 66.0
+     - 87.0
+     - 64.2
+     - 70.6
 
 11 Self-test engine
 -------------------
@@ -868,7 +907,7 @@ with zero errors and LVS against the generated netlist (600 devices).
 DIEM16 holds 256 bits as 16 words of 16 bits. It keeps DIEM's bitcell,
 write driver, sense amplifier, delay chain and timing scheme, and adds a
 4-to-16 decoder, a precharge sized for the 16-row bitline, a control
-block with 16 data flip-flops and 16 output latches, and a header on the
+block with 16 data latches and 16 output latches, and a header on the
 array's supply. The array runs from vdda, which the header's 40/0.25 pfet
 switch joins to vdd in every mode but retention. In retention the switch
 opens and a 1/0.25 pfet diode from vdd holds vdda where its current meets
@@ -940,7 +979,7 @@ follow the first of the two falls by t_wake_ret.
      - macro16_rw, read_slice16
    * - Clock low time
      - 1.0 ns min
-     - read_slice16 (sf); 2.5 ns in macro16_rw at every corner
+     - read_slice16 at every corner; 2.5 ns in macro16_rw
    * - pd low before the next access edge (t_wake)
      - 5 ns min
      - modes16
@@ -948,19 +987,23 @@ follow the first of the two falls by t_wake_ret.
      - 10 ns min
      - retention16, modes16
 
-DIEM16's registers are DIEM's kit flip-flops, but its benches give the
-inputs 1.5 ns of setup and hold them to the next cycle: DIEM's 0.5 ns
-setup and 1.0 ns hold are not run on DIEM16, whose data clock drives 16
-flip-flops through a dlclkp_4. A 1 ns low time is run at sf only.
+DIEM16's registers are DIEM's design on its own devices (a we
+flip-flop, address latches and write-data latches on a write-gated
+clock), sized for DIEM16's loads, but its benches give the inputs 1.5 ns
+of setup and hold them to the next cycle: DIEM's 0.5 ns setup and 1.0 ns
+hold are not run on DIEM16. read_slice16 reads words of opposite data
+back to back at 3.5 ns high and 1.0 ns low at every corner and reads dout
+5 ns after each edge, with no bit wrong and no cell flipped.
 
 13.4 Electrical characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives the worst figure over the corners that each row names,
-from `signoff run signoff/diem16.toml -j 5` in the run of `bash .ci/run`
-on a clean clone of 5928fff, 2026-12-27, with every periphery net carrying
-its wire estimate and the sense path of design note 11.1, and the drawn
-array's rows from signoff/diem16_array.toml in the same run. Corners are
+from `signoff run signoff/diem16.toml -j 5` on a clean clone of 5de244c,
+2026-12-27, with every periphery net carrying its wire estimate, the
+sense path of design note 11.1 and the kit cells extracted (section 1),
+and the drawn array's rows from `signoff run signoff/diem16_array.toml`
+on the same clone. Corners are
 those of section 4.
 
 .. list-table::
@@ -982,54 +1025,56 @@ those of section 4.
      - 0
      - every corner
      - extracted array
-   * - Read access, clk to dout
+   * - Read access, clk to dout, each dout into one kit inv_1 input and no
+       wire
      - 5 ns max
-     - 4.23 ns and 3.91 ns
+     - 4.32 ns and 3.95 ns
      - ss, -40 C and 85 C
      - extracted array
    * - Bitline split at sense enable
      - 110 mV min
-     - 758 mV
+     - 654 mV
      - fs
      - extracted array
    * - Bitline split, worst of 16 mismatch samples, against the error budget
      - 560 mV min
-     - 1,265 mV
+     - 1,037 mV
      - sf
      - read slice
    * - Bitline split, worst of 16 mismatch samples, at the corner of the smallest nominal split
      - 375 mV min
-     - 603 mV
+     - 541 mV
      - fs
      - read slice
    * - Word line to sae time, sigma of 16 mismatch samples
      - 19 ps max
-     - 10.4 ps
+     - 6.2 ps
      - fs
      - read slice
    * - Word-line enable after the registers and precharge
      - 0 ns min
-     - 0.13 ns
-     - ff
+     - 0.024 ns
+     - sf
      - extracted array
    * - vdda below vdd through every access
      - 50 mV max
-     - 41.0 mV
+     - 40.2 mV
      - ff
      - extracted array
-   * - Average supply current, read and write at 50 MHz
+   * - Average supply current, read and write at 50 MHz, the pattern of
+       section 4
      - 160 uA max (144 uA project row, not met)
-     - 154.7 uA
+     - 156.0 uA
      - tt
      - extracted array
-   * - Standby current, power-down
+   * - Standby current, power-down, clock stopped
      - 1000 nA max (300 nA stretch)
-     - 65.0 nA
+     - 57.3 nA
      - ff, 85 C
      - extracted array
    * - Supply current in retention
      - 300 nA max (stretch)
-     - 58.1 nA
+     - 50.5 nA
      - ff, 85 C
      - extracted array
    * - Cells lost in retention and after the wake-up
@@ -1049,7 +1094,7 @@ those of section 4.
      - header on the extracted array
    * - vdda within 20 mV of vdd after pd or ret falls
      - 10 ns max (t_wake_ret)
-     - 2.58 ns
+     - 2.78 ns
      - sf
      - extracted array
    * - Array's current in retention over power-down
@@ -1074,12 +1119,12 @@ those of section 4.
      - schematic, extracted wire
    * - Write time on a 16-row column
      - 1 ns max
-     - 0.30 ns
+     - 0.31 ns
      - fs
      - schematic, extracted wire
    * - Amplifier resolved before done, 50 mV split
      - 0 ns min
-     - 0.058 ns
+     - 0.141 ns
      - ff
      - schematic, extracted wire
    * - Word line to a 110 mV split, drawn array

@@ -1838,3 +1838,373 @@ Each note gives a failure met while designing, its cause and its fix.
    sa_resolve16 --corner ff,ss`` on 1f4baaf gave resolve_margin 0.058 ns
    at ff and 0.397 ns at ss, against 0.031 ns at ff with the former done
    section (note 7.12).
+
+12 Kit cells with their junctions and wiring
+--------------------------------------------
+
+12.1 Kit cells without junctions or wiring
+   The kit's standard-cell netlists give no ad, as, pd or ps, and the
+   kit's device subcircuits set them to zero, so every kit cell in the
+   macro (the clock gates, the input flip-flops, the output latches, the
+   control's gates and the amplifiers' SR stage) was simulated with no
+   drain or source junction capacitance and none of the cell's internal
+   wiring, while the hand-written blocks carried their junction areas.
+   The energy account counted the kit cells by the same netlists. The
+   benches now take every kit cell as Magic extracts it from the kit's
+   own layout (``signoff extract``, capacitance only), built by ``make
+   kit-cells`` into build/extracted and build/kit and never committed.
+
+   signoff's ``parasitics`` key takes a kit cell's extraction only where
+   a deck places the cell itself: kit cells inside the project's own
+   subcircuits stay the kit's netlists (sa_resolve with nand2_1 and
+   buf_1 listed extracted the first and left the amplifier's buf_1
+   plain). The configurations therefore include the extracted netlists
+   through ``[spice] include``, which comes ahead of the netlists that
+   signoff types, and ngspice keeps the first definition of a subcircuit
+   and ignores the later copies ("redefinition of .subckt ..., ignored"
+   in each run's log). A kit cell missing from build/kit would silently
+   fall back to its plain netlist, so the Makefile takes its list from
+   every cell name in spice/, bench/ and model/, and a missing folder
+   stops every run.
+
+   The extracted capacitors cost time, not the junctions. On read_slice16
+   at tt, three runs started together took 97.7 s on the plain netlists,
+   116.2 s extracted and 99.7 s extracted without the capacitors, all
+   with 4,040 time points. Every instance ties VNB to VGND and VPB to
+   VPWR (tests/test_kit_cells.py reads every instance), so
+   diem/kit_cells.py moves each capacitor on a body pin to its rail,
+   sums those between the same two nets and drops those with both ends
+   on one net, about 40% of the capacitors, into build/kit. The figures
+   are the same (read_slice16 at tt: split 1333 mV and access 2.862 ns
+   either way; supply_current 96.108 uA either way) and the run about 5%
+   shorter (160.9 s against 168.5 s beside other runs). supply16 at tt
+   took 432 s against 371 s on the plain netlists.
+
+12.2 What the junctions and wiring moved
+   ``signoff run signoff/diem.toml -j 5`` on 6fb91ef, the circuits of
+   628d03d with the extracted kit cells, ended SIGNOFF FAIL. Against the
+   clean-clone run on 5928fff (note 8.9):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - Row
+        - Kit netlists
+        - Extracted cells
+        - Corner
+      * - supply_current
+        - 77.6 uA
+        - 96.1 uA
+        - tt
+      * - read_access
+        - 3.74 ns
+        - 4.31 ns
+        - ss
+      * - read_access_hot
+        - 3.52 ns
+        - 4.03 ns
+        - ss, 85 C
+      * - resolve_margin
+        - 0.025 ns
+        - -0.060 ns
+        - fs (-0.048 ns at ff)
+      * - en_wl_margin
+        - 0.15 ns
+        - -0.073 ns
+        - sf
+      * - standby_clocked, 50 MHz
+        - 419 nA
+        - 875 nA
+        - ff
+      * - bitline_split
+        - 806 mV
+        - 980 mV
+        - fs
+      * - wl_to_sae_sigma
+        - 21.0 ps
+        - 19.5 ps
+        - fs
+      * - model_agreement
+        - 0.65%
+        - 0.69%
+        - tt
+
+   The model still agrees because model_access takes its parameters
+   from block benches on the same netlists. latch_at_unit_length could
+   catch nothing while resolve_margin failed on the clean design. The
+   modes runs stopped at their initial states, which named the kit
+   latch's nodes with the '#' that the kit's netlists carry and Magic's
+   extraction drops, as did DIEM16's operating-point seeds
+   (diem/retention.py). ``signoff run signoff/diem16.toml -j 3`` on the
+   same files read supply_current 185.1 uA against 160 uA, the access
+   4.79 ns at ss against 4.23 ns, resolve_margin -0.016 ns at ff, and at
+   ss 98 cells lost in retention, 26 storage nodes near mid-supply, 14
+   wake reads wrong and late_active 3.1 ns. Its read_slice16 samples
+   gave no value in that run, because the schedule changed under it
+   (note 12.4).
+
+12.3 Precharge after an access
+   With the extracted cells the path from done through act (and2b_2),
+   act_late (dlygate4sd1_1), the or3_1 and the pre_n buffer took 1.9 ns
+   at ss, -40 C, the or3_1's stack of three PMOS alone 0.73 ns. At the
+   shortest clock the precharge came on 0.86 ns into the next cycle and
+   was turned off again 0.49 ns later, so read_path's bitlines entered
+   each read at 1.38 to 1.47 V and its split at sae fell to 973 mV. In
+   DIEM16, with two dlygate4sd1_1 in series, the precharge never came
+   on at ss, and reads of the slice wrote the other word's value into
+   eight cells. The precharge is now held off from the rising act until
+   en_wl falls (an a21oi_1 on act, wl_keep and pd) and after that until
+   the decoder's replica line falls, through an inverter in the chain
+   (wl_replica_b, a new port of the chain and the control) and a nand2_1
+   into the pre_n buffer. The replica line falls 10 ps (ff) to 90 ps (ss)
+   after DIEM's word lines and 60 to 340 ps after DIEM16's, and the three
+   gates after it add about 0.2 ns at ff. Trials at ss in read_path:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 60 20 20
+
+      * - Release
+        - Precharge after the word line
+        - Split
+      * - replica inverter 0.42/0.42, a nand2 and a nand3b_1
+        - 0.74 ns
+        - 1316 mV
+      * - the inverter's PMOS at 0.84 um
+        - 0.62 ns
+        -
+      * - an a21oi_1 and a nand2_1 in place of the nand3b_1, kept
+        - 0.55 ns
+        - 1338 mV
+
+   The precharge now conducts 0.21 ns (ff) to 0.55 ns (ss) after DIEM's
+   word line is down in reads and writes, precharge_overlap stays 0 at
+   every corner, and the bitlines enter every read at 1.667 V at ss. The
+   inverter's load on the replica line makes sae 15 to 25 ps later, and
+   the access 10 to 26 ps longer. DIEM16's sleep waits for the same line.
+
+12.4 Reads at the shortest clock
+   read_path and read_slice16 run at 3.5 ns high and 1.0 ns low, words
+   of opposite data back to back, and print the bits read wrong and,
+   now, the cells flipped, which short_low_read_errors and
+   short_low_flipped_cells hold at 0 at every corner. The post read dout
+   0.3 ns before the next edge, and at ss the access (4.30 ns) ends
+   inside that window, so 62 bits counted wrong after the precharge was
+   mended although every word was read right. The access that the timing
+   table gives is 5 ns, so the schedules set sample_ns 5 and end with an
+   idle cycle, and both benches then read no bit wrong at ss. At this
+   clock dout settles after the next edge at ss.
+
+12.5 The amplifier's SR stage
+   With the kit cells extracted, the amplifier's buf_1 isolation buffers
+   and nand2_1 pair slowed and resolve_margin failed at ff (-0.048 ns)
+   and fs (-0.060 ns). At fs, 0.16 ns went in the buffer, and a read of
+   a 0 passed four gates after the latch, dout falling to 10% 0.548 ns
+   after sae against done at 0.488 ns. A later done adds to the access at
+   ss, where DIEM16 reads 4.79 ns, so the stage is hand-written instead:
+   identical isolation inverters make set and reset, an inverter makes
+   setn, a pull-up on setn and a pull-down on reset drive dout, and a
+   keeper whose opposing half the acting driver cuts holds it. A 0 passes
+   two gates and a 1 three. Trials in sa_resolve (resolve_margin, ns):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 10 10 10 10 10 10
+
+      * - Trial
+        - tt
+        - ss
+        - ff
+        - sf
+        - fs
+        - Outcome
+      * - plain 0.42/0.5 keeper, 1.26/0.18 pull-up
+        - 0.047
+        - -0.086
+        - 0.008
+        - -0.647
+        - 0.047
+        - drivers fought the keeper
+      * - keeper cut by the drivers
+        - 0.103
+        - 0.271
+        - 0.038
+        - 0.258
+        - 0.096
+        -
+      * - pull-up 2/0.18
+        - 0.125
+        - 0.311
+        - 0.053
+        - 0.290
+        - 0.122
+        - standby 77.6 nA at ff
+      * - high-threshold pull-ups, 3/0.15, kept
+        - 0.136
+        - 0.313
+        - 0.054
+        - 0.295
+        - 0.129
+        -
+
+   pfet_01v8 at L=0.18 leaks 1.45 nA/um at ff, 85 C, against 0.095 nA/um
+   for the high-threshold pfet at 0.15, so every pull-up that is off in
+   power-down is the high-threshold device. sa_resolve16 reads 0.085 ns
+   at ff, and at the ff crossing of 1.62 V and 85 C sa_resolve reads
+   0.066 ns. The offset (10.54 mV sigma at ss), the access and the split
+   did not move, the supply current fell 1.4 uA and latch_setup gained
+   0.2 ns. latch_at_unit_length fails resolve_margin at every corner
+   again (-1.17 to -2.43 ns). The bench's amplifier output carries no
+   wire: with sa7's 3.87 fF of wire on it, the margin at ff is 36 ps.
+
+12.6 The control on its own devices
+   With the SR stage hand-written (note 12.5) supply_current read
+   94.7 uA at tt. The control was most of the excess: its kit cells
+   carried eleven flip-flops clocked in every write (three address, we
+   and, through the write-data clock gate, eight din), two clock gates,
+   an inverter, and gates and buffers on act, en_wl, wen, sae and the
+   latch gate, each with its junctions and the cell's internal wiring.
+   A flip-flop's clock and internal nodes switch in every cycle whether
+   or not its data moves. The control is now drawn from the kit's
+   devices, as the other blocks are, in spice/diem_control.spice:
+
+   - the clock gate is a latch that passes gate_en (cs and not pd) while
+     clk is low and a NAND with clk at the foot of its stack, so a clock
+     running in power-down charges no node inside the gate;
+   - we is held by a C2MOS flip-flop whose master output also gates the
+     write-data clock;
+   - the address is held by latches that follow addr while clk_g is low
+     and close as it rises. The decoder's enable gates open a word line
+     only after tap_wl, so the address may settle while clk_g is low. Each
+     latch's input NAND with the clock gate's enable holds addr_q low
+     while the macro is deselected or powered down;
+   - din is held by latches on clk_w, clk_g gated by we's master, so
+     they follow din until a write's clk_g rises and hold it until clk_g
+     falls, and no data latch moves in a read;
+   - act, the word-line cut, en_wl, wen, sae and the latch gate are single
+     NAND stages with an inverter, the pull-ups high-threshold devices
+     for the standby current.
+
+   The kit's and2b_1 on pd and cs, the precharge gates of note 12.3 and
+   the eight dlxtp_1 output latches stay. A first cut with sae's NAND
+   device on tap_sae at 1 um read split_low_end_fs 364.7 mV at fs
+   against 375 mV: sae fired earlier than the error budget allows there.
+   At 2 um its load on tap_sae holds sae and done late enough, and the
+   sae inverter's PMOS is 6 um for the eight amplifiers' 44 fF.
+   sa_resolve fires its amplifiers through a copy of the new gate. The
+   sizes beside each device give its load.
+
+   ``make power-split`` and ``make energy-floor`` on 5de244c read 76.9 uA
+   in the split's own deck, of which the control draws 30.0 uA (the
+   eight output latches 6.3 uA and the pre_n buffer 3.7 uA of it), the
+   amplifiers 13.0, the chain 11.8, the decoder 11.7, the precharge 9.9
+   and the write drivers 0.5. The floor of the switched capacitance is
+   64.3 uA, 25.0 uA of it in the control.
+
+   ``signoff run signoff/diem.toml -j 3`` on a clean clone of 5de244c
+   read, against the extracted survey of note 12.2:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - Row
+        - Survey (6fb91ef)
+        - Own control (5de244c)
+        - Corner
+      * - supply_current
+        - 96.1 uA
+        - 76.4 uA
+        - tt
+      * - read_access
+        - 4.31 ns
+        - 4.04 ns
+        - ss
+      * - read_access_hot
+        - 4.03 ns
+        - 3.72 ns
+        - ss, 85 C
+      * - en_wl_margin
+        - -0.073 ns (sf)
+        - 0.158 ns
+        - ff
+      * - resolve_margin
+        - -0.060 ns (fs)
+        - 0.053 ns
+        - ff
+      * - standby_clocked, 50 MHz
+        - 875 nA
+        - 229 nA
+        - ff
+      * - standby_current
+        - 28.9 nA
+        - 24.3 nA
+        - ff
+      * - wl_to_sae_sigma
+        - 19.5 ps
+        - 10.2 ps
+        - fs
+      * - model_agreement
+        - 0.69%
+        - 1.0%
+        - tt
+
+   In power-down the running clock now drives only the clock gate's
+   input inverter, its latch's clocked devices and the NAND's foot
+   device, in place of the kit's clock gate, and the clocked power-down
+   current fell from 875 to 229 nA at ff. sae fires 0.16 ns (ff) to
+   0.28 ns (ss) after the word line, and the spread of that time over
+   read_path's 16 samples at fs fell from 21.0 ps (kit netlists) and
+   19.5 ps (survey) to 10.2 ps; the cause was not isolated (note 11.2). supply_current_margin
+   (72 uA) and read_access_margin (3.6 ns) stay on signoff/pending, and
+   read_access_hot_margin, met on the kit's netlists at 3.52 ns, joins
+   them at 3.72 ns. Of the slowest read at ss, -40 C, 0.74 ns goes from
+   the SR stage to the latch gate through done and 0.69 ns in the kit's
+   dlxtp_1, against 0.61 ns and 0.39 ns on the kit's netlists (note 11.4).
+
+12.7 DIEM16's control on its own devices
+   DIEM16's control takes the same design, sized for its loads: the
+   address latches' output at 1/2 um for the decoder's 15 fF, sixteen
+   write-data latches and the same clock gate and access gates; its
+   enable gate, precharge path (its buffer a buf_8), the sleep gates and
+   the sixteen dlxtp_1 output latches stay kit cells. diem/retention.py finds the storage nodes of the
+   control's own flip-flop and latches, so retention16 and standby16 still
+   check every latch for a node near mid-supply, and sa_resolve16 fires
+   its amplifiers through a copy of the new sense-enable gate.
+   ``signoff run signoff/diem16.toml -j 5`` on 5de244c ended SIGNOFF OPEN
+   with supply_current 156.0 uA at tt (185.1 uA in the survey of note
+   12.2), the access at ss 4.32 ns at -40 C and 3.95 ns at 85 C (4.79 and
+   4.42 ns), late_active 0 at every corner (3.1 ns at ss), every cell kept
+   in retention and on wake-up at every corner, resolve_margin 0.141 ns
+   at ff and en_wl_margin 0.024 ns at sf, the thinnest row of the run.
+   Only supply_current_margin (144 uA) and array_retention_share fail,
+   both on signoff/pending.
+
+12.8 The runs and their cost
+   The figures of README sections 1, 4 and 8.1 and of the datasheet are
+   from ``signoff run signoff/diem.toml -j 3`` and ``signoff run
+   signoff/diem16.toml -j 5`` started together on two clean clones of
+   5de244c, the arrays' configurations after them, as ``make test``
+   divides the eight cores. Beside them ran ``make model-corners``,
+   ``make power-split`` and ``make energy-floor`` in a third clone and
+   two runs of note 12.9, so the machine held up to eleven runs at a
+   time for the first half hour. DIEM's run took 60 minutes of wall time
+   and DIEM16's 67 minutes; ``make sim-cost`` over both reads 511 CPU
+   minutes (DIEM 179, DIEM16 329, the arrays 3.8), with the longest run
+   macro16_rw's at 18.9 minutes. The extracted capacitors add work to
+   every run that holds kit cells (note 12.1), and the control on its
+   own devices takes away most of the kit cells and their capacitors.
+   Which of the two weighs more on CI's machines is in the CI run's own
+   ``make sim-cost``.
+
+12.9 The load on dout
+   The benches load each dout with one kit inv_1 input and no wire. In
+   a copy of macro_rw at ss with 72 fF more on each dout, which brings
+   the load to about the dlxtp_1's max_capacitance of 0.076 pF in the
+   kit's ss, -40 C, 1.60 V Liberty, ``signoff sim signoff/diem.toml
+   macro_rw --corner ss`` on 5de244c read an access of 5.01 ns at -40 C
+   and 4.46 ns at 85 C, every bit right. A copy of read_path at ss with
+   the same load read 28 bits wrong at its 5 ns sample, the rising dout
+   crossing half supply 4.99 ns after clk. The load is a condition of the
+   access figure, and the documents give it beside the figure.

@@ -20,7 +20,8 @@ carrying its wire estimate. DR27 to DR29 belong to the drawing of the
 periphery and are not built yet, so their fixes are the plan's and no bench
 covers them. A fifth round (DR30 to DR35) covered the supply current, the
 sense point and the simulation budget, and a clean-clone run on a slower
-machine of this project. DR30 to DR35 are built, and the figures that
+machine of this project. DR36 came from a whole-macro run with the kit's
+standard cells extracted. DR30 to DR36 are built, and the figures that
 they set and that are not met yet stand on signoff/pending. Every finding below gives the failing
 case, its severity, the fix now in the design and the bench and row that
 cover it. Rows named in lower case are rows of signoff/diem.toml, and for
@@ -50,9 +51,10 @@ DR18 to DR21 of signoff/diem16.toml.
      - Input latches closed by the late clk_g let a new address through, so
        a write went to the wrong word.
      - high
-     - Edge-triggered kit flip-flops capture addr, din and we. en_wl rises a
-       chain delay after clk_g, later than the flip-flops' clock-to-Q and
-       the decoder's address inverters. Setup and hold are in the datasheet.
+     - A flip-flop captures we, and latches that close as clk_g rises hold
+       addr and din, inside the 1.0 ns hold. en_wl rises a chain delay
+       after clk_g, later than the decoder's address inverters. Setup and
+       hold are in the datasheet.
      - macro_rw: en_wl_margin. modes: cycles with inputs changing at the
        setup and hold times, modes_read_errors and modes_flipped_cells
    * - DR3
@@ -72,8 +74,8 @@ DR18 to DR21 of signoff/diem16.toml.
      - The read-access budget left out the real loads of clk_g, sae and the
        output latch.
      - medium
-     - dlclkp_4 and kit buffers on pre_n, en_wl, wen and sae, each sized at
-       its load.
+     - The drivers of clk_g, pre_n, en_wl, wen and sae, each sized at its
+       load.
      - macro_rw: read_access at ss, -40 C and 85 C, with the stage
        crossings printed beside it
    * - DR6
@@ -118,7 +120,7 @@ DR18 to DR21 of signoff/diem16.toml.
      - The 12 input flip-flops were clocked by clk in power-down, while the
        standby row stops the clock and cannot show it.
      - medium
-     - The flip-flops are clocked by clk_g, so only the clock gate sees the
+     - The registers are clocked by clk_g, so only the clock gate sees the
        clock in power-down. The macro's hold time grows by the clock-gate
        delay and is checked in the modes bench.
      - modes: hold-time cycles. standby_clocked: standby_clocked and
@@ -403,3 +405,10 @@ DR18 to DR21 of signoff/diem16.toml.
        machine, and README section 7 gives each lever's saving.
      - ``bash .ci/run`` on a clean clone: each bench's longest run against
        its time-out and ``make sim-cost`` in README section 7
+   * - DR36
+     - Kit cells ran without junctions or wiring; extracted, the tt supply
+       reached 98 uA and shortest-clock reads failed at ss.
+     - high
+     - Kit cells extracted from their layouts; control on own devices;
+       precharge released by the replica line.
+     - supply_current; short_low_read_errors

@@ -12,7 +12,7 @@ address lines and row gate as the word line, and drives a light line of
 its own that leads the word lines by their drivers' latency. sae therefore
 follows the word line when the decoder's wiring grows, which matters
 because the periphery is still a schematic with wire estimates on every
-net (design note 7.1), and it fires about 0.2 ns after the word line, with
+net (design note 7.1), and it fires 0.16 ns (ff) to 0.28 ns (ss) after the word line, with
 the split at sae set against the whole error budget of offset and timing
 spread (design notes 11.1 and 11.2). A stage later the chain's tap_cut
 closes the word line in a read, but the cell empties its bitline within
@@ -30,7 +30,7 @@ section 8.
                                   |       | en_wl|            1 sense stage, 3 done stages)      |
                                   |       |      |                  ^ wl_replica (light line)    |
                                   v       |      |           +------+------------+               |
-   addr, we, din -> flops on clk_g, clk_w +----> TG enable -->| NAND3 x8 + replica| +-----------+---+
+   addr, we, din -> latches, flop, clk_g  +----> TG enable -->| NAND3 x8 + replica| +-----------+---+
                                   |              + clamps     | WL drivers x9     |->| 8x8 6T array  |
                                   |                           +-------------------+  +-----------+---+
                                   +--> din_q, wen --> write drivers x8 ------------------------->|
@@ -43,17 +43,14 @@ section 8.
 ## 1 Results
 
 The table below gives the worst figure of each row over the corners that
-the row names, from `signoff run signoff/diem.toml` in the run of `bash
-.ci/run` of section 7, on a clean clone of 5928fff, 2026-12-27 (report in
-build/signoff/diem/report.json), in which the rows that
-failed, supply_current_margin and read_access_margin, are rows of the
-project's own and are on signoff/pending. That run also failed
-model_agreement, which gave no value, and wl_to_sae_sigma, a new row. The
-first is mended and the second is now on signoff/pending, and `signoff run
-signoff/diem.toml` on a clean clone of 246ecf4 ended SIGNOFF OPEN with
-model_agreement at 0.65% and every other figure unchanged (design note
-8.9). The drawn array's rows are from
-signoff/diem_array.toml in the same run. The datasheet, doc/datasheet.rst,
+the row names, from `signoff run signoff/diem.toml -j 3` on a clean clone
+of 5de244c, 2026-12-27, run beside DIEM16's (design note 12.8; report in
+build/signoff/diem/report.json). The rows that failed,
+supply_current_margin, read_access_margin and read_access_hot_margin, are
+rows of the project's own and are on signoff/pending; that run also
+failed the pending row of wl_to_sae_sigma, which now holds and is taken
+off the list. The drawn array's rows are from `signoff run
+signoff/diem_array.toml` on the same clone. The datasheet, doc/datasheet.rst,
 gives the same figures with the curves and the model's figures at every
 corner. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V,
 85 C), sf (1.62 V, -40 C) and fs (1.62 V, 85 C). In the kit's models sf
@@ -61,8 +58,14 @@ has the fast NMOS and the slow PMOS.
 
 Every whole-macro bench (macro_rw, modes, read_path, standby,
 standby_clocked, supply_current, retention) simulates the extracted array
-(Magic, capacitance only) with the schematic periphery, hand-written
-blocks and kit standard cells. The decoder bench loads each word line with
+(Magic, capacitance only) with the schematic periphery and hand-written
+blocks. Every kit standard cell, in the control (the enable gate, the
+precharge gates and the eight output latches) and in the benches' drivers
+and loads, is simulated as Magic extracts it from the kit's own layout,
+with each device's junction areas and the cell's internal wiring
+(capacitance only, `make kit-cells`), not as the kit's SPICE netlist,
+which carries neither (design note 12.1). Each dout drives one kit inv_1
+input and no wire. The decoder bench loads each word line with
 its eight cells as one cell of eight fingers and with the word line's
 extracted wire (design note 8.2). Every net of the periphery carries a
 wire estimate from its planned length (design note 7.1), and each bitline
@@ -76,25 +79,26 @@ the periphery will add (plan section 12.1).
 |---|---|---|---|---|---|
 | function_tt, function | 0 bits read wrong | 0 | every corner | extracted array | met |
 | read_disturb | 0 cells flipped | 0 | every corner | extracted array | met |
-| read_access | at most 5 ns | 3.74 ns | ss, -40 C | extracted array | met |
-| read_access_hot | at most 5 ns | 3.52 ns | ss, 85 C | extracted array | met |
-| read_access_margin | at most 3.6 ns | 3.74 ns | ss, -40 C | extracted array | not met, in signoff/pending |
-| read_access_hot_margin | at most 3.6 ns | 3.52 ns | ss, 85 C | extracted array | met |
-| bitline_split | at least 110 mV | 806 mV | fs | extracted array | met |
-| sa_offset_sigma | at most 15 mV | 11.0 mV | ss, sigma of 100 samples, floating bitlines | schematic | met |
-| sa_offset_sigma_margin | at most 12 mV | 11.0 mV | ss, sigma of 100 samples | schematic | met |
-| split_margin_mv (goal) | at least 50 mV | 762 mV | split less 4 sigma | both | met |
+| short_low_read_errors, short_low_flipped_cells | 0 | 0 | every corner, 3.5 ns high and 1.0 ns low, dout read 5 ns after each edge | extracted array | met |
+| read_access | at most 5 ns | 4.04 ns | ss, -40 C, dout into one inv_1 input | extracted array | met |
+| read_access_hot | at most 5 ns | 3.72 ns | ss, 85 C, dout into one inv_1 input | extracted array | met |
+| read_access_margin | at most 3.6 ns | 4.04 ns | ss, -40 C | extracted array | not met, in signoff/pending |
+| read_access_hot_margin | at most 3.6 ns | 3.72 ns | ss, 85 C | extracted array | not met, in signoff/pending |
+| bitline_split | at least 110 mV | 901 mV | fs | extracted array | met |
+| sa_offset_sigma | at most 15 mV | 10.5 mV | ss, sigma of 100 samples, floating bitlines | schematic | met |
+| sa_offset_sigma_margin | at most 12 mV | 10.5 mV | ss, sigma of 100 samples | schematic | met |
+| split_margin_mv (goal) | at least 50 mV | 859 mV | split less 4 sigma | both | met |
 | read_snm | at least 120 mV | 241 mV | sf, 85 C | schematic | met |
 | read_snm_mc_mean | at least 20 mV | 323 mV | tt, mean of 100 samples | schematic | met |
 | read_snm_mc_spread | at most 0.25 | 0.076 | tt, sigma over mean of 100 samples | schematic | met |
 | read_snm_mean_minus_4sigma_mv (goal) | at least 20 mV | 225 mV | tt | schematic | met |
 | write_margin | at least 300 mV | 483 mV | fs, -40 C | schematic | met |
-| standby_current | at most 1000 nA | 28.6 nA | ff | extracted array | met |
-| standby_current_stretch | at most 300 nA | 28.6 nA | ff | extracted array | stretch, met |
-| supply_current | at most 80 uA | 77.6 uA | tt | extracted array | met |
-| supply_current_margin | at most 72 uA | 77.6 uA | tt | extracted array | not met, in signoff/pending |
+| standby_current | at most 1000 nA | 24.3 nA | ff, clock stopped | extracted array | met |
+| standby_current_stretch | at most 300 nA | 24.3 nA | ff, clock stopped | extracted array | stretch, met with the clock stopped; with the clock running at 50 MHz 229 nA (standby_clocked), also inside it |
+| supply_current | at most 80 uA | 76.4 uA | tt, checkerboard words written over themselves, each read of a word of opposite data | extracted array | met |
+| supply_current_margin | at most 72 uA | 76.4 uA | tt, same pattern | extracted array | not met, in signoff/pending |
 | retention_1v0 | 0 cells lost at 1.0 V | 0 | ss | extracted array | stretch, met |
-| model_agreement | at most 15% | 0.65% | tt, model against a short read (run on 246ecf4) | model and extracted array | met |
+| model_agreement | at most 15% | 1.0% | tt, model against a short read | model and extracted array | met |
 | bist_bench | 0 failures | 0 | tt, 15 fault cases and a user access | RTL around the model | met |
 | bist_reset | 0 unknown outputs | 0 | after reset, Icarus | RTL | met |
 | bist_setup_slack | at least 0 ns | 2.05 ns | slow and fast Liberty, 5% derate | routed engine | met |
@@ -102,48 +106,54 @@ the periphery will add (plan section 12.1).
 | bist_route_violations | 0 | 0 | stock flow, sky130hd | routed engine | met |
 | dout_glitches | 0 | 0 | every corner | extracted array | met |
 | precharge_overlap | 0 ns | 0 ns | every corner | extracted array | met |
-| en_wl_margin | at least 0 ns | 0.15 ns | ff | extracted array | met |
-| latch_setup | at least 0.48 ns | 1.74 ns | ss | extracted array | met |
-| wl_to_sae_sigma | at most 19 ps | 21.0 ps | fs, sigma of 16 samples | extracted array | not met, in signoff/pending |
-| split_low_end | at least 560 mV | 907 mV | sf, worst of 16 samples | extracted array | met |
-| split_low_end_fs | at least 375 mV | 518 mV | fs, worst of 16 samples | extracted array | met |
+| en_wl_margin | at least 0 ns | 0.16 ns | ff | extracted array | met |
+| latch_setup | at least 0.48 ns | 2.06 ns | ss | extracted array | met |
+| wl_to_sae_sigma | at most 19 ps | 10.2 ps | fs, sigma of 16 samples | extracted array | met |
+| split_low_end | at least 560 mV | 1,095 mV | sf, worst of 16 samples | extracted array | met |
+| split_low_end_fs | at least 375 mV | 641 mV | fs, worst of 16 samples | extracted array | met |
 | modes_read_errors, modes_flipped_cells | 0 | 0 | every corner | extracted array | met |
 | modes_dout_glitches, late_active, modes_precharge_overlap | 0 | 0 | every corner | extracted array | met |
 | cell_ratio_margin | at least 2 | 3.05 | ff | schematic | met |
 | pullup_ratio_margin | at least 2 | 3.82 | fs | schematic | met |
 | read_snm_hot_3sigma | at least 120 mV | 150 mV | sf, 85 C, 3 sigma of 100 samples | schematic | met |
-| wl_rise | at most 0.8 ns | 0.73 ns | ss | lumped cells, extracted wire | met |
+| wl_rise | at most 0.8 ns | 0.74 ns | ss | lumped cells, extracted wire | met |
 | wl_fall | at most 0.5 ns | 0.40 ns | ss | lumped cells, extracted wire | met |
 | wrong_lines | 0 | 0 | every corner | lumped cells, extracted wire | met |
-| bitline_restore | at most 1 ns | 0.84 ns | ss | schematic | met |
+| bitline_restore | at most 1 ns | 0.85 ns | ss | schematic | met |
 | write_ok | at least 1 | 1 | every corner | schematic | met |
-| write_time | at most 1 ns | 0.17 ns | fs | schematic | met |
-| resolve_margin | at least 0 ns | 0.025 ns | ff | schematic | met |
-| chain_reset | at most 1 ns | 0.60 ns | ss | schematic | met |
-| standby_clocked | at most 1000 nA | 419 nA | ff, clock at 50 MHz | extracted array | met |
+| write_time | at most 1 ns | 0.18 ns | fs | schematic | met |
+| resolve_margin | at least 0 ns | 0.053 ns | ff | schematic | met |
+| chain_reset | at most 1 ns | 0.61 ns | ss | schematic | met |
+| standby_clocked | at most 1000 nA | 229 nA | ff, clock at 50 MHz | extracted array | met |
 | standby_clock_gated | 0 clk_g pulses | 0 | every corner, 1 MHz and 50 MHz | extracted array | met |
 | split_time (diem_array) | at most 0.5 ns | 0.053 ns | ss | extracted array | met |
 
-read_access_margin misses its 3.6 ns by 0.14 ns at ss, -40 C, and its
-three attempts are on signoff/pending (design note 11.4). resolve_margin
-holds by 25 ps at ff and 35 ps at the crossing of ff, 1.62 V and 85 C.
-sae fires about 0.2 ns after the word line reaches half supply: in
-read_path's 16 mismatch samples the time is 177 to 236 ps at sf and 184
-to 258 ps at fs, 16.7 and 21.0 ps sigma (wl_to_sae_ps), and the split at
-sae grows by 2.4 to 5.5 mV a picosecond (split_slope_mv_ps). The spread at
-fs is over the 19 ps that wl_to_sae_sigma holds and is on
-signoff/pending. The error budget at sae takes the larger spread, 4 x
-11.0 mV of offset, 50 mV and 4 x 21.1 ps at that slope, 560 mV at sf and
+read_access_margin misses its 3.6 ns by 0.44 ns at ss, -40 C and
+read_access_hot_margin by 0.12 ns at 85 C, both on signoff/pending with
+their attempts (design notes 11.4 and 12.6). A heavier load on dout
+lengthens the access: at ss, -40 C, with the kit cells' junctions and
+wiring simulated, 72 fF more on each dout, which brings it to about the
+output latch's own Liberty limit (max_capacitance 0.076 pF for dlxtp_1 in
+the kit's ss, -40 C, 1.60 V Liberty), takes macro_rw's access to 5.01 ns,
+over the 5 ns limit (design note 12.9). resolve_margin holds by 53 ps at
+ff. sae fires 0.16 to 0.28 ns after the word line reaches half supply: in
+read_path's 16 mismatch samples the time is 216 to 245 ps at sf and 227
+to 260 ps at fs, 9.3 and 10.2 ps sigma (wl_to_sae_ps), and the split at
+sae grows by up to 4.5 mV a picosecond at sf and 3.2 at fs
+(split_slope_mv_ps). The error budget at sae takes the largest spread
+that wl_to_sae_sigma has read, 21.1 ps on an earlier netlist: 4 x
+11.0 mV of offset, 50 mV and 4 x 21.1 ps at the slope, 560 mV at sf and
 375 mV at fs, which split_low_end and split_low_end_fs hold (design note
-11.2). A read still swings the bitlines almost fully. In
-macro_rw of the same run the split at sae over every read is 806 mV (fs)
-to 1,455 mV (ff), the falling bitline ends between -0.05 and -0.04 V, and
-the other bitline dips 460 mV (ss) to 651 mV (ff) below vdd as the
-amplifiers fire (read_split_max_mv, read_low_bitline_v and
-read_high_dip_mv). The word line reaches at least vdd in every read at
-every corner (wl_peak_v), so tap_cut closes it only after it is up. The
-energy of one cycle, a read and a write alternating at 50 MHz at tt, is
-2.79 pJ (supply_current, energy_per_cycle_pj).
+11.2). A read still swings the bitlines almost fully. In macro_rw of the
+same run the split at sae over every read is 901 mV (fs) to 1,422 mV
+(ff), the falling bitline ends between -0.05 and -0.04 V, and the other
+bitline dips 454 mV (ss) to 645 mV (ff) below vdd as the amplifiers fire
+(read_split_max_mv, read_low_bitline_v and read_high_dip_mv). The word
+line reaches at least vdd in every read at every corner (wl_peak_v), so
+tap_cut closes it only after it is up. The energy of one cycle, a read
+and a write alternating at 50 MHz at tt with the pattern of the table, is
+2.75 pJ (supply_current, energy_per_cycle_pj). Data that flips its word
+in every write draws more.
 
 The drawn array passes DRC (KLayout and Magic, zero errors) and LVS (600
 devices and 26 ports match). Its area and pitch are given in section 2.
@@ -158,22 +168,27 @@ raise the model's regeneration time constant tau_sa from 0.026 ns to
 launching on the rising edge (tests/faults/bist_rising_launch.patch) breaks
 the macro's hold time in every access and fails bist_bench. In the run
 above the first, second and fourth gave read_snm_hot_3sigma 46.6 mV,
-resolve_margin -2.41 ns at fs and 15 bist_bench failures, and the third
-an LVS mismatch in the run of section 7.
+resolve_margin -2.45 ns at fs and 15 bist_bench failures, and the third
+an LVS mismatch in `signoff run signoff/diem_array.toml` on the same
+clone.
 
 Every row of DIEM's specification is met, and every project row but
 supply_current_margin and read_access_margin, which are on
 signoff/pending with their three recorded attempts (design notes 10.2,
-10.3 and 11.4). The pending list also holds two rows of DIEM16 (section 8)
-and the drawn periphery, which is not built yet. DIEM has no feedback
+10.3, 11.4 and 12.6), and read_access_hot_margin, on signoff/pending
+with fewer. The pending list also holds rows of DIEM16 (section 8) and
+the drawn periphery, which is not built yet. DIEM has no feedback
 amplifier and no self-biased block, so it has no stability or start-up
 figure. The block benches were run once at the crossings of process,
 supply and temperature that the locked corners leave out (`make
 crossings` on the files of 0a614ec, before the sense path of design note
-11.1), and every row held there (doc/crossings.rst). The sense path's
-resolve_margin at the thinnest crossing, ff with a 1.62 V supply at 85 C,
-is 0.035 ns (`signoff sim bench/crossings.toml sa_resolve`); DIEM's other
-block benches were not rerun at the crossings.
+11.1 and with the kit's netlists in place of the extracted kit cells),
+and every row held there (doc/crossings.rst). The amplifier's
+resolve_margin at the thinnest crossing, ff with a 1.62 V supply at
+85 C, is 0.058 ns with the SR stage and sense-enable gate of design
+notes 12.5 and 12.6 (`signoff sim bench/crossings.toml sa_resolve
+--corner ff_hot_low` on 5de244c); DIEM's other block benches were not
+rerun at the crossings.
 
 ## 2 Drawn array
 
@@ -226,29 +241,30 @@ corner.
 | Parameter | Value | Bench |
 |---|---|---|
 | Clock high time | at least 3.5 ns | read_path: every read at a 3.5 ns high time; macro_rw: every write and read at 3.5 ns, with done before the clock falls at ss, -40 C |
-| Clock low time | at least 1 ns | read_path: every read after a 1 ns low time; modes: six accesses at a 1 ns low time |
+| Clock low time | at least 1 ns | read_path: every read after a 1 ns low time, words of opposite data back to back, dout read 5 ns after each edge and every cell checked; modes: six accesses at a 1 ns low time |
 | Setup time of addr, din, we | 0.5 ns | modes: write and read with inputs 0.5 ns before the edge |
 | Hold time of addr, din, we | 1.0 ns | modes: write and read with inputs changing 1.0 ns after the edge |
 | pd low before the next edge (t_wake) | at least 5 ns | modes: reads 5 ns after pd falls |
-| Read access, clk to dout | see section 1 | macro_rw, read_path |
+| Read access, clk to dout | at most 5 ns, each dout into one kit inv_1 input and no wire; see section 1 | macro_rw, read_path |
 
 The low time must cover the bitline restore (at most 1 ns, the bitline_restore
 row) and the reset of the delay chain (the chain_reset row). dout holds the last
-word read through writes and power-down.
+word read through writes and power-down. At the shortest clock dout
+settles after the next rising edge at ss, inside the 5 ns access.
 
 The slowest read at ss passes through the stages below, each at half supply
 and counted from the clock edge (macro_rw's stage figures in the run of
-section 1, extracted array). From the SR stage to dout the read spends
-about 0.34 ns until done, 0.27 ns until the latch gate rises and 0.39 ns
-in the latch (design note 11.4).
+section 1, extracted array). From the SR stage to dout the slowest read at
+ss, -40 C spends 0.74 ns until the latch gate rises, through done and the
+gate, and 0.69 ns in the kit's output latch (design notes 11.4 and 12.8).
 
 | Stage | ss, -40 C | ss, 85 C |
 |---|---|---|
-| clk_g | 0.282 ns | 0.273 ns |
-| Word line | 2.078 ns | 1.983 ns |
-| sae | 2.344 ns | 2.258 ns |
-| SR stage | 2.685 ns | 2.633 ns |
-| dout | 3.738 ns | 3.523 ns |
+| clk_g | 0.294 ns | 0.277 ns |
+| Word line | 2.008 ns | 1.892 ns |
+| sae | 2.289 ns | 2.188 ns |
+| SR stage | 2.613 ns | 2.521 ns |
+| dout | 4.038 ns | 3.722 ns |
 
 ## 5 Getting started
 
@@ -295,15 +311,18 @@ One bench at one corner runs with
 
 ## 7 Simulation time
 
-The table is `make sim-cost` (scripts/sim_cost.tcl) as printed by the run
-of `bash .ci/run` on a clean clone of 5928fff, 2026-12-27, with an empty
-HOME and no other load, on the same 8-core machine as the run of design
-note 8.7. For each bench it sums the elapsed time that ngspice prints at
-the end of every deck (`rusage all`) over the bench's runs. Each run has
-one thread, so with every core busy this is close to its CPU time, and it
-counts a run that waits for a core as well. Command benches count the
-decks that they start, and the planted faults their reruns. A command
-bench's time-out covers every deck of one corner.
+The table is `make sim-cost` (scripts/sim_cost.tcl) over the runs of
+sections 1 and 8.1: `signoff run signoff/diem.toml -j 3` and `signoff run
+signoff/diem16.toml -j 5` started together on two clean clones of
+5de244c, 2026-12-27, as `make test` divides an 8-core machine, with the
+arrays' configurations after DIEM's. Other work shared the machine for
+the first half hour (design note 12.8), so the times are longer than an
+unloaded run's. For each bench it sums the elapsed time that ngspice
+prints at the end of every deck (`rusage all`) over the bench's runs.
+Each run has one thread, so with every core busy this is close to its CPU
+time, and it counts a run that waits for a core as well. Command benches
+count the decks that they start, and the planted faults their reruns. A
+command bench's time-out covers every deck of one corner.
 
 `make test` runs DIEM16 five runs at a time in one lane, and the two
 arrays and DIEM three at a time in a second lane beside it, within about
@@ -311,63 +330,60 @@ arrays and DIEM three at a time in a second lane beside it, within about
 
 | Configuration | Bench | Runs | CPU min | Longest run min | Time-out min | Peak MB |
 |---|---|---|---|---|---|---|
-| diem | bist_bench | 7 | 6.4 | 2.5 | 40 | 1237 |
-| diem | decoder | 5 | 0.9 | 0.2 | 30 | 340 |
-| diem | delay_chain | 5 | 0.2 | 0.0 | 30 | 82 |
-| diem | disturb | 5 | 4.4 | 0.9 | 30 | 155 |
-| diem | faults/bist_rising_launch/bist_bench | 7 | 5.8 | 2.2 | 40 | 1237 |
-| diem | faults/latch_at_unit_length/sa_resolve | 5 | 4.5 | 1.3 | 30 | 340 |
-| diem | faults/pulldown_like_access/snm | 100 | 2.6 | 0.1 | 30 | 38 |
-| diem | macro_rw | 6 | 56.5 | 10.5 | 35 | 1254 |
-| diem | model_access | 7 | 6.3 | 2.6 | 40 | 1237 |
-| diem | modes | 5 | 24.9 | 5.4 | 20 | 1300 |
-| diem | precharge | 5 | 0.4 | 0.1 | 30 | 185 |
-| diem | read_path | 32 | 59.5 | 2.4 | 30 | 1236 |
-| diem | retention | 1 | 1.3 | 1.3 | 30 | 1309 |
-| diem | sa_offset | 100 | 25.8 | 0.4 | 30 | 295 |
-| diem | sa_resolve | 5 | 5.1 | 1.2 | 30 | 340 |
-| diem | snm | 210 | 4.5 | 0.0 | 30 | 38 |
-| diem | standby | 5 | 4.5 | 1.0 | 30 | 1235 |
-| diem | standby_clocked | 10 | 14.5 | 2.0 | 30 | 1235 |
-| diem | supply_current | 1 | 4.8 | 4.8 | 30 | 1235 |
-| diem | write_driver | 5 | 0.2 | 0.1 | 30 | 113 |
-| diem | write_margin | 10 | 2.1 | 0.2 | 30 | 184 |
-| diem16 | decoder16 | 5 | 5.5 | 1.2 | 30 | 605 |
-| diem16 | faults/clamp_gate_on_vss/header | 2 | 1.4 | 1.2 | 30 | 1600 |
-| diem16 | header | 10 | 11.0 | 2.2 | 30 | 1600 |
-| diem16 | macro16_rw | 6 | 148.8 | 31.8 | 120 | 2900 |
-| diem16 | modes16 | 5 | 89.0 | 28.5 | 90 | 2904 |
-| diem16 | precharge16 | 5 | 1.0 | 0.2 | 30 | 290 |
-| diem16 | read_slice16 | 32 | 125.2 | 4.5 | 30 | 1430 |
-| diem16 | retention16 | 15 | 51.0 | 6.2 | 60 | 2912 |
-| diem16 | sa_resolve16 | 5 | 12.7 | 2.6 | 30 | 658 |
-| diem16 | standby16 | 10 | 45.5 | 7.4 | 65 | 2912 |
-| diem16 | supply16 | 1 | 13.9 | 13.9 | 40 | 2849 |
-| diem16 | write_driver16 | 5 | 0.6 | 0.2 | 30 | 272 |
-| diem16_array | array_split16 | 3 | 5.9 | 2.0 | 30 | 1624 |
-| diem_array | array_split | 3 | 1.4 | 0.5 | 30 | 540 |
+| diem | bist_bench | 7 | 4.0 | 1.5 | 40 | 1124 |
+| diem | decoder | 5 | 0.7 | 0.2 | 30 | 341 |
+| diem | delay_chain | 5 | 0.2 | 0.0 | 30 | 84 |
+| diem | disturb | 5 | 4.3 | 1.0 | 30 | 155 |
+| diem | faults/bist_rising_launch/bist_bench | 7 | 3.5 | 1.4 | 40 | 1124 |
+| diem | faults/latch_at_unit_length/sa_resolve | 5 | 2.9 | 0.7 | 30 | 312 |
+| diem | faults/pulldown_like_access/snm | 100 | 2.3 | 0.1 | 30 | 38 |
+| diem | macro_rw | 6 | 37.1 | 6.8 | 35 | 1141 |
+| diem | model_access | 7 | 4.4 | 1.8 | 40 | 1124 |
+| diem | modes | 5 | 17.0 | 3.7 | 20 | 1187 |
+| diem | precharge | 5 | 0.4 | 0.1 | 30 | 183 |
+| diem | read_path | 37 | 54.4 | 1.8 | 30 | 1126 |
+| diem | retention | 1 | 1.0 | 1.0 | 30 | 1186 |
+| diem | sa_offset | 100 | 20.5 | 0.5 | 30 | 287 |
+| diem | sa_resolve | 5 | 3.2 | 0.7 | 30 | 312 |
+| diem | snm | 210 | 5.2 | 0.1 | 30 | 38 |
+| diem | standby | 5 | 3.0 | 0.7 | 30 | 1122 |
+| diem | standby_clocked | 10 | 8.8 | 1.2 | 30 | 1122 |
+| diem | supply_current | 1 | 3.4 | 3.4 | 30 | 1121 |
+| diem | write_driver | 5 | 0.2 | 0.1 | 30 | 112 |
+| diem | write_margin | 10 | 2.0 | 0.2 | 30 | 182 |
+| diem16 | decoder16 | 5 | 2.5 | 0.6 | 30 | 605 |
+| diem16 | faults/clamp_gate_on_vss/header | 2 | 1.0 | 0.8 | 30 | 1600 |
+| diem16 | header | 10 | 5.7 | 1.2 | 30 | 1600 |
+| diem16 | macro16_rw | 6 | 101.6 | 18.9 | 120 | 2716 |
+| diem16 | modes16 | 5 | 62.3 | 14.8 | 90 | 2720 |
+| diem16 | precharge16 | 5 | 0.6 | 0.1 | 30 | 288 |
+| diem16 | read_slice16 | 37 | 83.9 | 2.6 | 30 | 1245 |
+| diem16 | retention16 | 15 | 32.2 | 7.0 | 60 | 2720 |
+| diem16 | sa_resolve16 | 5 | 6.7 | 1.6 | 30 | 623 |
+| diem16 | standby16 | 10 | 22.8 | 5.6 | 65 | 2720 |
+| diem16 | supply16 | 1 | 8.9 | 8.9 | 45 | 2662 |
+| diem16 | write_driver16 | 5 | 0.4 | 0.1 | 30 | 271 |
+| diem16_array | array_split16 | 3 | 3.2 | 1.1 | 30 | 1625 |
+| diem_array | array_split | 3 | 0.6 | 0.3 | 30 | 541 |
 
 | Configuration | CPU min | Budget (plan section 5.5) |
 |---|---|---|
-| diem | 235.2 | 110 |
-| diem16 | 505.6 | 170 |
-| diem_array, diem16_array | 7.3 | 20 |
-| all | 748.1 | 300, aim 240 |
+| diem | 178.7 | 110 |
+| diem16 | 328.7 | 170 |
+| diem_array, diem16_array | 3.8 | 20 |
+| all | 511.2 | 300, aim 240 |
 
-The whole CI run took 103 min 7 s of wall time and 718 CPU minutes by the
-shell's count. No run held more than 2,912 MB, and every run but supply16's ended
-within a third of its bench's time-out: the longest against its time-out were
-macro16_rw, 31.8 of 120 minutes, modes16, 28.5 of 90, and macro_rw, 10.5
-of 35. split_low_end's second corner added 16 runs to read_path (26.3
-minutes at fs) and 16 to read_slice16, which with the sf samples now
-takes 125.2 minutes against 59.3. supply16's one run took 13.9 minutes,
-over a third of its 40-minute time-out, which is now 45 minutes.
+DIEM's run took 60 minutes of wall time and DIEM16's 67 minutes. No run
+held more than 2,720 MB, and every run ended within a third of its
+bench's time-out on this machine: the longest against their time-outs
+were macro16_rw, 18.9 of 120 minutes, modes16, 14.8 of 90, supply16, 8.9
+of 45, and macro_rw, 6.8 of 35. On a machine 1.6 times slower supply16
+and macro_rw would come close to a third of theirs.
 
-On this machine the budget is met by the arrays alone. The specification's
-30-minute aim is not met either: the run took 103 minutes on 8 cores,
-17 minutes inside CI's 120. A machine with 2 cores cannot finish CI at
-this total, because 748 CPU minutes need at least 374 minutes of wall time
-there.
+The budget of 300 CPU minutes is not met, nor the specification's
+30-minute aim for CI: the longest lane took 67 minutes on 8 cores. A
+machine with 2 cores cannot finish CI at this total, because 511 CPU
+minutes need at least 256 minutes of wall time there.
 
 What each lever gave, each against the same bench on 43c618f:
 
@@ -401,7 +417,7 @@ data-retention voltage at every corner.
  vdd --+-----------------------------------------------------+
        |                                                     |  periphery on vdd:
    +---+------------+  vdda   +---------------------------+  |  diem16_control (4 address,
-   | diem_header    |-------->| diem16_array 16x16 6T     |  |  16 data flip-flops, 16 output
+   | diem_header    |-------->| diem16_array 16x16 6T     |  |  16 data latches, 16 output   
    | switch 40/0.25 |         | + ring of 68 dummies      |  |  latches), diem_delay_chain,
    | clamp 1/0.25   |         +---------------------------+  |  diem16_decoder (4-to-16),
    +---+------------+              ^ wl0..15   | bl, blb x16 |  diem16_precharge, write
@@ -432,14 +448,14 @@ of the two falls by t_wake_ret.
 ### 8.1 Results
 
 The table gives the worst figure of each row over the corners that it
-names, from `signoff run signoff/diem16.toml -j 5` in the run of `bash
-.ci/run` of section 7, on a clean clone of 5928fff, 2026-12-27 (report in
+names, from `signoff run signoff/diem16.toml -j 5` on a clean clone of
+5de244c, 2026-12-27, beside DIEM's run of section 1 (report in
 build/signoff/diem16/report.json), with every periphery net carrying its
-wire estimate, the light replica line, tap_cut and the sense-enable gate
-of design notes 7.12 and 11.1. The drawn array's
-rows are from signoff/diem16_array.toml in the same run. Every
-whole-variant bench simulates the extracted 16 x 16 array with the
-schematic periphery; the header bench the schematic header on the
+wire estimate, the light replica line, tap_cut, the control on its own
+devices (design note 12.7) and every kit cell extracted as in section 1.
+The drawn array's rows are from `signoff run signoff/diem16_array.toml`
+on the same clone. Every whole-variant bench simulates the extracted
+16 x 16 array with the schematic periphery; the header bench the schematic header on the
 extracted array; read_slice16 the schematic column 0 with the extracted
 bitline wire (10.4 fF) and the other 15 columns' word-line load (15.6 fF a
 line); decoder16 the schematic decoder with each word line's sixteen cells
@@ -452,28 +468,29 @@ bitline wire. Rows marked locked are the specification's
 |---|---|---|---|---|---|
 | function_tt, function (locked) | 0 bits read wrong | 0 | every corner | extracted array | met |
 | read_disturb (locked) | 0 cells flipped | 0 | every corner | extracted array | met |
-| read_access (locked) | at most 5 ns | 4.23 ns | ss, -40 C | extracted array | met |
-| read_access_hot (locked) | at most 5 ns | 3.91 ns | ss, 85 C | extracted array | met |
-| bitline_split (locked) | at least 110 mV | 758 mV | fs | extracted array | met |
-| standby_current (locked) | at most 1000 nA | 65.0 nA | ff | extracted array | met |
-| standby_current_stretch (locked) | at most 300 nA | 65.0 nA | ff | extracted array | stretch, met |
+| read_access (locked) | at most 5 ns | 4.32 ns | ss, -40 C, dout into one inv_1 input | extracted array | met |
+| read_access_hot (locked) | at most 5 ns | 3.95 ns | ss, 85 C, dout into one inv_1 input | extracted array | met |
+| bitline_split (locked) | at least 110 mV | 654 mV | fs | extracted array | met |
+| standby_current (locked) | at most 1000 nA | 57.3 nA | ff | extracted array | met |
+| standby_current_stretch (locked) | at most 300 nA | 57.3 nA | ff, clock stopped | extracted array | stretch, met |
 | retention_mode (locked) | 0 cells lost | 0 | every corner | extracted array | met |
-| retention_current_stretch (locked) | at most 300 nA | 58.1 nA | ff | extracted array | stretch, met |
+| retention_current_stretch (locked) | at most 300 nA | 50.5 nA | ff | extracted array | stretch, met |
 | dout_glitches, precharge_overlap | 0 | 0 | every corner | extracted array | met |
-| en_wl_margin | at least 0 ns | 0.13 ns | ff | extracted array | met |
-| latch_setup | at least 0.48 ns | 1.41 ns | ss | extracted array | met |
-| vdda_droop | at most 50 mV | 41.0 mV | ff | extracted array | met |
-| wl_to_sae_sigma | at most 19 ps | 10.4 ps | fs, sigma of 16 samples | slice: schematic column, extracted wire | met |
-| split_low_end | at least 560 mV | 1,265 mV | sf, worst of 16 samples | slice: schematic column, extracted wire | met |
-| split_low_end_fs | at least 375 mV | 603 mV | fs, worst of 16 samples | slice: schematic column, extracted wire | met |
-| supply_current | at most 160 uA | 154.7 uA | tt | extracted array | met |
-| supply_current_margin | at most 144 uA | 154.7 uA | tt | extracted array | not met, in signoff/pending |
+| en_wl_margin | at least 0 ns | 0.024 ns | sf | extracted array | met |
+| latch_setup | at least 0.48 ns | 2.17 ns | ss | extracted array | met |
+| vdda_droop | at most 50 mV | 40.2 mV | ff | extracted array | met |
+| wl_to_sae_sigma | at most 19 ps | 6.2 ps | fs, sigma of 16 samples | slice: schematic column, extracted wire | met |
+| split_low_end | at least 560 mV | 1,037 mV | sf, worst of 16 samples | slice: schematic column, extracted wire | met |
+| split_low_end_fs | at least 375 mV | 541 mV | fs, worst of 16 samples | slice: schematic column, extracted wire | met |
+| supply_current | at most 160 uA | 156.0 uA | tt, the pattern of section 1 | extracted array | met |
+| supply_current_margin | at most 144 uA | 156.0 uA | tt | extracted array | not met, in signoff/pending |
 | modes_read_errors, modes_flipped_cells, modes_dout_glitches | 0 | 0 | every corner | extracted array | met |
 | late_active, modes_precharge_overlap | 0 ns | 0 ns | every corner | extracted array | met |
-| wake_droop | at most 50 mV | 14.2 mV | ff | extracted array | met |
+| short_low_read_errors, short_low_flipped_cells | 0 | 0 | every corner, 3.5 ns high and 1.0 ns low, dout read 5 ns after each edge | slice: schematic column, extracted wire | met |
+| wake_droop | at most 50 mV | 13.6 mV | ff | extracted array | met |
 | storage_near_mid, standby_near_mid | 0 nodes | 0 | every corner, retention and power-down | extracted array | met |
 | wake_read_errors | 0 | 0 | every corner | extracted array | met |
-| retention_wake (t_wake_ret) | at most 10 ns | 2.58 ns | sf | extracted array | met |
+| retention_wake (t_wake_ret) | at most 10 ns | 2.78 ns | sf | extracted array | met |
 | retention_margin | at least 100 mV | 193 mV | ss | header on the extracted array, 4-sigma cell | met |
 | retention_level_ff | at most 1.68 V | 1.535 V | ff | header on the extracted array | met |
 | header_wake | at most 10 ns | 2.19 ns | sf | header on the extracted array | met |
@@ -483,8 +500,8 @@ bitline wire. Rows marked locked are the specification's
 | wrong_lines | 0 | 0 | every corner | lumped cells, extracted wire | met |
 | bitline_restore | at most 1 ns | 0.53 ns | ss | schematic, extracted wire | met |
 | write_ok | at least 1 | 1 | every corner | schematic, extracted wire | met |
-| write_time | at most 1 ns | 0.30 ns | fs | schematic, extracted wire | met |
-| resolve_margin | at least 0 ns | 0.058 ns | ff | schematic, extracted wire | met |
+| write_time | at most 1 ns | 0.31 ns | fs | schematic, extracted wire | met |
+| resolve_margin | at least 0 ns | 0.141 ns | ff | schematic, extracted wire | met |
 | split_time (diem16_array) | at most 0.5 ns | 0.070 ns | ss | extracted array | met |
 | array_area (diem16_array) | at most 3400 um2 | 3378.1 um2 | drawn | layout | met |
 
@@ -498,21 +515,22 @@ array_retention_share and supply_current_margin are the rows not met.
 For the first the array draws 17.2 nA on the clamp at ff against 24.2 nA
 at vdd, and design note 6.10 gives the three clamps tried and why no clamp
 from vdd can meet it while the retention margin holds at ss. At ff the
-periphery draws 40.9 nA in retention (retention16: 58.1 nA from vdd less
-the array's 17.2 nA through the header), and 40.8 nA in power-down
-(standby16's 65.0 nA less the array's 24.2 nA on the header bench), so the
-seeded operating points leave no latch at mid-supply (DR20). The light
-replica line took the supply current at tt from 159.7 to 154.7 uA, against
-the 144 uA of supply_current_margin (design note 11.1).
+periphery draws 33.2 nA in retention (retention16: 50.5 nA from vdd less
+the array's 17.2 nA through the header), and 33.1 nA in power-down
+(standby16's 57.3 nA less the array's 24.2 nA on the header bench), so the
+seeded operating points leave no latch at mid-supply (DR20). With the kit
+cells extracted the supply current at tt read 185.1 uA, and the control on
+its own devices brought it to 156.0 uA, against the 144 uA of
+supply_current_margin (design notes 11.1 and 12.7).
 
-The sense path shares DIEM's chain. Its split at sae is 758 mV at fs and
-its word line to sae spread 10.4 ps over the slice's samples there, half
-of DIEM's. The slice reads one column's cells against one amplifier,
+The sense path shares DIEM's chain. Its split at sae is 654 mV at fs and
+its word line to sae spread 6.2 ps over the slice's samples there, 61% of
+DIEM's. The slice reads one column's cells against one amplifier,
 while DIEM's worst read can fall in any column, which may account for the
 difference; that was not measured. The block benches, the header bench and the read slice were run
 once at DIEM's crossings of process, supply and temperature (the DIEM16
-step of `make crossings` on the files of 9df9b45, before the sense path,
-DIEM and DIEM16 corner crossings, section 3). Every row held there but
+step of `make crossings` on the files of 9df9b45, before the sense path
+and with the kit's netlists, DIEM and DIEM16 corner crossings, section 3). Every row held there but
 array_retention_share (0.761 at ff with a 1.62 V supply at 85 C), and the
 slice's 4.5 ns clock was shorter than DIEM16's access at ss, 1.62 V,
 -40 C, so its 16 reads there settled after the check.
