@@ -2192,11 +2192,16 @@ Each note gives a failure met while designing, its cause and its fix.
    time for the first half hour. DIEM's run took 60 minutes of wall time
    and DIEM16's 67 minutes; ``make sim-cost`` over both reads 511 CPU
    minutes (DIEM 179, DIEM16 329, the arrays 3.8), with the longest run
-   macro16_rw's at 18.9 minutes. The extracted capacitors add work to
-   every run that holds kit cells (note 12.1), and the control on its
-   own devices takes away most of the kit cells and their capacitors.
-   Which of the two weighs more on CI's machines is in the CI run's own
-   ``make sim-cost``.
+   macro16_rw's at 18.9 minutes. ``bash .ci/run`` on a clean clone of
+   db29f80, with an empty HOME and no other load on the same machine,
+   repeated every figure of both runs and took 54 min 19 s of wall time
+   and 406 CPU minutes by ``make sim-cost`` (README section 7). The
+   extracted capacitors add work to every run that holds kit cells (note
+   12.1), and the control on its own devices takes away most of the kit
+   cells and their capacitors. The landing run on 5928fff took 103
+   minutes and 748 CPU minutes on the machine of note 8.7; the two
+   machines were not timed against each other, so the runs are not
+   compared here.
 
 12.9 The load on dout
    The benches load each dout with one kit inv_1 input and no wire. In

@@ -311,18 +311,16 @@ One bench at one corner runs with
 
 ## 7 Simulation time
 
-The table is `make sim-cost` (scripts/sim_cost.tcl) over the runs of
-sections 1 and 8.1: `signoff run signoff/diem.toml -j 3` and `signoff run
-signoff/diem16.toml -j 5` started together on two clean clones of
-5de244c, 2026-12-27, as `make test` divides an 8-core machine, with the
-arrays' configurations after DIEM's. Other work shared the machine for
-the first half hour (design note 12.8), so the times are longer than an
-unloaded run's. For each bench it sums the elapsed time that ngspice
-prints at the end of every deck (`rusage all`) over the bench's runs.
-Each run has one thread, so with every core busy this is close to its CPU
-time, and it counts a run that waits for a core as well. Command benches
-count the decks that they start, and the planted faults their reruns. A
-command bench's time-out covers every deck of one corner.
+The table is `make sim-cost` (scripts/sim_cost.tcl) as printed by the run
+of `bash .ci/run` on a clean clone of db29f80, 2026-12-28, with an empty
+HOME and no other load, on an 8-core machine. The circuits are those of
+sections 1 and 8.1, whose figures the run repeated. For each bench it sums
+the elapsed time that ngspice prints at the end of every deck (`rusage
+all`) over the bench's runs. Each run has one thread, so with every core
+busy this is close to its CPU time, and it counts a run that waits for a
+core as well. Command benches count the decks that they start, and the
+planted faults their reruns. A command bench's time-out covers every deck
+of one corner.
 
 `make test` runs DIEM16 five runs at a time in one lane, and the two
 arrays and DIEM three at a time in a second lane beside it, within about
@@ -330,60 +328,60 @@ arrays and DIEM three at a time in a second lane beside it, within about
 
 | Configuration | Bench | Runs | CPU min | Longest run min | Time-out min | Peak MB |
 |---|---|---|---|---|---|---|
-| diem | bist_bench | 7 | 4.0 | 1.5 | 40 | 1124 |
-| diem | decoder | 5 | 0.7 | 0.2 | 30 | 341 |
-| diem | delay_chain | 5 | 0.2 | 0.0 | 30 | 84 |
-| diem | disturb | 5 | 4.3 | 1.0 | 30 | 155 |
-| diem | faults/bist_rising_launch/bist_bench | 7 | 3.5 | 1.4 | 40 | 1124 |
-| diem | faults/latch_at_unit_length/sa_resolve | 5 | 2.9 | 0.7 | 30 | 312 |
-| diem | faults/pulldown_like_access/snm | 100 | 2.3 | 0.1 | 30 | 38 |
-| diem | macro_rw | 6 | 37.1 | 6.8 | 35 | 1141 |
-| diem | model_access | 7 | 4.4 | 1.8 | 40 | 1124 |
-| diem | modes | 5 | 17.0 | 3.7 | 20 | 1187 |
-| diem | precharge | 5 | 0.4 | 0.1 | 30 | 183 |
-| diem | read_path | 37 | 54.4 | 1.8 | 30 | 1126 |
+| diem | bist_bench | 7 | 3.5 | 1.4 | 40 | 1124 |
+| diem | decoder | 5 | 0.5 | 0.1 | 30 | 340 |
+| diem | delay_chain | 5 | 0.2 | 0.0 | 30 | 83 |
+| diem | disturb | 5 | 3.4 | 0.8 | 30 | 155 |
+| diem | faults/bist_rising_launch/bist_bench | 7 | 3.6 | 1.5 | 40 | 1124 |
+| diem | faults/latch_at_unit_length/sa_resolve | 5 | 2.6 | 0.6 | 30 | 312 |
+| diem | faults/pulldown_like_access/snm | 100 | 2.3 | 0.0 | 30 | 38 |
+| diem | macro_rw | 6 | 26.5 | 5.1 | 35 | 1141 |
+| diem | model_access | 7 | 3.5 | 1.4 | 40 | 1124 |
+| diem | modes | 5 | 14.5 | 3.2 | 20 | 1187 |
+| diem | precharge | 5 | 0.3 | 0.1 | 30 | 183 |
+| diem | read_path | 37 | 42.4 | 1.4 | 30 | 1126 |
 | diem | retention | 1 | 1.0 | 1.0 | 30 | 1186 |
-| diem | sa_offset | 100 | 20.5 | 0.5 | 30 | 287 |
-| diem | sa_resolve | 5 | 3.2 | 0.7 | 30 | 312 |
-| diem | snm | 210 | 5.2 | 0.1 | 30 | 38 |
-| diem | standby | 5 | 3.0 | 0.7 | 30 | 1122 |
-| diem | standby_clocked | 10 | 8.8 | 1.2 | 30 | 1122 |
-| diem | supply_current | 1 | 3.4 | 3.4 | 30 | 1121 |
-| diem | write_driver | 5 | 0.2 | 0.1 | 30 | 112 |
-| diem | write_margin | 10 | 2.0 | 0.2 | 30 | 182 |
-| diem16 | decoder16 | 5 | 2.5 | 0.6 | 30 | 605 |
-| diem16 | faults/clamp_gate_on_vss/header | 2 | 1.0 | 0.8 | 30 | 1600 |
-| diem16 | header | 10 | 5.7 | 1.2 | 30 | 1600 |
-| diem16 | macro16_rw | 6 | 101.6 | 18.9 | 120 | 2716 |
-| diem16 | modes16 | 5 | 62.3 | 14.8 | 90 | 2720 |
-| diem16 | precharge16 | 5 | 0.6 | 0.1 | 30 | 288 |
-| diem16 | read_slice16 | 37 | 83.9 | 2.6 | 30 | 1245 |
-| diem16 | retention16 | 15 | 32.2 | 7.0 | 60 | 2720 |
-| diem16 | sa_resolve16 | 5 | 6.7 | 1.6 | 30 | 623 |
-| diem16 | standby16 | 10 | 22.8 | 5.6 | 65 | 2720 |
-| diem16 | supply16 | 1 | 8.9 | 8.9 | 45 | 2662 |
-| diem16 | write_driver16 | 5 | 0.4 | 0.1 | 30 | 271 |
-| diem16_array | array_split16 | 3 | 3.2 | 1.1 | 30 | 1625 |
-| diem_array | array_split | 3 | 0.6 | 0.3 | 30 | 541 |
+| diem | sa_offset | 100 | 13.4 | 0.2 | 30 | 287 |
+| diem | sa_resolve | 5 | 2.3 | 0.7 | 30 | 312 |
+| diem | snm | 210 | 3.7 | 0.0 | 30 | 38 |
+| diem | standby | 5 | 2.6 | 0.6 | 30 | 1122 |
+| diem | standby_clocked | 10 | 8.2 | 1.2 | 30 | 1121 |
+| diem | supply_current | 1 | 2.8 | 2.8 | 30 | 1121 |
+| diem | write_driver | 5 | 0.2 | 0.0 | 30 | 112 |
+| diem | write_margin | 10 | 1.5 | 0.2 | 30 | 182 |
+| diem16 | decoder16 | 5 | 2.1 | 0.4 | 30 | 605 |
+| diem16 | faults/clamp_gate_on_vss/header | 2 | 0.9 | 0.8 | 30 | 1600 |
+| diem16 | header | 10 | 5.6 | 1.1 | 30 | 1600 |
+| diem16 | macro16_rw | 6 | 76.3 | 14.2 | 120 | 2716 |
+| diem16 | modes16 | 5 | 49.4 | 11.5 | 90 | 2720 |
+| diem16 | precharge16 | 5 | 0.5 | 0.1 | 30 | 288 |
+| diem16 | read_slice16 | 37 | 78.1 | 2.5 | 30 | 1245 |
+| diem16 | retention16 | 15 | 22.2 | 4.3 | 60 | 2720 |
+| diem16 | sa_resolve16 | 5 | 5.9 | 1.4 | 30 | 623 |
+| diem16 | standby16 | 10 | 14.3 | 3.4 | 65 | 2720 |
+| diem16 | supply16 | 1 | 7.5 | 7.5 | 45 | 2662 |
+| diem16 | write_driver16 | 5 | 0.5 | 0.1 | 30 | 271 |
+| diem16_array | array_split16 | 3 | 3.3 | 1.1 | 30 | 1625 |
+| diem_array | array_split | 3 | 0.7 | 0.3 | 30 | 541 |
 
 | Configuration | CPU min | Budget (plan section 5.5) |
 |---|---|---|
-| diem | 178.7 | 110 |
-| diem16 | 328.7 | 170 |
-| diem_array, diem16_array | 3.8 | 20 |
-| all | 511.2 | 300, aim 240 |
+| diem | 139.0 | 110 |
+| diem16 | 263.3 | 170 |
+| diem_array, diem16_array | 4.0 | 20 |
+| all | 406.2 | 300, aim 240 |
 
-DIEM's run took 60 minutes of wall time and DIEM16's 67 minutes. No run
-held more than 2,720 MB, and every run ended within a third of its
-bench's time-out on this machine: the longest against their time-outs
-were macro16_rw, 18.9 of 120 minutes, modes16, 14.8 of 90, supply16, 8.9
-of 45, and macro_rw, 6.8 of 35. On a machine 1.6 times slower supply16
-and macro_rw would come close to a third of theirs.
+The whole CI run took 54 min 19 s of wall time and 400 CPU minutes by the
+shell's count. No run held more than 2,720 MB, and every run ended within
+a third of its bench's time-out: the longest against their time-outs were
+macro16_rw, 14.2 of 120 minutes, modes16, 11.5 of 90, supply16, 7.5 of
+45, and macro_rw, 5.1 of 35. On a machine 1.6 times slower each of these
+stays inside a third of its time-out.
 
 The budget of 300 CPU minutes is not met, nor the specification's
-30-minute aim for CI: the longest lane took 67 minutes on 8 cores. A
-machine with 2 cores cannot finish CI at this total, because 511 CPU
-minutes need at least 256 minutes of wall time there.
+30-minute aim for CI: the run took 54 minutes on 8 cores. A machine with
+2 cores cannot finish CI at this total, because 406 CPU minutes need at
+least 203 minutes of wall time there.
 
 What each lever gave, each against the same bench on 43c618f:
 
