@@ -22,18 +22,9 @@ xchain   clk_g tap_wl tap_wl tap_sae tap_cut done replica_b vdd 0 diem_delay_cha
 xwlgate  tap_wl  clk_g 0 0 vdd vdd en_wl   sky130_fd_sc_hd__and2_1
 xdoneinv done          0 0 vdd vdd done_n  sky130_fd_sc_hd__inv_1
 xcutgate vdd tap_cut   0 0 vdd vdd cut_n   sky130_fd_sc_hd__nand2_1
-* the control's sense-enable gate, and the lines from the chain to the control
-xsae_nt  sae_n     tap_sae sae_x 0   sky130_fd_pr__nfet_01v8     w=2.6  l=0.15 ad=0.754 as=0.377 pd=5.78  ps=2.89
-xsae_na  sae_x     clk_g   sae_y 0   sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.29  as=0.29  pd=2.29  ps=2.29
-xsae_nr  sae_y     vdd     0     0   sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.29  as=0.58  pd=2.29  ps=4.58
-xsae_pt  sae_n     tap_sae vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1   ps=3.1
-xsae_pa  sae_n     clk_g   vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xsae_pr  sae_n     vdd     vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xsae_n   sae_drive sae_n   0     0   sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xsae_p   sae_drive sae_n   vdd   vdd sky130_fd_pr__pfet_01v8_hvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58
-csaex    sae_x 0 0.13f
-csaey    sae_y 0 0.13f
-csaen    sae_n 0 0.38f
+* the control's own sense-enable gate, and the lines from the chain to the control
+.include $ROOT/spice/diem16_control.spice
+xsae     tap_sae clk_g vdd sae_drive vdd 0 diem16_control_sae
 ctapwire tap_sae 0 8.78f
 cdonewire done 0 8.78f
 ccutwire tap_cut 0 8.78f

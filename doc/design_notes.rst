@@ -2092,8 +2092,9 @@ Each note gives a failure met while designing, its cause and its fix.
    against 375 mV: sae fired earlier than the error budget allows there.
    At 2 um its load on tap_sae holds sae and done late enough, and the
    sae inverter's PMOS is 6 um for the eight amplifiers' 44 fF.
-   sa_resolve fires its amplifiers through a copy of the new gate. The
-   sizes beside each device give its load.
+   The gate is a subcircuit of its own, diem_control_sae, through which
+   sa_resolve fires its amplifiers, so that the bench cannot drift from
+   the control. The sizes beside each device give its load.
 
    ``make power-split`` and ``make energy-floor`` on 5de244c read 76.9 uA
    in the split's own deck, of which the control draws 30.0 uA (the
@@ -2168,10 +2169,16 @@ Each note gives a failure met while designing, its cause and its fix.
    address latches' output at 1/2 um for the decoder's 15 fF, sixteen
    write-data latches and the same clock gate and access gates; its
    enable gate, precharge path (its buffer a buf_8), the sleep gates and
-   the sixteen dlxtp_1 output latches stay kit cells. diem/retention.py finds the storage nodes of the
+   the sixteen dlxtp_1 output latches stay kit cells.
+   diem/retention.py finds the storage nodes of the
    control's own flip-flop and latches, so retention16 and standby16 still
    check every latch for a node near mid-supply, and sa_resolve16 fires
-   its amplifiers through a copy of the new sense-enable gate.
+   its amplifiers through the control's own sense-enable gate,
+   diem16_control_sae. Moving each gate from a copy in the bench into a
+   subcircuit that the control and the bench share left resolve_margin
+   at ff (0.053 ns and 0.141 ns) and the supply currents at tt (76.4 and
+   156.0 uA) unchanged to the last printed digit (``signoff sim`` of
+   sa_resolve, sa_resolve16, supply_current and supply16).
    ``signoff run signoff/diem16.toml -j 5`` on 5de244c ended SIGNOFF OPEN
    with supply_current 156.0 uA at tt (185.1 uA in the survey of note
    12.2), the access at ss 4.32 ns at -40 C and 3.95 ns at 85 C (4.79 and

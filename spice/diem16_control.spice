@@ -114,6 +114,28 @@ cw_m           m            vss   0.25f $ 2 um li1, pass gate to keeper and inve
 .ends diem16_control_address
 
 * -------------------------------------------------------------
+* Sense enable gate
+* -------------------------------------------------------------
+* sae = tap_sae & act & rd_q, tap_sae last and next to the output. A
+* subcircuit of its own, so that the amplifier bench fires its
+* amplifiers through this very gate.
+.subckt diem16_control_sae tap_sae act rd_q sae vdd vss
+xsae_nt    sae_b     tap_sae   sae_x     vss  sky130_fd_pr__nfet_01v8     w=2.6  l=0.15 ad=0.754 as=0.377 pd=5.78 ps=2.89 $ three in series pull 17 fF down, the widest next to sae_b
+xsae_na    sae_x     act       sae_y     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.29  as=0.29  pd=2.29 ps=2.29 $ still by the time tap_sae rises
+xsae_nr    sae_y     rd_q      vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ as na
+xsae_pt    sae_b     tap_sae   vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1 $ ends sae when the chain resets
+xsae_pa    sae_b     act       vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ ends sae when act falls
+xsae_pr    sae_b     rd_q      vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xsae_n     sae       sae_b     vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ resets sixteen amplifiers in the low time
+xsae_p     sae       sae_b     vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ fires sixteen amplifiers, 90 fF
+
+* wire estimates
+cw_sae_x       sae_x        vss   0.13f $ 1 um li1, inside the stack
+cw_sae_y       sae_y        vss   0.13f $ 1 um li1, inside the stack
+cw_sae_b       sae_b        vss   0.38f $ 3 um li1, NAND to inverter
+.ends diem16_control_sae
+
+* -------------------------------------------------------------
 * Control
 * -------------------------------------------------------------
 .subckt diem16_control clk cs pd ret we addr0 addr1 addr2 addr3
@@ -240,15 +262,7 @@ xwen_p     wen       wen_b     vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=4   
 * -------------------------------------------------------------
 * Sense enable
 * -------------------------------------------------------------
-* sae = tap_sae & act & rd_q, tap_sae last and next to the output
-xsae_nt    sae_b     tap_sae   sae_x     vss  sky130_fd_pr__nfet_01v8     w=2.6  l=0.15 ad=0.754 as=0.377 pd=5.78 ps=2.89 $ three in series pull 17 fF down, the widest next to sae_b
-xsae_na    sae_x     act       sae_y     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.29  as=0.29  pd=2.29 ps=2.29 $ still by the time tap_sae rises
-xsae_nr    sae_y     rd_q      vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.29  as=0.58  pd=2.29 ps=4.58 $ as na
-xsae_pt    sae_b     tap_sae   vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1 $ ends sae when the chain resets
-xsae_pa    sae_b     act       vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ ends sae when act falls
-xsae_pr    sae_b     rd_q      vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xsae_n     sae       sae_b     vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ resets sixteen amplifiers in the low time
-xsae_p     sae       sae_b     vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58 ps=24.58 $ fires sixteen amplifiers, 90 fF
+xsae       tap_sae act rd_q sae vdd vss diem16_control_sae
 
 * -------------------------------------------------------------
 * Output latches
@@ -321,9 +335,6 @@ cw_wl_y        wl_y         vss   0.13f $ 1 um li1, inside the stack
 cw_en_wl_b     en_wl_b      vss   0.25f $ 2 um li1, NAND to inverter
 cw_wen_x       wen_x        vss   0.13f $ 1 um li1, inside the stack
 cw_wen_b       wen_b        vss   0.25f $ 2 um li1, NAND to inverter
-cw_sae_x       sae_x        vss   0.13f $ 1 um li1, inside the stack
-cw_sae_y       sae_y        vss   0.13f $ 1 um li1, inside the stack
-cw_sae_b       sae_b        vss   0.38f $ 3 um li1, NAND to inverter
 cw_open_x      open_x       vss   0.13f $ 1 um li1, inside the stack
 cw_q_open_b    q_open_b     vss   0.25f $ 2 um li1, NAND to inverter
 cw_q_open      q_open       vss  10.88f $ 74 um metal1, past sixteen output latches

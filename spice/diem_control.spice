@@ -114,6 +114,28 @@ cw_m           m            vss   0.25f $ 2 um li1, pass gate to keeper and inve
 .ends diem_control_address
 
 * -------------------------------------------------------------
+* Sense enable gate
+* -------------------------------------------------------------
+* sae = tap_sae & act & rd_q, tap_sae last and next to the output. A
+* subcircuit of its own, so that the amplifier bench fires its
+* amplifiers through this very gate.
+.subckt diem_control_sae tap_sae act rd_q sae vdd vss
+xsae_nt    sae_b     tap_sae   sae_x     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ its load on tap_sae holds sae and done late enough for the split at fs
+xsae_na    sae_x     act       sae_y     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ three in series pull 10 fF down
+xsae_nr    sae_y     rd_q      vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.145 as=0.29  pd=1.29 ps=2.58 $ as na
+xsae_pt    sae_b     tap_sae   vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ as nt, ends sae when the chain resets
+xsae_pa    sae_b     act       vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ ends sae when act falls
+xsae_pr    sae_b     rd_q      vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xsae_n     sae       sae_b     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ resets eight amplifiers in the low time
+xsae_p     sae       sae_b     vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ fires eight amplifiers, 44 fF
+
+* wire estimates
+cw_sae_x       sae_x        vss   0.13f $ 1 um li1, inside the stack
+cw_sae_y       sae_y        vss   0.13f $ 1 um li1, inside the stack
+cw_sae_b       sae_b        vss   0.25f $ 2 um li1, NAND to inverter
+.ends diem_control_sae
+
+* -------------------------------------------------------------
 * Control
 * -------------------------------------------------------------
 .subckt diem_control clk cs pd we addr0 addr1 addr2
@@ -232,15 +254,7 @@ xwen_p     wen       wen_b     vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=1.26
 * -------------------------------------------------------------
 * Sense enable
 * -------------------------------------------------------------
-* sae = tap_sae & act & rd_q, tap_sae last and next to the output
-xsae_nt    sae_b     tap_sae   sae_x     vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.29  pd=4.58 ps=2.29 $ its load on tap_sae holds sae and done late enough for the split at fs
-xsae_na    sae_x     act       sae_y     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ three in series pull 10 fF down
-xsae_nr    sae_y     rd_q      vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.145 as=0.29  pd=1.29 ps=2.58 $ as na
-xsae_pt    sae_b     tap_sae   vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ as nt, ends sae when the chain resets
-xsae_pa    sae_b     act       vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ ends sae when act falls
-xsae_pr    sae_b     rd_q      vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xsae_n     sae       sae_b     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ resets eight amplifiers in the low time
-xsae_p     sae       sae_b     vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ fires eight amplifiers, 44 fF
+xsae       tap_sae act rd_q sae vdd vss diem_control_sae
 
 * -------------------------------------------------------------
 * Output latches
@@ -293,9 +307,6 @@ cw_wl_y        wl_y         vss   0.13f $ 1 um li1, inside the stack
 cw_en_wl_b     en_wl_b      vss   0.25f $ 2 um li1, NAND to inverter
 cw_wen_x       wen_x        vss   0.13f $ 1 um li1, inside the stack
 cw_wen_b       wen_b        vss   0.25f $ 2 um li1, NAND to inverter
-cw_sae_x       sae_x        vss   0.13f $ 1 um li1, inside the stack
-cw_sae_y       sae_y        vss   0.13f $ 1 um li1, inside the stack
-cw_sae_b       sae_b        vss   0.25f $ 2 um li1, NAND to inverter
 cw_open_x      open_x       vss   0.13f $ 1 um li1, inside the stack
 cw_q_open_b    q_open_b     vss   0.25f $ 2 um li1, NAND to inverter
 cw_q_open      q_open       vss   5.44f $ 37 um metal1, past eight output latches
