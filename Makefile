@@ -4,7 +4,7 @@
 CONFIG    := signoff/diem.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCHEDULES := macro_rw modes supply_current read_path model_read macro16_rw modes16 supply16 \
-             retention16 retention16_wake read_slice16
+             retention16 retention16_wake read_slice16 write_path write_slice16
 GENERATED := spice/diem_array.spice spice/diem_wordlines.spice spice/diem.spice bench/checkerboard.ic \
              bench/checkerboard_inverse.ic spice/diem16_array.spice spice/diem16.spice \
              bench/checkerboard16.ic bench/checkerboard16_inverse.ic \

@@ -434,6 +434,18 @@ def read_slice16(table, settings, cycles, vdd):
     return read_path_and_cells(table, dict(settings, bits=1), cycles, vdd)
 
 
+def write_path(table, settings, cycles, vdd):
+    """Bits read wrong and cells wrong after writes back to back."""
+    half = vdd / 2
+    return {"read_errors": read_errors(table, settings, cycles, half),
+            "flipped_cells": flipped_cells(table, settings, cycles, half)}
+
+
+def write_slice16(table, settings, cycles, vdd):
+    """write_path on the slice, which holds the cells of column 0 alone."""
+    return write_path(table, dict(settings, bits=1), cycles, vdd)
+
+
 def modes16(table, settings, cycles, vdd):
     result = modes(table, settings, cycles, vdd)
     result["wake_droop_mv"] = word_line_droop(table, settings, cycles, vdd)
@@ -441,7 +453,8 @@ def modes16(table, settings, cycles, vdd):
 
 
 BENCHES = {"macro_rw": macro_rw, "modes": modes, "read_path": read_path_and_cells, "model_read": read_path,
-           "macro16_rw": macro16_rw, "read_slice16": read_slice16, "modes16": modes16}
+           "macro16_rw": macro16_rw, "read_slice16": read_slice16, "modes16": modes16,
+           "write_path": write_path, "write_slice16": write_slice16}
 
 
 def main(arguments):

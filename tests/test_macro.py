@@ -456,6 +456,24 @@ def test_slice_counts_column_0_of_either_row(row):
     assert macro.read_slice16((time, columns), bench.settings, bench.cycles, VDD)["flipped_cells"] == 1
 
 
+def test_write_path_counts_reads_and_cells():
+    bench = Macro()
+    assert macro.BENCHES["write_path"](bench.table(), bench.settings, bench.cycles, VDD) == {
+        "read_errors": 0, "flipped_cells": 0}
+    time, columns = bench.table()
+    # two cells of word 0 left as they were before the write, and their two
+    # dout lines inverted over both reads
+    for column in (1, 6):
+        columns[f"xdut.xarray.xr0c{column}_q"] = [VDD - value for value in columns[f"xdut.xarray.xr0c{column}_q"]]
+        columns[f"dout{column}"] = [VDD - value for value in columns[f"dout{column}"]]
+    result = macro.BENCHES["write_path"]((time, columns), bench.settings, bench.cycles, VDD)
+    assert result["flipped_cells"] == 2
+    assert result["read_errors"] == 4
+    # the slice looks at column 0 alone
+    assert macro.BENCHES["write_slice16"]((time, columns), bench.settings, bench.cycles, VDD) == {
+        "read_errors": 0, "flipped_cells": 0}
+
+
 def test_read_path_without_the_cells_fails():
     bench = Macro()
     time, columns = bench.table()
