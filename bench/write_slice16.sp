@@ -25,6 +25,11 @@ xdut clk cs pd ret we addr0 addr1 addr2 addr3
 .option trtol=1
 .option klu
 
+* bypass: a device whose terminal voltages moved less than the solver's
+* tolerances keeps its last evaluation. At ss it gave the same bits and
+* cells, and the write-data latches' timing within 1 ps, in 7% less time.
+.option bypass=1
+
 .control
 set num_threads=1
 save clk dout0 xdut.clk_g xdut.en_wl xdut.wen xdut.xcontrol.clk_w xdut.xcontrol.clk_w_b xdut.din_q0 xdut.bl0 xdut.blb0

@@ -59,8 +59,8 @@ cw_q_b         q_b          vss   0.25f $ 2 um li1, inverter to keeper and outpu
 * -------------------------------------------------------------
 * Open while gate is low.
 .subckt diem16_control_latch gate gate_b d q vdd vss
-xipd       ip        d         vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
-xipc       x         gate      ip        vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+xipd       ip        d         vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ two hvt in series lift x 0.30 ns before a write-data latch closes at ss, between two writes at the 1.0 ns low time
+xipc       x         gate      ip        vdd  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ as ipd
 xinc       x         gate_b    in        vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
 xind       in        d         vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
 xqn        q         x         vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ din_q carries up to 11 fF
@@ -185,12 +185,15 @@ xaddr3     clk_g clk_g_b enable addr3 addr_q3 vdd vss diem16_control_address
 * The data latches only need to hold din through a write, so they follow
 * din until a write's clk_g rises and hold it until clk_g falls. clk_w is
 * gated by we_held, the we flop's master, which is still while clk_g is
-* high.
+* high. Between two writes the latches are open only while clk_g is low,
+* 0.74 ns at ss with the 1.0 ns low time: clk_g's falling edge must lift
+* clk_w_b and drop clk_w quickly, and din_q must follow din, before clk_g
+* rises again.
 xwnand_nw  clk_w_b   we_held   write_x   vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.244 pd=3.94 ps=1.97 $ two in series pull 28 fF down
 xwnand_nc  write_x   clk_g     vss       vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.244 as=0.487 pd=1.97 ps=3.94 $ as nw
-xwnand_pw  clk_w_b   we_held   vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ the rise only opens the latches
-xwnand_pc  clk_w_b   clk_g     vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ as pw
-xclk_wn    clk_w     clk_w_b   vss       vss  sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ the fall only opens the latches
+xwnand_pw  clk_w_b   we_held   vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ only holds clk_w_b up: we_held moves only while clk_g is low
+xwnand_pc  clk_w_b   clk_g     vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ reopens the latches between two writes: clk_w_b up 0.23 ns after clk_g falls at ss, not inside the low time at 0.64 um
+xclk_wn    clk_w     clk_w_b   vss       vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ clk_w's 25 fF down 0.38 ns after clk_g falls at ss
 xclk_wp    clk_w     clk_w_b   vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ hvt, closes sixteen latches, 25 fF
 xdata0     clk_w clk_w_b din0 din_q0 vdd vss diem16_control_latch
 xdata1     clk_w clk_w_b din1 din_q1 vdd vss diem16_control_latch

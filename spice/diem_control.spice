@@ -59,8 +59,8 @@ cw_q_b         q_b          vss   0.25f $ 2 um li1, inverter to keeper and outpu
 * -------------------------------------------------------------
 * Open while gate is low.
 .subckt diem_control_latch gate gate_b d q vdd vss
-xipd       ip        d         vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
-xipc       x         gate      ip        vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+xipd       ip        d         vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ two hvt in series lift x 0.32 ns before a write-data latch closes at ss, between two writes at the 1.0 ns low time
+xipc       x         gate      ip        vdd  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ as ipd
 xinc       x         gate_b    in        vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
 xind       in        d         vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
 xqn        q         x         vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ din_q carries up to 9 fF
@@ -182,13 +182,16 @@ xaddr2     clk_g clk_g_b enable addr2 addr_q2 vdd vss diem_control_address
 * The data latches only need to hold din through a write, so they follow
 * din until a write's clk_g rises and hold it until clk_g falls. clk_w is
 * gated by we_held, the we flop's master, which is still while clk_g is
-* high. din_q settles before the edge, and the latches close one NAND and
-* one inverter after clk_g, inside the 1.0 ns hold.
+* high. Between two writes the latches are open only while clk_g is low,
+* 0.84 ns at ss with the 1.0 ns low time: clk_g's falling edge must lift
+* clk_w_b and drop clk_w quickly, and din_q must follow din, before clk_g
+* rises again. The latches close one NAND and one inverter after clk_g,
+* inside the 1.0 ns hold.
 xwnand_nw  clk_w_b   we_held   write_x   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13 $ two in series pull 11 fF down
 xwnand_nc  write_x   clk_g     vss       vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.122 as=0.244 pd=1.13 ps=2.26 $ as nw
-xwnand_pw  clk_w_b   we_held   vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the rise only opens the latches
-xwnand_pc  clk_w_b   clk_g     vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as pw
-xclk_wn    clk_w     clk_w_b   vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, the fall only opens the latches
+xwnand_pw  clk_w_b   we_held   vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, only holds clk_w_b up: we_held moves only while clk_g is low
+xwnand_pc  clk_w_b   clk_g     vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1  ps=3.1  $ reopens the latches between two writes: clk_w_b up 0.24 ns after clk_g falls at ss, 0.57 ns at 0.42 um
+xclk_wn    clk_w     clk_w_b   vss       vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, clk_w down 0.44 ns after clk_g falls at ss
 xclk_wp    clk_w     clk_w_b   vdd       vdd  sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ hvt, closes eight latches
 xdata0     clk_w clk_w_b din0 din_q0 vdd vss diem_control_latch
 xdata1     clk_w clk_w_b din1 din_q1 vdd vss diem_control_latch
