@@ -129,8 +129,8 @@ line. The cell empties its bitline within about 0.25 ns of the word
 line's rise, faster than the word line can fall, so the bitline ends near
 0 V although sae fires at about two thirds of the swing. In macro_rw of
 the run of section 4, over the 16 reads at every corner, the split at sae
-is 901 mV (fs) to 1,422 mV (ff), the falling bitline ends between
--0.05 and -0.04 V and the other bitline dips 454 mV (ss) to 645 mV (ff)
+is 897 mV (fs) to 1,396 mV (ff), the falling bitline ends between
+-0.05 and -0.04 V and the other bitline dips 454 mV (ss) to 646 mV (ff)
 below vdd as the amplifiers fire. After a read the precharge waits for
 the decoder's replica line to fall, so it never meets a word line that
 is still up. The split is held against the whole
@@ -163,13 +163,13 @@ bench named beside it.
      - read_path, macro_rw, delay_chain
    * - Clock low time
      - 1.0 ns min
-     - read_path, modes, precharge (bitline_restore), delay_chain (chain_reset)
+     - read_path, write_path, modes, precharge (bitline_restore), delay_chain (chain_reset)
    * - pd low before the next access edge (t_wake)
      - 5 ns min
      - modes
    * - Read access, clk to dout, each dout into one kit inv_1 input and no
        wire
-     - 5 ns max, 4.04 ns at ss
+     - 5 ns max, 4.05 ns at ss
      - macro_rw
 
 The clock high time must cover the access pulse, which ends with done
@@ -177,7 +177,10 @@ before the clock falls at ss, -40 C (read_path, macro_rw). The low time
 must cover the bitline restore and the reset of the delay chain.
 read_path reads words of opposite data back to back at 3.5 ns high and
 1.0 ns low at every corner and reads dout 5 ns after each edge, after the
-next edge at ss, with no bit wrong and no cell flipped. A heavier load
+next edge at ss, with no bit wrong and no cell flipped. write_path, at
+the same clock with the inputs 0.5 ns ahead of each edge, writes eight
+words of opposite data back to back and then reads them, with no bit
+wrong and every cell holding the word last written at every corner. A heavier load
 on dout lengthens the access: at ss, -40 C, with the kit cells'
 junctions and wiring simulated, 72 fF more on each dout, about the
 output latch's own Liberty limit (max_capacitance 0.076 pF for dlxtp_1
@@ -192,7 +195,8 @@ the worst figure over the corners that the row names. Corners are tt
 (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 85 C), sf (1.62 V, -40 C)
 and fs (1.62 V, 85 C), and in the kit's models sf has the fast NMOS and
 the slow PMOS. Every figure of the table is from `signoff run
-signoff/diem.toml -j 3` on a clean clone of 5de244c, 2026-12-27, with
+signoff/diem.toml -j 3` as `bash .ci/run` ran it on a clean clone of
+07298f0, 2026-12-28, with
 every periphery net carrying its wire estimate and the kit cells
 extracted (section 1).
 
@@ -218,12 +222,12 @@ extracted (section 1).
    * - Read access, clk to dout, each dout into one kit inv_1 input and no
        wire
      - 5 ns max
-     - 4.04 ns and 3.72 ns
+     - 4.05 ns and 3.73 ns
      - ss, -40 C and 85 C
      - extracted array
    * - Bitline split at sense enable
      - 110 mV min
-     - 901 mV
+     - 897 mV
      - fs
      - extracted array
    * - Sense amplifier offset, sigma of 100 samples
@@ -233,7 +237,7 @@ extracted (section 1).
      - schematic
    * - Split less 4 sigma of offset (goal)
      - 50 mV min
-     - 859 mV
+     - 855 mV
      - fs and ss
      - extracted array and schematic
    * - Read static noise margin
@@ -253,20 +257,20 @@ extracted (section 1).
      - schematic
    * - Standby current, pd high, clock stopped
      - 1000 nA max
-     - 24.3 nA
+     - 24.5 nA
      - ff
      - extracted array
    * - Standby current (stretch), with the clock stopped; with the clock
-       running at 50 MHz the figure is 229 nA, also inside it (section 8)
+       running at 50 MHz the figure is 231 nA, also inside it (section 8)
      - 300 nA max
-     - 24.3 nA
+     - 24.5 nA
      - ff, clock stopped
      - extracted array
    * - Supply current, read and write alternating at 50 MHz: checkerboard
        words written over themselves, each read of a word of opposite
        data, so that dout turns over in every read and no cell flips
      - 80 uA max
-     - 76.4 uA
+     - 76.7 uA
      - tt
      - extracted array
    * - Data kept with the supply at 1.0 V (stretch)
@@ -329,6 +333,12 @@ cell of eight fingers and with its extracted wire (design note 8.2).
      - 0
      - every corner
      - extracted array
+   * - Writes of opposite data back to back at 3.5 ns high and 1.0 ns
+       low, then reads: bits wrong and cells not holding the last word
+     - 0
+     - 0
+     - every corner
+     - extracted array
    * - en_wl after the last register edge and precharge turn-off
      - 0 ns min
      - 0.16 ns
@@ -336,12 +346,12 @@ cell of eight fingers and with its extracted wire (design note 8.2).
      - extracted array
    * - Split at sense enable, worst of 16 mismatch samples, against the error budget
      - 560 mV min
-     - 1,095 mV
+     - 1,100 mV
      - sf
      - extracted array
    * - Split at sense enable, worst of 16 mismatch samples, at the corner of the smallest nominal split
      - 375 mV min
-     - 641 mV
+     - 642 mV
      - fs
      - extracted array
    * - Word line to sae time, sigma of 16 mismatch samples
@@ -401,7 +411,7 @@ cell of eight fingers and with its extracted wire (design note 8.2).
      - schematic
    * - Power-down current with the clock running at 50 MHz
      - 1000 nA max
-     - 229 nA
+     - 231 nA
      - ff
      - extracted array
    * - Time for one cell to pull its bitline to a 110 mV split
@@ -424,7 +434,7 @@ that drawing the periphery will add, from the same run.
      - Source
    * - Read access, clk to dout
      - 3.6 ns max
-     - 4.04 ns and 3.72 ns, not met
+     - 4.05 ns and 3.73 ns, not met
      - ss, -40 C and 85 C
      - extracted array
    * - Sense amplifier offset, sigma of 100 samples
@@ -435,7 +445,7 @@ that drawing the periphery will add, from the same run.
    * - Supply current, read and write alternating at 50 MHz, the pattern
        above
      - 72 uA max
-     - 76.4 uA, not met
+     - 76.7 uA, not met
      - tt
      - extracted array
 
@@ -472,8 +482,8 @@ the files of 0a614ec with every periphery net carrying its wire estimate.
 The access is the slowest clk-to-dout edge of any read that changes dout.
 The curves and the figures of this paragraph predate the sense path of
 design note 11.1 and the extracted kit cells of section 1, and were not
-rerun on them. On the current netlist macro_rw reads 4.04 ns at ss,
--40 C and 3.72 ns at 85 C (section 4).
+rerun on them. On the current netlist macro_rw reads 4.05 ns at ss,
+-40 C and 3.73 ns at 85 C (section 4).
 
 .. figure:: access_supply_temperature.png
 
@@ -487,21 +497,21 @@ rerun on them. On the current netlist macro_rw reads 4.04 ns at ss,
 
 With reads and writes alternating at 50 MHz, checkerboard words written
 over themselves and each read of a word of opposite data, so that dout
-turns over in every read and no cell flips, the macro draws 76.4 uA at tt
-(supply_current, extracted array), 2.75 pJ a cycle. Data that flips its
-word in every write draws more. ``make power-split`` on 5de244c reads
-76.9 uA in its own deck, of which the control draws 30.0 uA (6.3 uA of
-it in the eight output latches), the amplifiers 13.0, the chain 11.8,
+turns over in every read and no cell flips, the macro draws 76.7 uA at tt
+(supply_current, extracted array), 2.76 pJ a cycle. Data that flips its
+word in every write draws more. ``make power-split`` on 07298f0 reads
+77.5 uA in its own deck, of which the control draws 30.4 uA (6.3 uA of
+it in the eight output latches), the amplifiers 13.0, the chain 11.9,
 the decoder with its replica row 11.7, the precharge 9.9 and the write
 drivers 0.5. ``make energy-floor`` puts the floor of the switched
-capacitance at 64.3 uA (design note 12.6). The current scales with the clock
+capacitance at 64.6 uA (design notes 12.6 and 13.2). The current scales with the clock
 frequency from the energy of one read and one write, which the model takes
 from a short run of the whole macro at each corner, plus the standby
 current.
 
 In the model the current is f (e_read + e_write) / (2 vdd) plus the standby
-current. In ``make model-corners`` on 5de244c the model gives 75.9 uA at
-tt, 50 MHz against the 76.4 uA of supply_current, and 87.0 uA at ff (the
+current. In ``make model-corners`` on 07298f0 the model gives 76.3 uA at
+tt, 50 MHz against the 76.7 uA of supply_current, and 87.4 uA at ff (the
 energies are in section 10). The curve below is from a run on the files
 of 0a614ec, before the sense path of design note 11.1 and the extracted
 kit cells, when the model gave 78.1 uA at tt, and was not remade.
@@ -516,7 +526,7 @@ kit cells, when the model gave 78.1 uA at tt, and was not remade.
 8 Standby current
 -----------------
 
-With pd high and the clock stopped low the macro draws 24.3 nA at ff,
+With pd high and the clock stopped low the macro draws 24.5 nA at ff,
 85 C (standby, extracted array), against the 1 uA limit and the 300 nA
 stretch limit. The PMOS pull-ups of the delay chain's stage inverters are
 drawn at L=0.18, which cut their leakage at ff, 85 C from 57 nA to 1.4 nA
@@ -543,7 +553,7 @@ gave 2.4 nA, 8.5 nA and 42.0 nA.
    2026-12-26.
 
 With the clock running at 50 MHz and pd high, clk_g stays low and the
-macro draws 229 nA at ff (standby_clocked, extracted array), inside the
+macro draws 231 nA at ff (standby_clocked, extracted array), inside the
 1 uA limit. The 300 nA stretch is met with the clock stopped (the
 standby row) and, by this figure, with the clock running as well.
 
@@ -556,7 +566,7 @@ column's own load, so the kickback of the latch is part of it. Over 100
 fixed-seed mismatch samples at ss the sigma is 10.5 mV against the 15 mV
 limit and the 12 mV margin row, with the input pair at 3.5/0.25 (design
 note 7.5), and the smallest split at sense enable in macro_rw less 4 sigma
-is 859 mV (split_margin_mv, at fs). The histogram below is from the
+is 855 mV (split_margin_mv, at fs). The histogram below is from the
 amplifier before the SR stage of design note 12.5, with 11.0 mV sigma,
 and was not remade.
 
@@ -624,13 +634,13 @@ netlist of that corner, and the model stops when one is missing.
      - e_read, e_write, and the transistor access and split for comparison
 
 The table below gives the parameters and the model's figures at every
-corner from `make model-corners` on 5de244c, 2026-12-27
+corner from `make model-corners` on 07298f0, 2026-12-28
 (build/model-corners), with the access and split of the short transistor
 read of the same run. model/timing.sp measures t_chain_sae through the
 decoder's replica row and t_chain_cut from tap_sae. The model's access is
-within 2.2% of the transistors' at every corner (1.0% at tt, where
+within 2.2% of the transistors' at every corner (0.6% at tt, where
 model_agreement takes it), because done sets the access and the model
-times done from the same chain. Its split at sae is 11% to 15% below the
+times done from the same chain. Its split at sae is 11% to 14% below the
 transistors', because one cell current and one bitline capacitance stand
 for a discharge whose current falls with the bitline and whose word line
 has finite edges.
@@ -652,17 +662,17 @@ has finite edges.
      - 1.62
      - 1.62
    * - t_gate (ns)
-     - 0.189
-     - 0.289
-     - 0.158
-     - 0.266
-     - 0.225
+     - 0.193
+     - 0.296
+     - 0.162
+     - 0.273
+     - 0.230
    * - t_chain_wl (ns)
-     - 0.601
-     - 0.972
+     - 0.602
+     - 0.974
      - 0.449
-     - 0.823
-     - 0.757
+     - 0.826
+     - 0.758
    * - t_decode (ns)
      - 0.460
      - 0.739
@@ -670,11 +680,11 @@ has finite edges.
      - 0.644
      - 0.604
    * - t_chain_cut (ns)
-     - 1.610
-     - 2.632
-     - 1.183
-     - 2.309
-     - 2.003
+     - 1.612
+     - 2.637
+     - 1.181
+     - 2.316
+     - 2.004
    * - t_wl_fall (ns)
      - 0.268
      - 0.399
@@ -695,13 +705,13 @@ has finite edges.
      - 13.17
    * - t_chain_sae (ns)
      - 1.086
-     - 1.735
-     - 0.811
-     - 1.478
-     - 1.400
+     - 1.737
+     - 0.810
+     - 1.482
+     - 1.402
    * - t_sae_buf (ns)
      - 0.156
-     - 0.234
+     - 0.233
      - 0.132
      - 0.204
      - 0.197
@@ -718,71 +728,71 @@ has finite edges.
      - 0.208
      - 0.213
    * - t_done (ns)
-     - 1.660
-     - 2.685
-     - 1.214
-     - 2.326
-     - 2.090
+     - 1.661
+     - 2.691
+     - 1.213
+     - 2.333
+     - 2.091
    * - t_latch (ns)
-     - 0.565
-     - 1.024
-     - 0.409
+     - 0.568
+     - 1.029
+     - 0.411
      - 0.903
-     - 0.668
+     - 0.669
    * - e_read (pJ)
-     - 3.34
-     - 2.63
+     - 3.35
+     - 2.62
      - 4.21
      - 2.55
      - 2.80
    * - e_write (pJ)
-     - 2.12
-     - 1.65
-     - 2.68
-     - 1.62
-     - 1.78
+     - 2.14
+     - 1.66
+     - 2.70
+     - 1.64
+     - 1.79
    * - i_leak (nA)
-     - 6.2
-     - 5.2
-     - 24.3
-     - 4.4
-     - 20.3
+     - 6.3
+     - 5.4
+     - 24.5
+     - 4.6
+     - 20.2
    * - Model access (ns)
-     - 2.414
-     - 3.999
-     - 1.781
-     - 3.496
-     - 2.983
+     - 2.422
+     - 4.016
+     - 1.786
+     - 3.509
+     - 2.990
    * - Transistor access (ns)
-     - 2.438
-     - 4.034
-     - 1.791
-     - 3.521
-     - 3.049
+     - 2.436
+     - 4.038
+     - 1.796
+     - 3.531
+     - 3.056
    * - Difference (%)
-     - 1.00
-     - 0.86
+     - 0.57
+     - 0.55
      - 0.56
-     - 0.71
+     - 0.63
      - 2.17
    * - Model split (mV)
-     - 1155
-     - 1056
-     - 1350
-     - 1240
+     - 1153
+     - 1057
+     - 1349
+     - 1241
      - 903
    * - Transistor split (mV)
-     - 1353
-     - 1227
-     - 1535
-     - 1389
-     - 1046
+     - 1342
+     - 1225
+     - 1526
+     - 1391
+     - 1050
    * - Model current at 50 MHz (uA)
-     - 75.9
-     - 66.0
-     - 87.0
-     - 64.2
-     - 70.6
+     - 76.3
+     - 66.2
+     - 87.4
+     - 64.7
+     - 70.9
 
 11 Self-test engine
 -------------------
@@ -973,13 +983,13 @@ follow the first of the two falls by t_wake_ret.
      - Bench
    * - Setup time of addr, din, we before the rising edge
      - 1.5 ns min
-     - macro16_rw, read_slice16
+     - macro16_rw, read_slice16, write_slice16
    * - Clock high time
      - 3.5 ns min
-     - macro16_rw, read_slice16
+     - macro16_rw, read_slice16, write_slice16
    * - Clock low time
      - 1.0 ns min
-     - read_slice16 at every corner; 2.5 ns in macro16_rw
+     - read_slice16 and write_slice16 at every corner; 2.5 ns in macro16_rw
    * - pd low before the next access edge (t_wake)
      - 5 ns min
      - modes16
@@ -993,17 +1003,20 @@ clock), sized for DIEM16's loads, but its benches give the inputs 1.5 ns
 of setup and hold them to the next cycle: DIEM's 0.5 ns setup and 1.0 ns
 hold are not run on DIEM16. read_slice16 reads words of opposite data
 back to back at 3.5 ns high and 1.0 ns low at every corner and reads dout
-5 ns after each edge, with no bit wrong and no cell flipped.
+5 ns after each edge, with no bit wrong and no cell flipped. write_slice16,
+at the same clock with the inputs 1.5 ns ahead, writes eight words of
+opposite data back to back and then reads them, with no bit wrong and
+every cell of column 0 holding the word last written at every corner.
 
 13.4 Electrical characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives the worst figure over the corners that each row names,
-from `signoff run signoff/diem16.toml -j 5` on a clean clone of 5de244c,
-2026-12-27, with every periphery net carrying its wire estimate, the
-sense path of design note 11.1 and the kit cells extracted (section 1),
-and the drawn array's rows from `signoff run signoff/diem16_array.toml`
-on the same clone. Corners are
+from `signoff run signoff/diem16.toml -j 5` as `bash .ci/run` ran it
+on a clean clone of 07298f0, 2026-12-28, with every periphery net
+carrying its wire estimate, the sense path of design note 11.1 and the
+kit cells extracted (section 1), and the drawn array's rows from
+`signoff run signoff/diem16_array.toml` in the same run. Corners are
 those of section 4.
 
 .. list-table::
@@ -1025,20 +1038,26 @@ those of section 4.
      - 0
      - every corner
      - extracted array
+   * - Writes of opposite data back to back at 3.5 ns high and 1.0 ns
+       low, then reads: bits wrong and cells not holding the last word
+     - 0
+     - 0
+     - every corner
+     - read slice
    * - Read access, clk to dout, each dout into one kit inv_1 input and no
        wire
      - 5 ns max
-     - 4.32 ns and 3.95 ns
+     - 4.32 ns and 3.96 ns
      - ss, -40 C and 85 C
      - extracted array
    * - Bitline split at sense enable
      - 110 mV min
-     - 654 mV
+     - 656 mV
      - fs
      - extracted array
    * - Bitline split, worst of 16 mismatch samples, against the error budget
      - 560 mV min
-     - 1,037 mV
+     - 1,035 mV
      - sf
      - read slice
    * - Bitline split, worst of 16 mismatch samples, at the corner of the smallest nominal split
@@ -1048,23 +1067,23 @@ those of section 4.
      - read slice
    * - Word line to sae time, sigma of 16 mismatch samples
      - 19 ps max
-     - 6.2 ps
+     - 6.3 ps
      - fs
      - read slice
    * - Word-line enable after the registers and precharge
      - 0 ns min
-     - 0.024 ns
+     - 0.033 ns
      - sf
      - extracted array
    * - vdda below vdd through every access
      - 50 mV max
-     - 40.2 mV
+     - 40.1 mV
      - ff
      - extracted array
    * - Average supply current, read and write at 50 MHz, the pattern of
        section 4
      - 160 uA max (144 uA project row, not met)
-     - 156.0 uA
+     - 156.8 uA
      - tt
      - extracted array
    * - Standby current, power-down, clock stopped
@@ -1094,7 +1113,7 @@ those of section 4.
      - header on the extracted array
    * - vdda within 20 mV of vdd after pd or ret falls
      - 10 ns max (t_wake_ret)
-     - 2.78 ns
+     - 2.76 ns
      - sf
      - extracted array
    * - Array's current in retention over power-down

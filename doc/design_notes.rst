@@ -2220,3 +2220,86 @@ Each note gives a failure met while designing, its cause and its fix.
    the same load read 28 bits wrong at its 5 ns sample, the rising dout
    crossing half supply 4.99 ns after clk. The load is a condition of the
    access figure, and the documents give it beside the figure.
+
+13 Writes back to back
+----------------------
+
+13.1 A write that stored the previous write's data
+   With addr, din and we valid only from 0.5 ns before to 1.0 ns after
+   each edge, or with words of opposite data written one after another
+   at 3.5 ns high and 1.0 ns low, DIEM and DIEM16 stored the data of the
+   write before at ss and sf. Between two writes the write-data latches
+   are open only while clk_g is low, 0.84 ns at ss, -40 C in DIEM and
+   0.74 ns in DIEM16. clk_w_b, the NAND of clk_g and we_held, was lifted
+   by one minimum hvt PMOS, 0.42 um in DIEM for eight latches and 30 um
+   of metal1 and 0.64 um in DIEM16 for sixteen and 60 um. At ss it rose
+   0.57 ns after clk_g fell in DIEM and did not reach half supply inside
+   the low time in DIEM16, so clk_w stayed high and the latches never
+   followed din. No bench wrote after a write at this clock: read_path
+   and read_slice16 only read, the writes of modes follow reads, when
+   clk_w is already low, and macro_rw and macro16_rw run with 2.5 ns
+   low.
+
+   write_path (DIEM) and write_slice16 (DIEM16's slice) now write eight
+   words of opposite data back to back at 3.5 ns high and 1.0 ns low,
+   each write the inverse of the word's initial data, then read them,
+   and short_low_write_errors and short_low_write_cells hold the bits
+   read wrong and the cells not holding the last word at 0 at every
+   corner. write_path gives the inputs the timing table's 0.5 ns of
+   setup, write_slice16 DIEM16's 1.5 ns. On the netlists before the mend
+   (``signoff sim`` at ss on ea5df7b) write_path read 32 bits wrong and
+   found 32 cells wrong, and write_slice16 4 and 4: every write of the
+   second polarity stored the first.
+
+13.2 The mend
+   we_held moves only while clk_g is low, when the clk_g PMOS already
+   holds clk_w_b high, so that PMOS alone lifts clk_w_b at clk_g's fall
+   and the we_held PMOS only holds it. The clk_g PMOS is 1.26 um in DIEM
+   and 2.52 um in DIEM16, DIEM16's clk_w pull-down 1.26 um, and each
+   latch's input PMOS pair, two hvt in series that lift x once clk_w
+   falls, 0.84 um. From ``signoff sim`` of write_path and write_slice16
+   at every corner on the circuit of 07298f0, the benches saving the
+   latch node x as well, at ss, -40 C clk_w falls 0.44 ns (DIEM)
+   and 0.38 ns (DIEM16) after clk_g, and x settles 0.32 and 0.30 ns and
+   din_q 0.20 and 0.18 ns before the latches start to close, as clk_w_b
+   falls; at sf x settles 0.37 and 0.31 ns before, and at tt, ff and fs
+   0.60 ns or more. With 0.8 ns in place of 1.0 ns of low time both
+   benches still wrote and read every bit right at ss and sf. Attempts,
+   each at ss with ``signoff sim``, the times against the start of the
+   close:
+
+   - DIEM, clk_g PMOS at 1.26 um alone: every bit right, din_q 0.05 ns
+     before;
+   - DIEM, clk_g PMOS at 0.84 um and clk_w's pull-down at 0.64 um: every
+     bit right, din_q 0.02 ns after, the latch's keeper finishing it;
+   - DIEM, both NAND PMOS at 1.26 um: as the first, with the we flop's
+     held node loaded for nothing;
+   - DIEM16, clk_g PMOS at 1.92 um alone, inputs 0.5 ns ahead: every bit
+     right, din_q 0.20 ns after;
+   - DIEM16, 1.92 um with the latch PMOS at 0.84 um: x 0.10 ns before,
+     din_q 0.02 ns after; with clk_w's pull-down at 1.0 um as well, x
+     0.18 ns and din_q 0.06 ns before.
+
+   The clock gate's latch is the same cell as the write-data latches, so
+   its input PMOS pair grew with theirs.
+
+13.3 The runs
+   ``bash .ci/run`` on a clean clone of 07298f0 with an empty HOME ended
+   green, diem and diem16 SIGNOFF OPEN with only the signoff/pending rows
+   failing: short_low_write_errors and short_low_write_cells 0 at every
+   corner for both, supply_current 76.7 uA (76.4 before the mend) and
+   156.8 uA (156.0) at tt, the access at ss 4.05 ns at -40 C and 3.73 ns
+   at 85 C for DIEM (4.04 and 3.72) and 4.32 and 3.96 ns for DIEM16
+   (4.32 and 3.95), en_wl_margin 0.16 ns at ff and 0.033 ns at sf, and
+   standby 24.5 nA (24.3) and 57.3 nA, standby_clocked 231 nA (229) and
+   retention 50.5 nA at ff, against the runs of note 12.8. Each
+   listed miss moved by under 1%. ``make power-split`` and ``make
+   energy-floor`` on the same files read 77.5 uA in the split's own deck
+   (76.9), the control 30.4 uA (30.0), 0.71 uA of it in the write gate's
+   clk_g PMOS, and a floor of 64.6 uA (64.3); ``make model-corners`` put
+   the model within 0.6% of the transistors at tt and 2.2% at fs. That
+   CI run took 91 minutes of wall time and 681 CPU minutes by ``make
+   sim-cost``, against 54 minutes and 406 CPU minutes for db29f80 the day
+   before; the benches that did not change took about as much longer as
+   the rest, and the sweeps above shared the machine for the first 12
+   minutes (README section 7).

@@ -21,7 +21,8 @@ periphery and are not built yet, so their fixes are the plan's and no bench
 covers them. A fifth round (DR30 to DR35) covered the supply current, the
 sense point and the simulation budget, and a clean-clone run on a slower
 machine of this project. DR36 came from a whole-macro run with the kit's
-standard cells extracted. DR30 to DR36 are built, and the figures that
+standard cells extracted, and DR37 from writes back to back at the
+shortest clock. DR30 to DR37 are built, and the figures that
 they set and that are not met yet stand on signoff/pending. Every finding below gives the failing
 case, its severity, the fix now in the design and the bench and row that
 cover it. Rows named in lower case are rows of signoff/diem.toml, and for
@@ -412,3 +413,9 @@ DR18 to DR21 of signoff/diem16.toml.
      - Kit cells extracted from their layouts; control on own devices;
        precharge released by the replica line.
      - supply_current; short_low_read_errors
+   * - DR37
+     - Writes back to back at 1.0 ns low stored the previous write's data
+       at ss: a minimum PMOS left the data latches closed.
+     - high
+     - Write gate's clk_g PMOS widened; latch input PMOS 0.84 um.
+     - short_low_write_errors; short_low_write_cells

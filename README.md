@@ -43,20 +43,19 @@ section 8.
 ## 1 Results
 
 The table below gives the worst figure of each row over the corners that
-the row names, from `signoff run signoff/diem.toml -j 3` on a clean clone
-of 5de244c, 2026-12-27, run beside DIEM16's (design note 12.8; report in
-build/signoff/diem/report.json). The rows that failed,
-supply_current_margin, read_access_margin and read_access_hot_margin, are
-rows of the project's own and are on signoff/pending; that run also
-failed the pending row of wl_to_sae_sigma, which now holds and is taken
-off the list. The drawn array's rows are from `signoff run
-signoff/diem_array.toml` on the same clone. The datasheet, doc/datasheet.rst,
+the row names, from `signoff run signoff/diem.toml -j 3` as `bash .ci/run`
+ran it on a clean clone of 07298f0, 2026-12-28, beside DIEM16's (design
+note 13.3; report in build/signoff/diem/report.json). The rows that
+failed, supply_current_margin, read_access_margin and
+read_access_hot_margin, are rows of the project's own and are on
+signoff/pending. The drawn array's rows are from `signoff run
+signoff/diem_array.toml` in the same run. The datasheet, doc/datasheet.rst,
 gives the same figures with the curves and the model's figures at every
 corner. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V,
 85 C), sf (1.62 V, -40 C) and fs (1.62 V, 85 C). In the kit's models sf
 has the fast NMOS and the slow PMOS.
 
-Every whole-macro bench (macro_rw, modes, read_path, standby,
+Every whole-macro bench (macro_rw, modes, read_path, write_path, standby,
 standby_clocked, supply_current, retention) simulates the extracted array
 (Magic, capacitance only) with the schematic periphery and hand-written
 blocks. Every kit standard cell, in the control (the enable gate, the
@@ -80,25 +79,26 @@ the periphery will add (plan section 12.1).
 | function_tt, function | 0 bits read wrong | 0 | every corner | extracted array | met |
 | read_disturb | 0 cells flipped | 0 | every corner | extracted array | met |
 | short_low_read_errors, short_low_flipped_cells | 0 | 0 | every corner, 3.5 ns high and 1.0 ns low, dout read 5 ns after each edge | extracted array | met |
-| read_access | at most 5 ns | 4.04 ns | ss, -40 C, dout into one inv_1 input | extracted array | met |
-| read_access_hot | at most 5 ns | 3.72 ns | ss, 85 C, dout into one inv_1 input | extracted array | met |
-| read_access_margin | at most 3.6 ns | 4.04 ns | ss, -40 C | extracted array | not met, in signoff/pending |
-| read_access_hot_margin | at most 3.6 ns | 3.72 ns | ss, 85 C | extracted array | not met, in signoff/pending |
-| bitline_split | at least 110 mV | 901 mV | fs | extracted array | met |
+| short_low_write_errors, short_low_write_cells | 0 | 0 | every corner, eight words of opposite data written back to back at 3.5 ns high and 1.0 ns low, inputs 0.5 ns ahead, then read | extracted array | met |
+| read_access | at most 5 ns | 4.05 ns | ss, -40 C, dout into one inv_1 input | extracted array | met |
+| read_access_hot | at most 5 ns | 3.73 ns | ss, 85 C, dout into one inv_1 input | extracted array | met |
+| read_access_margin | at most 3.6 ns | 4.05 ns | ss, -40 C | extracted array | not met, in signoff/pending |
+| read_access_hot_margin | at most 3.6 ns | 3.73 ns | ss, 85 C | extracted array | not met, in signoff/pending |
+| bitline_split | at least 110 mV | 897 mV | fs | extracted array | met |
 | sa_offset_sigma | at most 15 mV | 10.5 mV | ss, sigma of 100 samples, floating bitlines | schematic | met |
 | sa_offset_sigma_margin | at most 12 mV | 10.5 mV | ss, sigma of 100 samples | schematic | met |
-| split_margin_mv (goal) | at least 50 mV | 859 mV | split less 4 sigma | both | met |
+| split_margin_mv (goal) | at least 50 mV | 855 mV | split less 4 sigma | both | met |
 | read_snm | at least 120 mV | 241 mV | sf, 85 C | schematic | met |
 | read_snm_mc_mean | at least 20 mV | 323 mV | tt, mean of 100 samples | schematic | met |
 | read_snm_mc_spread | at most 0.25 | 0.076 | tt, sigma over mean of 100 samples | schematic | met |
 | read_snm_mean_minus_4sigma_mv (goal) | at least 20 mV | 225 mV | tt | schematic | met |
 | write_margin | at least 300 mV | 483 mV | fs, -40 C | schematic | met |
-| standby_current | at most 1000 nA | 24.3 nA | ff, clock stopped | extracted array | met |
-| standby_current_stretch | at most 300 nA | 24.3 nA | ff, clock stopped | extracted array | stretch, met with the clock stopped; with the clock running at 50 MHz 229 nA (standby_clocked), also inside it |
-| supply_current | at most 80 uA | 76.4 uA | tt, checkerboard words written over themselves, each read of a word of opposite data | extracted array | met |
-| supply_current_margin | at most 72 uA | 76.4 uA | tt, same pattern | extracted array | not met, in signoff/pending |
+| standby_current | at most 1000 nA | 24.5 nA | ff, clock stopped | extracted array | met |
+| standby_current_stretch | at most 300 nA | 24.5 nA | ff, clock stopped | extracted array | stretch, met with the clock stopped; with the clock running at 50 MHz 231 nA (standby_clocked), also inside it |
+| supply_current | at most 80 uA | 76.7 uA | tt, checkerboard words written over themselves, each read of a word of opposite data | extracted array | met |
+| supply_current_margin | at most 72 uA | 76.7 uA | tt, same pattern | extracted array | not met, in signoff/pending |
 | retention_1v0 | 0 cells lost at 1.0 V | 0 | ss | extracted array | stretch, met |
-| model_agreement | at most 15% | 1.0% | tt, model against a short read | model and extracted array | met |
+| model_agreement | at most 15% | 0.6% | tt, model against a short read | model and extracted array | met |
 | bist_bench | 0 failures | 0 | tt, 15 fault cases and a user access | RTL around the model | met |
 | bist_reset | 0 unknown outputs | 0 | after reset, Icarus | RTL | met |
 | bist_setup_slack | at least 0 ns | 2.05 ns | slow and fast Liberty, 5% derate | routed engine | met |
@@ -109,8 +109,8 @@ the periphery will add (plan section 12.1).
 | en_wl_margin | at least 0 ns | 0.16 ns | ff | extracted array | met |
 | latch_setup | at least 0.48 ns | 2.06 ns | ss | extracted array | met |
 | wl_to_sae_sigma | at most 19 ps | 10.2 ps | fs, sigma of 16 samples | extracted array | met |
-| split_low_end | at least 560 mV | 1,095 mV | sf, worst of 16 samples | extracted array | met |
-| split_low_end_fs | at least 375 mV | 641 mV | fs, worst of 16 samples | extracted array | met |
+| split_low_end | at least 560 mV | 1,100 mV | sf, worst of 16 samples | extracted array | met |
+| split_low_end_fs | at least 375 mV | 642 mV | fs, worst of 16 samples | extracted array | met |
 | modes_read_errors, modes_flipped_cells | 0 | 0 | every corner | extracted array | met |
 | modes_dout_glitches, late_active, modes_precharge_overlap | 0 | 0 | every corner | extracted array | met |
 | cell_ratio_margin | at least 2 | 3.05 | ff | schematic | met |
@@ -124,35 +124,35 @@ the periphery will add (plan section 12.1).
 | write_time | at most 1 ns | 0.18 ns | fs | schematic | met |
 | resolve_margin | at least 0 ns | 0.053 ns | ff | schematic | met |
 | chain_reset | at most 1 ns | 0.61 ns | ss | schematic | met |
-| standby_clocked | at most 1000 nA | 229 nA | ff, clock at 50 MHz | extracted array | met |
+| standby_clocked | at most 1000 nA | 231 nA | ff, clock at 50 MHz | extracted array | met |
 | standby_clock_gated | 0 clk_g pulses | 0 | every corner, 1 MHz and 50 MHz | extracted array | met |
 | split_time (diem_array) | at most 0.5 ns | 0.053 ns | ss | extracted array | met |
 
-read_access_margin misses its 3.6 ns by 0.44 ns at ss, -40 C and
-read_access_hot_margin by 0.12 ns at 85 C, both on signoff/pending with
+read_access_margin misses its 3.6 ns by 0.45 ns at ss, -40 C and
+read_access_hot_margin by 0.13 ns at 85 C, both on signoff/pending with
 their attempts (design notes 11.4 and 12.6). A heavier load on dout
 lengthens the access: at ss, -40 C, with the kit cells' junctions and
 wiring simulated, 72 fF more on each dout, which brings it to about the
 output latch's own Liberty limit (max_capacitance 0.076 pF for dlxtp_1 in
-the kit's ss, -40 C, 1.60 V Liberty), takes macro_rw's access to 5.01 ns,
-over the 5 ns limit (design note 12.9). resolve_margin holds by 53 ps at
+the kit's ss, -40 C, 1.60 V Liberty), took macro_rw's access to 5.01 ns
+on 5de244c, over the 5 ns limit (design note 12.9). resolve_margin holds by 53 ps at
 ff. sae fires 0.16 to 0.28 ns after the word line reaches half supply: in
-read_path's 16 mismatch samples the time is 216 to 245 ps at sf and 227
-to 260 ps at fs, 9.3 and 10.2 ps sigma (wl_to_sae_ps), and the split at
-sae grows by up to 4.5 mV a picosecond at sf and 3.2 at fs
+read_path's 16 mismatch samples the time is 214 to 245 ps at sf and 228
+to 260 ps at fs, 9.9 and 10.2 ps sigma (wl_to_sae_ps), and the split at
+sae grows by up to 4.6 mV a picosecond at sf and 3.3 at fs
 (split_slope_mv_ps). The error budget at sae takes the largest spread
 that wl_to_sae_sigma has read, 21.1 ps on an earlier netlist: 4 x
 11.0 mV of offset, 50 mV and 4 x 21.1 ps at the slope, 560 mV at sf and
 375 mV at fs, which split_low_end and split_low_end_fs hold (design note
 11.2). A read still swings the bitlines almost fully. In macro_rw of the
-same run the split at sae over every read is 901 mV (fs) to 1,422 mV
+same run the split at sae over every read is 897 mV (fs) to 1,396 mV
 (ff), the falling bitline ends between -0.05 and -0.04 V, and the other
-bitline dips 454 mV (ss) to 645 mV (ff) below vdd as the amplifiers fire
+bitline dips 454 mV (ss) to 646 mV (ff) below vdd as the amplifiers fire
 (read_split_max_mv, read_low_bitline_v and read_high_dip_mv). The word
 line reaches at least vdd in every read at every corner (wl_peak_v), so
 tap_cut closes it only after it is up. The energy of one cycle, a read
 and a write alternating at 50 MHz at tt with the pattern of the table, is
-2.75 pJ (supply_current, energy_per_cycle_pj). Data that flips its word
+2.76 pJ (supply_current, energy_per_cycle_pj). Data that flips its word
 in every write draws more.
 
 The drawn array passes DRC (KLayout and Magic, zero errors) and LVS (600
@@ -241,7 +241,7 @@ corner.
 | Parameter | Value | Bench |
 |---|---|---|
 | Clock high time | at least 3.5 ns | read_path: every read at a 3.5 ns high time; macro_rw: every write and read at 3.5 ns, with done before the clock falls at ss, -40 C |
-| Clock low time | at least 1 ns | read_path: every read after a 1 ns low time, words of opposite data back to back, dout read 5 ns after each edge and every cell checked; modes: six accesses at a 1 ns low time |
+| Clock low time | at least 1 ns | read_path: every read after a 1 ns low time, words of opposite data back to back, dout read 5 ns after each edge and every cell checked; write_path: eight writes of opposite data back to back at a 1 ns low time, inputs 0.5 ns ahead, then reads, every cell checked; modes: six accesses at a 1 ns low time |
 | Setup time of addr, din, we | 0.5 ns | modes: write and read with inputs 0.5 ns before the edge |
 | Hold time of addr, din, we | 1.0 ns | modes: write and read with inputs changing 1.0 ns after the edge |
 | pd low before the next edge (t_wake) | at least 5 ns | modes: reads 5 ns after pd falls |
@@ -260,11 +260,11 @@ gate, and 0.69 ns in the kit's output latch (design notes 11.4 and 12.8).
 
 | Stage | ss, -40 C | ss, 85 C |
 |---|---|---|
-| clk_g | 0.294 ns | 0.277 ns |
-| Word line | 2.008 ns | 1.892 ns |
-| sae | 2.289 ns | 2.188 ns |
-| SR stage | 2.613 ns | 2.521 ns |
-| dout | 4.038 ns | 3.722 ns |
+| clk_g | 0.300 ns | 0.283 ns |
+| Word line | 2.022 ns | 1.897 ns |
+| sae | 2.302 ns | 2.194 ns |
+| SR stage | 2.628 ns | 2.517 ns |
+| dout | 4.053 ns | 3.729 ns |
 
 ## 5 Getting started
 
@@ -312,9 +312,11 @@ One bench at one corner runs with
 ## 7 Simulation time
 
 The table is `make sim-cost` (scripts/sim_cost.tcl) as printed by the run
-of `bash .ci/run` on a clean clone of db29f80, 2026-12-28, with an empty
-HOME and no other load, on an 8-core machine. The circuits are those of
-sections 1 and 8.1, whose figures the run repeated. For each bench it sums
+of `bash .ci/run` on a clean clone of 07298f0, 2026-12-28, with an empty
+HOME, on an 8-core machine, the run that gave the figures of sections 1
+and 8.1. For its first 12 minutes `make model-corners` (two runs) and
+`make power-split` with `make energy-floor` (one run) ran beside it in
+another clone. For each bench it sums
 the elapsed time that ngspice prints at the end of every deck (`rusage
 all`) over the bench's runs. Each run has one thread, so with every core
 busy this is close to its CPU time, and it counts a run that waits for a
@@ -328,60 +330,71 @@ arrays and DIEM three at a time in a second lane beside it, within about
 
 | Configuration | Bench | Runs | CPU min | Longest run min | Time-out min | Peak MB |
 |---|---|---|---|---|---|---|
-| diem | bist_bench | 7 | 3.5 | 1.4 | 40 | 1124 |
-| diem | decoder | 5 | 0.5 | 0.1 | 30 | 340 |
+| diem | bist_bench | 7 | 6.4 | 2.3 | 40 | 1124 |
+| diem | decoder | 5 | 0.8 | 0.2 | 30 | 340 |
 | diem | delay_chain | 5 | 0.2 | 0.0 | 30 | 83 |
-| diem | disturb | 5 | 3.4 | 0.8 | 30 | 155 |
-| diem | faults/bist_rising_launch/bist_bench | 7 | 3.6 | 1.5 | 40 | 1124 |
-| diem | faults/latch_at_unit_length/sa_resolve | 5 | 2.6 | 0.6 | 30 | 312 |
-| diem | faults/pulldown_like_access/snm | 100 | 2.3 | 0.0 | 30 | 38 |
-| diem | macro_rw | 6 | 26.5 | 5.1 | 35 | 1141 |
-| diem | model_access | 7 | 3.5 | 1.4 | 40 | 1124 |
-| diem | modes | 5 | 14.5 | 3.2 | 20 | 1187 |
-| diem | precharge | 5 | 0.3 | 0.1 | 30 | 183 |
-| diem | read_path | 37 | 42.4 | 1.4 | 30 | 1126 |
-| diem | retention | 1 | 1.0 | 1.0 | 30 | 1186 |
-| diem | sa_offset | 100 | 13.4 | 0.2 | 30 | 287 |
-| diem | sa_resolve | 5 | 2.3 | 0.7 | 30 | 312 |
-| diem | snm | 210 | 3.7 | 0.0 | 30 | 38 |
-| diem | standby | 5 | 2.6 | 0.6 | 30 | 1122 |
-| diem | standby_clocked | 10 | 8.2 | 1.2 | 30 | 1121 |
-| diem | supply_current | 1 | 2.8 | 2.8 | 30 | 1121 |
+| diem | disturb | 5 | 5.0 | 1.0 | 30 | 155 |
+| diem | faults/bist_rising_launch/bist_bench | 7 | 5.4 | 1.9 | 40 | 1124 |
+| diem | faults/latch_at_unit_length/sa_resolve | 5 | 3.9 | 1.4 | 30 | 312 |
+| diem | faults/pulldown_like_access/snm | 100 | 2.6 | 0.1 | 30 | 38 |
+| diem | macro_rw | 6 | 48.1 | 9.0 | 35 | 1141 |
+| diem | model_access | 7 | 6.3 | 2.1 | 40 | 1124 |
+| diem | modes | 5 | 23.2 | 5.0 | 20 | 1186 |
+| diem | precharge | 5 | 0.4 | 0.1 | 30 | 183 |
+| diem | read_path | 37 | 56.9 | 2.0 | 30 | 1126 |
+| diem | retention | 1 | 1.1 | 1.1 | 30 | 1186 |
+| diem | sa_offset | 100 | 22.4 | 0.4 | 30 | 287 |
+| diem | sa_resolve | 5 | 4.5 | 1.0 | 30 | 312 |
+| diem | snm | 210 | 4.8 | 0.0 | 30 | 38 |
+| diem | standby | 5 | 3.9 | 0.9 | 30 | 1121 |
+| diem | standby_clocked | 10 | 13.2 | 1.8 | 30 | 1121 |
+| diem | supply_current | 1 | 4.6 | 4.6 | 30 | 1121 |
 | diem | write_driver | 5 | 0.2 | 0.0 | 30 | 112 |
-| diem | write_margin | 10 | 1.5 | 0.2 | 30 | 182 |
-| diem16 | decoder16 | 5 | 2.1 | 0.4 | 30 | 605 |
-| diem16 | faults/clamp_gate_on_vss/header | 2 | 0.9 | 0.8 | 30 | 1600 |
-| diem16 | header | 10 | 5.6 | 1.1 | 30 | 1600 |
-| diem16 | macro16_rw | 6 | 76.3 | 14.2 | 120 | 2716 |
-| diem16 | modes16 | 5 | 49.4 | 11.5 | 90 | 2720 |
-| diem16 | precharge16 | 5 | 0.5 | 0.1 | 30 | 288 |
-| diem16 | read_slice16 | 37 | 78.1 | 2.5 | 30 | 1245 |
-| diem16 | retention16 | 15 | 22.2 | 4.3 | 60 | 2720 |
-| diem16 | sa_resolve16 | 5 | 5.9 | 1.4 | 30 | 623 |
-| diem16 | standby16 | 10 | 14.3 | 3.4 | 65 | 2720 |
-| diem16 | supply16 | 1 | 7.5 | 7.5 | 45 | 2662 |
-| diem16 | write_driver16 | 5 | 0.5 | 0.1 | 30 | 271 |
-| diem16_array | array_split16 | 3 | 3.3 | 1.1 | 30 | 1625 |
-| diem_array | array_split | 3 | 0.7 | 0.3 | 30 | 541 |
+| diem | write_margin | 10 | 2.0 | 0.3 | 30 | 182 |
+| diem | write_path | 5 | 15.2 | 3.2 | 30 | 1128 |
+| diem16 | decoder16 | 5 | 3.4 | 0.9 | 30 | 605 |
+| diem16 | faults/clamp_gate_on_vss/header | 2 | 1.0 | 0.9 | 30 | 1600 |
+| diem16 | header | 10 | 8.1 | 1.6 | 30 | 1600 |
+| diem16 | macro16_rw | 6 | 140.4 | 27.4 | 120 | 2716 |
+| diem16 | modes16 | 5 | 63.1 | 15.0 | 90 | 2720 |
+| diem16 | precharge16 | 5 | 0.6 | 0.1 | 30 | 288 |
+| diem16 | read_slice16 | 37 | 110.1 | 4.0 | 30 | 1245 |
+| diem16 | retention16 | 15 | 46.7 | 10.5 | 60 | 2719 |
+| diem16 | sa_resolve16 | 5 | 9.7 | 2.1 | 30 | 623 |
+| diem16 | standby16 | 10 | 30.0 | 8.5 | 65 | 2719 |
+| diem16 | supply16 | 1 | 11.2 | 11.2 | 45 | 2662 |
+| diem16 | write_driver16 | 5 | 0.6 | 0.1 | 30 | 271 |
+| diem16 | write_slice16 | 5 | 18.2 | 4.0 | 30 | 1245 |
+| diem16_array | array_split16 | 3 | 5.7 | 2.0 | 30 | 1625 |
+| diem_array | array_split | 3 | 1.4 | 0.5 | 30 | 541 |
 
 | Configuration | CPU min | Budget (plan section 5.5) |
 |---|---|---|
-| diem | 139.0 | 110 |
-| diem16 | 263.3 | 170 |
-| diem_array, diem16_array | 4.0 | 20 |
-| all | 406.2 | 300, aim 240 |
+| diem | 231.1 | 110 |
+| diem16 | 443.1 | 170 |
+| diem_array, diem16_array | 7.1 | 20 |
+| all | 681.3 | 300, aim 240 |
 
-The whole CI run took 54 min 19 s of wall time and 400 CPU minutes by the
-shell's count. No run held more than 2,720 MB, and every run ended within
-a third of its bench's time-out: the longest against their time-outs were
-macro16_rw, 14.2 of 120 minutes, modes16, 11.5 of 90, supply16, 7.5 of
-45, and macro_rw, 5.1 of 35. On a machine 1.6 times slower each of these
-stays inside a third of its time-out.
+The whole CI run took 90 min 41 s of wall time. Every bench took about
+1.4 to 1.8 times its time in the run of db29f80 on the same machine the
+day before (54 min 19 s, 406 CPU minutes), the benches whose circuits
+did not change as well (sa_offset 22.4 against 13.4 CPU minutes,
+write_margin 2.0 against 1.5), so the machine ran slower in this run;
+the two runs are not compared bench by bench. write_path and
+write_slice16, new in this run, took 15.2 and 18.2 CPU minutes. No run
+held more than 2,720 MB, and every run ended within a third of its
+bench's time-out: the longest against their time-outs were macro16_rw,
+27.4 of 120 minutes, modes16, 15.0 of 90, supply16, 11.2 of 45,
+retention16, 10.5 of 60, and macro_rw, 9.0 of 35. A machine 1.6 times
+slower than this run would take macro_rw and supply16 past a third of
+their time-outs (14.4 of 35 and 17.9 of 45 minutes), though not past
+the time-outs themselves.
 
 The budget of 300 CPU minutes is not met, nor the specification's
-30-minute aim for CI: the run took 54 minutes on 8 cores. A machine with
-2 cores cannot finish CI at this total, because 406 CPU minutes need at
-least 203 minutes of wall time there.
+30-minute aim for CI: the run took 91 minutes on 8 cores, and the run of
+db29f80 54 minutes. A machine with 2 cores cannot finish CI at this
+total, because 681 CPU minutes need at least 340 minutes of wall time
+there.
 
 What each lever gave, each against the same bench on 43c618f:
 
@@ -446,15 +459,15 @@ of the two falls by t_wake_ret.
 ### 8.1 Results
 
 The table gives the worst figure of each row over the corners that it
-names, from `signoff run signoff/diem16.toml -j 5` on a clean clone of
-5de244c, 2026-12-27, beside DIEM's run of section 1 (report in
+names, from `signoff run signoff/diem16.toml -j 5` as `bash .ci/run`
+ran it on a clean clone of 07298f0, 2026-12-28, beside DIEM's run of section 1 (report in
 build/signoff/diem16/report.json), with every periphery net carrying its
 wire estimate, the light replica line, tap_cut, the control on its own
 devices (design note 12.7) and every kit cell extracted as in section 1.
 The drawn array's rows are from `signoff run signoff/diem16_array.toml`
 on the same clone. Every whole-variant bench simulates the extracted
 16 x 16 array with the schematic periphery; the header bench the schematic header on the
-extracted array; read_slice16 the schematic column 0 with the extracted
+extracted array; read_slice16 and write_slice16 the schematic column 0 with the extracted
 bitline wire (10.4 fF) and the other 15 columns' word-line load (15.6 fF a
 line); decoder16 the schematic decoder with each word line's sixteen cells
 as one cell of sixteen fingers and its extracted wire (design note 8.2);
@@ -467,28 +480,29 @@ bitline wire. Rows marked locked are the specification's
 | function_tt, function (locked) | 0 bits read wrong | 0 | every corner | extracted array | met |
 | read_disturb (locked) | 0 cells flipped | 0 | every corner | extracted array | met |
 | read_access (locked) | at most 5 ns | 4.32 ns | ss, -40 C, dout into one inv_1 input | extracted array | met |
-| read_access_hot (locked) | at most 5 ns | 3.95 ns | ss, 85 C, dout into one inv_1 input | extracted array | met |
-| bitline_split (locked) | at least 110 mV | 654 mV | fs | extracted array | met |
+| read_access_hot (locked) | at most 5 ns | 3.96 ns | ss, 85 C, dout into one inv_1 input | extracted array | met |
+| bitline_split (locked) | at least 110 mV | 656 mV | fs | extracted array | met |
 | standby_current (locked) | at most 1000 nA | 57.3 nA | ff | extracted array | met |
 | standby_current_stretch (locked) | at most 300 nA | 57.3 nA | ff, clock stopped | extracted array | stretch, met |
 | retention_mode (locked) | 0 cells lost | 0 | every corner | extracted array | met |
 | retention_current_stretch (locked) | at most 300 nA | 50.5 nA | ff | extracted array | stretch, met |
 | dout_glitches, precharge_overlap | 0 | 0 | every corner | extracted array | met |
-| en_wl_margin | at least 0 ns | 0.024 ns | sf | extracted array | met |
-| latch_setup | at least 0.48 ns | 2.17 ns | ss | extracted array | met |
-| vdda_droop | at most 50 mV | 40.2 mV | ff | extracted array | met |
-| wl_to_sae_sigma | at most 19 ps | 6.2 ps | fs, sigma of 16 samples | slice: schematic column, extracted wire | met |
-| split_low_end | at least 560 mV | 1,037 mV | sf, worst of 16 samples | slice: schematic column, extracted wire | met |
+| en_wl_margin | at least 0 ns | 0.033 ns | sf | extracted array | met |
+| latch_setup | at least 0.48 ns | 2.18 ns | ss | extracted array | met |
+| vdda_droop | at most 50 mV | 40.1 mV | ff | extracted array | met |
+| wl_to_sae_sigma | at most 19 ps | 6.3 ps | fs, sigma of 16 samples | slice: schematic column, extracted wire | met |
+| split_low_end | at least 560 mV | 1,035 mV | sf, worst of 16 samples | slice: schematic column, extracted wire | met |
 | split_low_end_fs | at least 375 mV | 541 mV | fs, worst of 16 samples | slice: schematic column, extracted wire | met |
-| supply_current | at most 160 uA | 156.0 uA | tt, the pattern of section 1 | extracted array | met |
-| supply_current_margin | at most 144 uA | 156.0 uA | tt | extracted array | not met, in signoff/pending |
+| supply_current | at most 160 uA | 156.8 uA | tt, the pattern of section 1 | extracted array | met |
+| supply_current_margin | at most 144 uA | 156.8 uA | tt | extracted array | not met, in signoff/pending |
 | modes_read_errors, modes_flipped_cells, modes_dout_glitches | 0 | 0 | every corner | extracted array | met |
 | late_active, modes_precharge_overlap | 0 ns | 0 ns | every corner | extracted array | met |
 | short_low_read_errors, short_low_flipped_cells | 0 | 0 | every corner, 3.5 ns high and 1.0 ns low, dout read 5 ns after each edge | slice: schematic column, extracted wire | met |
-| wake_droop | at most 50 mV | 13.6 mV | ff | extracted array | met |
+| short_low_write_errors, short_low_write_cells | 0 | 0 | every corner, eight words of opposite data written back to back at 3.5 ns high and 1.0 ns low, inputs 1.5 ns ahead, then read | slice: schematic column, extracted wire | met |
+| wake_droop | at most 50 mV | 13.8 mV | ff | extracted array | met |
 | storage_near_mid, standby_near_mid | 0 nodes | 0 | every corner, retention and power-down | extracted array | met |
 | wake_read_errors | 0 | 0 | every corner | extracted array | met |
-| retention_wake (t_wake_ret) | at most 10 ns | 2.78 ns | sf | extracted array | met |
+| retention_wake (t_wake_ret) | at most 10 ns | 2.76 ns | sf | extracted array | met |
 | retention_margin | at least 100 mV | 193 mV | ss | header on the extracted array, 4-sigma cell | met |
 | retention_level_ff | at most 1.68 V | 1.535 V | ff | header on the extracted array | met |
 | header_wake | at most 10 ns | 2.19 ns | sf | header on the extracted array | met |
@@ -518,11 +532,12 @@ the array's 17.2 nA through the header), and 33.1 nA in power-down
 (standby16's 57.3 nA less the array's 24.2 nA on the header bench), so the
 seeded operating points leave no latch at mid-supply (DR20). With the kit
 cells extracted the supply current at tt read 185.1 uA, and the control on
-its own devices brought it to 156.0 uA, against the 144 uA of
-supply_current_margin (design notes 11.1 and 12.7).
+its own devices brought it to 156.0 uA; it reads 156.8 uA with the
+write-data latches of design note 13.2, against the 144 uA of
+supply_current_margin (design notes 11.1, 12.7 and 13.2).
 
-The sense path shares DIEM's chain. Its split at sae is 654 mV at fs and
-its word line to sae spread 6.2 ps over the slice's samples there, 61% of
+The sense path shares DIEM's chain. Its split at sae is 656 mV at fs and
+its word line to sae spread 6.3 ps over the slice's samples there, 61% of
 DIEM's. The slice reads one column's cells against one amplifier,
 while DIEM's worst read can fall in any column, which may account for the
 difference; that was not measured. The block benches, the header bench and the read slice were run
